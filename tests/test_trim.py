@@ -1,0 +1,99 @@
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vilvec.measure import MeasurementError
+from vilvec.trim import main, read_measurement, read_table, solve
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCIES = (24.0e9, 24.125e9, 24.25e9)
+
+
+def nominal_table(path):
+    """Nominal trim levels: (k - 7.5) x 4/3 deg of phase and 0.4 dB a gain step."""
+    lines = ["trim,code,dphase_deg,dgain_db"]
+    for code in range(16):
+        lines.append(f"ptrim,{code},{(code - 7.5) * 4 / 3 - 0.5 * 4 / 3:.6f},{0.01 * (code - 8):.6f}")
+    for code in range(8):
+        lines.append(f"gtrim,{code},0,{0.4 * (code - 4):.6f}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def measurement(path, quadrature, gain_db, null=0.002):
+    i_vector = 0.9 * np.exp(1j * 1.1)
+    q_vector = i_vector * 10 ** (gain_db / 20) * np.exp(1j * np.radians(90 + quadrature))
+    offset = null * np.exp(0.4j)
+    states = {"i_pos": offset + i_vector, "q_pos": offset + q_vector, "i_neg": offset - i_vector,
+              "q_neg": offset - q_vector, "null": offset}
+    lines = ["state,freq_hz,re,im"]
+    for state, value in states.items():
+        for freq in FREQUENCIES:
+            lines.append(f"{state},{freq:.6g},{value.real:.9g},{value.imag:.9g}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("quadrature, gain_db", [(6.2, 0.75), (-6.2, -0.75), (6.2, -0.75), (-6.2, 0.75)])
+def test_known_imbalance_both_signs(tmp_path, quadrature, gain_db):
+    result = solve(read_measurement(measurement(tmp_path / "m.csv", quadrature, gain_db)),
+                   *read_table(nominal_table(tmp_path / "t.csv")))
+    assert result["quadrature_raw_deg"] == pytest.approx(quadrature, abs=1e-6)
+    assert result["iq_gain_raw_db"] == pytest.approx(gain_db, abs=1e-6)
+    assert abs(result["quadrature_left_deg"]) <= 4 / 6 + 1e-9
+    assert abs(result["iq_gain_left_db"]) <= 0.2 + 1e-9
+    step = round(-quadrature / (4 / 3))
+    assert result["ptrim"] == 8 + step
+    assert result["null_residual_db"] == pytest.approx(20 * math.log10(0.002 / 0.9 / ((1 + 10 ** (gain_db / 20)) / 2)),
+                                                       abs=1e-6)
+    assert result["in_range"]
+
+
+def test_gain_of_the_phase_trim_is_applied_before_the_gain_trim(tmp_path):
+    table = tmp_path / "t.csv"
+    lines = ["trim,code,dphase_deg,dgain_db"]
+    lines += [f"ptrim,{code},{(code - 8) * 4 / 3:.6f},{0.1 * (code - 8):.6f}" for code in range(16)]
+    lines += [f"gtrim,{code},0,{0.4 * (code - 4):.6f}" for code in range(8)]
+    table.write_text("\n".join(lines) + "\n")
+    result = solve(read_measurement(measurement(tmp_path / "m.csv", -8.0, 0.1)), *read_table(table))
+    assert result["ptrim"] == 14
+    assert result["gtrim"] == 2
+    assert result["iq_gain_left_db"] == pytest.approx(-0.1, abs=1e-6)
+
+
+def test_out_of_range_is_flagged(tmp_path):
+    result = solve(read_measurement(measurement(tmp_path / "m.csv", 15.0, 0.0)),
+                   *read_table(nominal_table(tmp_path / "t.csv")))
+    assert result["ptrim"] == 0
+    assert not result["in_range"]
+
+
+def test_command_line_writes_codes(tmp_path, capsys):
+    code = main([str(measurement(tmp_path / "m.csv", 2.0, 0.3)), str(nominal_table(tmp_path / "t.csv")),
+                 "-o", str(tmp_path / "codes.json")])
+    assert code == 0
+    assert json.loads((tmp_path / "codes.json").read_text())["gtrim"] == 3
+
+
+@pytest.mark.parametrize("case", ["garbled_measurement.csv", "missing_null.csv", "mixed_frequencies.csv",
+                                  "bad_header.csv"])
+def test_garbled_measurement_fails(tmp_path, case, capsys):
+    table = nominal_table(tmp_path / "t.csv")
+    with pytest.raises(MeasurementError):
+        read_measurement(CASES / case)
+    assert main([str(CASES / case), str(table)]) == 2
+    assert "trim:" in capsys.readouterr().err
+
+
+def test_missing_files_fail(tmp_path):
+    table = nominal_table(tmp_path / "t.csv")
+    assert main([str(tmp_path / "absent.csv"), str(table)]) == 2
+    shutil.copy(table, tmp_path / "short.csv")
+    lines = (tmp_path / "short.csv").read_text().splitlines()
+    (tmp_path / "short.csv").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasurementError):
+        read_table(tmp_path / "short.csv")

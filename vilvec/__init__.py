@@ -1,0 +1,1 @@
+"""Measurement, trim and bench code of the vilvec vector modulator."""

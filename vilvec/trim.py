@@ -1,0 +1,156 @@
+"""Production trim: I/Q gain and quadrature error from five states, then codes.
+
+The four full-scale states (p = 0, 16, 32 and 48 at m = 15) and the null
+state are measured with the trims at their reset codes. I and Q are solved in
+closed form, the phase trim code that best cancels the quadrature error is
+taken from the phase trim table, the gain that code adds is applied, and then
+the gain trim code is taken from the gain trim table.
+"""
+
+import argparse
+import csv
+import json
+import math
+import sys
+
+import numpy as np
+
+from vilvec.measure import MeasurementError, iq_gain_db, iq_vectors, quadrature_deg
+
+STATES = ("i_pos", "q_pos", "i_neg", "q_neg", "null")
+MEASUREMENT_COLUMNS = ["state", "freq_hz", "re", "im"]
+TABLE_COLUMNS = ["trim", "code", "dphase_deg", "dgain_db"]
+PTRIM_CODES = 16
+GTRIM_CODES = 8
+PTRIM_RESET = 8
+GTRIM_RESET = 4
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where}: '{text}' is not finite")
+    return value
+
+
+def _rows(path, columns):
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.reader(handle)
+            header = next(reader, None)
+            if header != columns:
+                raise MeasurementError(f"{path}: header {header} is not {columns}")
+            rows = []
+            for number, row in enumerate(reader, start=2):
+                if not row:
+                    continue
+                if len(row) != len(columns):
+                    raise MeasurementError(f"{path}:{number}: {len(row)} fields, {len(columns)} expected")
+                rows.append((number, row))
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from None
+    if not rows:
+        raise MeasurementError(f"{path}: no data rows")
+    return rows
+
+
+def read_measurement(path):
+    """state -> {freq_hz: complex output}, with every state at the same frequencies."""
+    data = {state: {} for state in STATES}
+    for number, (state, freq, real, imag) in _rows(path, MEASUREMENT_COLUMNS):
+        where = f"{path}:{number}"
+        if state not in data:
+            raise MeasurementError(f"{where}: unknown state '{state}'")
+        freq = _number(freq, where)
+        if freq in data[state]:
+            raise MeasurementError(f"{where}: state {state} at {freq:g} Hz given twice")
+        data[state][freq] = complex(_number(real, where), _number(imag, where))
+    frequencies = set(data["i_pos"])
+    for state in STATES:
+        if not data[state]:
+            raise MeasurementError(f"{path}: state {state} is missing")
+        if set(data[state]) != frequencies:
+            raise MeasurementError(f"{path}: state {state} is not given at the same frequencies as i_pos")
+    return data
+
+
+def read_table(path):
+    """(phase trim rows, gain trim rows): code -> (dphase_deg, dgain_db), relative to reset."""
+    tables = {"ptrim": {}, "gtrim": {}}
+    for number, (trim, code, dphase, dgain) in _rows(path, TABLE_COLUMNS):
+        where = f"{path}:{number}"
+        if trim not in tables:
+            raise MeasurementError(f"{where}: unknown trim '{trim}'")
+        code = int(_number(code, where))
+        tables[trim][code] = (_number(dphase, where), _number(dgain, where))
+    for trim, count, reset in (("ptrim", PTRIM_CODES, PTRIM_RESET), ("gtrim", GTRIM_CODES, GTRIM_RESET)):
+        if sorted(tables[trim]) != list(range(count)):
+            raise MeasurementError(f"{path}: {trim} needs codes 0 to {count - 1} once each")
+        if tables[trim][reset] != (0.0, 0.0):
+            raise MeasurementError(f"{path}: {trim} must be relative to its reset code {reset}")
+    return tables["ptrim"], tables["gtrim"]
+
+
+def imbalance(measurement):
+    """Mean quadrature error and Q/I gain over the measured frequencies, and the null residual."""
+    quadrature, gain, residual = [], [], []
+    for freq in sorted(measurement["i_pos"]):
+        i_vector, q_vector = iq_vectors(*(measurement[state][freq] for state in STATES[:4]))
+        quadrature.append(quadrature_deg(i_vector, q_vector))
+        gain.append(iq_gain_db(i_vector, q_vector))
+        full_scale = (abs(i_vector) + abs(q_vector)) / 2.0
+        residual.append(20.0 * math.log10(max(abs(measurement["null"][freq]), 1e-30) / full_scale))
+    return float(np.mean(quadrature)), float(np.mean(gain)), max(residual)
+
+
+def solve(measurement, ptrim_table, gtrim_table):
+    quadrature, gain, residual = imbalance(measurement)
+    ptrim = min(ptrim_table, key=lambda code: (abs(quadrature + ptrim_table[code][0]), code))
+    quadrature_left = quadrature + ptrim_table[ptrim][0]
+    gain_after_ptrim = gain + ptrim_table[ptrim][1]
+    gtrim = min(gtrim_table, key=lambda code: (abs(gain_after_ptrim + gtrim_table[code][1]), code))
+    gain_left = gain_after_ptrim + gtrim_table[gtrim][1]
+    phase_steps = sorted(value[0] for value in ptrim_table.values())
+    gain_steps = sorted(value[1] for value in gtrim_table.values())
+    in_range = (
+        phase_steps[0] <= -quadrature <= phase_steps[-1]
+        and gain_steps[0] <= -gain_after_ptrim <= gain_steps[-1]
+    )
+    return {
+        "ptrim": ptrim,
+        "gtrim": gtrim,
+        "quadrature_raw_deg": quadrature,
+        "iq_gain_raw_db": gain,
+        "null_residual_db": residual,
+        "quadrature_left_deg": quadrature_left,
+        "iq_gain_left_db": gain_left,
+        "in_range": in_range,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Solve the phase and gain trim codes.")
+    parser.add_argument("measurement", help="CSV: state,freq_hz,re,im for i_pos q_pos i_neg q_neg null")
+    parser.add_argument("table", help="CSV: trim,code,dphase_deg,dgain_db relative to the reset codes")
+    parser.add_argument("-o", "--output", help="write the codes as JSON here")
+    arguments = parser.parse_args(argv)
+    try:
+        result = solve(read_measurement(arguments.measurement), *read_table(arguments.table))
+    except MeasurementError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 2
+    text = json.dumps(result, indent=2)
+    if arguments.output:
+        with open(arguments.output, "w") as handle:
+            handle.write(text + "\n")
+    print(text)
+    if not result["in_range"]:
+        print("trim: the imbalance lies outside the trim range; the nearest codes were taken", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
