@@ -1,0 +1,100 @@
+"""Testbench text around the whole analog macro, and its control states."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from vilvec.spice import SimulationError
+
+BITS = {"i_mag": 7, "q_mag": 7, "ptrim": 4, "gtrim": 3}
+PINS = (["i_sign"] + [f"i_mag{bit}" for bit in range(7)] + ["q_sign"] + [f"q_mag{bit}" for bit in range(7)]
+        + [f"ptrim{bit}" for bit in range(4)] + [f"gtrim{bit}" for bit in range(3)])
+FREQUENCIES = (24.0e9, 24.125e9, 24.25e9)
+PTRIM_RESET = 8
+GTRIM_RESET = 4
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def decoder_table(work):
+    """(phase, mag) -> (i_sign, i_mag, q_sign, q_mag), dumped from the RTL by Icarus."""
+    binary = Path(work) / "decoder_dump.vvp"
+    sources = ["rtl/vilvec_mag_rom.sv", "rtl/vilvec_decoder.sv", "benches/decoder_dump_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources], check=True)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    table = {}
+    for line in run.stdout.splitlines():
+        if line.startswith("word "):
+            phase, mag, i_sign, i_mag, q_sign, q_mag = (int(field) for field in line.split()[1:])
+            table[phase, mag] = (i_sign, i_mag, q_sign, q_mag)
+    if len(table) != 64 * 16:
+        raise SimulationError(f"decoder dump gave {len(table)} states, 1024 expected")
+    return table
+
+
+def pin_levels(words, ptrim, gtrim):
+    i_sign, i_mag, q_sign, q_mag = words
+    levels = {"i_sign": i_sign, "q_sign": q_sign}
+    for name, value in (("i_mag", i_mag), ("q_mag", q_mag), ("ptrim", ptrim), ("gtrim", gtrim)):
+        for bit in range(BITS[name]):
+            levels[f"{name}{bit}"] = (value >> bit) & 1
+    return levels
+
+
+def testbench(header, netlist, drive="dc", source=""):
+    """The macro between a 100 ohm differential source and load, its pins driven by kit buffers.
+
+    drive="dc" puts a DC source at each buffer input, drive="bridge" leaves the
+    buffer inputs a_<pin> to the caller. Either way the circuit text up to the
+    buffers is the same, so a mismatch sample draws the same devices.
+    """
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    lines = [
+        "* vilvec macro testbench",
+        header.rstrip(),
+        f".include {netlist}",
+    ]
+    if not re.search(r"^\.subckt\s+sg13g2_buf_1\b", Path(netlist).read_text(), flags=re.M | re.I):
+        lines.append(f".include {kit / STDCELLS}")
+    lines += [
+        f".include {ROOT / 'spice/core.sp'}",
+        f".include {ROOT / 'spice/vilvec.sp'}",
+        "",
+        "xdut rf_inp rf_inn rf_outp rf_outn " + " ".join(PINS) + " vcc vdd_dig 0 vilvec",
+        "vcc vcc 0 {vdd}",
+        "vdig vdd_dig 0 {vdd_dig}",
+        "vbuf vdd_buf 0 {vdd_dig}",
+        "",
+        "* 100 ohm differential source, AC-coupled",
+        f"vsrc_p src_p 0 dc 0 ac 0.5 {source}",
+        f"vsrc_n src_n 0 dc 0 ac 0.5 180 {source.replace('sin(0 ', 'sin(0 -')}",
+        "rsrc_p src_p in_p 50",
+        "rsrc_n src_n in_n 50",
+        "cblock_p in_p rf_inp 20p",
+        "cblock_n in_n rf_inn 20p",
+        "",
+        "* 100 ohm differential load",
+        "rload rf_outp rf_outn 100",
+        "rleak_p rf_outp 0 1meg",
+        "rleak_n rf_outn 0 1meg",
+        "",
+        "* control pins from kit buffers on their own supply",
+    ]
+    for pin in PINS:
+        if drive == "dc":
+            lines.append(f"va_{pin} a_{pin} 0 dc 0")
+        lines.append(f"xbuf_{pin} {pin} a_{pin} vdd_buf 0 sg13g2_buf_1")
+    return "\n".join(lines) + "\n"
+
+
+def alter_lines(levels, vdd_dig):
+    return [f"alter va_{pin} dc={vdd_dig if levels[pin] else 0}" for pin in PINS]
+
+
+def ac_lines(label):
+    return [
+        "ac lin 3 24e9 24.25e9",
+        f"let {label} = v(rf_outp) - v(rf_outn)",
+        f"wrdata results.txt {label}",
+    ]

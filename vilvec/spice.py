@@ -1,0 +1,118 @@
+"""Running ngspice from command benches: decks, the run folder and result files."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from vilvec.measure import MeasurementError
+
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner's files and settings, as signoff hands them to a command bench."""
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDD_DIG"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "vdd_dig": float(os.environ["SIGNOFF_VDD_DIG"]),
+        "name": os.environ.get("SIGNOFF_CORNER", "corner"),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def header_at(header_path, temp=None, vdd=None, vdd_dig=None):
+    """The corner's header with the temperature and supplies replaced.
+
+    Only the .temp and .param lines change, so a mismatch run keeps its models
+    and seed and the trim sees the same devices as the sweep.
+    """
+    text = Path(header_path).read_text()
+    for key, value in ((".temp ", temp), (".param vdd=", vdd), (".param vdd_dig=", vdd_dig)):
+        if value is None:
+            continue
+        text, count = re.subn("^" + re.escape(key) + r"\S+", f"{key}{value}", text, flags=re.M)
+        if count != 1:
+            raise SimulationError(f"{header_path}: expected one '{key.strip()}' line, found {count}")
+    return text
+
+
+def write_spiceinit(folder, extra_osdi=()):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {kit / name}" for name in OSDI]
+    lines += [f"osdi {Path(path).resolve()}" for path in extra_osdi]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name, timeout=3600):
+    """Run one deck in batch mode; any ngspice error fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"\berror\b|singular matrix|timestep too small|no such vector|failed", line, re.I)
+           and "no error" not in line.lower()]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{path}: ngspice failed (exit {result.returncode}): " + " | ".join(bad[:5]))
+    return text
+
+
+def read_complex_blocks(path, names):
+    """Complex vectors written by wrdata, one block a name, in the order given."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path}: missing")
+    blocks, current = {}, None
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "frequency":
+            current = fields[1]
+            if current in blocks:
+                raise MeasurementError(f"{path}: block {current} written twice")
+            blocks[current] = []
+            continue
+        if current is None or len(fields) != 3:
+            raise MeasurementError(f"{path}: unreadable line '{line}'")
+        try:
+            freq, real, imag = (float(field) for field in fields)
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable line '{line}'") from None
+        blocks[current].append((freq, complex(real, imag)))
+    missing = [name for name in names if name not in blocks]
+    if missing:
+        raise MeasurementError(f"{path}: no result for {', '.join(missing[:5])}")
+    return {name: blocks[name] for name in names}
+
+
+def read_values(text, names):
+    """Numbers that a deck echoed as 'name = value'."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, flags=re.M)
+        if not found:
+            raise MeasurementError(f"no '{name} =' line in the log")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise MeasurementError(f"'{name}' is '{found[-1]}', not a number") from None
+    return values

@@ -1,0 +1,155 @@
+"""States bench: production trim at 27 C and 2.5 V, then every state at the corner."""
+
+import math
+import sys
+
+import numpy as np
+
+from vilvec import macro, trim
+from vilvec.measure import MeasurementError, iq_gain_db, iq_vectors, least, phase_gain_rms, quadrature_deg, worst
+from vilvec.spice import SimulationError, corner, header_at, read_complex_blocks, run, write_spiceinit
+
+FULL_SCALE_STATES = {"i_pos": 0, "q_pos": 16, "i_neg": 32, "q_neg": 48}
+TOP_MAGS = range(8, 16)
+
+
+def simulate(bench, points, work, name, vdd_dig, extra=()):
+    """AC at the three frequencies for each (label, pin levels); label -> [(freq, output)]."""
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite", *extra]
+    for label, levels in points:
+        control += macro.alter_lines(levels, vdd_dig) + macro.ac_lines(label)
+    control += [".endc", ".end"]
+    (work / "results.txt").unlink(missing_ok=True)
+    log = run(bench + "\n".join(control) + "\n", work, name)
+    return read_complex_blocks(work / "results.txt", [label for label, _ in points]), log
+
+
+def full_scale_points(table, ptrim, gtrim, suffix=""):
+    points = [(label + suffix, macro.pin_levels(table[phase, 15], ptrim, gtrim))
+              for label, phase in FULL_SCALE_STATES.items()]
+    points.append(("null" + suffix, macro.pin_levels((0, 0, 0, 0), ptrim, gtrim)))
+    return points
+
+
+def trim_tables(results):
+    """Phase trim and gain trim steps relative to the reset codes, from sweeps on this part."""
+    def vectors(i_label, q_label, index):
+        null = results["null"][index][1]
+        return results[i_label][index][1] - null, results[q_label][index][1] - null
+
+    rows = []
+    count = len(results["null"])
+    reference = [vectors(f"pi{macro.PTRIM_RESET}", f"pq{macro.PTRIM_RESET}", n) for n in range(count)]
+    for code in range(16):
+        dphase, dgain = [], []
+        for n in range(count):
+            i_vector, q_vector = vectors(f"pi{code}", f"pq{code}", n)
+            dphase.append(quadrature_deg(i_vector, q_vector) - quadrature_deg(*reference[n]))
+            dgain.append(iq_gain_db(i_vector, q_vector) - iq_gain_db(*reference[n]))
+        rows.append(("ptrim", code, np.mean(dphase), np.mean(dgain)))
+    for code in range(8):
+        dgain = []
+        for n in range(count):
+            null = results["null"][n][1]
+            dgain.append(20 * math.log10(abs(results[f"gq{code}"][n][1] - null)
+                                         / abs(results[f"gq{macro.GTRIM_RESET}"][n][1] - null)))
+        rows.append(("gtrim", code, 0.0, np.mean(dgain)))
+    return rows
+
+
+def production_trim(setup, table, work):
+    """Trim codes from the five states, at 27 C and 2.5 V with the corner's process and seed."""
+    bench = macro.testbench(header_at(setup["header"], temp=27, vdd=2.5, vdd_dig=1.2), setup["netlist"])
+    points = full_scale_points(table, macro.PTRIM_RESET, macro.GTRIM_RESET)
+    for code in range(16):
+        points.append((f"pi{code}", macro.pin_levels(table[0, 15], code, macro.GTRIM_RESET)))
+        points.append((f"pq{code}", macro.pin_levels(table[16, 15], code, macro.GTRIM_RESET)))
+    for code in range(8):
+        points.append((f"gq{code}", macro.pin_levels(table[16, 15], macro.PTRIM_RESET, code)))
+    results, _ = simulate(bench, points, work, "trim", 1.2)
+
+    measurement = work / "trim_measurement.csv"
+    lines = [",".join(trim.MEASUREMENT_COLUMNS)]
+    for state in trim.STATES:
+        for freq, value in results[state]:
+            lines.append(f"{state},{freq:.6g},{value.real:.10g},{value.imag:.10g}")
+    measurement.write_text("\n".join(lines) + "\n")
+    table_path = work / "trim_table.csv"
+    rows = trim_tables(results)
+    table_path.write_text(",".join(trim.TABLE_COLUMNS) + "\n"
+                          + "".join(f"{kind},{code},{dphase:.6f},{dgain:.6f}\n" for kind, code, dphase, dgain in rows))
+    solved = trim.solve(trim.read_measurement(measurement), *trim.read_table(table_path))
+    gtrim_steps = {code: dgain for kind, code, _, dgain in rows if kind == "gtrim"}
+    ptrim_steps = {code: dphase for kind, code, dphase, _ in rows if kind == "ptrim"}
+    return solved, gtrim_steps, ptrim_steps
+
+
+def figures(results, mags, phases, samples):
+    phase_rms, gain_rms, phase_rms_6bit = {}, {}, {}
+    for mag in mags:
+        for index, freq in enumerate(macro.FREQUENCIES):
+            outputs = [results[f"s{phase}_{mag}"][index][1] for phase in phases]
+            five_bit = outputs[::2] if not samples else outputs
+            phase_rms[mag, freq], gain_rms[mag, freq] = phase_gain_rms(five_bit, 32)
+            if not samples:
+                phase_rms_6bit[mag, freq] = phase_gain_rms(outputs, 64)[0]
+    quadrature, gain_fs = {}, {}
+    for index, freq in enumerate(macro.FREQUENCIES):
+        full = [results[f"s{phase}_15"][index][1] for phase in FULL_SCALE_STATES.values()]
+        quadrature[freq] = abs(quadrature_deg(*iq_vectors(*full)))
+        for phase in phases[::1 if samples else 2]:
+            gain_fs[phase, freq] = 20 * math.log10(2 * abs(results[f"s{phase}_15"][index][1]))
+    out = {
+        "phase_rms_deg": worst(phase_rms),
+        "gain_rms_db": worst(gain_rms),
+        "quadrature_deg": worst(quadrature),
+        "gain_fs_db": least(gain_fs),
+    }
+    if phase_rms_6bit:
+        out["phase_rms_6bit_deg"] = worst(phase_rms_6bit)
+    return out
+
+
+def main():
+    try:
+        setup = corner()
+        work = setup["dir"]
+        write_spiceinit(work)
+        table = macro.decoder_table(work)
+        samples = bool(setup["seed"]) and setup["seed"] != "0"
+
+        solved, gtrim_steps, ptrim_steps = production_trim(setup, table, work)
+        ptrim, gtrim = solved["ptrim"], solved["gtrim"]
+
+        phases = list(range(0, 64, 2) if samples else range(64))
+        points = [(f"s{phase}_{mag}", macro.pin_levels(table[phase, mag], ptrim, gtrim))
+                  for mag in TOP_MAGS for phase in phases]
+        bench = macro.testbench(setup["header"].read_text(), setup["netlist"])
+        current = [macro.alter_lines(points[-1][1], setup["vdd_dig"]), ["op", "let icc = -i(vcc) * 1000",
+                                                                        'echo "icc_ma = $&icc"']]
+        results, log = simulate(bench, points, work, "states", setup["vdd_dig"],
+                                extra=[line for group in current for line in group])
+        found = figures(results, TOP_MAGS, phases, samples)
+    except (SimulationError, MeasurementError, OSError) as error:
+        print(f"states: {error}", file=sys.stderr)
+        return 1
+
+    icc = [line for line in log.splitlines() if line.startswith("icc_ma")]
+    print(icc[-1] if icc else "icc_ma = nan")
+    print(f"ptrim_code = {ptrim}")
+    print(f"gtrim_code = {gtrim}")
+    print(f"quadrature_raw_deg = {solved['quadrature_raw_deg']:.3f}")
+    print(f"iq_gain_raw_db = {solved['iq_gain_raw_db']:.3f}")
+    print(f"null_at_trim_db = {solved['null_residual_db']:.2f}")
+    print(f"gtrim_low_db = {gtrim_steps[0]:.3f}")
+    print(f"gtrim_high_db = {gtrim_steps[7]:.3f}")
+    print(f"ptrim_low_deg = {ptrim_steps[0]:.3f}")
+    print(f"ptrim_high_deg = {ptrim_steps[15]:.3f}")
+    for name, (where, value) in found.items():
+        print(f"# {name} worst at {where}")
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

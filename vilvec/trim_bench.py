@@ -1,0 +1,34 @@
+"""Trim bench: production trim alone, at 27 C and 2.5 V with the corner's process."""
+
+import sys
+
+from vilvec import macro
+from vilvec.measure import MeasurementError
+from vilvec.spice import SimulationError, corner, write_spiceinit
+from vilvec.states import production_trim
+
+
+def main():
+    try:
+        setup = corner()
+        write_spiceinit(setup["dir"])
+        solved, gtrim_steps, ptrim_steps = production_trim(setup, macro.decoder_table(setup["dir"]), setup["dir"])
+    except (SimulationError, MeasurementError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print(f"ptrim_code = {solved['ptrim']}")
+    print(f"gtrim_code = {solved['gtrim']}")
+    print(f"quadrature_raw_deg = {solved['quadrature_raw_deg']:.3f}")
+    print(f"iq_gain_raw_db = {solved['iq_gain_raw_db']:.3f}")
+    print(f"quadrature_left_deg = {solved['quadrature_left_deg']:.3f}")
+    print(f"iq_gain_left_db = {solved['iq_gain_left_db']:.3f}")
+    print(f"trim_in_range = {int(solved['in_range'])}")
+    for code in range(16):
+        print(f"# ptrim {code}: {ptrim_steps[code]:+.2f} deg")
+    for code in range(8):
+        print(f"# gtrim {code}: {gtrim_steps[code]:+.3f} dB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
