@@ -1,0 +1,32 @@
+* inbuf: input termination and emitter followers
+.subckt inbuf inp inn outp outn ibias vcc vss
+
+* termination
+xrtermp inp tap vss rppd w=4u l=0.5u $ 50 ohm a side
+xrtermn inn tap vss rppd w=4u l=0.5u
+
+* centre tap bias
+* The tap sits 75 mV below vcc because the Nx = 10 followers need 25 mV less Vbe than the VGA pair.
+* Their outputs then land at the VGA input level of vcc - Vbe - 50 mV.
+xrtop vcc tap vss rppd w=1u l=2.59u $ 740 ohm, 75 mV at 100 uA
+xrbottom tap vss vss rppd w=0.5u l=46u $ 23.5 kohm, ratio to the top resistor sets the drop
+xctap tap vss cap_cmim w=18u l=18u $ 0.5 pF holds the tap against common-mode pickup
+
+* followers
+xqfollowp vcc inp outp vss npn13G2 Nx=10 $ 2 mA, largest device for the lowest output impedance
+xqfollown vcc inn outn vss npn13G2 Nx=10
+
+* current sinks
+* The collector resistors drop 0.4 V to keep the sinks below 1.5 V Vce at fast_hot.
+xrdropp outp sinkp vss rppd w=2u l=1.27u $ 200 ohm
+xrdropn outn sinkn vss rppd w=2u l=1.27u
+xqsinkp sinkp ibias emitp vss npn13G2 Nx=8 $ 2 mA
+xqsinkn sinkn ibias emitn vss npn13G2 Nx=8
+xrdegenp emitp vss vss rppd w=5u l=0.58u $ 44 ohm, sets 20:1 with the 1.2 kohm reference at 2.5x current density
+xrdegenn emitn vss vss rppd w=5u l=0.58u
+
+* reference diode
+xqref ibias ibias emitref vss npn13G2 Nx=1 $ keeps the ibias pin near 0.9 V
+xrdegenref emitref vss vss rppd w=1u l=4.4u $ 1.2 kohm
+
+.ends inbuf

@@ -1,0 +1,153 @@
+* polyphase: two-stage RC-CR quadrature network with phase trim
+.subckt polyphase inp inn ip in qp qn ptrim0 ptrim1 ptrim2 ptrim3 vdd_dig vss
+
+* first stage
+xrfirst1 inp mid1 vss rppd w=4u l=0.65u $ 60 ohm, pole 10% below 24.125 GHz
+xrfirst2 inp mid2 vss rppd w=4u l=0.65u
+xrfirst3 inn mid3 vss rppd w=4u l=0.65u
+xrfirst4 inn mid4 vss rppd w=4u l=0.65u
+xcfirst1 inn mid1 cap_cmim w=8.97u l=8.97u $ 122 fF
+xcfirst2 inp mid2 cap_cmim w=8.97u l=8.97u
+xcfirst3 inp mid3 cap_cmim w=8.97u l=8.97u
+xcfirst4 inn mid4 cap_cmim w=8.97u l=8.97u
+
+* second stage
+* This arm order makes Q lead I by 90 degrees.
+xrsecondip mid1 ip vss rppd w=4u l=0.65u $ 60 ohm, pole 11% above 24.125 GHz at the middle trim code
+xrsecondqp mid2 qp vss rppd w=4u l=0.65u
+xrsecondin mid3 in vss rppd w=4u l=0.65u
+xrsecondqn mid4 qn vss rppd w=4u l=0.65u
+xcsecondip mid4 ip cap_cmim w=6.13u l=6.13u $ 57 fF, the rest of the arm is the trim bank
+xcsecondqp mid1 qp cap_cmim w=6.13u l=6.13u
+xcsecondin mid2 in cap_cmim w=6.13u l=6.13u
+xcsecondqn mid3 qn cap_cmim w=6.13u l=6.13u
+
+* trim drivers
+* A set bit adds its capacitance to both I arms and takes the same from both Q arms.
+* The levels are then symmetric about the middle code and every phase sees the same load.
+xminvn0 trimn0 ptrim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter, it drives only the gate resistors
+xminvp0 trimn0 ptrim0 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmbufn0 trimp0 trimn0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmbufp0 trimp0 trimn0 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+xminvn1 trimn1 ptrim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xminvp1 trimn1 ptrim1 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmbufn1 trimp1 trimn1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmbufp1 trimp1 trimn1 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+xminvn2 trimn2 ptrim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xminvp2 trimn2 ptrim2 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmbufn2 trimp2 trimn2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmbufp2 trimp2 trimn2 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+xminvn3 trimn3 ptrim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xminvp3 trimn3 ptrim3 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmbufn3 trimp3 trimn3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmbufp3 trimp3 trimn3 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* trim bank, ip arm, on for a 1
+* Bit capacitors are sized from the simulated step of each bit, so they are not exactly binary.
+xctrimip0a mid4 ips0 cap_cmim w=2.79u l=2.79u $ 12.1 fF, two in series give 6.1 fF
+xmtrimip0 ips0 ipg0 ipd0 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.75p as=0.75p pd=5.6u ps=5.6u $ about 250 ohm on
+xctrimip0b ipd0 ip cap_cmim w=2.79u l=2.79u
+xrtrimip0s ips0 vss vss rppd w=0.5u l=9.5u $ 5 kohm holds the switch at 0 V
+xrtrimip0d ipd0 vss vss rppd w=0.5u l=9.5u
+xrtrimip0g trimp0 ipg0 vss rppd w=0.5u l=19.2u $ 10 kohm lets the gate float at RF
+xctrimip1a mid4 ips1 cap_cmim w=3.85u l=3.85u $ 22.8 fF, two in series give 11.4 fF
+xmtrimip1 ips1 ipg1 ipd1 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=1.5p as=1.5p pd=11.2u ps=11.2u $ about 125 ohm on
+xctrimip1b ipd1 ip cap_cmim w=3.85u l=3.85u
+xrtrimip1s ips1 vss vss rppd w=0.5u l=9.5u
+xrtrimip1d ipd1 vss vss rppd w=0.5u l=9.5u
+xrtrimip1g trimp1 ipg1 vss rppd w=0.5u l=19.2u
+xctrimip2a mid4 ips2 cap_cmim w=5.37u l=5.37u $ 44.2 fF, two in series give 22.1 fF
+xmtrimip2 ips2 ipg2 ipd2 vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=3p as=3p pd=22.4u ps=22.4u $ about 62 ohm on
+xctrimip2b ipd2 ip cap_cmim w=5.37u l=5.37u
+xrtrimip2s ips2 vss vss rppd w=0.5u l=9.5u
+xrtrimip2d ipd2 vss vss rppd w=0.5u l=9.5u
+xrtrimip2g trimp2 ipg2 vss rppd w=0.5u l=19.2u
+xctrimip3a mid4 ips3 cap_cmim w=7.59u l=7.59u $ 87.5 fF, two in series give 43.8 fF
+xmtrimip3 ips3 ipg3 ipd3 vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=6p as=6p pd=44.8u ps=44.8u $ about 31 ohm on
+xctrimip3b ipd3 ip cap_cmim w=7.59u l=7.59u
+xrtrimip3s ips3 vss vss rppd w=0.5u l=9.5u
+xrtrimip3d ipd3 vss vss rppd w=0.5u l=9.5u
+xrtrimip3g trimp3 ipg3 vss rppd w=0.5u l=19.2u
+
+* trim bank, in arm, on for a 1
+xctrimin0a mid2 ins0 cap_cmim w=2.79u l=2.79u
+xmtrimin0 ins0 ing0 ind0 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.75p as=0.75p pd=5.6u ps=5.6u
+xctrimin0b ind0 in cap_cmim w=2.79u l=2.79u
+xrtrimin0s ins0 vss vss rppd w=0.5u l=9.5u
+xrtrimin0d ind0 vss vss rppd w=0.5u l=9.5u
+xrtrimin0g trimp0 ing0 vss rppd w=0.5u l=19.2u
+xctrimin1a mid2 ins1 cap_cmim w=3.85u l=3.85u
+xmtrimin1 ins1 ing1 ind1 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=1.5p as=1.5p pd=11.2u ps=11.2u
+xctrimin1b ind1 in cap_cmim w=3.85u l=3.85u
+xrtrimin1s ins1 vss vss rppd w=0.5u l=9.5u
+xrtrimin1d ind1 vss vss rppd w=0.5u l=9.5u
+xrtrimin1g trimp1 ing1 vss rppd w=0.5u l=19.2u
+xctrimin2a mid2 ins2 cap_cmim w=5.37u l=5.37u
+xmtrimin2 ins2 ing2 ind2 vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=3p as=3p pd=22.4u ps=22.4u
+xctrimin2b ind2 in cap_cmim w=5.37u l=5.37u
+xrtrimin2s ins2 vss vss rppd w=0.5u l=9.5u
+xrtrimin2d ind2 vss vss rppd w=0.5u l=9.5u
+xrtrimin2g trimp2 ing2 vss rppd w=0.5u l=19.2u
+xctrimin3a mid2 ins3 cap_cmim w=7.59u l=7.59u
+xmtrimin3 ins3 ing3 ind3 vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=6p as=6p pd=44.8u ps=44.8u
+xctrimin3b ind3 in cap_cmim w=7.59u l=7.59u
+xrtrimin3s ins3 vss vss rppd w=0.5u l=9.5u
+xrtrimin3d ind3 vss vss rppd w=0.5u l=9.5u
+xrtrimin3g trimp3 ing3 vss rppd w=0.5u l=19.2u
+
+* trim bank, qp arm, on for a 0
+xctrimqp0a mid1 qps0 cap_cmim w=2.79u l=2.79u
+xmtrimqp0 qps0 qpg0 qpd0 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.75p as=0.75p pd=5.6u ps=5.6u
+xctrimqp0b qpd0 qp cap_cmim w=2.79u l=2.79u
+xrtrimqp0s qps0 vss vss rppd w=0.5u l=9.5u
+xrtrimqp0d qpd0 vss vss rppd w=0.5u l=9.5u
+xrtrimqp0g trimn0 qpg0 vss rppd w=0.5u l=19.2u
+xctrimqp1a mid1 qps1 cap_cmim w=3.85u l=3.85u
+xmtrimqp1 qps1 qpg1 qpd1 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=1.5p as=1.5p pd=11.2u ps=11.2u
+xctrimqp1b qpd1 qp cap_cmim w=3.85u l=3.85u
+xrtrimqp1s qps1 vss vss rppd w=0.5u l=9.5u
+xrtrimqp1d qpd1 vss vss rppd w=0.5u l=9.5u
+xrtrimqp1g trimn1 qpg1 vss rppd w=0.5u l=19.2u
+xctrimqp2a mid1 qps2 cap_cmim w=5.37u l=5.37u
+xmtrimqp2 qps2 qpg2 qpd2 vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=3p as=3p pd=22.4u ps=22.4u
+xctrimqp2b qpd2 qp cap_cmim w=5.37u l=5.37u
+xrtrimqp2s qps2 vss vss rppd w=0.5u l=9.5u
+xrtrimqp2d qpd2 vss vss rppd w=0.5u l=9.5u
+xrtrimqp2g trimn2 qpg2 vss rppd w=0.5u l=19.2u
+xctrimqp3a mid1 qps3 cap_cmim w=7.59u l=7.59u
+xmtrimqp3 qps3 qpg3 qpd3 vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=6p as=6p pd=44.8u ps=44.8u
+xctrimqp3b qpd3 qp cap_cmim w=7.59u l=7.59u
+xrtrimqp3s qps3 vss vss rppd w=0.5u l=9.5u
+xrtrimqp3d qpd3 vss vss rppd w=0.5u l=9.5u
+xrtrimqp3g trimn3 qpg3 vss rppd w=0.5u l=19.2u
+
+* trim bank, qn arm, on for a 0
+xctrimqn0a mid3 qns0 cap_cmim w=2.79u l=2.79u
+xmtrimqn0 qns0 qng0 qnd0 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.75p as=0.75p pd=5.6u ps=5.6u
+xctrimqn0b qnd0 qn cap_cmim w=2.79u l=2.79u
+xrtrimqn0s qns0 vss vss rppd w=0.5u l=9.5u
+xrtrimqn0d qnd0 vss vss rppd w=0.5u l=9.5u
+xrtrimqn0g trimn0 qng0 vss rppd w=0.5u l=19.2u
+xctrimqn1a mid3 qns1 cap_cmim w=3.85u l=3.85u
+xmtrimqn1 qns1 qng1 qnd1 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=1.5p as=1.5p pd=11.2u ps=11.2u
+xctrimqn1b qnd1 qn cap_cmim w=3.85u l=3.85u
+xrtrimqn1s qns1 vss vss rppd w=0.5u l=9.5u
+xrtrimqn1d qnd1 vss vss rppd w=0.5u l=9.5u
+xrtrimqn1g trimn1 qng1 vss rppd w=0.5u l=19.2u
+xctrimqn2a mid3 qns2 cap_cmim w=5.37u l=5.37u
+xmtrimqn2 qns2 qng2 qnd2 vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=3p as=3p pd=22.4u ps=22.4u
+xctrimqn2b qnd2 qn cap_cmim w=5.37u l=5.37u
+xrtrimqn2s qns2 vss vss rppd w=0.5u l=9.5u
+xrtrimqn2d qnd2 vss vss rppd w=0.5u l=9.5u
+xrtrimqn2g trimn2 qng2 vss rppd w=0.5u l=19.2u
+xctrimqn3a mid3 qns3 cap_cmim w=7.59u l=7.59u
+xmtrimqn3 qns3 qng3 qnd3 vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=6p as=6p pd=44.8u ps=44.8u
+xctrimqn3b qnd3 qn cap_cmim w=7.59u l=7.59u
+xrtrimqn3s qns3 vss vss rppd w=0.5u l=9.5u
+xrtrimqn3d qnd3 vss vss rppd w=0.5u l=9.5u
+xrtrimqn3g trimn3 qng3 vss rppd w=0.5u l=19.2u
+
+.ends polyphase
