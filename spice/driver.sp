@@ -1,0 +1,49 @@
+* cascode PA driver with lumped L-match
+.subckt driver inp inn outp outn ibias vcc vss
+
+* input coupling from the summing load, 0.94 pF (7 ohm at 24 GHz)
+xcinp inp basep cap_cmim w=25u l=25u
+xcinn inn basen cap_cmim w=25u l=25u
+
+* base feed, 1 kohm keeps the summing node lightly loaded
+xrbp vb basep vss rppd w=1u l=3.7u
+xrbn vb basen vss rppd w=1u l=3.7u
+
+* gain pair, 5 mA each (0.63 mA per emitter unit)
+xq1 colp basep emp vss npn13G2 Nx=8
+xq2 coln basen emn vss npn13G2 Nx=8
+
+* 1.9 ohm added to the 3.6 ohm emitter resistance of an Nx=8 device
+xrep emp tail vss rppd w=80u l=0.3u
+xren emn tail vss rppd w=80u l=0.3u
+
+* cascode, Nx=4 at 1.25 mA a unit keeps fT high with half the collector capacitance of Nx=8
+xq3 drainp cas colp vss npn13G2 Nx=4
+xq4 drainn cas coln vss npn13G2 Nx=4
+
+* tail mirror, 1:50 from ib_driver
+* L = 1 um limits the channel-length error of the copy while the tail moves from 0.6 V (slow_cold) to 1.1 V (fast_hot).
+xm1 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=10.7u ps=10.7u
+xm2 tail ibias vss vss sg13_lv_nmos w=400u l=1u ng=80 ad=68p as=68p pd=534u ps=534u
+
+* cascode base 0.1 V below vcc, pair bases 0.2 V above the pair collectors
+* The replica carries about 0.8 mA in Nx=1, near the cascode's current density, and the divider takes 0.23 of its Vbe.
+xrcas vcc cas vss rppd w=10u l=3.5u
+xccas cas vss cap_cmim w=40u l=40u
+xq5 cas cas replica vss npn13G2 Nx=1
+xrtop cas vb vss rppd w=1u l=12u
+xrbot vb replica vss rppd w=1u l=3.4u
+xcvb vb vss cap_cmim w=20u l=20u
+
+* replica current, 1 mA (1:5)
+xm3 sink ibias vss vss sg13_lv_nmos w=40u l=1u ng=8 ad=6.8p as=6.8p pd=53.4u ps=53.4u
+
+* drops 0.6 V so the replica sink stays within the LV drain rating at 2.625 V
+xrdrop replica sink vss rppd w=1u l=2.2u
+
+* collector feed and L-match, about 80 ohm a side at the collector
+xlfp vcc drainp inductor_q10 l=550p
+xlfn vcc drainn inductor_q10 l=550p
+xcop drainp outp cap_cmim w=9u l=9u
+xcon drainn outn cap_cmim w=9u l=9u
+.ends driver
