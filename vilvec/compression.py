@@ -65,7 +65,7 @@ def deck(setup, table, npn):
     for f_index, freq in enumerate(macro.FREQUENCIES):
         for l_index, level in enumerate(LEVELS_DBM):
             half = source_peak(level) / 2
-            stop = PERIODS / freq
+            stop = (PERIODS + 0.5) / freq
             control += [
                 f"alter @vsrc_p[sin] = [ 0 {half:.6g} {freq:.6g} ]",
                 f"alter @vsrc_n[sin] = [ 0 {-half:.6g} {freq:.6g} ]",

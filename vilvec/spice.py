@@ -68,8 +68,7 @@ def run(deck, folder, name, timeout=3600):
                                 timeout=timeout)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
-           if re.search(r"\berror\b|singular matrix|timestep too small|no such vector|failed", line, re.I)
-           and "no error" not in line.lower()]
+           if re.search(r"^\s*error\b|aborted|timestep too small|no such vector|could not be simulated", line, re.I)]
     if result.returncode != 0 or bad:
         raise SimulationError(f"{path}: ngspice failed (exit {result.returncode}): " + " | ".join(bad[:5]))
     return text

@@ -1,0 +1,109 @@
+Design notes
+============
+
+Each entry is a design failure met while building the first circuit, with
+its cause and the fix. Figures name the bench and corner that showed them,
+and all come from schematic simulation.
+
+Steering VGA
+------------
+
+DAC current 1.6 times the design value
+   Wide single-finger LV NMOS carry far more current per micron near
+   threshold than narrow ones (2.8 um gave 3.6 uA/um, 179 um gave 8.9 uA/um
+   at the same Vgs). Every mirror device is now built from 1.4 um fingers,
+   which brings the bit ratios in line.
+
+Gain trim too short
+   The VGA gain moves only about 0.55 dB per dB of tail current at full
+   scale, so the first gain trim reached +1.21 dB at typ and +1.15 dB at
+   slow_cold. The reference diode is now ten fingers with trim fingers of
+   2 um length. ``vga_code`` gives -1.71 to +1.49 dB at typ relative to
+   code 4.
+
+Sign settling over 1 ns at slow_cold
+   The quad bases were fed through 2.5 kohm with 100 fF, from 40 um HV
+   steering devices and minimum inverters. The bases now share a 1.25 kohm
+   network with no capacitor (they are a differential ground), with 20 um
+   HV devices and stronger inverters. A sign step settles in about 0.3 ns
+   at typ and 0.45 ns at slow_cold.
+
+Crossed-pair tail at the LV limit
+   At fast_hot with a high input common mode the crossed pair's trickle
+   source reached 1.31 V. It now has an HV NMOS cascode.
+
+Full-scale gain below budget
+   ``vga_code`` gives 8.5 dB at typ against about 11 dB planned. The
+   driver's input capacitance on the 90 ohm load costs about 3 dB (11.4 dB
+   with 1 fF). A larger signal pair adds more input capacitance than it
+   gains, so Nx = 4 was kept. The macro still has large margin on the
+   full-scale gain row, so this is open only for compression.
+
+Input buffer and polyphase network
+----------------------------------
+
+Loss 2.7 dB over budget
+   The inbuf and polyphase together lose 11.7 dB at typ against 9 dB
+   planned. The follower's output impedance (17.6 ohm at 24 GHz for Nx = 10
+   at 2 mA) works against the network's low input impedance and the VGA
+   input capacitance. Changing the network impedance from 40 to 100 ohm did
+   not help. Nx = 10 followers replaced Nx = 4 (1.1 dB back).
+
+Lopsided phase trim in one pair
+   With the trim in one pair the phase follows the log of the arm
+   capacitance, so a binary bank gave about -13 to +7 deg. The trim now
+   moves capacitance between the series-C arms of both last-stage pairs: a
+   set bit adds to both I arms and removes the same from both Q arms. The
+   steps are 1.30 to 1.50 deg at typ and every phase sees the same load.
+
+Uneven trim steps with exact binary capacitors
+   Exact binary capacitors gave 1.14 deg steps in the low bits and 1.66 deg
+   at the 7-to-8 transition, because of the switch parasitics. The bit
+   capacitors are sized from each bit's simulated step (6.1, 11.4, 22.1 and
+   43.8 fF effective).
+
+Trim range shrank with the real VGA load
+   The real VGA input (about 66 fF a side) cut the trim from +-10 to
+   +-7.5 deg compared with the stand-in pair. The trim capacitors were scaled
+   by 1.33.
+
+Driver
+------
+
+Gain 10.9 dB on the first try
+   A 5 ohm rppd degeneration came on top of the device's own emitter
+   resistance, and the L-match ratio costs 1.8 dB. The degeneration is now
+   1.9 ohm and the collector load about 80 ohm, for 14.2 dB at typ with Vce
+   still within 1.5 V. A 650 pH load gave 16.9 dB but 1.87 V of Vce.
+
+Bias
+----
+
+Dead PTAT core at -40 C
+   The bias settled with the PTAT pair off and only the Vbe/R legs running,
+   because the start-up sensed a node that is high in that state too. The
+   start-up now senses current in a copy of the PTAT device.
+
+Start-up half on at -40 C
+   The detector pull-down drew more than the detector current, so the
+   start-up device stayed partly on and the PTAT output read 93.5 uA against
+   77.7 uA. The pull-down is now 0.5/80 um against a 10 uA detector.
+
+Flat output drifting
+   ib_driver rose 4% from -40 to 85 C because the Vbe/R legs were too
+   large. They are now about 15 kohm, which holds it within 0.6%.
+
+Start-up bench reported a pass on a failed transient
+   A failed transient left the comparisons at their old values, so the bench
+   printed a pass. Each comparison is now reset before it is evaluated and
+   all must pass.
+
+Whole macro
+-----------
+
+Operating point failed at one trim state
+   The whole macro needed dynamic gmin stepping at every operating point, and
+   at the Q full-scale state with gain trim code 7 both gmin and source
+   stepping failed at typ, which aborted the trim. The HV NMOS noise nodes
+   and the HBT self-heating nodes are singular at the zero starting point.
+   With ``gmin=1e-14`` in the simulator options every point converges.
