@@ -12,7 +12,7 @@ from vilvec.netlist import devices
 from vilvec.spice import SimulationError, corner, read_values, run, write_spiceinit
 
 LEVELS_DBM = [-40.0] + [float(level) for level in range(-29, -3, 3)]
-PERIODS = 30
+PERIODS = 24
 MEASURED_PERIODS = 12
 SOURCE_OHMS = 100.0
 LOAD_OHMS = 100.0
@@ -95,6 +95,8 @@ def main():
         npn = devices(text, "vilvec", "xdut", pins, "npn13g2")
         if not npn:
             raise SimulationError("no npn13G2 found in the macro")
+        for stale in work.glob("waves_*.txt"):
+            stale.unlink()
         log = run(deck(setup, table, npn), work, "compression", timeout=3000)
         values = read_values(log, ["icc_ma", "tail_v"])
         vce = read_values(log, [f"vce_{f}_{n}" for f in range(len(macro.FREQUENCIES)) for n in range(len(npn))])

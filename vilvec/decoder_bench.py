@@ -5,11 +5,13 @@ import itertools
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 from vilvec.decoder_model import decode, read_gain_curve, rom
 from vilvec.measure import MeasurementError
 
-SOURCES = ["rtl/vilvec_mag_rom.sv", "rtl/vilvec_decoder.sv", "benches/decoder_tb.sv"]
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [str(ROOT / name) for name in ("rtl/vilvec_mag_rom.sv", "rtl/vilvec_decoder.sv", "benches/decoder_tb.sv")]
 
 
 def write_vectors(table, path):
@@ -25,7 +27,7 @@ def write_vectors(table, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--curve", default="rtl/vga_gain_typ.csv")
+    parser.add_argument("--curve", default=str(ROOT / "rtl/vga_gain_typ.csv"))
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/decoder"))
     arguments = parser.parse_args(argv)
     os.makedirs(arguments.work, exist_ok=True)

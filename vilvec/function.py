@@ -16,7 +16,7 @@ SLOT = 1e-9
 FIRST_SLOT = 1
 SLOTS = 36
 INPUT_PEAK = 0.01
-RTL = ["rtl/vilvec_mag_rom.sv", "rtl/vilvec_decoder.sv", "benches/function_top.sv"]
+RTL = [str(macro.ROOT / name) for name in ("rtl/vilvec_mag_rom.sv", "rtl/vilvec_decoder.sv", "benches/function_top.sv")]
 # d_cosim output order: the module's outputs, each bus from its top bit down
 COSIM_OUTPUTS = (["i_sign"] + [f"i_mag{bit}" for bit in reversed(range(7))] + ["q_sign"]
                  + [f"q_mag{bit}" for bit in reversed(range(7))] + [f"ptrim{bit}" for bit in reversed(range(4))]
@@ -63,9 +63,12 @@ def transient_bench(setup, ptrim, gtrim):
 
 
 def read_waves(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        data = np.loadtxt(handle)
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            data = np.loadtxt(handle)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
     if data.ndim != 2 or data.shape[1] != len(names) or names[0] != "time":
         raise MeasurementError(f"{path}: unreadable waveform file")
     return {name: data[:, index] for index, name in enumerate(names)}

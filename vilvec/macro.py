@@ -20,7 +20,8 @@ ROOT = Path(__file__).resolve().parents[1]
 def decoder_table(work):
     """(phase, mag) -> (i_sign, i_mag, q_sign, q_mag), dumped from the RTL by Icarus."""
     binary = Path(work) / "decoder_dump.vvp"
-    sources = ["rtl/vilvec_mag_rom.sv", "rtl/vilvec_decoder.sv", "benches/decoder_dump_tb.sv"]
+    sources = [str(ROOT / name) for name in ("rtl/vilvec_mag_rom.sv", "rtl/vilvec_decoder.sv",
+                                             "benches/decoder_dump_tb.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources], check=True)
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
     table = {}

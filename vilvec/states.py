@@ -143,8 +143,9 @@ def main():
     print(f"null_at_trim_db = {solved['null_residual_db']:.2f}")
     print(f"gtrim_low_db = {gtrim_steps[0]:.3f}")
     print(f"gtrim_high_db = {gtrim_steps[7]:.3f}")
-    print(f"ptrim_low_deg = {ptrim_steps[0]:.3f}")
-    print(f"ptrim_high_deg = {ptrim_steps[15]:.3f}")
+    middle = (ptrim_steps[7] + ptrim_steps[8]) / 2
+    print(f"ptrim_low_deg = {ptrim_steps[0] - middle:.3f}")
+    print(f"ptrim_high_deg = {ptrim_steps[15] - middle:.3f}")
     for name, (where, value) in found.items():
         print(f"# {name} worst at {where}")
         print(f"{name} = {value:.4f}")
