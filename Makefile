@@ -9,7 +9,7 @@ corner_name = $(if $(filter ss slow_cold,$(1)),slow_cold,$(if $(filter ff fast_h
 .PHONY: typ corners test rom trim layout model datasheet
 
 typ:
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typ || exit 1; done
+	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typ --samples 0 || status=1; done; exit $$status
 
 corners:
 	signoff run $(CONFIG) --only spec

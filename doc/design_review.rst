@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan. They worked cases by hand against the PDK's
-device models and reported the faults below, each with the case that fails.
-The plan was fixed before any circuit was drawn. The last two rows came from
-a second review of the plan, and were taken up while the first circuit was
-built.
+The plan was reviewed before design work, with only the specification and
+the plan as input. Each finding is a concrete case, worked by hand against
+the PDK's device models, that the plan fails. The plan was fixed before any
+circuit was drawn. The last two rows came from a second review of the plan
+and were taken up while the first circuit was built.
 
 .. list-table::
    :header-rows: 1

@@ -19,3 +19,13 @@ def test_devices_are_found_with_global_node_names():
     assert found["xdut.x1.xq1"] == ["rf_p", "rf_n", "xdut.x1.tail", "0"]
     assert found["xdut.x2.xq2"] == ["xdut.inner", "rf_n", "xdut.x2.tail", "0"]
     assert len(found) == 4
+
+
+def test_points_with_a_transient_operating_point_are_flagged():
+    from vilvec.spice import transient_op_points
+    log = ("header\npoint s0_8\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+           "point s2_8\nWarning: source stepping failed\nNote: Transient op started\n"
+           "Note: Transient op finished successfully\npoint s4_8\nError: The operating point could not be simulated\n"
+           "point s6_8\n")
+    assert transient_op_points(log, ["s0_8", "s2_8", "s4_8", "s6_8"]) == {"s2_8", "s4_8"}
+    assert transient_op_points(log, ["s0_8"]) == set()

@@ -56,8 +56,8 @@ def write_spiceinit(folder, extra_osdi=()):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, name, timeout=3600):
-    """Run one deck in batch mode; any ngspice error fails."""
+def run(deck, folder, name, timeout=3600, tolerate=False):
+    """Run one deck in batch mode; any ngspice error fails unless the caller checks the results itself."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -69,15 +69,17 @@ def run(deck, folder, name, timeout=3600):
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*error\b|aborted|timestep too small|no such vector|could not be simulated", line, re.I)]
-    if result.returncode != 0 or bad:
+    if result.returncode < 0 or result.returncode > 1 or (not tolerate and (result.returncode or bad)):
         raise SimulationError(f"{path}: ngspice failed (exit {result.returncode}): " + " | ".join(bad[:5]))
     return text
 
 
-def read_complex_blocks(path, names):
+def read_complex_blocks(path, names, partial=False):
     """Complex vectors written by wrdata, one block a name, in the order given."""
     path = Path(path)
     if not path.exists():
+        if partial:
+            return {}
         raise MeasurementError(f"{path}: missing")
     blocks, current = {}, None
     for line in path.read_text().splitlines():
@@ -98,6 +100,8 @@ def read_complex_blocks(path, names):
             raise MeasurementError(f"{path}: unreadable line '{line}'") from None
         blocks[current].append((freq, complex(real, imag)))
     missing = [name for name in names if name not in blocks]
+    if partial:
+        return {name: blocks[name] for name in names if name in blocks}
     if missing:
         raise MeasurementError(f"{path}: no result for {', '.join(missing[:5])}")
     return {name: blocks[name] for name in names}
@@ -115,3 +119,17 @@ def read_values(text, names):
         except ValueError:
             raise MeasurementError(f"'{name}' is '{found[-1]}', not a number") from None
     return values
+
+
+def transient_op_points(log, labels):
+    """Labels whose operating point came from ngspice's transient fallback or failed.
+
+    Each point's commands are preceded by an 'echo point LABEL' line, so the log
+    splits into one section a point.
+    """
+    sections = re.split(r"^point (\S+)$", log, flags=re.M)
+    flagged = set()
+    for label, text in zip(sections[1::2], sections[2::2]):
+        if re.search(r"Transient op|operating point could not|aborted", text):
+            flagged.add(label)
+    return flagged & set(labels)

@@ -7,21 +7,51 @@ import numpy as np
 
 from vilvec import macro, trim
 from vilvec.measure import MeasurementError, iq_gain_db, iq_vectors, least, phase_gain_rms, quadrature_deg, worst
-from vilvec.spice import SimulationError, corner, header_at, read_complex_blocks, run, write_spiceinit
+from vilvec.spice import (SimulationError, corner, header_at, read_complex_blocks, run, transient_op_points,
+                          write_spiceinit)
 
 FULL_SCALE_STATES = {"i_pos": 0, "q_pos": 16, "i_neg": 32, "q_neg": 48}
 TOP_MAGS = range(8, 16)
 
 
 def simulate(bench, points, work, name, vdd_dig, extra=()):
-    """AC at the three frequencies for each (label, pin levels); label -> [(freq, output)]."""
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite", *extra]
-    for label, levels in points:
-        control += macro.alter_lines(levels, vdd_dig) + macro.ac_lines(label)
-    control += [".endc", ".end"]
-    (work / "results.txt").unlink(missing_ok=True)
-    log = run(bench + "\n".join(control) + "\n", work, name)
-    return read_complex_blocks(work / "results.txt", [label for label, _ in points]), log
+    """AC at the three frequencies for each (label, pin levels); label -> [(freq, output)].
+
+    The points run in one ngspice process, each operating point starting from
+    the one before. The few points whose operating point fails there, or falls
+    back to ngspice's transient operating point, are run again each from a
+    fresh start after a reset. A point that fails both ways fails the bench.
+    """
+    def control(chosen, fresh):
+        # a short transient fallback, because its result is thrown away anyway
+        lines = [".control", "optran 1 1 1 1n 10n 0", "set wr_singlescale", "set wr_vecnames", "set appendwrite",
+                 *extra]
+        for label, levels in chosen:
+            lines.append(f"echo point {label}")
+            if fresh:
+                lines.append("reset")
+            lines += macro.alter_lines(levels, vdd_dig) + macro.ac_lines(label) + ["destroy all"]
+        return lines + [".endc", ".end"]
+
+    results_path = work / "results.txt"
+    results_path.unlink(missing_ok=True)
+    labels = [label for label, _ in points]
+    log = run(bench + "\n".join(control(points, False)) + "\n", work, name, tolerate=True)
+    found = read_complex_blocks(results_path, labels, partial=True)
+    retry = [point for point in points
+             if point[0] not in found or point[0] in transient_op_points(log, labels)]
+    if retry:
+        results_path.unlink()
+        again = run(bench + "\n".join(control(retry, True)) + "\n", work, name + "_retry", tolerate=True)
+        redone = read_complex_blocks(results_path, [label for label, _ in retry], partial=True)
+        failed = [label for label, _ in retry
+                  if label not in redone or label in transient_op_points(again, [label])]
+        if failed:
+            raise SimulationError(f"{name}: no DC operating point for {', '.join(failed[:5])}")
+        found.update(redone)
+        log += again
+    print(f"# {name}: {len(points)} points, {len(retry)} run again from a fresh start")
+    return {label: found[label] for label in labels}, log
 
 
 def full_scale_points(table, ptrim, gtrim, suffix=""):

@@ -1,0 +1,83 @@
+# vilvec
+
+vilvec is a 24 GHz Cartesian vector modulator hard macro on IHP SG13G2 for one
+element of a phased-array transmitter. It sets the phase of the element in 32
+steps (a 6-bit code, with bit 0 tied low for 5-bit use) and its magnitude in
+16 steps of 1 dB, and ends in a driver for the element's power amplifier.
+The input is split into I and Q by a polyphase network, each half is weighted
+and signed by a Gilbert-cell VGA, the two currents are summed in one load,
+and a cascode stage drives 100 ohm differential through a lumped L-match.
+
+```
+                   +--------+   I   +-------+
+ rf_in   100 ohm   | inbuf  |--+--->| vga_i |---+
+ (diff) ---------->| EF x2  |  |    +-------+   |   summing    +------------------+
+                   +--------+  |                +-- load ----->| driver           |---> rf_out
+                       polyphase (2 RC-CR)      |   (core)     | AC-coupled pair, |     100 ohm
+                       4-bit phase trim         |              | cascode, 10 mA,  |     (diff)
+                               |    Q   +-------+              | L-match, Q 10    |
+                               +------->| vga_q |--+           +------------------+
+                                        +-------+   3-bit gain trim on Q
+ bias: regulated PTAT core with start-up; PTAT currents for inbuf and VGAs, a flat one for the driver
+ decoder (SystemVerilog, 1.2 V): phase, magnitude, mute, trims --> I and Q words (sign + 7-bit magnitude)
+```
+
+The VGAs steer their tail current instead of switching it. Each DAC bit sends
+its current either to the signal pair or to two tied-collector dummy pairs on
+their own tails, so the gm-stage current, the input capacitance seen by the
+polyphase network and the load current do not move with the code. Only the
+signal part moves, so a trim taken on four full-scale states and the null
+state holds for every state. The decoder's magnitude ROM inverts the VGA's
+simulated gain against code, which removes the compression of the gain law.
+
+## Results
+
+Figures from `signoff run signoff/vilvec.toml` on the schematic (the core is
+not drawn yet), worst over 24.00, 24.125 and 24.25 GHz. The table is filled
+from that run's `spec/table.md`; the run's date and commit are in the
+section below it.
+
+RESULTS_TABLE
+
+The rows that are not met yet, and every part not built yet, are listed in
+`signoff/pending` with the best figure and the reason.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make test` | Python tests, then `signoff run` on every configuration in `signoff/` (this is the test command CI runs) |
+| `make typ` | the whole-macro benches at the typical corner, printing their figures |
+| `make corners` | every specification row at every corner |
+| `make trim CORNER=ss` | production trim alone at a process corner (tt, ss or ff) |
+| `make rom` | the VGA code bench at typical, then the magnitude ROM from its curve |
+
+`make layout`, `make model` and `make datasheet` stop with an error until
+those parts are built.
+
+## Tools
+
+The project needs, on the PATH or in the environment:
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list. |
+| ngspice 45 with XSPICE `d_cosim` (ivlng) | every simulation |
+| Icarus Verilog 13 | decoder bench and decoder co-simulation |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models and standard cells |
+| Python 3 with NumPy and pytest | benches, trim and tests |
+
+`.ci/run` checks these and installs the Python packages.
+
+## Files
+
+| path | contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block: inbuf, polyphase, vga, core, driver, inductor_q10, bias, vilvec |
+| `benches/` | ngspice decks of the block benches, and the decoder testbenches |
+| `vilvec/` | command benches (states, null, compression, function, trim), production trim, measurement code |
+| `rtl/` | decoder RTL, its generated magnitude ROM and the VGA curve it was made from |
+| `scripts/` | ROM generator |
+| `signoff/` | configuration, locked limits and the pending list |
+| `doc/` | design review table and design notes |
+| `tests/` | Python tests; `tests/cases/` holds the inputs written for them |
