@@ -101,9 +101,27 @@ Start-up bench reported a pass on a failed transient
 Whole macro
 -----------
 
+Input followers compressed first
+   The first whole-macro compression run gave -3.9 dBm of output P1dB at
+   typ, against -3 dBm. The driver alone compresses near +2.7 dBm, so the
+   limit came earlier in the chain: the inbuf followers at 2 mA ran out of
+   pull-down current into the polyphase network. At 3.2 mA a side the
+   ``compression`` bench gives -1.06 dBm at typ, and the full-scale gain rose
+   by 1.3 dB. The supply power rises to about 68 mW.
+
 Operating point failed at one trim state
    The whole macro needed dynamic gmin stepping at every operating point, and
    at the Q full-scale state with gain trim code 7 both gmin and source
    stepping failed at typ, which aborted the trim. The HV NMOS noise nodes
    and the HBT self-heating nodes are singular at the zero starting point.
    With ``gmin=1e-14`` in the simulator options every point converges.
+
+Operating points that depend on the sweep's history
+   In one ngspice process each AC point's operating point starts from the
+   one before. At a few points out of several hundred that start led gmin
+   and source stepping astray, ngspice fell back to its transient operating
+   point and the run timed out. Each of those points alone converges. The AC
+   sweep now runs in one process with a short transient fallback, and any
+   point whose operating point failed or came from the fallback is run again
+   after a ``reset``, which starts it from zero. A point that fails both ways
+   fails the bench.

@@ -29,3 +29,22 @@ def test_points_with_a_transient_operating_point_are_flagged():
            "point s6_8\n")
     assert transient_op_points(log, ["s0_8", "s2_8", "s4_8", "s6_8"]) == {"s2_8", "s4_8"}
     assert transient_op_points(log, ["s0_8"]) == set()
+
+
+def test_failed_ac_blocks_count_as_missing(tmp_path):
+    from vilvec.measure import MeasurementError
+    from vilvec.spice import read_complex_blocks
+    import pytest
+    path = tmp_path / "results.txt"
+    path.write_text(
+        " frequency       s0_8            s0_8\n 2.4e10 1 2\n 2.4125e10 1 2\n 2.425e10 1 2\n"
+        " xdut.top_a s2_8\n 1.28 0.1\n"
+        " frequency       s4_8            s4_8\n 2.4e10 3 -1\n 2.4125e10 3 -1\n 2.425e10 3 -1\n")
+    found = read_complex_blocks(path, ["s0_8", "s2_8", "s4_8"], partial=True)
+    assert sorted(found) == ["s0_8", "s4_8"]
+    assert found["s4_8"][1] == (2.4125e10, 3 - 1j)
+    with pytest.raises(MeasurementError):
+        read_complex_blocks(path, ["s0_8", "s2_8"])
+    path.write_text(" frequency s0_8 s0_8\n 2.4e10 1 x\n")
+    with pytest.raises(MeasurementError):
+        read_complex_blocks(path, ["s0_8"], partial=True)

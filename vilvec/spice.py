@@ -74,37 +74,57 @@ def run(deck, folder, name, timeout=3600, tolerate=False):
     return text
 
 
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 def read_complex_blocks(path, names, partial=False):
-    """Complex vectors written by wrdata, one block a name, in the order given."""
+    """Complex vectors written by wrdata, one block a name, in the order given.
+
+    A block whose scale is not frequency comes from a failed AC analysis (the
+    vector was taken from an operating point plot). It counts as missing, as
+    does a block without exactly three points.
+    """
     path = Path(path)
     if not path.exists():
         if partial:
             return {}
         raise MeasurementError(f"{path}: missing")
-    blocks, current = {}, None
+    blocks, bad, current = {}, set(), None
     for line in path.read_text().splitlines():
         fields = line.split()
         if not fields:
             continue
-        if fields[0] == "frequency":
-            current = fields[1]
-            if current in blocks:
-                raise MeasurementError(f"{path}: block {current} written twice")
-            blocks[current] = []
-            continue
-        if current is None or len(fields) != 3:
+        numeric = [_is_number(field) for field in fields]
+        if any(numeric) and not all(numeric):
             raise MeasurementError(f"{path}: unreadable line '{line}'")
-        try:
-            freq, real, imag = (float(field) for field in fields)
-        except ValueError:
-            raise MeasurementError(f"{path}: unreadable line '{line}'") from None
-        blocks[current].append((freq, complex(real, imag)))
-    missing = [name for name in names if name not in blocks]
+        values = [float(field) for field in fields] if all(numeric) else None
+        if values is None:
+            current = fields[-1]
+            if current in blocks or current in bad:
+                raise MeasurementError(f"{path}: block {current} written twice")
+            if fields[0] == "frequency" and len(fields) == 3:
+                blocks[current] = []
+            else:
+                bad.add(current)
+            continue
+        if current in bad:
+            continue
+        if current is None or len(values) != 3:
+            raise MeasurementError(f"{path}: unreadable line '{line}'")
+        if current in blocks:
+            blocks[current].append((values[0], complex(values[1], values[2])))
+    good = {name: points for name, points in blocks.items() if len(points) == 3}
+    missing = [name for name in names if name not in good]
     if partial:
-        return {name: blocks[name] for name in names if name in blocks}
+        return {name: good[name] for name in names if name in good}
     if missing:
         raise MeasurementError(f"{path}: no result for {', '.join(missing[:5])}")
-    return {name: blocks[name] for name in names}
+    return {name: good[name] for name in names}
 
 
 def read_values(text, names):
