@@ -125,3 +125,12 @@ Operating points that depend on the sweep's history
    point whose operating point failed or came from the fallback is run again
    after a ``reset``, which starts it from zero. A point that fails both ways
    fails the bench.
+
+Operating points that fail from a fresh start at slow_cold
+   At slow_cold three states still failed after a ``reset``. Source stepping
+   starts the HBT self-heating model at zero current, where it returns NaN,
+   and the bias core never recovered. A 1 Tohm shunt from every node to
+   ground (``rshunt=1e12`` in the simulator options) removes the singular
+   nodes (the HV NMOS noise nodes and the rppd internal nodes), and every
+   point then converges from zero. The supply current moved by less than
+   0.01% with the shunt.
