@@ -131,6 +131,9 @@ Operating points that fail from a fresh start at slow_cold
    starts the HBT self-heating model at zero current, where it returns NaN,
    and the bias core never recovered. A 1 Tohm shunt from every node to
    ground (``rshunt=1e12`` in the simulator options) removes the singular
-   nodes (the HV NMOS noise nodes and the rppd internal nodes), and every
-   point then converges from zero. The supply current moved by less than
-   0.01% with the shunt.
+   nodes (the HV NMOS noise nodes and the rppd internal nodes). The supply
+   current moved by less than 0.01% with the shunt. A few states at typ still
+   failed from zero, with NaN in the self-heating nodes of the bias core's
+   HBTs during gmin stepping. Those states converge with ngspice's default
+   sparse solver, and fail with KLU, which the AC sweeps had used for speed.
+   The benches now use the default solver, at about 30% more run time.

@@ -54,7 +54,6 @@ def testbench(header, netlist, drive="dc", source=""):
     lines = [
         "* vilvec macro testbench",
         header.rstrip(),
-        ".options klu",
         f".include {netlist}",
     ]
     if not re.search(r"^\.subckt\s+sg13g2_buf_1\b", Path(netlist).read_text(), flags=re.M | re.I):
