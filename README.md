@@ -32,12 +32,37 @@ simulated gain against code, which removes the compression of the gain law.
 
 ## Results
 
-Figures from `signoff run signoff/vilvec.toml` on the schematic (the core is
-not drawn yet), worst over 24.00, 24.125 and 24.25 GHz. The table is filled
-from that run's `spec/table.md`; the run's date and commit are in the
-section below it.
+Figures are from `signoff sim signoff/vilvec.toml BENCH --corner CORNER` runs
+of the states bench and `signoff run signoff/vilvec.toml` for the others, on
+2026-12-21, on the schematic (the core is not drawn yet). Each is the worst
+over 24.00, 24.125 and 24.25 GHz. The corners are typ (tt, 2.5 V, 27 C),
+slow_cold (ss, 2.375 V, -40 C) and fast_hot (ff, 2.625 V, 85 C).
 
-RESULTS_TABLE
+| row | limit | typ | worst corner | source |
+|---|---|---|---|---|
+| RMS phase error, 32 states, top 8 magnitudes, after trim | at most 4 deg | 0.57 deg | 0.65 deg (slow_cold) | schematic |
+| RMS gain error, same states | at most 0.7 dB | 0.067 dB | 0.093 dB (fast_hot) | schematic |
+| quadrature error after trim | at most 2 deg | 0.28 deg | 0.62 deg (slow_cold) | schematic |
+| full-scale transducer gain | at least 3 dB | 9.72 dB | 6.50 dB (slow_cold) | schematic |
+| RMS phase error, 5 mismatch samples at typ | at most 4 deg | | 1.68 deg | schematic |
+| RMS gain error, 5 mismatch samples at typ | at most 0.7 dB | | 0.19 dB | schematic |
+| quadrature error, 5 mismatch samples at typ | at most 2 deg | | 0.63 deg | schematic |
+| residual at zero magnitude, 20 mismatch samples, before trim | at most -25 dB | -48.8 dB (no mismatch) | -34.2 dB | schematic |
+| output 1 dB compression at full scale | at least -3 dBm | -1.06 dBm | **-5.98 dBm (slow_cold)** | schematic |
+| largest Vce of any npn13G2 at 2.625 V | at most 1.5 V | 1.43 V | **1.72 V (fast_hot)** | schematic |
+| supply power | at most 100 mW | 67.2 mW | | schematic |
+| whole macro with the decoder: states within half a step | 32 | 32 | **31 (slow_cold)** | schematic |
+| bias loop phase margin | at least 45 deg | 87.4 deg | 86.9 deg (slow_cold) | schematic |
+| bias start-up settling | at most 5 us | 0.061 us | 0.068 us (slow_cold) | schematic |
+| decoder mismatches against its reference model | 0 | 0 | | RTL (Icarus) |
+| decoder outputs unknown after reset | 0 | 0 | | RTL (Icarus) |
+| RMS phase error, 64 states (stretch) | at most 2 deg | 0.53 deg | 0.61 deg (slow_cold) | schematic |
+| output 1 dB compression (stretch) | at least +2 dBm | -1.06 dBm | -5.98 dBm (slow_cold) | schematic |
+| phase trim reach, code 0 / code 15 (our rows) | -10 / +10 deg | -10.28 / +10.58 deg | **-9.44 deg (slow_cold)** | schematic |
+| gain trim reach, code 0 / code 7 against code 4 (our rows) | -1.2 / +1.2 dB | -1.62 / +1.37 dB | +1.36 dB (fast_hot) | schematic |
+
+Bold figures miss their limit. The model agreement row and the decoder's
+flow rows have no bench yet.
 
 The rows that are not met yet, and every part not built yet, are listed in
 `signoff/pending` with the best figure and the reason.
