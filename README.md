@@ -32,11 +32,12 @@ simulated gain against code, which removes the compression of the gain law.
 
 ## Results
 
-Figures are from `signoff sim signoff/vilvec.toml BENCH --corner CORNER` runs
-of the states bench and `signoff run signoff/vilvec.toml` for the others, on
-2026-12-21, on the schematic (the core is not drawn yet). Each is the worst
-over 24.00, 24.125 and 24.25 GHz. The corners are typ (tt, 2.5 V, 27 C),
-slow_cold (ss, 2.375 V, -40 C) and fast_hot (ff, 2.625 V, 85 C).
+Figures are from `signoff run signoff/vilvec.toml`, run by `bash .ci/run` on
+a clean clone on 2026-12-21, on the schematic (the core is not drawn yet).
+Each is the worst over 24.00, 24.125 and 24.25 GHz. The corners are typ (tt,
+2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C) and fast_hot (ff, 2.625 V,
+85 C). The verdict of that run is SIGNOFF OPEN: every row that fails is on
+the pending list.
 
 | row | limit | typ | worst corner | source |
 |---|---|---|---|---|
@@ -92,7 +93,10 @@ The project needs, on the PATH or in the environment:
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models and standard cells |
 | Python 3 with NumPy and pytest | benches, trim and tests |
 
-`.ci/run` checks these and installs the Python packages.
+`.ci/run` checks these and installs the Python packages. On a clean clone it
+took 32 minutes on 8 cores (224 CPU minutes, 2026-12-21), most of it in the
+states, function and compression benches. On a 2-core machine expect about
+two hours.
 
 ## Files
 
