@@ -96,7 +96,7 @@ The project needs, on the PATH or in the environment:
 `.ci/run` checks these and installs the Python packages. On a clean clone it
 took 32 minutes on 8 cores (224 CPU minutes, 2026-12-21), most of it in the
 states, function and compression benches. On a 2-core machine expect about
-two hours.
+two hours, an estimate from the CPU time that is close to the CI limit.
 
 ## Files
 
