@@ -9,7 +9,7 @@ from vilvec import macro
 from vilvec.function import read_waves
 from vilvec.measure import MeasurementError, tone
 from vilvec.netlist import devices
-from vilvec.spice import SimulationError, corner, read_values, run, write_spiceinit
+from vilvec.spice import SimulationError, read_values, run
 
 LEVELS_DBM = [-40.0] + [float(level) for level in range(-29, -3, 3)]
 PERIODS = 24
@@ -85,10 +85,7 @@ def deck(setup, table, npn):
 
 def main():
     try:
-        setup = corner()
-        work = setup["dir"]
-        write_spiceinit(work)
-        table = macro.decoder_table(work)
+        setup, work, table = macro.prepare()
         text = "\n".join(open(path).read() for path in
                          (setup["netlist"], macro.ROOT / "spice/core.sp", macro.ROOT / "spice/vilvec.sp"))
         pins = ["rf_inp", "rf_inn", "rf_outp", "rf_outn", *macro.PINS, "vcc", "vdd_dig", "0"]

@@ -7,7 +7,7 @@ import numpy as np
 
 from vilvec import macro
 from vilvec.measure import MeasurementError, state_errors, tone
-from vilvec.spice import SimulationError, corner, run, write_spiceinit
+from vilvec.spice import SimulationError, run
 from vilvec.states import production_trim
 
 FREQUENCY = 24.125e9
@@ -105,10 +105,7 @@ def measure_states(waves, table, vdd_dig):
 
 def main():
     try:
-        setup = corner()
-        work = setup["dir"]
-        write_spiceinit(work)
-        table = macro.decoder_table(work)
+        setup, work, table = macro.prepare()
         solved, _, _ = production_trim(setup, table, work)
         subprocess.run(["iverilog", "-g2012", "-o", str(work / "function_top.vvp"),
                         f"-Pfunction_top.PTRIM={solved['ptrim']}", f"-Pfunction_top.GTRIM={solved['gtrim']}", *RTL],

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from vilvec.spice import SimulationError
+from vilvec.spice import SimulationError, corner, write_spiceinit
 
 BITS = {"i_mag": 7, "q_mag": 7, "ptrim": 4, "gtrim": 3}
 PINS = (["i_sign"] + [f"i_mag{bit}" for bit in range(7)] + ["q_sign"] + [f"q_mag{bit}" for bit in range(7)]
@@ -32,6 +32,13 @@ def decoder_table(work):
     if len(table) != 64 * 16:
         raise SimulationError(f"decoder dump gave {len(table)} states, 1024 expected")
     return table
+
+
+def prepare():
+    """The corner's settings, its run folder made ready for ngspice, and the decoder's words."""
+    setup = corner()
+    write_spiceinit(setup["dir"])
+    return setup, setup["dir"], decoder_table(setup["dir"])
 
 
 def pin_levels(words, ptrim, gtrim):

@@ -5,16 +5,13 @@ import sys
 
 from vilvec import macro
 from vilvec.measure import MeasurementError, iq_vectors, worst
-from vilvec.spice import SimulationError, corner, run, write_spiceinit
+from vilvec.spice import SimulationError
 from vilvec.states import full_scale_points, simulate
 
 
 def main():
     try:
-        setup = corner()
-        work = setup["dir"]
-        write_spiceinit(work)
-        table = macro.decoder_table(work)
+        setup, work, table = macro.prepare()
         bench = macro.testbench(setup["header"].read_text(), setup["netlist"])
         points = full_scale_points(table, macro.PTRIM_RESET, macro.GTRIM_RESET)
         current = macro.alter_lines(points[-1][1], setup["vdd_dig"]) + [

@@ -7,8 +7,7 @@ import numpy as np
 
 from vilvec import macro, trim
 from vilvec.measure import MeasurementError, iq_gain_db, iq_vectors, least, phase_gain_rms, quadrature_deg, worst
-from vilvec.spice import (SimulationError, corner, header_at, read_complex_blocks, run, transient_op_points,
-                          write_spiceinit)
+from vilvec.spice import SimulationError, header_at, read_complex_blocks, run, transient_op_points
 
 FULL_SCALE_STATES = {"i_pos": 0, "q_pos": 16, "i_neg": 32, "q_neg": 48}
 TOP_MAGS = range(8, 16)
@@ -142,10 +141,7 @@ def figures(results, mags, phases, samples):
 
 def main():
     try:
-        setup = corner()
-        work = setup["dir"]
-        write_spiceinit(work)
-        table = macro.decoder_table(work)
+        setup, work, table = macro.prepare()
         samples = bool(setup["seed"]) and setup["seed"] != "0"
 
         solved, gtrim_steps, ptrim_steps = production_trim(setup, table, work)

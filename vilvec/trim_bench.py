@@ -4,15 +4,14 @@ import sys
 
 from vilvec import macro
 from vilvec.measure import MeasurementError
-from vilvec.spice import SimulationError, corner, write_spiceinit
+from vilvec.spice import SimulationError
 from vilvec.states import production_trim
 
 
 def main():
     try:
-        setup = corner()
-        write_spiceinit(setup["dir"])
-        solved, gtrim_steps, ptrim_steps = production_trim(setup, macro.decoder_table(setup["dir"]), setup["dir"])
+        setup, work, table = macro.prepare()
+        solved, gtrim_steps, ptrim_steps = production_trim(setup, table, work)
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
