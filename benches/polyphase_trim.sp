@@ -40,10 +40,12 @@ xloadp vcc outp 0 rppd w=8u l=2.45u
 xloadn vcc outn 0 rppd w=8u l=2.45u
 
 * wire load estimates, as in the core
-cwire_ip ip 0 6f
-cwire_in in 0 6f
-cwire_qp qp 0 6f
-cwire_qn qn 0 6f
+cwire_ip ip 0 12f
+cwire_in in 0 12f
+cwire_qp qp 0 12f
+cwire_qn qn 0 12f
+cwire_outp outp 0 25f
+cwire_outn outn 0 25f
 
 .control
 save v(vcc) v(xinbuf.sinkp) v(xinbuf.emitp) v(rfp) v(rfn) v(feedp) v(feedn) v(sourcep) v(ip) v(in) v(qp) v(qn) v(bufp) v(bufn) i(vsense) v(ibias) v(vdig)
