@@ -18,12 +18,4 @@ xvga_q qp qn outp outn q_sign q_mag0 q_mag1 q_mag2 q_mag3 q_mag4 q_mag5 q_mag6
 xload_p vcc outp vss rppd w=8e-6 l=2.45e-6
 xload_n vcc outn vss rppd w=8e-6 l=2.45e-6
 
-* wire load estimates, removed once the core is extracted
-* Each polyphase output is the bottom plate of five MIMs (about 5 fF) and a base line to four HBTs.
-cw_ip ip vss 12f
-cw_in in vss 12f
-cw_qp qp vss 12f
-cw_qn qn vss 12f
-cw_outp outp vss 25f
-cw_outn outn vss 25f
 .ends core

@@ -1,0 +1,726 @@
+#!/usr/bin/env python3
+"""Layout of the vilvec core: the kit's PCells placed and wired by coordinates."""
+import os
+import sys
+
+import klayout.db as db
+
+kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# device sizes in um, as in spice/vga.sp, spice/polyphase.sp and spice/core.sp
+QUAD_NX = 2
+SIGNAL_NX = 4
+CROSSED_NX = 4
+DUMMY_NX = 2
+UNIT_W = 1.4            # DAC finger
+UNIT_L = 1.0
+BIT_UNITS = [1, 2, 4, 8, 16, 32, 64]   # two-finger units in each half-weight source
+REF_UNITS = 5           # reference diode, 10 fingers
+SHIFT_UNITS = 13        # quad base shift source, 26 fingers
+ARRAY_ROWS = 8
+ARRAY_UNITS = 34        # units in a row; 8 x 34 = 254 bit + 5 reference + 13 shift units
+SWITCH_W = [0.3, 0.6, 1.2, 2.4, 4.8, 9.6, 19.2]
+SWITCH_L = 0.13
+TRICKLE_W = 1.4
+TRICKLE_X_L = 4.0
+CASCODE_W, CASCODE_L = 1.0, 0.45
+SHIFT_SWITCH_W, SHIFT_SWITCH_L = 20.0, 0.45
+TRIM_NG = [2, 4, 8]     # reference trim fingers, 1.4 um each
+TRIM_L = 2.0
+TRIM_SWITCH_W = 2.0
+RQ_W, RQ_L = 1.0, 4.6
+CQC = 12.0              # quad base common-mode capacitor side
+INV_SIGN = (2.0, 4.0)   # nmos and pmos width of the sign drivers
+INV_BIT = (1.0, 2.0)
+LOAD_W, LOAD_L = 8.0, 2.45
+
+POLY_R_W, POLY_R_L = 4.0, 0.65
+POLY_C_FIRST = 8.97
+POLY_C_SECOND = 6.13
+TRIM_C = [3.12, 4.29, 5.97, 8.42]
+TRIM_SW_W = [3.05, 6.10, 12.20, 24.40]
+TRIM_SW_NG = [1, 2, 4, 8]
+TRIM_R_W, TRIM_R_L = 0.5, 9.5
+TRIM_RG_L = 19.2
+TRIM_INV = (0.5, 1.0)
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+    "tv2": (133, 0), "tm2": (134, 0), "substrate": (40, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2),
+       "tm2": (134, 2)}
+CUTS = ["v1", "v2", "v3", "v4", "tv1", "tv2"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+pin_layer = {name: layout.layer(*spec) for name, spec in PIN.items()}
+pcells = {}
+wires = []       # (cell name, metal, net, box in um) for the short check
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(cell, name, x1, y1, x2, y2, net=None):
+    x1, x2 = min(x1, x2), max(x1, x2)
+    y1, y2 = min(y1, y2), max(y1, y2)
+    cell.shapes(layer[name]).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+    if net is not None and name in METALS:
+        wires.append((cell.name, name, net, (x1, y1, x2, y2)))
+
+
+def hwire(cell, name, net, x1, x2, y, width):
+    box(cell, name, x1, y - width / 2, x2, y + width / 2, net)
+
+
+def vwire(cell, name, net, x, y1, y2, width):
+    box(cell, name, x - width / 2, y1, x + width / 2, y2, net)
+
+
+def via(cell, net, x, y, low, high, cols=1, rows=1, pads=True):
+    """Cuts from metal low to metal high, with pads on every metal they touch."""
+    for level in range(METALS.index(low), METALS.index(high)):
+        cut = CUTS[level]
+        if cut == "tv1":
+            size, space, inner, outer = 0.42, 0.42, 0.1, 0.42
+        elif cut == "tv2":
+            size, space, inner, outer = 0.9, 1.06, 0.5, 0.5
+        else:
+            size, space, inner, outer = 0.19, 0.22, 0.05, 0.05
+        pitch = size + space
+        width = cols * pitch - space
+        height = rows * pitch - space
+        for i in range(cols):
+            for j in range(rows):
+                cx = x - width / 2 + size / 2 + i * pitch
+                cy = y - height / 2 + size / 2 + j * pitch
+                box(cell, cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+        if not pads:
+            continue
+        for metal, margin in ((METALS[level], inner), (METALS[level + 1], outer)):
+            pad_w, pad_h = width + 2 * margin, height + 2 * margin
+            if metal == "m1":
+                pad_w, pad_h = max(pad_w, 0.31), max(pad_h, 0.31)
+            elif metal == "tm1":
+                pad_w, pad_h = max(pad_w, 1.64), max(pad_h, 1.64)
+            elif metal == "tm2":
+                pad_w, pad_h = max(pad_w, 2.0), max(pad_h, 2.0)
+            elif metal not in (low, high):
+                pad_w, pad_h = max(pad_w, 0.39), max(pad_h, 0.39)
+            box(cell, metal, x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2, net)
+
+
+def polycon(cell, net, x, y):
+    box(cell, "poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(cell, "m1", x - 0.155, y - 0.155, x + 0.155, y + 0.155, net)
+
+
+def label(cell, metal, net, x, y, size=0.4):
+    box(cell, metal, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+    cell.shapes(pin_layer[metal]).insert(
+        db.Box(um(x - size / 2), um(y - size / 2), um(x + size / 2), um(y + size / 2)))
+    cell.shapes(pin_layer[metal]).insert(db.Text(net, db.Trans(um(x), um(y))))
+
+
+def place(cell, device, params, x, y, mirror=False):
+    key = (device, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(device, "SG13_dev", params).cell_index()
+    trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, um(x), um(y))
+    cell.insert(db.CellInstArray(pcells[key], trans))
+
+
+def fmt(value):
+    return f"{value:.4g}u"
+
+
+def mos(cell, kind, w, l, ng, x, y):
+    """Places a MOS PCell with its active's lower left corner at (x, y); gives column x and finger width."""
+    device = {"n": "nmos", "p": "pmos", "hv": "nmosHV"}[kind]
+    place(cell, device, {"w": fmt(w), "l": fmt(l), "ng": ng}, x, y)
+    pitch = l + 0.38 if kind != "hv" else l + 0.38
+    columns = [x + 0.15 + i * pitch for i in range(ng + 1)]
+    gates = [x + 0.34 + l / 2 + i * pitch for i in range(ng)]
+    return columns, gates, w / ng
+
+
+def ptap(cell, x1, x2, y):
+    """Substrate tie strip 0.78 um tall with its lower edge at y."""
+    place(cell, "ptap1", {"w": fmt(x2 - x1), "l": "0.78u"}, x1, y)
+    box(cell, "m1", x1 + 0.16, y + 0.09, x2 - 0.16, y + 0.69, "vss")
+
+
+def ring(cell, x1, y1, x2, y2):
+    """Substrate tie ring with its outer edge on the given box."""
+    ptap(cell, x1, x2, y1)
+    ptap(cell, x1, x2, y2 - 0.78)
+    place(cell, "ptap1", {"w": "0.78u", "l": fmt(y2 - y1 - 1.56)}, x1, y1 + 0.78)
+    place(cell, "ptap1", {"w": "0.78u", "l": fmt(y2 - y1 - 1.56)}, x2 - 0.78, y1 + 0.78)
+    box(cell, "m1", x1 + 0.09, y1 + 0.09, x1 + 0.69, y2 - 0.09, "vss")
+    box(cell, "m1", x2 - 0.69, y1 + 0.09, x2 - 0.09, y2 - 0.09, "vss")
+
+
+class Channel:
+    """Horizontal M3 tracks, one a net, reached by vertical M2 stubs."""
+
+    def __init__(self, cell, nets, top, pitch=0.8, width=0.4):
+        self.cell = cell
+        self.y = {net: top - i * pitch for i, net in enumerate(nets)}
+        self.width = width
+        self.span = {}
+        self.bottom = top - (len(nets) - 1) * pitch - width / 2
+
+    def stub(self, net, x, y, width=0.3, cols=1):
+        track = self.y[net]
+        vwire(self.cell, "m2", net, x, min(y, track), max(y, track), width)
+        via(self.cell, net, x, track, "m2", "m3", cols=cols)
+        self.reach(net, x)
+
+    def reach(self, net, x):
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+
+    def draw(self):
+        for net, (low, high) in self.span.items():
+            hwire(self.cell, "m3", net, low - 0.3, high + 0.3, self.y[net], self.width)
+
+
+def npn(cell, nx, x_left, y):
+    """Places an npn13G2 with its bounding box's left edge at x_left; gives emitter, base and collector x."""
+    origin = x_left + 3.35
+    place(cell, "npn13G2", {"Nx": nx}, origin, y)
+    centre = origin + 0.925 * (nx - 1)
+    return centre, centre - 1.2, centre + 1.2, origin + 5.2 + 1.85 * (nx - 2)
+
+
+def switch_pair(cell, channel_up, channel_down, w, l, x, top, drains, gates, source, kind="n"):
+    """Two single-finger switches sharing a source, drains up, source and gates down."""
+    columns, fingers, _ = mos(cell, kind, 2 * w, l, 2, x, top - w)
+    bottom = top - w
+    for column, net in zip((columns[0], columns[2]), drains):
+        vwire(cell, "m1", net, column, top - 0.1, top + 0.75, 0.16)
+        via(cell, net, column, top + 0.6, "m1", "m2")
+        channel_up.stub(net, column, top + 0.6)
+    extend = 0.18 if kind == "n" else 0.18
+    for side, (gate, net) in enumerate(zip(fingers, gates)):
+        pad = columns[0] - 0.75 if side == 0 else columns[2] + 0.75
+        box(cell, "poly", gate - l / 2, bottom - extend, gate + l / 2, bottom - 0.9)
+        box(cell, "poly", min(pad, gate) - 0.15, bottom - 0.9, max(pad, gate) + 0.15, bottom - 0.6)
+        polycon(cell, net, pad, bottom - 0.75)
+        via(cell, net, pad, bottom - 0.75, "m1", "m2")
+        channel_down.stub(net, pad, bottom - 0.75)
+    vwire(cell, "m1", source, columns[1], bottom + 0.1, bottom - 1.45, 0.16)
+    return columns, bottom
+
+
+
+def single(cell, kind, w, l, x, top, drain, gate, source, channel_up, channel_down, ng=1):
+    """One device with its drains up and its gate and sources down; gives its right edge."""
+    columns, fingers, _ = mos(cell, kind, w, l, ng, x, top - w / ng)
+    bottom = top - w / ng
+    for index, column in enumerate(columns):
+        if index % 2:
+            vwire(cell, "m1", drain, column, top - 0.1, top + 0.75, 0.16)
+            via(cell, drain, column, top + 0.6, "m1", "m2")
+            channel_up.stub(drain, column, top + 0.6)
+        else:
+            vwire(cell, "m1", source, column, bottom + 0.1, bottom - 1.45, 0.16)
+            via(cell, source, column, bottom - 1.3, "m1", "m2")
+            channel_down.stub(source, column, bottom - 1.3)
+    pad = columns[-1] + 0.65
+    for finger in fingers:
+        box(cell, "poly", finger - l / 2, bottom - 0.18, finger + l / 2, bottom - 0.9)
+    box(cell, "poly", fingers[0] - l / 2, bottom - 0.9, pad + 0.15, bottom - 0.6)
+    polycon(cell, gate, pad, bottom - 0.75)
+    via(cell, gate, pad, bottom - 0.75, "m1", "m2")
+    channel_down.stub(gate, pad, bottom - 0.75)
+    return pad + 0.5
+
+
+def inverter(cell, x, gap, wn, wp, net_in, net_out, channel, rail_low, rail_high):
+    """nmos below, pmos above a 1.2 um gap; input and output reach the channel below."""
+    mos(cell, "n", wn, 0.13, 1, x, gap - wn)
+    mos(cell, "p", wp, 0.13, 1, x, gap + 1.2)
+    box(cell, "poly", x + 0.34, gap + 0.1, x + 0.47, gap + 1.1)
+    middle = gap + 0.6
+    box(cell, "poly", x - 0.5, middle - 0.15, x + 0.47, middle + 0.15)
+    polycon(cell, net_in, x - 0.35, middle)
+    via(cell, net_in, x - 0.35, middle, "m1", "m2")
+    channel.stub(net_in, x - 0.35, middle)
+    vwire(cell, "m1", net_out, x + 0.66, gap - 0.1, gap + 1.3, 0.16)
+    hwire(cell, "m1", net_out, x + 0.66, x + 1.4, middle, 0.31)
+    via(cell, net_out, x + 1.25, middle, "m1", "m2")
+    channel.stub(net_out, x + 1.25, middle)
+    vwire(cell, "m1", "vss", x + 0.15, gap - wn + 0.1, rail_low, 0.16)
+    vwire(cell, "m1", "vdd_dig", x + 0.15, gap + 1.2 + wp - 0.1, rail_high, 0.16)
+    return x + 2.5
+
+
+def driver_row(cell, x, gap, stages, channel):
+    """Inverters between a substrate tie strip below and an n-well tie strip above."""
+    low = gap - max(wn for wn, _, _, _ in stages) - 0.6
+    high = gap + 1.2 + max(wp for _, wp, _, _ in stages) + 0.6
+    start = x - 1.0
+    for wn, wp, net_in, net_out in stages:
+        x = inverter(cell, x, gap, wn, wp, net_in, net_out, channel, low - 0.3, high + 0.3)
+    end = x - 0.5
+    ptap(cell, start - 1.2, end, low - 0.78)
+    place(cell, "ntap1", {"w": fmt(end + 1.2 - start), "l": "1u"}, start, high)
+    box(cell, "m1", start + 0.16, high + 0.03, end + 1.04, high + 0.97, "vdd_dig")
+    box(cell, "nwell", start - 0.24, gap + 1.2 - 0.31, end + 1.44, high + 1.24)
+    via(cell, "vss", start - 0.7, low - 0.39, "m1", "m2")
+    channel.stub("vss", start - 0.7, low - 0.39)
+    via(cell, "vdd_dig", end + 0.7, high + 0.5, "m1", "m2")
+    channel.stub("vdd_dig", end + 0.7, high + 0.5)
+    return end + 1.2
+
+
+def dac_plan():
+    """Net of every two-finger unit in the DAC array, row by row from the top.
+
+    Each bit's a-source fills part of the upper half and its b-source the mirrored places,
+    so every bit is centred on the array. Within the half, the bits are dealt out in
+    proportion to their weight, which interleaves them."""
+    rows, units = ARRAY_ROWS, ARRAY_UNITS
+    plan = [[None] * units for _ in range(rows)]
+
+    def mirror(r, u):
+        return rows - 1 - r, units - 1 - u
+
+    middle_row, middle_unit = rows // 2 - 1, units // 2 - 1
+    for r, u in ((middle_row, middle_unit), (middle_row, middle_unit + 1)):
+        plan[r][u] = "iref"
+        plan[mirror(r, u)[0]][mirror(r, u)[1]] = "iref"
+    plan[middle_row][middle_unit - 1] = "iref"
+    r, u = mirror(middle_row, middle_unit - 1)
+    plan[r][u] = "hsh"
+
+    counts = {f"s{k}": n for k, n in enumerate(BIT_UNITS)}
+    counts["hsh"] = (SHIFT_UNITS - 1) // 2
+    free = [(r, u) for r in range(rows // 2) for u in range(units) if plan[r][u] is None]
+    assert len(free) == sum(counts.values()), (len(free), sum(counts.values()))
+    dealt = {name: 0 for name in counts}
+    for index, (r, u) in enumerate(free):
+        share = {name: (index + 1) * n / len(free) - dealt[name] for name, n in counts.items()}
+        name = max(share, key=lambda key: (share[key], -counts[key]))
+        dealt[name] += 1
+        a, b = (name + "a", name + "b") if name.startswith("s") else (name, name)
+        plan[r][u] = a
+        mr, mu = mirror(r, u)
+        plan[mr][mu] = b
+    return plan
+
+
+def stack(cell, net, x, y, low, high):
+    via(cell, net, x, y, low, high)
+
+
+def draw_vga():
+    """One VGA, inner edge at x = 0, HBT emitters on y = 0; vga_i is its mirror image."""
+    cell = layout.create_cell("vga_layout")
+    edges = {}
+
+    # HBT row, inner side first, each pair centred in its group of four
+    hbts = [
+        (CROSSED_NX, "ca", "inn", "tx", False), (SIGNAL_NX, "ca", "inp", "ts", False),
+        (SIGNAL_NX, "cb", "inn", "ts", False), (CROSSED_NX, "cb", "inp", "tx", False),
+        (DUMMY_NX, "ca", "inp", "tda", False), (DUMMY_NX, "cb", "inp", "tdb", False),
+        (DUMMY_NX, "cb", "inn", "tdb", False), (DUMMY_NX, "ca", "inn", "tda", False),
+        (QUAD_NX, "outn", "qb0", "ca", True), (QUAD_NX, "outn", "qb1", "cb", True),
+        (QUAD_NX, "outp", "qb0", "cb", True), (QUAD_NX, "outp", "qb1", "ca", True),
+    ]
+    ring_left = 1.0
+    ring_bottom, ring_top = -3.33 - 0.5 - 0.78, 3.78 + 0.5 + 0.78
+    channel_a = Channel(cell, ["outp", "outn", "cb", "ca"], ring_top + 0.6 + 3 * 0.8)
+    channel_b = Channel(cell, ["inp", "inn", "qb0", "qb1", "vcc", "tx", "ts", "tda", "tdb"],
+                        ring_bottom - 0.6)
+    x = ring_left + 0.78 + 0.5
+    for nx, collector, base, emitter, emitter_up in hbts:
+        centre, base_x, collector_x, x_right = npn(cell, nx, x, 0.0)
+        via(cell, collector, collector_x, 1.24, "m1", "m2", cols=2)
+        channel_a.stub(collector, collector_x, 1.24, width=0.7, cols=2)
+        via(cell, base, base_x, -1.15, "m1", "m2", cols=2)
+        channel_b.stub(base, base_x, -1.15, width=0.7, cols=2)
+        (channel_a if emitter_up else channel_b).stub(emitter, centre, 0.0, width=0.6, cols=1)
+        x = x_right + 0.5
+    hbt_ring_right = x + 0.78
+    ring(cell, ring_left, ring_bottom, hbt_ring_right, ring_top)
+    for net in ("inp", "inn"):
+        channel_b.reach(net, 0.0)
+    for net in ("outp", "outn"):
+        channel_a.reach(net, 0.0)
+    edges["hbt_top"] = channel_a.y["outp"] + 0.5
+
+    # switch row, tops aligned under its own channel, which joins channel B on M4
+    channel_s = Channel(cell, ["qb0", "qb1", "vcc", "tx", "ts", "tda", "tdb"], channel_b.bottom - 0.8)
+    for i, net in enumerate(channel_s.y):
+        join = 24.0 + 9.0 * i
+        vwire(cell, "m4", net, join, channel_s.y[net] - 0.3, channel_b.y[net] + 0.3, 0.6)
+        via(cell, net, join, channel_s.y[net], "m3", "m4", cols=2)
+        via(cell, net, join, channel_b.y[net], "m3", "m4", cols=2)
+        channel_s.reach(net, join)
+        channel_b.reach(net, join)
+    top = channel_s.bottom - 1.2
+    tallest = max(SWITCH_W[-1], SHIFT_SWITCH_W)
+    channel_c_nets = ([f"m{k}t" for k in range(7)] + [f"m{k}b" for k in range(7)]
+                      + ["sgt", "sgb", "qc", "hx", "iref", "vss", "vdd_dig", "sign"]
+                      + [f"mag{k}" for k in range(7)])
+    channel_c = Channel(cell, channel_c_nets, top - tallest - 2.2, pitch=0.6, width=0.3)
+    sources = {}
+    x = 4.6
+    for drain in ("ts", "tda", "tdb"):
+        x = single(cell, "n", TRICKLE_W, UNIT_L, x, top, drain, "iref", "vss", channel_s, channel_c)
+    x = single_down(cell, TRICKLE_W, TRICKLE_X_L, x, top, "hx", "iref", "vss", channel_c) + 0.5
+    x = single(cell, "hv", CASCODE_W, CASCODE_L, x, top, "tx", "vdd_dig", "hx", channel_s, channel_c)
+    x += 0.8
+    for k, w in enumerate(SWITCH_W):
+        for half, dummy in (("a", "tda"), ("b", "tdb")):
+            columns, bottom = switch_pair(cell, channel_s, channel_c, w, SWITCH_L, x + 0.9, top,
+                                          ("ts", dummy), (f"m{k}t", f"m{k}b"), f"s{k}{half}")
+            stack(cell, f"s{k}{half}", columns[1], bottom - 1.3, "m1", "m4")
+            sources[f"s{k}{half}"] = (columns[1], bottom - 1.3)
+            x = columns[2] + 1.6
+            if w > 4:
+                island(cell, x + 0.2, top - w / 2, channel_c)
+                x += 1.6
+    x += 0.4
+    for upper in ("qb0", "qb1", "vcc"):
+        origin = top - 5.13
+        place(cell, "rppd", {"w": fmt(RQ_W), "l": fmt(RQ_L)}, x, origin)
+        via(cell, upper, x + 0.5, origin + 4.88, "m1", "m2")
+        channel_s.stub(upper, x + 0.5, origin + 4.88)
+        via(cell, "qc", x + 0.5, origin - 0.28, "m1", "m2")
+        channel_c.stub("qc", x + 0.5, origin - 0.28)
+        x += 2.4
+    x += 0.6
+    columns, bottom = switch_pair(cell, channel_s, channel_c, SHIFT_SWITCH_W, SHIFT_SWITCH_L, x + 0.9,
+                                  top, ("qb0", "qb1"), ("sgt", "sgb"), "hsh", kind="hv")
+    stack(cell, "hsh", columns[1], bottom - 1.3, "m1", "m4")
+    sources["hsh"] = (columns[1], bottom - 1.3)
+    x = columns[2] + 1.8
+    island(cell, x, top - SHIFT_SWITCH_W / 2, channel_c)
+    x += 2.4
+
+    # switch drivers
+    stages = [(INV_SIGN[0], INV_SIGN[1], "sign", "sgb"), (INV_SIGN[0], INV_SIGN[1], "sgb", "sgt")]
+    for k in range(7):
+        stages += [(INV_BIT[0], INV_BIT[1], f"mag{k}", f"m{k}b"),
+                   (INV_BIT[0], INV_BIT[1], f"m{k}b", f"m{k}t")]
+    drivers_left = x
+    x = driver_row(cell, x + 1.0, top - 7.5, stages, channel_c)
+
+    # quad base common-mode capacitor over the drivers
+    cap_x, cap_y = drivers_left + 2.0, top - 14.0
+    place(cell, "cmim", {"w": fmt(CQC), "l": fmt(CQC)}, cap_x, cap_y)
+    box(cell, "m5", cap_x + 5.0, cap_y + CQC, cap_x + 7.0, cap_y + CQC + 2.0, "vcc")
+    stack(cell, "vcc", cap_x + 6.0, cap_y + CQC + 1.2, "m4", "m5")
+    vwire(cell, "m4", "vcc", cap_x + 6.0, cap_y + CQC + 1.2, channel_s.y["vcc"], 0.6)
+    via(cell, "vcc", cap_x + 6.0, channel_s.y["vcc"], "m3", "m4", cols=2)
+    channel_s.reach("vcc", cap_x + 6.0)
+    box(cell, "tm1", cap_x + 5.0, cap_y + 1.0, cap_x + 7.0, cap_y - 3.0, "qc")
+    via(cell, "qc", cap_x + 6.0, cap_y - 2.0, "m5", "tm1")
+    stack(cell, "qc", cap_x + 6.0, cap_y - 2.0, "m4", "m5")
+    vwire(cell, "m4", "qc", cap_x + 6.0, cap_y - 2.0, channel_c.y["qc"], 0.6)
+    via(cell, "qc", cap_x + 6.0, channel_c.y["qc"], "m3", "m4", cols=2)
+    channel_c.reach("qc", cap_x + 6.0)
+
+    channel_d = draw_dac(cell, channel_c, sources, edges)
+
+    # supplies and control lines along the outer edge, down to the bottom edge
+    outer = max(x, hbt_ring_right, edges["array"][2]) + 1.5
+    bottom = channel_d.bottom - 2.0
+    edges["bottom"] = bottom
+    verticals = ["vss", "vdd_dig", "sign"] + [f"mag{k}" for k in range(7)] + ["vcc"]
+    edges["pins"] = {}
+    for i, net in enumerate(verticals):
+        vx = outer + i * 1.0
+        if net == "vcc":
+            vwire(cell, "m4", net, vx, channel_b.y[net] - 0.3, edges["hbt_top"] + 2.0, 0.6)
+            via(cell, net, vx, channel_b.y[net], "m3", "m4", cols=2)
+            channel_b.reach(net, vx)
+            edges["vcc"] = vx
+            continue
+        top_y = channel_c.y[net] + 0.3
+        if net == "vss":
+            ring_y = -3.33 - 0.5 - 0.78 + 0.39
+            top_y = ring_y + 0.3
+            stack(cell, "vss", hbt_ring_right - 0.39, ring_y, "m1", "m4")
+            hwire(cell, "m4", "vss", hbt_ring_right - 0.39, vx, ring_y, 0.6)
+        vwire(cell, "m4", net, vx, bottom, top_y, 0.6)
+        via(cell, net, vx, channel_c.y[net], "m3", "m4", cols=2)
+        channel_c.reach(net, vx)
+        if net in channel_d.y:
+            via(cell, net, vx, channel_d.y[net], "m3", "m4", cols=2)
+            channel_d.reach(net, vx)
+        edges["pins"][net] = vx
+
+    # iref and gain trim pins under channel D
+    for i, net in enumerate(["iref", "gtrim0", "gtrim1", "gtrim2"]):
+        vx = edges["array"][0] + 2.0 + i * 1.0 if net == "iref" else edges["gtrim_x"] + i * 1.0
+        vwire(cell, "m4", net, vx, bottom, channel_d.y[net] + 0.3, 0.6)
+        via(cell, net, vx, channel_d.y[net], "m3", "m4", cols=2)
+        channel_d.reach(net, vx)
+        edges["pins"][net] = vx
+
+    for channel in (channel_a, channel_b, channel_s, channel_c, channel_d):
+        channel.draw()
+    edges["outer"] = outer + len(verticals)
+    edges["channel_a"] = channel_a
+    edges["channel_b"] = channel_b
+    return cell, edges
+
+
+def single_down(cell, w, l, x, top, drain, gate, source, channel):
+    """One finger with drain, source and gate all taken down."""
+    columns, fingers, _ = mos(cell, "n", w, l, 1, x, top - w)
+    bottom = top - w
+    for column, net in zip(columns, (source, drain)):
+        vwire(cell, "m1", net, column, bottom + 0.1, bottom - 1.45, 0.16)
+        via(cell, net, column, bottom - 1.3, "m1", "m2")
+        channel.stub(net, column, bottom - 1.3)
+    pad = columns[1] + 0.65
+    box(cell, "poly", fingers[0] - l / 2, bottom - 0.18, fingers[0] + l / 2, bottom - 0.9)
+    box(cell, "poly", fingers[0] - l / 2, bottom - 0.9, pad + 0.15, bottom - 0.6)
+    polycon(cell, gate, pad, bottom - 0.75)
+    via(cell, gate, pad, bottom - 0.75, "m1", "m2")
+    channel.stub(gate, pad, bottom - 0.75)
+    return pad + 0.5
+
+
+def island(cell, x, y, channel):
+    """Substrate tie beside a tall device, taken to vss in the channel below."""
+    place(cell, "ptap1", {"w": "0.78u", "l": "2u"}, x, y - 1.0)
+    via(cell, "vss", x + 0.39, y, "m1", "m2")
+    channel.stub("vss", x + 0.39, y)
+
+
+def draw_dac(cell, channel_c, sources, edges):
+    """DAC array under channel C, then the trims and gain-trim drivers, then channel D."""
+    plan = dac_plan()
+    fingers = 2 * ARRAY_UNITS + 2
+    pitch = UNIT_L + 0.38
+    x0 = 4.0
+    x_end = x0 + fingers * pitch + 0.3
+    iref_x = x0 - 0.9
+    ring_left, ring_right = x0 - 2.6, x_end + 1.8
+    ring_top = channel_c.bottom - 0.8
+    channel_c.stub("vss", ring_left + 0.39, ring_top - 0.39)
+    via(cell, "vss", ring_left + 0.39, ring_top - 0.39, "m1", "m2")
+    track_top = ring_top - 0.78 - 0.4
+    lowest = {}
+    iref_vias = []
+    for r, row in enumerate(plan):
+        nets = sorted(set(row), key=lambda n: (n == "iref", n == "hsh", n))
+        y = track_top - (3.2 + 0.5 * (len(nets) - 1) + 0.125)
+        track = {net: y + 3.2 + 0.5 * i for i, net in enumerate(nets)}
+        mos(cell, "n", UNIT_W * fingers, UNIT_L, fingers, x0, y)
+        columns = [x0 + 0.15 + i * pitch for i in range(fingers + 1)]
+        gates = [x0 + 0.34 + UNIT_L / 2 + i * pitch for i in range(fingers)]
+
+        # sources and the tie strip
+        ptap(cell, ring_left + 0.78, ring_right - 0.78, y - 1.6)
+        for i in range(1, fingers + 1, 2):
+            vwire(cell, "m1", "vss", columns[i], y + 0.1, y - 1.0, 0.16)
+        vwire(cell, "m1", "vss", columns[0], y + 0.1, y - 1.0, 0.16)
+        vwire(cell, "m1", "vss", columns[-1], y + 0.1, y - 1.0, 0.16)
+
+        # edge dummies tied off, the rest on the iref bar
+        for i in (0, fingers - 1):
+            box(cell, "poly", gates[i] - UNIT_L / 2, y - 0.18, gates[i] + UNIT_L / 2, y - 0.7)
+            polycon(cell, "vss", gates[i], y - 0.5)
+            vwire(cell, "m1", "vss", gates[i], y - 0.5, y - 0.95, 0.31)
+        for i in range(1, fingers - 1):
+            box(cell, "poly", gates[i] - UNIT_L / 2, y + 1.5, gates[i] + UNIT_L / 2, y + 1.85)
+        box(cell, "poly", x0 - 1.3, y + 1.8, gates[fingers - 2] + UNIT_L / 2, y + 2.1)
+        polycon(cell, "iref", iref_x, y + 1.95)
+        via(cell, "iref", iref_x, y + 1.95, "m1", "m2")
+        iref_vias.append(y + 1.95)
+
+        # drains to the row's tracks
+        for u, net in enumerate(row):
+            column = columns[2 * u + 2]
+            vwire(cell, "m1", net, column, y + 1.3, y + 2.65, 0.16)
+            via(cell, net, column, y + 2.5, "m1", "m2")
+            vwire(cell, "m2", net, column, y + 2.4, track[net] + 0.15, 0.3)
+            via(cell, net, column, track[net], "m2", "m3", pads=False)
+        for net, ty in track.items():
+            hwire(cell, "m3", net, iref_x - 0.3, x_end, ty, 0.25)
+            if net == "iref":
+                via(cell, net, iref_x, ty, "m2", "m3", pads=False)
+            else:
+                via(cell, net, sources[net][0], ty, "m3", "m4", pads=False)
+                lowest[net] = ty
+        track_top = y - 1.6 - 0.3
+    ring_bottom = track_top - 0.78 - 0.2
+    ring(cell, ring_left, ring_bottom, ring_right, ring_top)
+
+    # sources of every bit and of the shift current, from the switch row down
+    for net, (x, y) in sources.items():
+        vwire(cell, "m4", net, x, lowest[net] - 0.15, y, 0.3)
+
+    # reference trims and their switches under the array
+    top = ring_bottom - 3.2
+    x = x0 + 1.0
+    trims = []
+    for k, ng in enumerate(TRIM_NG):
+        columns, gates, _ = mos(cell, "n", UNIT_W * ng, TRIM_L, ng, x, top - UNIT_W)
+        bottom = top - UNIT_W
+        for gate in gates:
+            box(cell, "poly", gate - TRIM_L / 2, top + 0.1, gate + TRIM_L / 2, top + 0.45)
+        box(cell, "poly", x - 1.3, top + 0.4, gates[-1] + TRIM_L / 2, top + 0.7)
+        polycon(cell, "iref", x - 0.9, top + 0.55)
+        vwire(cell, "m1", "iref", x - 0.9, top + 0.55, top + 1.35, 0.31)
+        hwire(cell, "m1", "iref", x - 1.06, columns[-2] + 0.08, top + 1.35, 0.3)
+        for i, column in enumerate(columns):
+            if i % 2:
+                vwire(cell, "m1", "iref", column, top - 0.1, top + 1.45, 0.16)
+            else:
+                vwire(cell, "m1", f"gsrc{k}", column, bottom + 0.1, bottom - 0.9, 0.16)
+        switch_x = columns[-1] + 1.0
+        s_columns, s_gates, _ = mos(cell, "n", TRIM_SWITCH_W, 0.13, 1, switch_x, bottom)
+        hwire(cell, "m1", f"gsrc{k}", columns[0] - 0.08, s_columns[0] + 0.08, bottom - 0.75, 0.3)
+        vwire(cell, "m1", f"gsrc{k}", s_columns[0], bottom + 0.1, bottom - 0.9, 0.16)
+        vwire(cell, "m1", "vss", s_columns[1], bottom + TRIM_SWITCH_W - 0.1, ring_bottom + 0.4, 0.16)
+        pad = s_columns[1] + 0.65
+        box(cell, "poly", s_gates[0] - 0.065, bottom - 0.18, s_gates[0] + 0.065, bottom - 0.9)
+        box(cell, "poly", s_gates[0] - 0.065, bottom - 0.9, pad + 0.15, bottom - 0.6)
+        polycon(cell, f"gt{k}b", pad, bottom - 0.75)
+        via(cell, f"gt{k}b", pad, bottom - 0.75, "m1", "m2")
+        trims.append((f"gt{k}b", pad, bottom - 0.75))
+        trims.append(("iref", x - 0.9, top + 1.35))
+        via(cell, "iref", x - 0.9, top + 1.35, "m1", "m2")
+        x = pad + 2.4
+    hwire(cell, "m1", "iref", iref_x - 0.15, x0 + 1.0 - 1.06, top + 1.35, 0.3)
+    via(cell, "iref", iref_x, top + 1.35, "m1", "m2")
+
+    # gain-trim drivers and channel D
+    gap = top - 3.0
+    channel_d = Channel(cell, ["iref", "vss", "vdd_dig", "gt0b", "gt1b", "gt2b",
+                               "gtrim0", "gtrim1", "gtrim2"], gap - 4.5, pitch=0.6, width=0.3)
+    for net, px, py in trims:
+        channel_d.stub(net, px, py)
+    stages = [(INV_BIT[0], INV_BIT[1], f"gtrim{k}", f"gt{k}b") for k in range(3)]
+    edges["gtrim_x"] = x + 1.0
+    driver_row(cell, x + 1.5, gap, stages, channel_d)
+    vwire(cell, "m2", "iref", iref_x, channel_c.y["iref"] + 0.15, channel_d.y["iref"] - 0.15, 0.3)
+    via(cell, "iref", iref_x, channel_c.y["iref"], "m2", "m3")
+    via(cell, "iref", iref_x, channel_d.y["iref"], "m2", "m3")
+    channel_c.reach("iref", iref_x)
+    channel_d.reach("iref", iref_x)
+    edges["array"] = (ring_left, ring_bottom, ring_right, ring_top)
+    edges["channel_d"] = channel_d
+    return channel_d
+
+
+def check_shorts():
+    """Fails on wires of two nets that touch or sit closer than the metal's spacing."""
+    space = {"m1": 0.18, "tm1": 1.64, "tm2": 2.0}
+    by_layer = {}
+    for cell_name, metal, net, (x1, y1, x2, y2) in wires:
+        by_layer.setdefault((cell_name, metal), {}).setdefault(net, db.Region()).insert(
+            db.Box(um(x1), um(y1), um(x2), um(y2)))
+    problems = []
+    for (cell_name, metal), nets in by_layer.items():
+        gap = um(space.get(metal, 0.21)) - 1
+        names = sorted(nets)
+        merged = {net: nets[net].merged() for net in names}
+        for i, net in enumerate(names):
+            grown = merged[net].sized(gap)
+            for other in names[i + 1:]:
+                hit = grown & merged[other]
+                if not hit.is_empty():
+                    problems.append(f"{cell_name} {metal}: {net} / {other} near {hit.bbox().to_dtype(0.001)}")
+    return problems
+
+
+def draw_load(top, channel_a, offset):
+    """Summing load on the axis above channel A, outputs and vcc leaving upward."""
+    y_outp, y_outn = channel_a.y["outp"], channel_a.y["outn"]
+    for net, y in (("outp", y_outp), ("outn", y_outn)):
+        hwire(top, "m3", net, -offset - 0.3, offset + 0.3, y, channel_a.width)
+    base = y_outp + 3.0
+    heads = {}
+    for i, net in enumerate(("outn", "outp")):
+        origin = base + i * 6.0
+        place(top, "rppd", {"w": fmt(LOAD_W), "l": fmt(LOAD_L)}, -LOAD_W / 2, origin)
+        heads[net] = (origin - 0.28, origin + LOAD_L + 0.43)
+    top_edge = base + 6.0 + LOAD_L + 8.0
+    rail = top_edge - 4.0
+    for net, x, y in (("outn", -2.0, y_outn), ("outp", 2.0, y_outp)):
+        vwire(top, "m4", net, x, y - 0.3, top_edge, 0.6)
+        via(top, net, x, y, "m3", "m4", cols=2)
+        stack(top, net, x, heads[net][0], "m1", "m4")
+        label(top, "m4", net, x, top_edge - 0.3, 0.6)
+    for net in ("outn", "outp"):
+        x = -3.2 if net == "outn" else 3.2
+        stack(top, "vcc", x, heads[net][1], "m1", "m4")
+        vwire(top, "m4", "vcc", x, heads[net][1] - 0.3, rail + 2.0, 0.6)
+        stack(top, "vcc", x, rail + 2.0, "m4", "tm1")
+    return rail, top_edge
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
+    vga, edges = draw_vga()
+    top = layout.create_cell("core")
+    offset = 30.0
+    top.insert(db.CellInstArray(vga.cell_index(), db.Trans(db.Trans.R0, um(offset), 0)))
+    top.insert(db.CellInstArray(vga.cell_index(), db.Trans(db.Trans.M90, um(-offset), 0)))
+    rail, top_edge = draw_load(top, edges["channel_a"], offset)
+
+    # vcc rail on top, vss and vdd_dig rails along the bottom edge
+    width = offset + edges["outer"] + 2.0
+    box(top, "tm1", -width, rail, width, rail + 4.0, "vcc")
+    label(top, "tm1", "vcc", -width + 1.0, rail + 2.0, 1.64)
+    bottom = edges["bottom"]
+    edge = bottom - 10.0
+    box(top, "tm1", -width, bottom - 6.0, width, bottom - 2.0, "vss")
+    label(top, "tm1", "vss", -width + 1.0, bottom - 4.0, 1.64)
+    box(top, "m5", -width, bottom - 9.0, width, bottom - 7.0, "vdd_dig")
+    label(top, "m5", "vdd_dig", -width + 0.5, bottom - 8.0, 0.8)
+
+    for side, prefix in ((1, "q"), (-1, "i")):
+        vx = side * (offset + edges["vcc"])
+        vwire(top, "m4", "vcc", vx, edges["hbt_top"], rail + 2.0, 0.6)
+        stack(top, "vcc", vx, rail + 2.0, "m4", "tm1")
+        for net, x in edges["pins"].items():
+            gx = side * (offset + x)
+            if net == "vss" or (prefix == "i" and net in ("gtrim0", "gtrim1")):
+                vwire(top, "m4", "vss", gx, bottom - 4.0, bottom, 0.6)
+                stack(top, "vss", gx, bottom - 4.0, "m4", "tm1")
+            elif net == "vdd_dig" or (prefix == "i" and net == "gtrim2"):
+                vwire(top, "m4", "vdd_dig", gx, bottom - 8.0, bottom, 0.6)
+                via(top, "vdd_dig", gx, bottom - 8.0, "m4", "m5", cols=2, rows=2)
+            else:
+                name = {"sign": f"{prefix}_sign", "iref": f"iref_{prefix}"}.get(net, net)
+                if net.startswith("mag"):
+                    name = f"{prefix}_{net}"
+                vwire(top, "m4", name, gx, edge, bottom, 0.6)
+                label(top, "m4", name, gx, edge + 0.3, 0.6)
+
+    if os.environ.get("CORE_OPEN_INPUTS"):
+        channel_b = edges["channel_b"]
+        for side, names in ((1, ("qp", "qn")), (-1, ("ip", "in"))):
+            for net, name in zip(("inp", "inn"), names):
+                label(top, "m3", name, side * offset, channel_b.y[net], 0.4)
+
+    problems = check_shorts()
+    for line in problems:
+        print("short:", line)
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    layout.write(out)
+    if problems:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
