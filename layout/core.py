@@ -38,7 +38,7 @@ LOAD_W, LOAD_L = 8.0, 2.45
 
 POLY_R_W, POLY_R_L = 4.0, 0.65
 POLY_C_FIRST = 8.97
-POLY_C_SECOND = 6.13
+POLY_C_SECOND = 5.64
 TRIM_C = [3.12, 4.29, 5.97, 8.42]
 TRIM_SW_W = [3.05, 6.10, 12.20, 24.40]
 TRIM_SW_NG = [1, 2, 4, 8]
@@ -178,20 +178,24 @@ class Channel:
         self.width = width
         self.span = {}
         self.bottom = top - (len(nets) - 1) * pitch - width / 2
+        self.xs = []
 
-    def stub(self, net, x, y, width=0.3, cols=1):
-        track = self.y[net]
+    def stub(self, key, x, y, width=0.3, cols=1):
+        """A net's second track is keyed 'net@tag'."""
+        net = key.split("@")[0]
+        track = self.y[key]
+        self.xs.append(x)
         vwire(self.cell, "m2", net, x, min(y, track), max(y, track), width)
         via(self.cell, net, x, track, "m2", "m3", cols=cols)
-        self.reach(net, x)
+        self.reach(key, x)
 
     def reach(self, net, x):
         low, high = self.span.get(net, (x, x))
         self.span[net] = (min(low, x), max(high, x))
 
     def draw(self):
-        for net, (low, high) in self.span.items():
-            hwire(self.cell, "m3", net, low - 0.3, high + 0.3, self.y[net], self.width)
+        for key, (low, high) in self.span.items():
+            hwire(self.cell, "m3", key.split("@")[0], low - 0.3, high + 0.3, self.y[key], self.width)
 
 
 def npn(cell, nx, x_left, y):
@@ -621,6 +625,165 @@ def draw_dac(cell, channel_c, sources, edges):
     return channel_d
 
 
+def resistor(cell, w, l, x, near_y, net_near, net_far, channel, channel_above):
+    """Straight rppd; the head at near_y faces the channel, the far head reaches it beside the body."""
+    if channel_above:
+        origin = near_y - l - 0.28
+        far_y = origin - 0.28
+    else:
+        origin = near_y + 0.28
+        far_y = origin + l + 0.28
+    place(cell, "rppd", {"w": fmt(w), "l": fmt(l)}, x, origin)
+    via(cell, net_near.split("@")[0], x + w / 2, near_y, "m1", "m2")
+    channel.stub(net_near, x + w / 2, near_y, width=0.26)
+    box(cell, "m1", x + w - 0.1, far_y - 0.15, x + w + 0.8, far_y + 0.15, net_far.split("@")[0])
+    via(cell, net_far.split("@")[0], x + w + 0.6, far_y, "m1", "m2")
+    channel.stub(net_far, x + w + 0.6, far_y, width=0.26)
+    return [x + w / 2, x + w + 0.6]
+
+
+def trim_switch(cell, w, ng, x, top, net_s, net_g, net_d, channel):
+    """Trim switch with every column and the gate taken down; gives its stub positions."""
+    columns, fingers, finger_w = mos(cell, "n", w, 0.13, ng, x, top - w / ng)
+    bottom = top - finger_w
+    xs = []
+    for i, column in enumerate(columns):
+        net = net_s if i % 2 == 0 else net_d
+        vwire(cell, "m1", net, column, bottom + 0.1, bottom - 0.9, 0.16)
+        via(cell, net, column, bottom - 0.75, "m1", "m2")
+        channel.stub(net, column, bottom - 0.75, width=0.26)
+        xs.append(column)
+    for finger in fingers:
+        box(cell, "poly", finger - 0.065, top + 0.1, finger + 0.065, top + 0.45)
+    pad = columns[-1] + 0.7
+    box(cell, "poly", fingers[0] - 0.065, top + 0.4, pad + 0.15, top + 0.7)
+    polycon(cell, net_g, pad, top + 0.55)
+    via(cell, net_g, pad, top + 0.55, "m1", "m2")
+    channel.stub(net_g, pad, top + 0.55, width=0.26)
+    xs.append(pad)
+    return pad + 0.7, xs
+
+
+ARMS = {  # output: cap top net, resistor source net, trim control
+    "ip": ("mid4", "mid1", "trimp"), "in": ("mid2", "mid3", "trimp"),
+    "qp": ("mid1", "mid2", "trimn"), "qn": ("mid3", "mid4", "trimn"),
+}
+
+
+def draw_polyphase(half, y_top, bases, ends):
+    """Polyphase network between the VGAs: switches and trim drivers, one channel, resistors, MIMs above."""
+    cell = layout.create_cell("polyphase_layout")
+    left, right = -half, half
+    shared = [f"{arm}{t}{k}" for arm in ARMS for k in range(4) for t in "sd"] + ["vss"]
+    nets = [f"{p}{k}" for p in ("ptrim", "trimn", "trimp") for k in range(4)] + ["vdd_dig"]
+    nets += [f"{arm}g{k}" for arm in ARMS for k in range(4)] + shared + [net + "@r" for net in shared]
+    nets += ["inp", "inn", "mid1", "mid2", "mid3", "mid4", "ip", "in", "qp", "qn"]
+    row_s = y_top - 2.5
+    channel = Channel(cell, nets, row_s - TRIM_RG_L - 3.0, pitch=0.5, width=0.25)
+
+    # substrate tie along the top, trim drivers, switches, gate resistors
+    ptap(cell, left, right, row_s + 1.2)
+    via(cell, "vss", left + 0.6, row_s + 1.59, "m1", "m2")
+    channel.stub("vss", left + 0.6, row_s + 1.59, width=0.26)
+    stages = []
+    for k in range(4):
+        stages += [(TRIM_INV[0], TRIM_INV[1], f"ptrim{k}", f"trimn{k}"),
+                   (TRIM_INV[0], TRIM_INV[1], f"trimn{k}", f"trimp{k}")]
+    x = driver_row(cell, left + 3.0, row_s - 5.5, stages, channel) + 1.5
+    for arm in ARMS:
+        for k in range(4):
+            x, _ = trim_switch(cell, TRIM_SW_W[k], TRIM_SW_NG[k], x + 0.6, row_s - 1.0,
+                               f"{arm}s{k}", f"{arm}g{k}", f"{arm}d{k}", channel)
+    x += 0.5
+    for arm, (_, _, control) in ARMS.items():
+        for k in range(4):
+            resistor(cell, TRIM_R_W, TRIM_RG_L, x, row_s - TRIM_RG_L - 0.41, f"{control}{k}",
+                     f"{arm}g{k}", channel, channel_above=False)
+            x += TRIM_R_W + 1.5
+    assert x < right, (x, right)
+
+    # resistors under the channel, on the second tracks of the nets they share
+    head = channel.bottom - 1.2
+    x = left + 1.0
+    resistors = [(POLY_R_W, POLY_R_L, "inp", "mid1"), (POLY_R_W, POLY_R_L, "inp", "mid2"),
+                 (POLY_R_W, POLY_R_L, "inn", "mid3"), (POLY_R_W, POLY_R_L, "inn", "mid4"),
+                 (POLY_R_W, POLY_R_L, "mid1", "ip"), (POLY_R_W, POLY_R_L, "mid2", "qp"),
+                 (POLY_R_W, POLY_R_L, "mid3", "in"), (POLY_R_W, POLY_R_L, "mid4", "qn")]
+    for arm in ARMS:
+        for k in range(4):
+            resistors += [(TRIM_R_W, TRIM_R_L, f"{arm}s{k}@r", "vss@r"),
+                          (TRIM_R_W, TRIM_R_L, f"{arm}d{k}@r", "vss@r")]
+    for w, l, near, far in resistors:
+        resistor(cell, w, l, x, head, near, far, channel, channel_above=True)
+        x += w + 1.5
+    assert x < right, (x, right)
+
+    # MIMs in rows over the channel, each plate dropped on M4 to its tracks
+    caps = [(POLY_C_FIRST, "inn", "mid1"), (POLY_C_FIRST, "inp", "mid2"), (POLY_C_FIRST, "inp", "mid3"),
+            (POLY_C_FIRST, "inn", "mid4")]
+    for arm, (cap_top, _, _) in ARMS.items():
+        caps.append((POLY_C_SECOND, cap_top, arm))
+        for k in range(4):
+            caps += [(TRIM_C[k], cap_top, f"{arm}s{k}@r"), (TRIM_C[k], f"{arm}d{k}@r", arm)]
+    caps.sort(key=lambda cap: cap[0])
+    drops = []
+
+    def drop(x_low, x_high, y, key):
+        ty = channel.y[key]
+        low, high = min(y, ty) - 1.0, max(y, ty) + 1.0
+        x = x_low
+        while any(abs(x - u) < 0.65 and low < b and a < high for u, a, b in drops):
+            x += 0.05
+        assert x <= x_high, (key, x_low, x_high)
+        drops.append((x, low, high))
+        net = key.split("@")[0]
+        vwire(cell, "m4", net, x, min(y, ty) - 0.15, max(y, ty) + 0.15, 0.3)
+        via(cell, net, x, ty, "m3", "m4")
+        channel.reach(key, x)
+        return x
+
+
+    y = channel.bottom - 4.0
+    x = left + 1.0
+    row_height = 0.0
+    for size, top_net, bottom_net in caps:
+        if x + size + 2.0 > right:
+            y -= row_height + 5.0
+            x, row_height = left + 1.0, 0.0
+        row_height = max(row_height, size + 2.0)
+        place(cell, "cmim", {"w": fmt(size), "l": fmt(size)}, x, y - size)
+        box(cell, "m5", x + 0.3, y - size - 2.0, x + size - 0.3, y - size, bottom_net.split("@")[0])
+        xb = drop(x + 0.6, x + size - 0.6, y - size - 1.4, bottom_net)
+        stack(cell, bottom_net.split("@")[0], xb, y - size - 1.4, "m4", "m5")
+        top_name = top_net.split("@")[0]
+        box(cell, "tm1", x + 0.33, y - 1.0, x + size - 0.33, y + 2.6, top_name)
+        xt = drop(x + 0.6, x + size - 0.6, y + 1.8, top_net)
+        via(cell, top_name, xt, y + 1.8, "m5", "tm1")
+        stack(cell, top_name, xt, y + 1.8, "m4", "m5")
+        x += size + 2.0
+    assert y - row_height > -150.0, y
+    for net in shared:
+        x = drop(left + 0.5, right, channel.y[net], net + "@r")
+        via(cell, net, x, channel.y[net], "m3", "m4")
+        channel.reach(net, x)
+
+    # outputs up to the VGAs' base lines, inputs and trim codes from the bottom edge
+    for net, vx, edge in (("ip", left - 1.5, -1), ("in", left - 2.5, -1), ("qp", right + 1.5, 1),
+                          ("qn", right + 2.5, 1)):
+        y_base, x_base = bases[net]
+        vwire(cell, "m4", net, vx, channel.y[net] - 0.3, y_base + 0.3, 0.6)
+        via(cell, net, vx, channel.y[net], "m3", "m4", cols=2)
+        via(cell, net, vx, y_base, "m3", "m4", cols=2)
+        hwire(cell, "m3", net, min(vx, x_base), max(vx, x_base), y_base, 0.4)
+        channel.reach(net, vx)
+    pins = {}
+    for net, px in (("inp", -1.5), ("inn", 1.5), ("ptrim0", -9.0), ("ptrim1", -6.0), ("ptrim2", 6.0),
+                    ("ptrim3", 9.0), ("vss", left + 2.0), ("vdd_dig", right - 6.0)):
+        pins[net] = drop(px, right, ends[net], net + "@r" if net == "vss" else net)
+    channel.draw()
+    return cell, pins
+
+
 def check_shorts():
     """Fails on wires of two nets that touch or sit closer than the metal's spacing."""
     space = {"m1": 0.18, "tm1": 1.64, "tm2": 2.0}
@@ -672,7 +835,7 @@ def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
     vga, edges = draw_vga()
     top = layout.create_cell("core")
-    offset = 30.0
+    offset = 68.0
     top.insert(db.CellInstArray(vga.cell_index(), db.Trans(db.Trans.R0, um(offset), 0)))
     top.insert(db.CellInstArray(vga.cell_index(), db.Trans(db.Trans.M90, um(-offset), 0)))
     rail, top_edge = draw_load(top, edges["channel_a"], offset)
@@ -707,11 +870,21 @@ def main():
                 vwire(top, "m4", name, gx, edge, bottom, 0.6)
                 label(top, "m4", name, gx, edge + 0.3, 0.6)
 
-    if os.environ.get("CORE_OPEN_INPUTS"):
-        channel_b = edges["channel_b"]
-        for side, names in ((1, ("qp", "qn")), (-1, ("ip", "in"))):
-            for net, name in zip(("inp", "inn"), names):
-                label(top, "m3", name, side * offset, channel_b.y[net], 0.4)
+    # polyphase network between the VGAs
+    channel_b = edges["channel_b"]
+    bases = {"ip": (channel_b.y["inp"], -offset), "in": (channel_b.y["inn"], -offset),
+             "qp": (channel_b.y["inp"], offset), "qn": (channel_b.y["inn"], offset)}
+    ends = {net: edge for net in ("inp", "inn", "ptrim0", "ptrim1", "ptrim2", "ptrim3")}
+    ends.update({"vss": bottom - 4.0, "vdd_dig": bottom - 8.0})
+    polyphase, pins = draw_polyphase(offset - 4.0, channel_b.y["inn"] - 2.0, bases, ends)
+    top.insert(db.CellInstArray(polyphase.cell_index(), db.Trans()))
+    for net, px in pins.items():
+        if net == "vss":
+            stack(top, "vss", px, bottom - 4.0, "m4", "tm1")
+        elif net == "vdd_dig":
+            via(top, "vdd_dig", px, bottom - 8.0, "m4", "m5", cols=2, rows=2)
+        else:
+            label(top, "m4", net, px, edge + 0.15, 0.3)
 
     problems = check_shorts()
     for line in problems:
