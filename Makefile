@@ -3,10 +3,11 @@ CONFIG := signoff/vilvec.toml
 BENCHES := states null compression function bias_loop startup
 CORNER ?= ss
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 corner_name = $(if $(filter ss slow_cold,$(1)),slow_cold,$(if $(filter ff fast_hot,$(1)),fast_hot,$(if $(filter tt typ,$(1)),typ,$(error CORNER must be tt, ss or ff))))
 
-.PHONY: typ corners test rom trim layout model datasheet
+.PHONY: typ corners test rom trim layout layout-gds model datasheet
 
 typ:
 	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typ --samples 0 || status=1; done; exit $$status
@@ -14,7 +15,7 @@ typ:
 corners:
 	signoff run $(CONFIG) --only spec
 
-test:
+test: layout-gds
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -30,6 +31,14 @@ rom:
 trim:
 	signoff sim $(CONFIG) trim --corner $(call corner_name,$(CORNER))
 
-layout model datasheet:
+# drawn core: the script writes the GDS and its picture, then the drawn checks run
+layout-gds:
+	$(PYTHON_EXE) layout/core.py build/layout/core.gds
+
+layout:
+	$(PYTHON_EXE) layout/core.py build/layout/core.gds doc/core_layout.png
+	signoff run signoff/core.toml --only drc,lvs,pex
+
+model datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1

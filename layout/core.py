@@ -5,7 +5,8 @@ import sys
 
 import klayout.db as db
 
-kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+kit = PDK_ROOT + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
@@ -831,8 +832,20 @@ def draw_load(top, channel_a, offset):
     return rail, top_edge
 
 
+def picture(gds, png):
+    """Small PNG of the finished layout for the README."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(os.path.abspath(gds), 0)
+    view.load_layer_props(PDK_ROOT + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(os.path.abspath(png), 900, 900)
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
+    png = sys.argv[2] if len(sys.argv) > 2 else None
     vga, edges = draw_vga()
     top = layout.create_cell("core")
     offset = 68.0
@@ -893,6 +906,8 @@ def main():
     layout.write(out)
     if problems:
         sys.exit(1)
+    if png:
+        picture(out, png)
 
 
 if __name__ == "__main__":
