@@ -175,7 +175,10 @@ class Channel:
 
     def __init__(self, cell, nets, top, pitch=0.8, width=0.4):
         self.cell = cell
-        self.y = {net: top - i * pitch for i, net in enumerate(nets)}
+        self.y = {}
+        for i, entry in enumerate(nets):
+            for net in (entry if isinstance(entry, tuple) else (entry,)):
+                self.y[net] = top - i * pitch
         self.width = width
         self.span = {}
         self.bottom = top - (len(nets) - 1) * pitch - width / 2
@@ -334,19 +337,20 @@ def draw_vga():
     cell = layout.create_cell("vga_layout")
     edges = {}
 
-    # HBT row, inner side first, each pair centred in its group of four
+    # HBT row from the inner side: signal and crossed pairs, quad, dummies; each pair centred in its group
     hbts = [
         (CROSSED_NX, "ca", "inn", "tx", False), (SIGNAL_NX, "ca", "inp", "ts", False),
         (SIGNAL_NX, "cb", "inn", "ts", False), (CROSSED_NX, "cb", "inp", "tx", False),
-        (DUMMY_NX, "ca", "inp", "tda", False), (DUMMY_NX, "cb", "inp", "tdb", False),
-        (DUMMY_NX, "cb", "inn", "tdb", False), (DUMMY_NX, "ca", "inn", "tda", False),
         (QUAD_NX, "outn", "qb0", "ca", True), (QUAD_NX, "outn", "qb1", "cb", True),
         (QUAD_NX, "outp", "qb0", "cb", True), (QUAD_NX, "outp", "qb1", "ca", True),
+        (DUMMY_NX, "ca", "inp", "tda", False), (DUMMY_NX, "cb", "inp", "tdb", False),
+        (DUMMY_NX, "cb", "inn", "tdb", False), (DUMMY_NX, "ca", "inn", "tda", False),
     ]
     ring_left = 1.0
     ring_bottom, ring_top = -3.33 - 0.5 - 0.78, 3.78 + 0.5 + 0.78
-    channel_a = Channel(cell, ["outp", "outn", "cb", "ca"], ring_top + 0.6 + 3 * 0.8)
-    channel_b = Channel(cell, ["inp", "inn", "qb0", "qb1", "vcc", "tx", "ts", "tda", "tdb"],
+    # The output and base lines of a pair are kept apart, with vcc between the base lines.
+    channel_a = Channel(cell, ["outp", "ca", "cb", "outn"], ring_top + 0.6 + 3 * 0.8)
+    channel_b = Channel(cell, ["inp", "vcc", "inn", "qb0", "qb1", "tx", "ts", "tda", "tdb"],
                         ring_bottom - 0.6)
     x = ring_left + 0.78 + 0.5
     for nx, collector, base, emitter, emitter_up in hbts:
@@ -359,7 +363,7 @@ def draw_vga():
         x = x_right + 0.5
     hbt_ring_right = x + 0.78
     ring(cell, ring_left, ring_bottom, hbt_ring_right, ring_top)
-    for net in ("inp", "inn"):
+    for net in ("inp", "inn", "vcc"):
         channel_b.reach(net, 0.0)
     for net in ("outp", "outn"):
         channel_a.reach(net, 0.0)
@@ -667,66 +671,70 @@ def trim_switch(cell, w, ng, x, top, net_s, net_g, net_d, channel):
 
 ARMS = {  # output: cap top net, resistor source net, trim control
     "ip": ("mid4", "mid1", "trimp"), "in": ("mid2", "mid3", "trimp"),
-    "qp": ("mid1", "mid2", "trimn"), "qn": ("mid3", "mid4", "trimn"),
+    "qn": ("mid3", "mid4", "trimn"), "qp": ("mid1", "mid2", "trimn"),
 }
 
 
 def draw_polyphase(half, y_top, bases, ends):
-    """Polyphase network between the VGAs: switches and trim drivers, one channel, resistors, MIMs above."""
+    """Polyphase network between the VGAs, one arm a quarter, the first stage and trim drivers in the middle.
+
+    Switches and gate resistors sit above one channel, the other resistors below it and the MIMs
+    below those. An arm's own nets stay inside its quarter, so the four arms share their tracks."""
     cell = layout.create_cell("polyphase_layout")
     left, right = -half, half
-    shared = [f"{arm}{t}{k}" for arm in ARMS for k in range(4) for t in "sd"] + ["vss"]
+    middle = 26.0
+    quarter = (2 * half - middle) / 4
+    spans = {"ip": (left, left + quarter), "in": (left + quarter, left + 2 * quarter),
+             "qn": (middle / 2, middle / 2 + quarter), "qp": (middle / 2 + quarter, right)}
+    local = lambda name: tuple(f"{arm}{name}" for arm in ARMS)  # noqa: E731
     nets = [f"{p}{k}" for p in ("ptrim", "trimn", "trimp") for k in range(4)] + ["vdd_dig"]
-    nets += [f"{arm}g{k}" for arm in ARMS for k in range(4)] + shared + [net + "@r" for net in shared]
-    nets += ["inp", "inn", "mid1", "mid2", "mid3", "mid4", "ip", "in", "qp", "qn"]
+    nets += [local(f"g{k}") for k in range(4)] + [local(f"{t}{k}") for k in range(4) for t in "sd"] + ["vss"]
+    nets += [local(f"{t}{k}@r") for k in range(4) for t in "sd"] + ["vss@r", "mid1", "mid2", "mid3", "mid4"]
+    nets += ["inp", "inn", tuple(ARMS)]
     row_s = y_top - 2.5
-    channel = Channel(cell, nets, row_s - TRIM_RG_L - 3.0, pitch=0.5, width=0.25)
+    channel = Channel(cell, nets, row_s - TRIM_RG_L - 3.0, pitch=0.5, width=0.29)
 
-    # substrate tie along the top, trim drivers, switches, gate resistors
+    # substrate tie along the top
     ptap(cell, left, right, row_s + 1.2)
     via(cell, "vss", left + 0.6, row_s + 1.59, "m1", "m2")
     channel.stub("vss", left + 0.6, row_s + 1.59, width=0.26)
+
+    # trim drivers in the middle, each arm's switches and gate resistors in its quarter
     stages = []
     for k in range(4):
         stages += [(TRIM_INV[0], TRIM_INV[1], f"ptrim{k}", f"trimn{k}"),
                    (TRIM_INV[0], TRIM_INV[1], f"trimn{k}", f"trimp{k}")]
-    x = driver_row(cell, left + 3.0, row_s - 5.5, stages, channel) + 1.5
-    for arm in ARMS:
+    end = driver_row(cell, -middle / 2 + 2.0, row_s - 5.5, stages, channel)
+    assert end < middle / 2, end
+    for arm, (_, _, control) in ARMS.items():
+        x = spans[arm][0] + 0.6
         for k in range(4):
             x, _ = trim_switch(cell, TRIM_SW_W[k], TRIM_SW_NG[k], x + 0.6, row_s - 1.0,
                                f"{arm}s{k}", f"{arm}g{k}", f"{arm}d{k}", channel)
-    x += 0.5
-    for arm, (_, _, control) in ARMS.items():
+        x += 0.3
         for k in range(4):
             resistor(cell, TRIM_R_W, TRIM_RG_L, x, row_s - TRIM_RG_L - 0.41, f"{control}{k}",
                      f"{arm}g{k}", channel, channel_above=False)
             x += TRIM_R_W + 1.5
-    assert x < right, (x, right)
+        assert x < spans[arm][1] + 0.5, (arm, x, spans[arm])
 
     # resistors under the channel, on the second tracks of the nets they share
     head = channel.bottom - 1.2
-    x = left + 1.0
-    resistors = [(POLY_R_W, POLY_R_L, "inp", "mid1"), (POLY_R_W, POLY_R_L, "inp", "mid2"),
-                 (POLY_R_W, POLY_R_L, "inn", "mid3"), (POLY_R_W, POLY_R_L, "inn", "mid4"),
-                 (POLY_R_W, POLY_R_L, "mid1", "ip"), (POLY_R_W, POLY_R_L, "mid2", "qp"),
-                 (POLY_R_W, POLY_R_L, "mid3", "in"), (POLY_R_W, POLY_R_L, "mid4", "qn")]
-    for arm in ARMS:
+    x = -middle / 2 + 1.5
+    for near, far in (("inp", "mid1"), ("inp", "mid2"), ("inn", "mid3"), ("inn", "mid4")):
+        resistor(cell, POLY_R_W, POLY_R_L, x, head, near, far, channel, channel_above=True)
+        x += POLY_R_W + 1.5
+    for arm, (_, source, _) in ARMS.items():
+        x = spans[arm][0] + 1.0
+        resistor(cell, POLY_R_W, POLY_R_L, x, head, arm, source, channel, channel_above=True)
+        x += POLY_R_W + 1.8
         for k in range(4):
-            resistors += [(TRIM_R_W, TRIM_R_L, f"{arm}s{k}@r", "vss@r"),
-                          (TRIM_R_W, TRIM_R_L, f"{arm}d{k}@r", "vss@r")]
-    for w, l, near, far in resistors:
-        resistor(cell, w, l, x, head, near, far, channel, channel_above=True)
-        x += w + 1.5
-    assert x < right, (x, right)
+            for terminal in "sd":
+                resistor(cell, TRIM_R_W, TRIM_R_L, x, head, f"{arm}{terminal}{k}@r", "vss@r", channel,
+                         channel_above=True)
+                x += TRIM_R_W + 1.5
+        assert x < spans[arm][1] + 0.5, (arm, x, spans[arm])
 
-    # MIMs in rows over the channel, each plate dropped on M4 to its tracks
-    caps = [(POLY_C_FIRST, "inn", "mid1"), (POLY_C_FIRST, "inp", "mid2"), (POLY_C_FIRST, "inp", "mid3"),
-            (POLY_C_FIRST, "inn", "mid4")]
-    for arm, (cap_top, _, _) in ARMS.items():
-        caps.append((POLY_C_SECOND, cap_top, arm))
-        for k in range(4):
-            caps += [(TRIM_C[k], cap_top, f"{arm}s{k}@r"), (TRIM_C[k], f"{arm}d{k}@r", arm)]
-    caps.sort(key=lambda cap: cap[0])
     drops = []
 
     def drop(x_low, x_high, y, key):
@@ -743,46 +751,61 @@ def draw_polyphase(half, y_top, bases, ends):
         channel.reach(key, x)
         return x
 
+    # MIMs of each arm under its quarter, each plate dropped on M4 to its track
+    groups = {"first": ((-middle / 2, middle / 2), [(POLY_C_FIRST, "inn", "mid1"), (POLY_C_FIRST, "inp", "mid2"),
+                                                  (POLY_C_FIRST, "inp", "mid3"), (POLY_C_FIRST, "inn", "mid4")])}
+    for arm, (cap_top, _, _) in ARMS.items():
+        caps = [(POLY_C_SECOND, cap_top, arm)]
+        for k in range(4):
+            caps += [(TRIM_C[k], cap_top, f"{arm}s{k}@r"), (TRIM_C[k], f"{arm}d{k}@r", arm)]
+        groups[arm] = (spans[arm], sorted(caps, key=lambda cap: cap[0]))
+    lowest = 0.0
+    for name, ((x_low, x_high), caps) in groups.items():
+        y = channel.bottom - 14.0
+        x = x_low + 1.0
+        row_height = 0.0
+        for size, top_net, bottom_net in caps:
+            if x + size + 1.0 > x_high:
+                y -= row_height + 5.0
+                x, row_height = x_low + 1.0, 0.0
+            row_height = max(row_height, size + 2.0)
+            bottom_name, top_name = bottom_net.split("@")[0], top_net.split("@")[0]
+            place(cell, "cmim", {"w": fmt(size), "l": fmt(size)}, x, y - size)
+            box(cell, "m5", x + 0.3, y - size - 2.0, x + size - 0.3, y - size, bottom_name)
+            xb = drop(x + 0.6, x + size - 0.6, y - size - 1.4, bottom_net)
+            stack(cell, bottom_name, xb, y - size - 1.4, "m4", "m5")
+            box(cell, "tm1", x + 0.33, y - 1.0, x + size - 0.33, y + 2.6, top_name)
+            xt = drop(x + 0.6, x + size - 0.6, y + 1.8, top_net)
+            via(cell, top_name, xt, y + 1.8, "m5", "tm1")
+            stack(cell, top_name, xt, y + 1.8, "m4", "m5")
+            x += size + 2.0
+        lowest = min(lowest, y - row_height)
 
-    y = channel.bottom - 4.0
-    x = left + 1.0
-    row_height = 0.0
-    for size, top_net, bottom_net in caps:
-        if x + size + 2.0 > right:
-            y -= row_height + 5.0
-            x, row_height = left + 1.0, 0.0
-        row_height = max(row_height, size + 2.0)
-        place(cell, "cmim", {"w": fmt(size), "l": fmt(size)}, x, y - size)
-        box(cell, "m5", x + 0.3, y - size - 2.0, x + size - 0.3, y - size, bottom_net.split("@")[0])
-        xb = drop(x + 0.6, x + size - 0.6, y - size - 1.4, bottom_net)
-        stack(cell, bottom_net.split("@")[0], xb, y - size - 1.4, "m4", "m5")
-        top_name = top_net.split("@")[0]
-        box(cell, "tm1", x + 0.33, y - 1.0, x + size - 0.33, y + 2.6, top_name)
-        xt = drop(x + 0.6, x + size - 0.6, y + 1.8, top_net)
-        via(cell, top_name, xt, y + 1.8, "m5", "tm1")
-        stack(cell, top_name, xt, y + 1.8, "m4", "m5")
-        x += size + 2.0
-    assert y - row_height > -150.0, y
-    for net in shared:
-        x = drop(left + 0.5, right, channel.y[net], net + "@r")
-        via(cell, net, x, channel.y[net], "m3", "m4")
-        channel.reach(net, x)
+    # each arm's shared nets joined to their second tracks inside its quarter
+    for arm in ARMS:
+        for k in range(4):
+            for terminal in "sd":
+                net = f"{arm}{terminal}{k}"
+                x = drop(spans[arm][0] + 0.5, spans[arm][1], channel.y[net], net + "@r")
+                via(cell, net, x, channel.y[net], "m3", "m4")
+                channel.reach(net, x)
+    x = drop(-middle / 2, middle / 2, channel.y["vss"], "vss@r")
+    via(cell, "vss", x, channel.y["vss"], "m3", "m4")
+    channel.reach("vss", x)
 
-    # outputs up to the VGAs' base lines, inputs and trim codes from the bottom edge
-    for net, vx, edge in (("ip", left - 1.5, -1), ("in", left - 2.5, -1), ("qp", right + 1.5, 1),
-                          ("qn", right + 2.5, 1)):
+    # outputs up to the VGAs' base lines, both of a pair from the boundary of their quarters
+    for net, vx in (("ip", spans["ip"][1] - 1.2), ("in", spans["in"][0] + 1.2),
+                    ("qn", spans["qn"][1] - 1.2), ("qp", spans["qp"][0] + 1.2)):
         y_base, x_base = bases[net]
-        vwire(cell, "m4", net, vx, channel.y[net] - 0.3, y_base + 0.3, 0.6)
-        via(cell, net, vx, channel.y[net], "m3", "m4", cols=2)
-        via(cell, net, vx, y_base, "m3", "m4", cols=2)
-        hwire(cell, "m3", net, min(vx, x_base), max(vx, x_base), y_base, 0.4)
-        channel.reach(net, vx)
+        vx = drop(vx - 2.0, vx + 2.0, y_base, net)
+        via(cell, net, vx, y_base, "m3", "m4")
+        hwire(cell, "m3", net, min(vx, x_base) - 0.2, max(vx, x_base) + 0.2, y_base, 0.4)
     pins = {}
     for net, px in (("inp", -1.5), ("inn", 1.5), ("ptrim0", -9.0), ("ptrim1", -6.0), ("ptrim2", 6.0),
-                    ("ptrim3", 9.0), ("vss", left + 2.0), ("vdd_dig", right - 6.0)):
+                    ("ptrim3", 9.0), ("vss", -middle / 2 + 1.0), ("vdd_dig", middle / 2 - 4.0)):
         pins[net] = drop(px, right, ends[net], net + "@r" if net == "vss" else net)
     channel.draw()
-    return cell, pins
+    return cell, pins, lowest
 
 
 def check_shorts():
@@ -889,13 +912,13 @@ def main():
              "qp": (channel_b.y["inp"], offset), "qn": (channel_b.y["inn"], offset)}
     ends = {net: edge for net in ("inp", "inn", "ptrim0", "ptrim1", "ptrim2", "ptrim3")}
     ends.update({"vss": bottom - 4.0, "vdd_dig": bottom - 8.0})
-    polyphase, pins = draw_polyphase(offset - 4.0, channel_b.y["inn"] - 2.0, bases, ends)
+    polyphase, pins, _ = draw_polyphase(offset - 4.0, channel_b.y["inn"] - 2.0, bases, ends)
     top.insert(db.CellInstArray(polyphase.cell_index(), db.Trans()))
     for net, px in pins.items():
         if net == "vss":
             stack(top, "vss", px, bottom - 4.0, "m4", "tm1")
         elif net == "vdd_dig":
-            via(top, "vdd_dig", px, bottom - 8.0, "m4", "m5", cols=2, rows=2)
+            via(top, "vdd_dig", px, bottom - 8.0, "m4", "m5", rows=2)
         else:
             label(top, "m4", net, px, edge + 0.15, 0.3)
 
