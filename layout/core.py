@@ -177,7 +177,7 @@ class Channel:
         self.cell = cell
         self.y = {}
         for i, entry in enumerate(nets):
-            for net in (entry if isinstance(entry, tuple) else (entry,)):
+            for net in (entry if isinstance(entry, tuple) else (entry,) if entry else ()):
                 self.y[net] = top - i * pitch
         self.width = width
         self.span = {}
@@ -348,9 +348,9 @@ def draw_vga():
     ]
     ring_left = 1.0
     ring_bottom, ring_top = -3.33 - 0.5 - 0.78, 3.78 + 0.5 + 0.78
-    # The output and base lines of a pair are kept apart, with vcc between the base lines.
-    channel_a = Channel(cell, ["outp", "ca", "cb", "outn"], ring_top + 0.6 + 3 * 0.8)
-    channel_b = Channel(cell, ["inp", "vcc", "inn", "qb0", "qb1", "tx", "ts", "tda", "tdb"],
+    # Empty tracks keep the output and base lines apart from each other and from the rest.
+    channel_a = Channel(cell, ["outp", None, "ca", "cb", None, "outn"], ring_top + 0.6 + 5 * 0.8)
+    channel_b = Channel(cell, ["inp", None, "inn", None, "qb0", "qb1", "vcc", "tx", "ts", "tda", "tdb"],
                         ring_bottom - 0.6)
     x = ring_left + 0.78 + 0.5
     for nx, collector, base, emitter, emitter_up in hbts:
@@ -363,7 +363,7 @@ def draw_vga():
         x = x_right + 0.5
     hbt_ring_right = x + 0.78
     ring(cell, ring_left, ring_bottom, hbt_ring_right, ring_top)
-    for net in ("inp", "inn", "vcc"):
+    for net in ("inp", "inn"):
         channel_b.reach(net, 0.0)
     for net in ("outp", "outn"):
         channel_a.reach(net, 0.0)
