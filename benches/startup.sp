@@ -1,58 +1,30 @@
 startup: bias start-up on supply ramps of 1 us and 100 us, both supply orders
 
-* four copies on their own ramps, whose dc values give the operating point they must reach
-vcc_fast_vcc_first vcc_fast_vcc_first 0 dc {vdd} pwl(0 0 0.1u 0 1.1u {vdd})
-vdig_fast_vcc_first vdig_fast_vcc_first 0 dc {vdd_dig} pwl(0 0 1.1u 0 2.1u {vdd_dig})
-rdig_fast_vcc_first vdig_fast_vcc_first 0 10k
-vcc_fast_dig_first vcc_fast_dig_first 0 dc {vdd} pwl(0 0 1.1u 0 2.1u {vdd})
-vdig_fast_dig_first vdig_fast_dig_first 0 dc {vdd_dig} pwl(0 0 0.1u 0 1.1u {vdd_dig})
-rdig_fast_dig_first vdig_fast_dig_first 0 10k
-vcc_slow_vcc_first vcc_slow_vcc_first 0 dc {vdd} pwl(0 0 0.1u 0 100.1u {vdd})
-vdig_slow_vcc_first vdig_slow_vcc_first 0 dc {vdd_dig} pwl(0 0 100.1u 0 200.1u {vdd_dig})
-rdig_slow_vcc_first vdig_slow_vcc_first 0 10k
-vcc_slow_dig_first vcc_slow_dig_first 0 dc {vdd} pwl(0 0 100.1u 0 200.1u {vdd})
-vdig_slow_dig_first vdig_slow_dig_first 0 dc {vdd_dig} pwl(0 0 0.1u 0 100.1u {vdd_dig})
-rdig_slow_dig_first vdig_slow_dig_first 0 10k
+* two copies, vcc first and vdd_dig first; the dc values give the operating point they must reach
+vcc_vcc_first vcc_vcc_first 0 dc {vdd} pwl(0 0 0.1u 0 1.1u {vdd})
+vdig_vcc_first vdig_vcc_first 0 dc {vdd_dig} pwl(0 0 1.1u 0 2.1u {vdd_dig})
+rdig_vcc_first vdig_vcc_first 0 10k
+vcc_dig_first vcc_dig_first 0 dc {vdd} pwl(0 0 1.1u 0 2.1u {vdd})
+vdig_dig_first vdig_dig_first 0 dc {vdd_dig} pwl(0 0 0.1u 0 1.1u {vdd_dig})
+rdig_dig_first vdig_dig_first 0 10k
 
-xbias_fast_vcc_first ib_inbuf_fast_vcc_first ib_vga_i_fast_vcc_first ib_vga_q_fast_vcc_first ib_driver_fast_vcc_first vcc_fast_vcc_first 0 bias
-vsense_inbuf_fast_vcc_first ib_inbuf_fast_vcc_first sink_inbuf_fast_vcc_first 0
-xsink_inbuf_fast_vcc_first sink_inbuf_fast_vcc_first sink_inbuf_fast_vcc_first 0 0 npn13G2 Nx=1
-vsense_vga_i_fast_vcc_first ib_vga_i_fast_vcc_first sink_vga_i_fast_vcc_first 0
-xsink_vga_i_fast_vcc_first sink_vga_i_fast_vcc_first sink_vga_i_fast_vcc_first 0 0 npn13G2 Nx=1
-vsense_vga_q_fast_vcc_first ib_vga_q_fast_vcc_first sink_vga_q_fast_vcc_first 0
-xsink_vga_q_fast_vcc_first sink_vga_q_fast_vcc_first sink_vga_q_fast_vcc_first 0 0 npn13G2 Nx=1
-vsense_driver_fast_vcc_first ib_driver_fast_vcc_first sink_driver_fast_vcc_first 0
-xsink_driver_fast_vcc_first sink_driver_fast_vcc_first sink_driver_fast_vcc_first 0 0 npn13G2 Nx=1
+* each copy is the bias with its real loads: input buffer, core at full scale and driver
+.subckt loaded vcc vdig vss
+xbias ib_inbuf ib_vga_i ib_vga_q ib_driver vcc vss bias
+vsense_inbuf ib_inbuf load_inbuf 0
+vsense_vga_i ib_vga_i load_vga_i 0
+vsense_vga_q ib_vga_q load_vga_q 0
+vsense_driver ib_driver load_driver 0
+xinbuf rf_p rf_n buf_p buf_n load_inbuf vcc vss inbuf
+xcore buf_p buf_n sum_p sum_n vss vdig vdig vdig vdig vdig vdig vdig
++ vss vdig vdig vdig vdig vdig vdig vdig vss vss vss vdig vss vss vdig
++ load_vga_i load_vga_q vcc vdig vss core
+xdriver sum_p sum_n out_p out_n load_driver vcc vss driver
+rload out_p out_n 100
+.ends loaded
 
-xbias_fast_dig_first ib_inbuf_fast_dig_first ib_vga_i_fast_dig_first ib_vga_q_fast_dig_first ib_driver_fast_dig_first vcc_fast_dig_first 0 bias
-vsense_inbuf_fast_dig_first ib_inbuf_fast_dig_first sink_inbuf_fast_dig_first 0
-xsink_inbuf_fast_dig_first sink_inbuf_fast_dig_first sink_inbuf_fast_dig_first 0 0 npn13G2 Nx=1
-vsense_vga_i_fast_dig_first ib_vga_i_fast_dig_first sink_vga_i_fast_dig_first 0
-xsink_vga_i_fast_dig_first sink_vga_i_fast_dig_first sink_vga_i_fast_dig_first 0 0 npn13G2 Nx=1
-vsense_vga_q_fast_dig_first ib_vga_q_fast_dig_first sink_vga_q_fast_dig_first 0
-xsink_vga_q_fast_dig_first sink_vga_q_fast_dig_first sink_vga_q_fast_dig_first 0 0 npn13G2 Nx=1
-vsense_driver_fast_dig_first ib_driver_fast_dig_first sink_driver_fast_dig_first 0
-xsink_driver_fast_dig_first sink_driver_fast_dig_first sink_driver_fast_dig_first 0 0 npn13G2 Nx=1
-
-xbias_slow_vcc_first ib_inbuf_slow_vcc_first ib_vga_i_slow_vcc_first ib_vga_q_slow_vcc_first ib_driver_slow_vcc_first vcc_slow_vcc_first 0 bias
-vsense_inbuf_slow_vcc_first ib_inbuf_slow_vcc_first sink_inbuf_slow_vcc_first 0
-xsink_inbuf_slow_vcc_first sink_inbuf_slow_vcc_first sink_inbuf_slow_vcc_first 0 0 npn13G2 Nx=1
-vsense_vga_i_slow_vcc_first ib_vga_i_slow_vcc_first sink_vga_i_slow_vcc_first 0
-xsink_vga_i_slow_vcc_first sink_vga_i_slow_vcc_first sink_vga_i_slow_vcc_first 0 0 npn13G2 Nx=1
-vsense_vga_q_slow_vcc_first ib_vga_q_slow_vcc_first sink_vga_q_slow_vcc_first 0
-xsink_vga_q_slow_vcc_first sink_vga_q_slow_vcc_first sink_vga_q_slow_vcc_first 0 0 npn13G2 Nx=1
-vsense_driver_slow_vcc_first ib_driver_slow_vcc_first sink_driver_slow_vcc_first 0
-xsink_driver_slow_vcc_first sink_driver_slow_vcc_first sink_driver_slow_vcc_first 0 0 npn13G2 Nx=1
-
-xbias_slow_dig_first ib_inbuf_slow_dig_first ib_vga_i_slow_dig_first ib_vga_q_slow_dig_first ib_driver_slow_dig_first vcc_slow_dig_first 0 bias
-vsense_inbuf_slow_dig_first ib_inbuf_slow_dig_first sink_inbuf_slow_dig_first 0
-xsink_inbuf_slow_dig_first sink_inbuf_slow_dig_first sink_inbuf_slow_dig_first 0 0 npn13G2 Nx=1
-vsense_vga_i_slow_dig_first ib_vga_i_slow_dig_first sink_vga_i_slow_dig_first 0
-xsink_vga_i_slow_dig_first sink_vga_i_slow_dig_first sink_vga_i_slow_dig_first 0 0 npn13G2 Nx=1
-vsense_vga_q_slow_dig_first ib_vga_q_slow_dig_first sink_vga_q_slow_dig_first 0
-xsink_vga_q_slow_dig_first sink_vga_q_slow_dig_first sink_vga_q_slow_dig_first 0 0 npn13G2 Nx=1
-vsense_driver_slow_dig_first ib_driver_slow_dig_first sink_driver_slow_dig_first 0
-xsink_driver_slow_dig_first sink_driver_slow_dig_first sink_driver_slow_dig_first 0 0 npn13G2 Nx=1
+xvcc_first vcc_vcc_first vdig_vcc_first 0 loaded
+xdig_first vcc_dig_first vdig_dig_first 0 loaded
 
 * temperature for the design values
 btemp temperature 0 v = temper
@@ -62,66 +34,92 @@ rtemp temperature 0 1meg
 .options method=gear reltol=1e-4
 
 .control
-save v(temperature)
-foreach copy fast_vcc_first fast_dig_first slow_vcc_first slow_dig_first
+save v(temperature) v(vcc_vcc_first) v(vdig_vcc_first)
+foreach copy vcc_first dig_first
   foreach output inbuf vga_i vga_q driver
-    save vsense_{$output}_{$copy}#branch
+    save v.x{$copy}.vsense_{$output}#branch
   end
 end
 
 * intended currents: the operating point at full supply, which must also sit near the design values
 op
 set op_plot = $curplot
+let vdd_full = v(vcc_vcc_first)
+let vdig_full = v(vdig_vcc_first)
+set vdd_full = "$&vdd_full"
+set vdig_full = "$&vdig_full"
 let good = 0
 let ptat = 100e-6*(v(temperature) + 273.15)/300.15
-foreach output inbuf vga_i vga_q
-  let value_ua = 1e6*vsense_{$output}_fast_vcc_first#branch
+foreach output vga_i vga_q
+  let value_ua = 1e6*v.xvcc_first.vsense_{$output}#branch
   echo "final_{$output}_ua = $&value_ua"
-  foreach copy fast_vcc_first fast_dig_first slow_vcc_first slow_dig_first
+  foreach copy vcc_first dig_first
     let pass = 0
-    let pass = abs(vsense_{$output}_{$copy}#branch - ptat) lt 0.3*ptat
+    let pass = abs(v.x{$copy}.vsense_{$output}#branch - ptat) lt 0.3*ptat
     let good = good + pass
   end
 end
-let value_ua = 1e6*vsense_driver_fast_vcc_first#branch
-echo "final_driver_ua = $&value_ua"
-foreach copy fast_vcc_first fast_dig_first slow_vcc_first slow_dig_first
-  let pass = 0
-  let pass = abs(vsense_driver_{$copy}#branch - 200e-6) lt 0.3*200e-6
-  let good = good + pass
+set flat_design = ( 100e-6 200e-6 )
+let index = 0
+foreach output inbuf driver
+  let index = index + 1
+  let design = $flat_design[$&index]
+  let value_ua = 1e6*v.xvcc_first.vsense_{$output}#branch
+  echo "final_{$output}_ua = $&value_ua"
+  foreach copy vcc_first dig_first
+    let pass = 0
+    let pass = abs(v.x{$copy}.vsense_{$output}#branch - design) lt 0.3*design
+    let good = good + pass
+  end
 end
-set good_op = "$&good"
 
 * ramps: settling from vcc at 95%, and the final current against the operating point
-* A 20 ns step stalls Q1's self-heating node at -40 C as the core turns on, so the step is held at 10 ns.
-tran 10n 215u 0 10n
-let good = $good_op
-let last = length(time) - 1
-let settle_worst = 0
-set starts = ( 1.05u 2.05u 95.1u 195.1u )
-let index = 0
-foreach copy fast_vcc_first fast_dig_first slow_vcc_first slow_dig_first
-  let index = index + 1
-  set start = $starts[$&index]
-  foreach output inbuf vga_i vga_q driver
-    let current = 0
-    let final = 0
-    let current = vsense_{$output}_{$copy}#branch
-    let final = current[last]
-    let outside = abs(current - final) gt 0.02*abs(final)
-    let settle = vecmax(time*outside) - $start
-    if settle > settle_worst
-      let settle_worst = settle
-    end
-    let intended = {$op_plot}.vsense_{$output}_{$copy}#branch
-    let pass = 0
-    let pass = abs(final - intended) lt 0.05*abs(intended)
-    let good = good + pass
+* The 1 us ramps run first (ramp 1), then the same copies on 100 us ramps (ramp 2).
+* A 20 ns step stalls Q1's self-heating node at -40 C as the core turns on, so the
+* fast ramps keep a 10 ns step. The slow ramps take 50 ns, which is 0.05% of a ramp.
+set good_now = "$&good"
+set settle_now = 0
+foreach ramp 1 2
+  if $ramp = 2
+    alter @vcc_vcc_first[pwl] = [ 0 0 0.1u 0 100.1u $vdd_full ]
+    alter @vdig_vcc_first[pwl] = [ 0 0 100.1u 0 200.1u $vdig_full ]
+    alter @vcc_dig_first[pwl] = [ 0 0 100.1u 0 200.1u $vdd_full ]
+    alter @vdig_dig_first[pwl] = [ 0 0 0.1u 0 100.1u $vdig_full ]
+    tran 50n 215u 0 50n
+    set starts = ( 95.1u 195.1u )
+  else
+    tran 10n 8u 0 10n
+    set starts = ( 1.05u 2.05u )
   end
+  let good = $good_now
+  let settle_worst = $settle_now
+  let last = length(time) - 1
+  let index = 0
+  foreach copy vcc_first dig_first
+    let index = index + 1
+    set start = $starts[$&index]
+    foreach output inbuf vga_i vga_q driver
+      let current = 0
+      let final = 0
+      let current = v.x{$copy}.vsense_{$output}#branch
+      let final = current[last]
+      let outside = abs(current - final) gt 0.02*abs(final)
+      let settle = vecmax(time*outside) - $start
+      if settle > settle_worst
+        let settle_worst = settle
+      end
+      let intended = {$op_plot}.v.x{$copy}.vsense_{$output}#branch
+      let pass = 0
+      let pass = abs(final - intended) lt 0.05*abs(intended)
+      let good = good + pass
+    end
+  end
+  set good_now = "$&good"
+  set settle_now = "$&settle_worst"
 end
 
 * any comparison lost to a failed run counts as a dead start
-let bias_start_ok = good eq 32
+let bias_start_ok = good eq 24
 let settle_us = 1e6*settle_worst
 if bias_start_ok = 0
   let settle_us = 1000

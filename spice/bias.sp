@@ -3,52 +3,74 @@
 * core with its loop open between the amplifier output and the mirror gates
 .subckt bias_core ib_inbuf ib_vga_i ib_vga_q ib_driver amp_out gate vcc vss
 
-* core mirror, 76 uA a branch at 27 C, L = 2 um for matching to the outputs
-xp1 top_a gate vcc vcc sg13_hv_pmos w=70u l=2u ng=2 ad=10.5p as=10.5p pd=71u ps=71u
-xp2 top_b gate vcc vcc sg13_hv_pmos w=70u l=2u ng=2 ad=10.5p as=10.5p pd=71u ps=71u
+* core mirror, 25 uA a branch at 27 C
+* Every copy of gate is 3.2 um of width a uA at L = 2 um. Large devices hold the branch
+* ratio to about 0.5%, because a branch error lands on the PTAT voltage.
+xp1 node_a gate vcc vcc sg13_hv_pmos w=80u l=2u ng=8 ad=12p as=12p pd=85.4u ps=85.4u
+xp2 node_b gate vcc vcc sg13_hv_pmos w=80u l=2u ng=8 ad=12p as=12p pd=85.4u ps=85.4u
 
-* 0.6 V level shift lifts the amplifier inputs above its NMOS tail headroom
-xrta top_a node_a vss rppd w=1u l=30.6u
-xrtb top_b node_b vss rppd w=1u l=30.6u
-
-* PTAT pair, 1:8 area, 25 uA at 27 C
-xq1 node_a node_a vss vss npn13G2 Nx=1
-xq2 node_b node_b emit_b vss npn13G2 Nx=8
+* PTAT pair, 1:8 area
+* Each side is eight separate devices, because the kit draws a 10% area error for every
+* npn13G2 whatever its size, and eight of them average it down to 3.5%.
+xq1a node_a node_a vss vss npn13G2 Nx=1
+xq1b node_a node_a vss vss npn13G2 Nx=1
+xq1c node_a node_a vss vss npn13G2 Nx=1
+xq1d node_a node_a vss vss npn13G2 Nx=1
+xq1e node_a node_a vss vss npn13G2 Nx=1
+xq1f node_a node_a vss vss npn13G2 Nx=1
+xq1g node_a node_a vss vss npn13G2 Nx=1
+xq1h node_a node_a vss vss npn13G2 Nx=1
+xq2a node_b node_b emit_b vss npn13G2 Nx=8
+xq2b node_b node_b emit_b vss npn13G2 Nx=8
+xq2c node_b node_b emit_b vss npn13G2 Nx=8
+xq2d node_b node_b emit_b vss npn13G2 Nx=8
+xq2e node_b node_b emit_b vss npn13G2 Nx=8
+xq2f node_b node_b emit_b vss npn13G2 Nx=8
+xq2g node_b node_b emit_b vss npn13G2 Nx=8
+xq2h node_b node_b emit_b vss npn13G2 Nx=8
 xrptat emit_b vss vss rppd w=2u l=16.4u
 
-* Vbe/R legs, equal on both sides, make the branch current flat over temperature
-xrva node_a vss vss rppd w=1u l=57u
-xrvb node_b vss vss rppd w=1u l=57u
+* level shift to the amplifier, PMOS followers that carry no core current
+xpfa shift_a node_a vss vcc sg13_hv_pmos w=80u l=2u ng=8 ad=12p as=12p pd=85.4u ps=85.4u
+xpfb shift_b node_b vss vcc sg13_hv_pmos w=80u l=2u ng=8 ad=12p as=12p pd=85.4u ps=85.4u
+xpsa shift_a gate vcc vcc sg13_hv_pmos w=32u l=2u ng=4 ad=4.8p as=4.8p pd=35u ps=35u
+xpsb shift_b gate vcc vcc sg13_hv_pmos w=32u l=2u ng=4 ad=4.8p as=4.8p pd=35u ps=35u
 
-* error amplifier, 10 uA a side
-xm1 amp_diode top_b amp_tail vss sg13_hv_nmos w=20u l=1u ng=2 ad=3p as=3p pd=21u ps=21u
-xm2 amp_out top_a amp_tail vss sg13_hv_nmos w=20u l=1u ng=2 ad=3p as=3p pd=21u ps=21u
-xm3 amp_diode amp_diode vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
-xm4 amp_out amp_diode vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+* error amplifier, 5 uA a side
+xm1 amp_diode shift_b amp_tail vss sg13_hv_nmos w=80u l=4u ng=4 ad=12p as=12p pd=84u ps=84u
+xm2 amp_out shift_a amp_tail vss sg13_hv_nmos w=80u l=4u ng=4 ad=12p as=12p pd=84u ps=84u
+xm3 amp_diode amp_diode vcc vcc sg13_hv_pmos w=20u l=4u ng=2 ad=3p as=3p pd=21u ps=21u
+xm4 amp_out amp_diode vcc vcc sg13_hv_pmos w=20u l=4u ng=2 ad=3p as=3p pd=21u ps=21u
 xm5 amp_tail tail_gate vss vss sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 xm6 tail_gate tail_gate vss vss sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
-xp4 tail_gate gate vcc vcc sg13_hv_pmos w=20u l=2u ng=1 ad=6p as=6p pd=40.6u ps=40.6u
+* The tail is fed from vcc, not from the mirror gates: a gate-fed tail outran the
+* loads when the gates fell and latched the core at full current.
+xrtail vcc tail_gate vss rhigh w=0.5u l=66u
 
 * dominant pole on the mirror gates, 1.9 pF
 xccomp vcc gate cap_cmim w=36u l=36u
 
-* PTAT outputs, 100 uA at 27 C, copied from Q1 by an Nx=4 device
-xqm ptat_c node_a vss vss npn13G2 Nx=4
+* PTAT outputs, 100 uA at 27 C
+xp6 ib_vga_i gate vcc vcc sg13_hv_pmos w=312u l=2u ng=32 ad=46.8p as=46.8p pd=331.8u ps=331.8u
+xp7 ib_vga_q gate vcc vcc sg13_hv_pmos w=312u l=2u ng=32 ad=46.8p as=46.8p pd=331.8u ps=331.8u
 
-* 4 kohm holds Vce of the copy below 1.5 V at 2.625 V
-xrcm ptat_d ptat_c vss rppd w=1u l=15.2u
-xp3 ptat_d ptat_d vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ad=15p as=15p pd=102u ps=102u
-xp5 ib_inbuf ptat_d vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ad=15p as=15p pd=102u ps=102u
-xp6 ib_vga_i ptat_d vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ad=15p as=15p pd=102u ps=102u
-xp7 ib_vga_q ptat_d vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ad=15p as=15p pd=102u ps=102u
+* Vbe/R current: the follower xmv holds vbe_r at the Vbe of xq3, which xpq feeds with a PTAT current
+xpq q3_collector gate vcc vcc sg13_hv_pmos w=32u l=2u ng=4 ad=4.8p as=4.8p pd=35u ps=35u
+xq3 q3_collector vbe_r vss vss npn13G2 Nx=1
+xmv vbe_drain q3_collector vbe_r vss sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xrv vbe_r vss vss rppd w=1u l=87u
+xcq q3_collector vss cap_cmim w=15u l=15u
+xpv vbe_drain vbe_drain vcc vcc sg13_hv_pmos w=48u l=2u ng=4 ad=7.2p as=7.2p pd=51u ps=51u
 
-* flat output, 200 uA (2.4 times a core branch)
-xp8 ib_driver gate vcc vcc sg13_hv_pmos w=184u l=2u ng=8 ad=28p as=28p pd=188u ps=188u
+* flat outputs, PTAT plus Vbe/R, 100 uA and 200 uA
+xp5a ib_inbuf gate vcc vcc sg13_hv_pmos w=104u l=2u ng=16 ad=15.6p as=15.6p pd=114.2u ps=114.2u
+xp5b ib_inbuf vbe_drain vcc vcc sg13_hv_pmos w=98u l=2u ng=8 ad=14.7p as=14.7p pd=103.4u ps=103.4u
+xp8a ib_driver gate vcc vcc sg13_hv_pmos w=208u l=2u ng=32 ad=31.2p as=31.2p pd=227.8u ps=227.8u
+xp8b ib_driver vbe_drain vcc vcc sg13_hv_pmos w=196u l=2u ng=16 ad=29.4p as=29.4p pd=206.2u ps=206.2u
 
-* start-up: kick rises unless the PTAT copy carries current, and then pulls the mirror gates down
+* start-up: kick rises unless the core mirror carries current, and then pulls the mirror gates down
 * The long pull-up and pull-down draw about 1 uA against the 10 uA detector copy.
-* Sensing Q1 current rather than a node voltage also rejects the state where Q1 and Q2 are off and only the Vbe/R legs conduct.
-xpdet detect ptat_d vcc vcc sg13_hv_pmos w=10u l=2u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xpdet detect gate vcc vcc sg13_hv_pmos w=32u l=2u ng=4 ad=4.8p as=4.8p pd=35u ps=35u
 xmpd detect vcc vss vss sg13_hv_nmos w=0.5u l=80u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmpu kick vss vcc vcc sg13_hv_pmos w=1u l=10u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmdet kick detect vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u

@@ -66,7 +66,6 @@ def testbench(header, netlist, drive="dc", source=""):
     if not re.search(r"^\.subckt\s+sg13g2_buf_1\b", Path(netlist).read_text(), flags=re.M | re.I):
         lines.append(f".include {kit / STDCELLS}")
     lines += [
-        f".include {ROOT / 'spice/core.sp'}",
         f".include {ROOT / 'spice/vilvec.sp'}",
         "",
         "xdut rf_inp rf_inn rf_outp rf_outn " + " ".join(PINS) + " vcc vdd_dig 0 vilvec",
