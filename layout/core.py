@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Layout of the vilvec core: the kit's PCells placed and wired by coordinates."""
+import math
 import os
 import sys
 
@@ -33,8 +34,12 @@ TRIM_L = 2.0
 TRIM_SWITCH_W = 2.0
 RQ_W, RQ_L = 1.0, 4.6
 CQC = 12.0              # quad base common-mode capacitor side
-INV_SIGN = (2.0, 4.0)   # nmos and pmos width of the sign drivers
-INV_BIT = (1.0, 2.0)
+SIGN_INV = [(2.0, 4.0), (2.0, 4.0)]          # nmos and pmos width of the sgb and sgt drivers
+MAG_INV = [((1.0, 2.0), (1.0, 2.0))] * 7      # each bit's m_b then m_t driver
+GTRIM_INV = (1.0, 2.0)
+FINGER_MAX = 4.0        # drivers wider than this are folded
+SHIFT_SWITCH_FINGERS = 1
+REF_CAP = 0.0           # side of the gate-line MIM over the DAC, 0 for none
 LOAD_W, LOAD_L = 8.0, 2.45
 
 POLY_R_W, POLY_R_L = 4.0, 0.65
@@ -254,29 +259,47 @@ def single(cell, kind, w, l, x, top, drain, gate, source, channel_up, channel_do
     return pad + 0.5
 
 
+def folds(wn, wp):
+    return max(1, math.ceil(max(wn, wp) / FINGER_MAX - 1e-9))
+
+
 def inverter(cell, x, gap, wn, wp, net_in, net_out, channel, rail_low, rail_high):
-    """nmos below, pmos above a 1.2 um gap; input and output reach the channel below."""
-    mos(cell, "n", wn, 0.13, 1, x, gap - wn)
-    mos(cell, "p", wp, 0.13, 1, x, gap + 1.2)
-    box(cell, "poly", x + 0.34, gap + 0.1, x + 0.47, gap + 1.1)
+    """nmos below, pmos above a 1.2 um gap, folded alike; input and output reach the channel below."""
+    ng = folds(wn, wp)
+    mos(cell, "n", wn, 0.13, ng, x, gap - wn / ng)
+    mos(cell, "p", wp, 0.13, ng, x, gap + 1.2)
+    columns = [x + 0.15 + 0.51 * i for i in range(ng + 1)]
     middle = gap + 0.6
-    box(cell, "poly", x - 0.5, middle - 0.15, x + 0.47, middle + 0.15)
+    for i in range(ng):
+        box(cell, "poly", x + 0.34 + 0.51 * i, gap + 0.1, x + 0.47 + 0.51 * i, gap + 1.1)
+    box(cell, "poly", x - 0.5, middle - 0.15, x + 0.47 + 0.51 * (ng - 1), middle + 0.15)
     polycon(cell, net_in, x - 0.35, middle)
     via(cell, net_in, x - 0.35, middle, "m1", "m2")
     channel.stub(net_in, x - 0.35, middle)
-    vwire(cell, "m1", net_out, x + 0.66, gap - 0.1, gap + 1.3, 0.16)
-    hwire(cell, "m1", net_out, x + 0.66, x + 1.4, middle, 0.31)
-    via(cell, net_out, x + 1.25, middle, "m1", "m2")
-    channel.stub(net_out, x + 1.25, middle)
-    vwire(cell, "m1", "vss", x + 0.15, gap - wn + 0.1, rail_low, 0.16)
-    vwire(cell, "m1", "vdd_dig", x + 0.15, gap + 1.2 + wp - 0.1, rail_high, 0.16)
-    return x + 2.5
+    out_x = columns[-1] + 0.6
+    for i, column in enumerate(columns):
+        if i % 2:
+            vwire(cell, "m1", net_out, column, gap - 0.1, gap + 1.3, 0.16)
+        else:
+            vwire(cell, "m1", "vss", column, gap - wn / ng + 0.1, rail_low, 0.16)
+            vwire(cell, "m1", "vdd_dig", column, gap + 1.2 + wp / ng - 0.1, rail_high, 0.16)
+    hwire(cell, "m1", net_out, columns[1], out_x + 0.15, middle, 0.31)
+    via(cell, net_out, out_x, middle, "m1", "m2")
+    channel.stub(net_out, out_x, middle)
+    return out_x + 1.25
+
+
+def driver_extent(stages):
+    """Finger widths of the tallest nmos and pmos of a driver row."""
+    return (max(wn / folds(wn, wp) for wn, wp, _, _ in stages),
+            max(wp / folds(wn, wp) for wn, wp, _, _ in stages))
 
 
 def driver_row(cell, x, gap, stages, channel):
     """Inverters between a substrate tie strip below and an n-well tie strip above."""
-    low = gap - max(wn for wn, _, _, _ in stages) - 0.6
-    high = gap + 1.2 + max(wp for _, wp, _, _ in stages) + 0.6
+    finger_n, finger_p = driver_extent(stages)
+    low = gap - finger_n - 0.6
+    high = gap + 1.2 + finger_p + 0.6
     start = x - 1.0
     for wn, wp, net_in, net_out in stages:
         x = inverter(cell, x, gap, wn, wp, net_in, net_out, channel, low - 0.3, high + 0.3)
@@ -295,37 +318,80 @@ def driver_row(cell, x, gap, stages, channel):
 def dac_plan():
     """Net of every two-finger unit in the DAC array, row by row from the top.
 
-    Each bit's a-source fills part of the upper half and its b-source the mirrored places,
-    so every bit is centred on the array. Within the half, the bits are dealt out in
-    proportion to their weight, which interleaves them."""
+    Units mirrored through the array's centre form pairs. Every bit puts its a-source in one
+    place of a pair and its b-source in the other, so each bit is centred on the array. The
+    reference diode takes the places nearest the centre and spare units the corners. The rest
+    of the upper half is dealt out to the bits and the shift source in proportion to their
+    weight, which interleaves them. A spare unit is a tied-off dummy."""
     rows, units = ARRAY_ROWS, ARRAY_UNITS
     plan = [[None] * units for _ in range(rows)]
+    spare = rows * units - 2 * sum(BIT_UNITS) - REF_UNITS - SHIFT_UNITS
+    assert spare >= 0, spare
 
     def mirror(r, u):
         return rows - 1 - r, units - 1 - u
 
-    middle_row, middle_unit = rows // 2 - 1, units // 2 - 1
-    for r, u in ((middle_row, middle_unit), (middle_row, middle_unit + 1)):
-        plan[r][u] = "iref"
-        plan[mirror(r, u)[0]][mirror(r, u)[1]] = "iref"
-    plan[middle_row][middle_unit - 1] = "iref"
-    r, u = mirror(middle_row, middle_unit - 1)
-    plan[r][u] = "hsh"
+    def pair(r, u, a, b):
+        mr, mu = mirror(r, u)
+        plan[r][u], plan[mr][mu] = a, b
+
+    centre = (rows // 2, units // 2) if rows % 2 and units % 2 else None
+    half = [(r, u) for r in range(rows) for u in range(units) if (r, u) < mirror(r, u)]
+    near = sorted(half, key=lambda p: ((p[0] - (rows - 1) / 2) ** 2 + (p[1] - (units - 1) / 2) ** 2, p))
+    ref, shift = REF_UNITS, SHIFT_UNITS
+    places = iter(near)
+    if centre:
+        plan[centre[0]][centre[1]] = "iref" if ref % 2 else "vss"
+        if ref % 2:
+            ref -= 1
+        else:
+            spare -= 1
+    elif ref % 2:
+        pair(*next(places), "iref", "hsh")
+        ref, shift = ref - 1, shift - 1
+    for _ in range(ref // 2):
+        pair(*next(places), "iref", "iref")
+    for r, u in half[:spare // 2]:
+        pair(r, u, "vss", "vss")
+    assert spare % 2 == 0 and shift % 2 == 0, (spare, shift)
 
     counts = {f"s{k}": n for k, n in enumerate(BIT_UNITS)}
-    counts["hsh"] = (SHIFT_UNITS - 1) // 2
-    free = [(r, u) for r in range(rows // 2) for u in range(units) if plan[r][u] is None]
+    counts["hsh"] = shift // 2
+    free = [(r, u) for r, u in half if plan[r][u] is None]
     assert len(free) == sum(counts.values()), (len(free), sum(counts.values()))
     dealt = {name: 0 for name in counts}
     for index, (r, u) in enumerate(free):
         share = {name: (index + 1) * n / len(free) - dealt[name] for name, n in counts.items()}
         name = max(share, key=lambda key: (share[key], -counts[key]))
         dealt[name] += 1
-        a, b = (name + "a", name + "b") if name.startswith("s") else (name, name)
-        plan[r][u] = a
-        mr, mu = mirror(r, u)
-        plan[mr][mu] = b
+        pair(r, u, *((name + "a", name + "b") if name.startswith("s") else (name, name)))
     return plan
+
+
+def shift_switches(cell, channel_up, channel_down, x, top):
+    """Both quad base switches as one four-finger HV device: hsh, qb0, hsh, qb1, hsh."""
+    finger = SHIFT_SWITCH_W / SHIFT_SWITCH_FINGERS
+    l = SHIFT_SWITCH_L
+    columns, fingers, _ = mos(cell, "hv", 2 * SHIFT_SWITCH_W, l, 4, x, top - finger)
+    bottom = top - finger
+    for column, net in ((columns[1], "qb0"), (columns[3], "qb1")):
+        vwire(cell, "m1", net, column, top - 0.1, top + 0.75, 0.16)
+        via(cell, net, column, top + 0.6, "m1", "m2")
+        channel_up.stub(net, column, top + 0.6)
+    for pair, net in (((0, 1), "sgt"), ((2, 3), "sgb")):
+        left_gate, right_gate = fingers[pair[0]], fingers[pair[1]]
+        for gate in (left_gate, right_gate):
+            box(cell, "poly", gate - l / 2, bottom - 0.18, gate + l / 2, bottom - 0.9)
+        box(cell, "poly", left_gate - l / 2, bottom - 0.9, right_gate + l / 2, bottom - 0.6)
+        pad = (left_gate + right_gate) / 2
+        polycon(cell, net, pad, bottom - 0.75)
+        via(cell, net, pad, bottom - 0.75, "m1", "m2")
+        channel_down.stub(net, pad, bottom - 0.75)
+    for column in (columns[0], columns[2], columns[4]):
+        vwire(cell, "m1", "hsh", column, bottom + 0.1, bottom - 2.15, 0.16)
+    hwire(cell, "m1", "hsh", columns[0] - 0.08, columns[4] + 0.08, bottom - 2.0, 0.3)
+    stack(cell, "hsh", columns[2], bottom - 2.0, "m1", "m4")
+    return columns, bottom
 
 
 def stack(cell, net, x, y, low, high):
@@ -379,11 +445,18 @@ def draw_vga():
         channel_s.reach(net, join)
         channel_b.reach(net, join)
     top = channel_s.bottom - 1.2
-    tallest = max(SWITCH_W[-1], SHIFT_SWITCH_W)
+    tallest = max(SWITCH_W[-1], SHIFT_SWITCH_W / SHIFT_SWITCH_FINGERS)
+    stages = [SIGN_INV[0] + ("sign", "sgb"), SIGN_INV[1] + ("sgb", "sgt")]
+    for k, (first, second) in enumerate(MAG_INV):
+        stages += [first + (f"mag{k}", f"m{k}b"), second + (f"m{k}b", f"m{k}t")]
+    finger_n, finger_p = driver_extent(stages)
+    driver_gap = top - 3.5 - finger_p
+    driver_bottom = driver_gap - finger_n - 0.6 - 0.78
     channel_c_nets = ([f"m{k}t" for k in range(7)] + [f"m{k}b" for k in range(7)]
                       + ["sgt", "sgb", "qc", "hx", "iref", "vss", "vdd_dig", "sign"]
                       + [f"mag{k}" for k in range(7)])
-    channel_c = Channel(cell, channel_c_nets, top - tallest - 2.2, pitch=0.6, width=0.3)
+    channel_c = Channel(cell, channel_c_nets, min(top - tallest - 2.2, driver_bottom - 0.8), pitch=0.6,
+                        width=0.3)
     sources = {}
     x = 4.6
     for drain in ("ts", "tda", "tdb"):
@@ -411,21 +484,21 @@ def draw_vga():
         channel_c.stub("qc", x + 0.5, origin - 0.28)
         x += 2.4
     x += 0.6
-    columns, bottom = switch_pair(cell, channel_s, channel_c, SHIFT_SWITCH_W, SHIFT_SWITCH_L, x + 0.9,
-                                  top, ("qb0", "qb1"), ("sgt", "sgb"), "hsh", kind="hv")
-    stack(cell, "hsh", columns[1], bottom - 1.3, "m1", "m4")
-    sources["hsh"] = (columns[1], bottom - 1.3)
-    x = columns[2] + 1.8
-    island(cell, x, top - SHIFT_SWITCH_W / 2, channel_c)
+    if SHIFT_SWITCH_FINGERS == 1:
+        columns, bottom = switch_pair(cell, channel_s, channel_c, SHIFT_SWITCH_W, SHIFT_SWITCH_L, x + 0.9,
+                                      top, ("qb0", "qb1"), ("sgt", "sgb"), "hsh", kind="hv")
+        stack(cell, "hsh", columns[1], bottom - 1.3, "m1", "m4")
+        sources["hsh"] = (columns[1], bottom - 1.3)
+    else:
+        columns, bottom = shift_switches(cell, channel_s, channel_c, x + 0.9, top)
+        sources["hsh"] = (columns[2], bottom - 2.0)
+    x = columns[-1] + 1.8
+    island(cell, x, top - SHIFT_SWITCH_W / SHIFT_SWITCH_FINGERS / 2, channel_c)
     x += 2.4
 
     # switch drivers
-    stages = [(INV_SIGN[0], INV_SIGN[1], "sign", "sgb"), (INV_SIGN[0], INV_SIGN[1], "sgb", "sgt")]
-    for k in range(7):
-        stages += [(INV_BIT[0], INV_BIT[1], f"mag{k}", f"m{k}b"),
-                   (INV_BIT[0], INV_BIT[1], f"m{k}b", f"m{k}t")]
     drivers_left = x
-    x = driver_row(cell, x + 1.0, top - 7.5, stages, channel_c)
+    x = driver_row(cell, x + 1.0, driver_gap, stages, channel_c)
 
     # quad base common-mode capacitor over the drivers
     cap_x, cap_y = drivers_left + 2.0, top - 14.0
@@ -527,8 +600,9 @@ def draw_dac(cell, channel_c, sources, edges):
     track_top = ring_top - 0.78 - 0.4
     lowest = {}
     iref_vias = []
+    row_bottoms = []
     for r, row in enumerate(plan):
-        nets = sorted(set(row), key=lambda n: (n == "iref", n == "hsh", n))
+        nets = sorted(set(row) - {"vss"}, key=lambda n: (n == "iref", n == "hsh", n))
         y = track_top - (3.2 + 0.5 * (len(nets) - 1) + 0.125)
         track = {net: y + 3.2 + 0.5 * i for i, net in enumerate(nets)}
         mos(cell, "n", UNIT_W * fingers, UNIT_L, fingers, x0, y)
@@ -542,13 +616,19 @@ def draw_dac(cell, channel_c, sources, edges):
         vwire(cell, "m1", "vss", columns[0], y + 0.1, y - 1.0, 0.16)
         vwire(cell, "m1", "vss", columns[-1], y + 0.1, y - 1.0, 0.16)
 
-        # edge dummies tied off, the rest on the iref bar
-        for i in (0, fingers - 1):
-            box(cell, "poly", gates[i] - UNIT_L / 2, y - 0.18, gates[i] + UNIT_L / 2, y - 0.7)
-            polycon(cell, "vss", gates[i], y - 0.5)
-            vwire(cell, "m1", "vss", gates[i], y - 0.5, y - 0.95, 0.31)
-        for i in range(1, fingers - 1):
-            box(cell, "poly", gates[i] - UNIT_L / 2, y + 1.5, gates[i] + UNIT_L / 2, y + 1.85)
+        # edge dummies and spare units tied off, the rest on the iref bar
+        dummies = {0, fingers - 1}
+        for u, net in enumerate(row):
+            if net == "vss":
+                dummies |= {2 * u + 1, 2 * u + 2}
+                vwire(cell, "m1", "vss", columns[2 * u + 2], y + 0.1, y - 1.0, 0.16)
+        for i in range(fingers):
+            if i in dummies:
+                box(cell, "poly", gates[i] - UNIT_L / 2, y - 0.18, gates[i] + UNIT_L / 2, y - 0.7)
+                polycon(cell, "vss", gates[i], y - 0.5)
+                vwire(cell, "m1", "vss", gates[i], y - 0.5, y - 0.95, 0.31)
+            else:
+                box(cell, "poly", gates[i] - UNIT_L / 2, y + 1.5, gates[i] + UNIT_L / 2, y + 1.85)
         box(cell, "poly", x0 - 1.3, y + 1.8, gates[fingers - 2] + UNIT_L / 2, y + 2.1)
         polycon(cell, "iref", iref_x, y + 1.95)
         via(cell, "iref", iref_x, y + 1.95, "m1", "m2")
@@ -556,6 +636,8 @@ def draw_dac(cell, channel_c, sources, edges):
 
         # drains to the row's tracks
         for u, net in enumerate(row):
+            if net == "vss":
+                continue
             column = columns[2 * u + 2]
             vwire(cell, "m1", net, column, y + 1.3, y + 2.65, 0.16)
             via(cell, net, column, y + 2.5, "m1", "m2")
@@ -568,9 +650,23 @@ def draw_dac(cell, channel_c, sources, edges):
             else:
                 via(cell, net, sources[net][0], ty, "m3", "m4", pads=False)
                 lowest[net] = ty
+        row_bottoms.append(y)
         track_top = y - 1.6 - 0.3
     ring_bottom = track_top - 0.78 - 0.2
     ring(cell, ring_left, ring_bottom, ring_right, ring_top)
+
+    # gate-line capacitor over the array, iref on the top plate
+    if REF_CAP:
+        cap_x = (x0 + x_end - REF_CAP) / 2
+        cap_y = (ring_top + ring_bottom - REF_CAP) / 2
+        place(cell, "cmim", {"w": fmt(REF_CAP), "l": fmt(REF_CAP)}, cap_x, cap_y)
+        tie_y = row_bottoms[len(row_bottoms) // 2] - 1.2
+        iref_y = row_bottoms[len(row_bottoms) // 2 - 1] - 1.2
+        box(cell, "m5", ring_left + 0.05, tie_y - 0.8, cap_x, tie_y + 0.8, "vss")
+        stack(cell, "vss", ring_left + 0.39, tie_y, "m1", "m5")
+        box(cell, "tm1", iref_x - 0.82, iref_y - 0.82, cap_x + 2.0, iref_y + 0.82, "iref")
+        via(cell, "iref", iref_x, iref_y, "m5", "tm1")
+        stack(cell, "iref", iref_x, iref_y, "m2", "m5")
 
     # sources of every bit and of the shift current, from the switch row down
     for net, (x, y) in sources.items():
@@ -617,7 +713,7 @@ def draw_dac(cell, channel_c, sources, edges):
                                "gtrim0", "gtrim1", "gtrim2"], gap - 4.5, pitch=0.6, width=0.3)
     for net, px, py in trims:
         channel_d.stub(net, px, py)
-    stages = [(INV_BIT[0], INV_BIT[1], f"gtrim{k}", f"gt{k}b") for k in range(3)]
+    stages = [GTRIM_INV + (f"gtrim{k}", f"gt{k}b") for k in range(3)]
     edges["gtrim_x"] = x + 1.0
     driver_row(cell, x + 1.5, gap, stages, channel_d)
     vwire(cell, "m2", "iref", iref_x, channel_c.y["iref"] + 0.15, channel_d.y["iref"] - 0.15, 0.3)
