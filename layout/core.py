@@ -146,7 +146,7 @@ def place(cell, device, params, x, y, mirror=False):
 
 
 def fmt(value):
-    return f"{value:.4g}u"
+    return f"{value:.6g}u"
 
 
 def mos(cell, kind, w, l, ng, x, y):
@@ -167,6 +167,7 @@ def ptap(cell, x1, x2, y):
 
 def ring(cell, x1, y1, x2, y2):
     """Substrate tie ring with its outer edge on the given box."""
+    x1, y1, x2, y2 = (round(v, 2) for v in (x1, y1, x2, y2))
     ptap(cell, x1, x2, y1)
     ptap(cell, x1, x2, y2 - 0.78)
     place(cell, "ptap1", {"w": "0.78u", "l": fmt(y2 - y1 - 1.56)}, x1, y1 + 0.78)
@@ -266,24 +267,33 @@ def folds(wn, wp):
 def inverter(cell, x, gap, wn, wp, net_in, net_out, channel, rail_low, rail_high):
     """nmos below, pmos above a 1.2 um gap, folded alike; input and output reach the channel below."""
     ng = folds(wn, wp)
-    mos(cell, "n", wn, 0.13, ng, x, gap - wn / ng)
-    mos(cell, "p", wp, 0.13, ng, x, gap + 1.2)
+    narrow = wn / ng < 0.3
     columns = [x + 0.15 + 0.51 * i for i in range(ng + 1)]
+    if narrow:
+        # The PCell draws a finger under 0.3 um as a dog-bone with its gate 0.03 um further right.
+        assert ng == 1
+        mos(cell, "n", wn, 0.13, 1, x - 0.03, gap - 0.3)
+        n_columns, n_height = [x + 0.12, x + 0.69], 0.3
+    else:
+        mos(cell, "n", wn, 0.13, ng, x, gap - wn / ng)
+        n_columns, n_height = columns, wn / ng
+    mos(cell, "p", wp, 0.13, ng, x, gap + 1.2)
     middle = gap + 0.6
     for i in range(ng):
-        box(cell, "poly", x + 0.34 + 0.51 * i, gap + 0.1, x + 0.47 + 0.51 * i, gap + 1.1)
+        box(cell, "poly", x + 0.34 + 0.51 * i, gap + 0.05, x + 0.47 + 0.51 * i, gap + 1.1)
     box(cell, "poly", x - 0.5, middle - 0.15, x + 0.47 + 0.51 * (ng - 1), middle + 0.15)
     polycon(cell, net_in, x - 0.35, middle)
     via(cell, net_in, x - 0.35, middle, "m1", "m2")
     channel.stub(net_in, x - 0.35, middle)
     out_x = columns[-1] + 0.6
-    for i, column in enumerate(columns):
+    for i, (column, n_column) in enumerate(zip(columns, n_columns)):
         if i % 2:
-            vwire(cell, "m1", net_out, column, gap - 0.1, gap + 1.3, 0.16)
+            vwire(cell, "m1", net_out, n_column, gap - 0.1, middle, 0.16)
+            vwire(cell, "m1", net_out, column, middle, gap + 1.3, 0.16)
         else:
-            vwire(cell, "m1", "vss", column, gap - wn / ng + 0.1, rail_low, 0.16)
+            vwire(cell, "m1", "vss", n_column, gap - n_height + 0.1, rail_low, 0.16)
             vwire(cell, "m1", "vdd_dig", column, gap + 1.2 + wp / ng - 0.1, rail_high, 0.16)
-    hwire(cell, "m1", net_out, columns[1], out_x + 0.15, middle, 0.31)
+    hwire(cell, "m1", net_out, min(columns[1], n_columns[1]) - 0.08, out_x + 0.15, middle, 0.31)
     via(cell, net_out, out_x, middle, "m1", "m2")
     channel.stub(net_out, out_x, middle)
     return out_x + 1.25
@@ -455,7 +465,7 @@ def draw_vga():
     channel_c_nets = ([f"m{k}t" for k in range(7)] + [f"m{k}b" for k in range(7)]
                       + ["sgt", "sgb", "qc", "hx", "iref", "vss", "vdd_dig", "sign"]
                       + [f"mag{k}" for k in range(7)])
-    channel_c = Channel(cell, channel_c_nets, min(top - tallest - 2.2, driver_bottom - 0.8), pitch=0.6,
+    channel_c = Channel(cell, channel_c_nets, min(top - tallest - 3.0, driver_bottom - 0.8), pitch=0.6,
                         width=0.3)
     sources = {}
     x = 4.6
@@ -478,11 +488,11 @@ def draw_vga():
     for upper in ("qb0", "qb1", "vcc"):
         origin = top - 5.13
         place(cell, "rppd", {"w": fmt(RQ_W), "l": fmt(RQ_L)}, x, origin)
-        via(cell, upper, x + 0.5, origin + 4.88, "m1", "m2")
-        channel_s.stub(upper, x + 0.5, origin + 4.88)
-        via(cell, "qc", x + 0.5, origin - 0.28, "m1", "m2")
-        channel_c.stub("qc", x + 0.5, origin - 0.28)
-        x += 2.4
+        via(cell, upper, x + RQ_W / 2, origin + RQ_L + 0.28, "m1", "m2")
+        channel_s.stub(upper, x + RQ_W / 2, origin + RQ_L + 0.28)
+        via(cell, "qc", x + RQ_W / 2, origin - 0.28, "m1", "m2")
+        channel_c.stub("qc", x + RQ_W / 2, origin - 0.28)
+        x += RQ_W + 1.4
     x += 0.6
     if SHIFT_SWITCH_FINGERS == 1:
         columns, bottom = switch_pair(cell, channel_s, channel_c, SHIFT_SWITCH_W, SHIFT_SWITCH_L, x + 0.9,
@@ -657,8 +667,8 @@ def draw_dac(cell, channel_c, sources, edges):
 
     # gate-line capacitor over the array, iref on the top plate
     if REF_CAP:
-        cap_x = (x0 + x_end - REF_CAP) / 2
-        cap_y = (ring_top + ring_bottom - REF_CAP) / 2
+        cap_x = round((x0 + x_end - REF_CAP) / 2, 1)
+        cap_y = round((ring_top + ring_bottom - REF_CAP) / 2, 1)
         place(cell, "cmim", {"w": fmt(REF_CAP), "l": fmt(REF_CAP)}, cap_x, cap_y)
         tie_y = row_bottoms[len(row_bottoms) // 2] - 1.2
         iref_y = row_bottoms[len(row_bottoms) // 2 - 1] - 1.2
