@@ -784,8 +784,10 @@ ARMS = {  # output: cap top net, resistor source net, trim control
 def draw_polyphase(half, y_top, bases, ends):
     """Polyphase network between the VGAs, one arm a quarter, the first stage and trim drivers in the middle.
 
-    Switches and gate resistors sit above one channel, the other resistors below it and the MIMs
-    below those. An arm's own nets stay inside its quarter, so the four arms share their tracks."""
+    Switches and gate resistors sit above one channel and the other resistors below it. The
+    MIMs on an arm's output sit over the switches next to the output tracks, which lead the
+    channel; the rest sit under the resistors. An arm's own nets stay inside its quarter, so
+    the four arms share their tracks."""
     cell = layout.create_cell("polyphase_layout")
     left, right = -half, half
     middle = 26.0
@@ -793,12 +795,27 @@ def draw_polyphase(half, y_top, bases, ends):
     spans = {"ip": (left, left + quarter), "in": (left + quarter, left + 2 * quarter),
              "qn": (middle / 2, middle / 2 + quarter), "qp": (middle / 2 + quarter, right)}
     local = lambda name: tuple(f"{arm}{name}" for arm in ARMS)  # noqa: E731
-    nets = [f"{p}{k}" for p in ("ptrim", "trimn", "trimp") for k in range(4)] + ["vdd_dig"]
-    nets += [local(f"g{k}") for k in range(4)] + [local(f"{t}{k}") for k in range(4) for t in "sd"] + ["vss"]
-    nets += [local(f"{t}{k}@r") for k in range(4) for t in "sd"] + ["vss@r", "mid1", "mid2", "mid3", "mid4"]
-    nets += ["inp", "inn", tuple(ARMS)]
+    nets = [tuple(ARMS), None, None] + [f"{p}{k}" for p in ("ptrim", "trimn", "trimp") for k in range(4)]
+    nets += ["vdd_dig"] + [local(f"g{k}") for k in range(4)] + [local(f"{t}{k}") for k in range(4) for t in "sd"]
+    nets += ["vss"] + [local(f"{t}{k}@r") for k in range(4) for t in "sd"]
+    nets += ["vss@r", "mid1", "mid2", "mid3", "mid4", "inp", "inn"]
     row_s = y_top - 2.5
     channel = Channel(cell, nets, row_s - TRIM_RG_L - 3.0, pitch=0.5, width=0.29)
+    drops = []
+
+    def drop(x_low, x_high, y, key):
+        ty = channel.y[key]
+        low, high = min(y, ty) - 1.0, max(y, ty) + 1.0
+        x = x_low
+        while any(abs(x - u) < 0.65 and low < b and a < high for u, a, b in drops):
+            x += 0.05
+        assert x <= x_high, (key, x_low, x_high)
+        drops.append((x, low, high))
+        net = key.split("@")[0]
+        vwire(cell, "m4", net, x, min(y, ty) - 0.15, max(y, ty) + 0.15, 0.3)
+        via(cell, net, x, ty, "m3", "m4")
+        channel.reach(key, x)
+        return x
 
     # substrate tie along the top
     ptap(cell, left, right, row_s + 1.2)
@@ -831,8 +848,15 @@ def draw_polyphase(half, y_top, bases, ends):
         resistor(cell, POLY_R_W, POLY_R_L, x, head, near, far, channel, channel_above=True)
         x += POLY_R_W + 1.5
     for arm, (_, source, _) in ARMS.items():
+        # the output head reaches its track on M4, across the channel
         x = spans[arm][0] + 1.0
-        resistor(cell, POLY_R_W, POLY_R_L, x, head, arm, source, channel, channel_above=True)
+        place(cell, "rppd", {"w": fmt(POLY_R_W), "l": fmt(POLY_R_L)}, x, head - POLY_R_L - 0.28)
+        stack(cell, arm, x + POLY_R_W / 2, head, "m1", "m4")
+        drop(x + POLY_R_W / 2, x + POLY_R_W - 0.3, head, arm)
+        far_y = head - POLY_R_L - 0.56
+        box(cell, "m1", x + POLY_R_W - 0.1, far_y - 0.15, x + POLY_R_W + 0.8, far_y + 0.15, source)
+        via(cell, source, x + POLY_R_W + 0.6, far_y, "m1", "m2")
+        channel.stub(source, x + POLY_R_W + 0.6, far_y, width=0.26)
         x += POLY_R_W + 1.8
         for k in range(4):
             for terminal in "sd":
@@ -841,38 +865,12 @@ def draw_polyphase(half, y_top, bases, ends):
                 x += TRIM_R_W + 1.5
         assert x < spans[arm][1] + 0.5, (arm, x, spans[arm])
 
-    drops = []
-
-    def drop(x_low, x_high, y, key):
-        ty = channel.y[key]
-        low, high = min(y, ty) - 1.0, max(y, ty) + 1.0
-        x = x_low
-        while any(abs(x - u) < 0.65 and low < b and a < high for u, a, b in drops):
-            x += 0.05
-        assert x <= x_high, (key, x_low, x_high)
-        drops.append((x, low, high))
-        net = key.split("@")[0]
-        vwire(cell, "m4", net, x, min(y, ty) - 0.15, max(y, ty) + 0.15, 0.3)
-        via(cell, net, x, ty, "m3", "m4")
-        channel.reach(key, x)
-        return x
-
-    # MIMs of each arm under its quarter, each plate dropped on M4 to its track
-    groups = {"first": ((-middle / 2, middle / 2), [(POLY_C_FIRST, "inn", "mid1"), (POLY_C_FIRST, "inp", "mid2"),
-                                                  (POLY_C_FIRST, "inp", "mid3"), (POLY_C_FIRST, "inn", "mid4")])}
-    for arm, (cap_top, _, _) in ARMS.items():
-        caps = [(POLY_C_SECOND, cap_top, arm)]
-        for k in range(4):
-            caps += [(TRIM_C[k], cap_top, f"{arm}s{k}@r"), (TRIM_C[k], f"{arm}d{k}@r", arm)]
-        groups[arm] = (spans[arm], sorted(caps, key=lambda cap: cap[0]))
-    lowest = 0.0
-    for name, ((x_low, x_high), caps) in groups.items():
-        y = channel.bottom - 14.0
-        x = x_low + 1.0
-        row_height = 0.0
+    def mims(x_low, x_high, y, caps, downward=True):
+        """MIMs in rows from y, each plate dropped on M4 to its track; gives the lowest edge."""
+        x, row_height, lowest = x_low + 1.0, 0.0, y
         for size, top_net, bottom_net in caps:
             if x + size + 1.0 > x_high:
-                y -= row_height + 5.0
+                y -= row_height + 4.6
                 x, row_height = x_low + 1.0, 0.0
             row_height = max(row_height, size + 2.0)
             bottom_name, top_name = bottom_net.split("@")[0], top_net.split("@")[0]
@@ -885,7 +883,19 @@ def draw_polyphase(half, y_top, bases, ends):
             via(cell, top_name, xt, y + 1.8, "m5", "tm1")
             stack(cell, top_name, xt, y + 1.8, "m4", "m5")
             x += size + 2.0
-        lowest = min(lowest, y - row_height)
+            lowest = min(lowest, y - row_height)
+        return lowest
+
+    # output MIMs over the switches, the others under the resistors
+    for arm, (cap_top, _, _) in ARMS.items():
+        outputs = [(TRIM_C[k], f"{arm}d{k}", arm) for k in (3, 2, 1)]
+        outputs += [(POLY_C_SECOND, cap_top, arm), (TRIM_C[0], f"{arm}d0", arm)]
+        mims(*spans[arm], row_s - 1.0, outputs)
+    below = channel.bottom - 14.0
+    lowest = mims(-middle / 2, middle / 2, below, [(POLY_C_FIRST, "inn", "mid1"), (POLY_C_FIRST, "inp", "mid2"),
+                                                  (POLY_C_FIRST, "inp", "mid3"), (POLY_C_FIRST, "inn", "mid4")])
+    for arm, (cap_top, _, _) in ARMS.items():
+        lowest = min(lowest, mims(*spans[arm], below, [(TRIM_C[k], cap_top, f"{arm}s{k}@r") for k in range(4)]))
 
     # each arm's shared nets joined to their second tracks inside its quarter
     for arm in ARMS:
