@@ -1,0 +1,182 @@
+Drawn core
+==========
+
+The core (polyphase network, both VGAs with their DACs and switch drivers,
+and the summing load) is drawn by ``layout/core.py``. The script places the
+kit's PCells and draws every wire by coordinates, checks its own wires for
+shorts between nets, and writes ``build/layout/core.gds`` and the picture
+``doc/core_layout.png``. Every device size sits in the table at the top of
+the script, so a change of the schematic is a change of that table.
+
+.. image:: core_layout.png
+
+Floorplan
+---------
+
+The core is one cell, symmetric about the vertical axis. vga_q is drawn once
+and vga_i is its mirror image. From top to bottom:
+
+=====================  ====================================================
+region                 contents
+=====================  ====================================================
+top edge               vcc rail on TopMetal1, outp and outn pins on Metal4
+axis, top              summing load, outn resistor under the outp resistor
+each VGA, top          HBT row in a ptap ring, with the output tracks above
+                       and the base and tail tracks below it
+each VGA               switch row: trickle tails, crossed-pair cascode,
+                       14 steering switch pairs, quad base resistors and
+                       base switches, then the switch drivers at the outer
+                       edge under the quad base MIM
+each VGA               DAC array in a ptap ring, reference trims and the
+                       gain-trim drivers under it
+axis                   polyphase network: one quarter for each arm (ip, in,
+                       qn, qp from the left), the first stage and the phase
+                       trim drivers in the middle
+bottom edge            vss rail on TopMetal1, vdd_dig rail on Metal5, and
+                       every control pin, iref_i, iref_q, inp and inn on
+                       Metal4
+=====================  ====================================================
+
+Within each block the devices sit in rows. Every terminal reaches a Metal3
+track of its net in the channel above or below the row by a Metal2 stub,
+and channels are joined on Metal4. Where a channel would be reached from
+both sides by different nets at one place, the row gets its own channel
+(the switch row's channel under the base and tail tracks, and the second
+track of each shared net in the polyphase channel).
+
+The bounding box is 444 um by 187 um, 83,100 um2 (``core.area_um2`` from
+``signoff run signoff/core.toml --only drc,lvs,pex``). That is wider and
+lower than the 300 um by 250 um of the plan. The HBT row of one VGA is
+125 um long, and the polyphase network needs 136 um between the VGAs for
+its four arms side by side.
+
+Matching
+--------
+
+HBT row
+   From the inner side: crossed and signal pairs (n1 s1 s2 n2), the quad
+   (q1 q4 q3 q2) and the dummy pairs (da1 db1 db2 da2). In each group of four
+   both pairs are centred on the group. The four input devices sit next to
+   the polyphase network. The base lines of vga_i and vga_q are mirror
+   images, so they have one length.
+
+DAC array
+   The sources are rows of one multi-finger PCell of 1.4 um by 1 um fingers,
+   two fingers to a unit around one drain. Units mirrored through the array
+   centre form pairs. Each bit puts its a-source on one unit of a pair and
+   its b-source on the other, so every bit is centred on the array. The
+   reference diode takes the units nearest the centre. The rest of the upper
+   half is dealt to the bits and the quad base shift source in proportion
+   to their weight, which interleaves them (bit 6 every other unit, bit 0
+   once in each half). Each row ends in a dummy finger with its gate on vss,
+   and has its own substrate strip under the sources. The reference trim
+   fingers have a 2 um length, so they cannot share the rows; they sit under
+   the array instead of in its middle.
+
+Polyphase network
+   The four arms are identical copies, each in its own quarter, with the
+   output-side MIMs over the switches beside the output tracks and the
+   other trim MIMs under the resistors. ip and in leave their quarters at
+   their common boundary and run side by side to the I VGA, and qp and qn
+   likewise to the right. The arms are translated, not mirrored, and the
+   quarters are not a four-fold symmetric group.
+
+Summing load
+   Both resistors sit on the axis, one above the other, so the output lines
+   from both VGAs have one length.
+
+Checks
+------
+
+``make layout`` builds the GDS and the picture and then runs
+``signoff run signoff/core.toml --only drc,lvs,pex``. On the schematic of
+commit 349a710 (polyphase trim bank of 31b1577, VGA of b260892):
+
+======  ==========================================================
+check   result
+======  ==========================================================
+drc     pass, zero errors (density and antenna rules are not run)
+lvs     pass, 352 devices and 32 ports match
+pex     pass, 5,946 fF of wiring capacitance
+faults  the swapped DAC bit lines of
+        ``tests/faults/layout_swapped_dac_bits.patch`` fail LVS
+======  ==========================================================
+
+``make layout`` took 18 s on the wall clock and 38 s of CPU. The script
+alone takes about 2 s. The planted fault run
+(``signoff run signoff/core.toml --only faults``) took 18 s.
+
+Extracted loads
+---------------
+
+Capacitance on the RF nets of the extracted core, summed over every
+capacitor with one end on the net (``signoff extract signoff/core.toml
+core``, then ``python3 -m vilvec.netcap build/extracted/core.spice ip in qp
+qn outp outn``):
+
+======  ========  =====================================
+net     total     schematic estimate (removed from core)
+======  ========  =====================================
+ip      49.1 fF   12 fF
+in      51.3 fF   12 fF
+qp      48.8 fF   12 fF
+qn      51.9 fF   12 fF
+outp    32.4 fF   25 fF
+outn    28.7 fF   25 fF
+======  ========  =====================================
+
+On ip, 13.9 fF go to vss, 5.6 fF to in, 4.4 fF to the VGA tail nodes and
+16.5 fF lie across the trim MIMs of the arm (to ipd0 to ipd3, about
+0.18 fF per um of MIM perimeter). The base line in the VGA is 120 um long
+and the line from the polyphase quarter to it about 60 um. The loads are
+far over the estimates the trim reach was sized against. They have not been
+simulated here.
+
+Design failures met
+-------------------
+
+Base stubs and switch stubs on one channel
+   The switch row first reached the base and tail tracks from below while
+   the HBT emitters and bases reached them from above. The script's own
+   short check found a tda stub on a ts stub at x = 57.8 um, and moving the
+   row only moved the short. The switch row now has its own channel,
+   joined to the tail and base tracks on Metal4.
+
+Output and base lines of a pair side by side
+   With outp next to outn and inp next to inn on 0.8 um pitch along the
+   whole HBT row, the first extraction gave 36.5 fF from outp to outn and
+   35.5 fF from ip to in (96 fF on ip in all, 62 fF on outp). The quad
+   moved next to the input devices, the pairs now have empty tracks
+   between them, and the polyphase arms keep their own nets in their own
+   quarters. ip fell to 58.9 fF and outp to 32.4 fF.
+
+Long polyphase output lines
+   The output tracks sat at the bottom of the polyphase channel, 42 um
+   below the VGA base lines. They now lead the channel, the output-side
+   MIMs sit over the switches, and the second-stage resistor reaches its
+   output track on Metal4. ip fell from 58.9 fF to 49.1 fF.
+
+Second-stage capacitor after the trim change
+   After the trim bank change LVS reported ``xcsecondip`` as 31.81 um2 in
+   the schematic and 37.58 um2 in the layout. The table now takes the
+   5.64 um side.
+
+Off-grid ring and MIM
+   A ring height written with four digits left its sides 5 nm short of the
+   top strip (Act.b), and a centred 60 um MIM landed off the 5 nm grid. The
+   ring now sits on a 10 nm grid and the PCell sizes carry six digits.
+
+Narrow driver nmos
+   The PCell draws a finger under 0.3 um as a dog-bone with its gate
+   0.03 um further right, which gave Gat.d errors against the gate strap.
+   Such a device is now placed 0.03 um to the left.
+
+Schematic changes ahead
+-----------------------
+
+The table also holds the values of the next VGA (folded switch drivers, two
+fingers to each base switch, a 26-unit shift source, 2 um quad base
+resistors and the 60 um gate-line MIM over the DAC). With them the array
+becomes 7 rows of 41 units with two spare dummy units in the corners. That
+layout passed DRC and LVS against that VGA in a copy of the project; it is
+not the committed table until the VGA lands here.

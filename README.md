@@ -68,6 +68,14 @@ flow rows have no bench yet.
 The rows that are not met yet, and every part not built yet, are listed in
 `signoff/pending` with the best figure and the reason.
 
+## Drawn core
+
+The core (polyphase network, both VGAs and the summing load) is drawn by
+`layout/core.py` on the kit's PCells and passes DRC and LVS. Its floorplan,
+matching and extracted loads are in `doc/notes_layout.rst`.
+
+![core layout](doc/core_layout.png)
+
 ## Use
 
 | command | what it does |
@@ -77,9 +85,10 @@ The rows that are not met yet, and every part not built yet, are listed in
 | `make corners` | every specification row at every corner |
 | `make trim CORNER=ss` | production trim alone at a process corner (tt, ss or ff) |
 | `make rom` | the VGA code bench at typical, then the magnitude ROM from its curve |
+| `make layout` | the drawn core from `layout/core.py`, its picture, then DRC, LVS and extraction |
 
-`make layout`, `make model` and `make datasheet` stop with an error until
-those parts are built.
+`make model` and `make datasheet` stop with an error until those parts are
+built.
 
 ## Tools
 
@@ -92,6 +101,7 @@ The project needs, on the PATH or in the environment:
 | Icarus Verilog 13 | decoder bench and decoder co-simulation |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models and standard cells |
 | Python 3 with NumPy and pytest | benches, trim and tests |
+| KLayout's Python module (`$PYTHON_EXE`) | the core's layout script and its picture |
 
 `.ci/run` checks these and installs the Python packages. On a clean clone it
 took 32 minutes on 8 cores (224 CPU minutes, 2026-12-21), most of it in the
