@@ -116,7 +116,8 @@ two hours, an estimate from the CPU time that is close to the CI limit.
 | `benches/` | ngspice decks of the block benches, and the decoder testbenches |
 | `vilvec/` | command benches (states, null, compression, function, trim), production trim, measurement code |
 | `rtl/` | decoder RTL, its generated magnitude ROM and the VGA curve it was made from |
+| `layout/` | the script that draws the core |
 | `scripts/` | ROM generator |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | design review table and design notes |
-| `tests/` | Python tests; `tests/cases/` holds the inputs written for them |
+| `tests/` | Python tests; `tests/cases/` holds the inputs written for them, `tests/faults/` the planted faults |
