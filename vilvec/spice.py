@@ -48,6 +48,25 @@ def header_at(header_path, temp=None, vdd=None, vdd_dig=None):
     return text
 
 
+def nominal(header_text):
+    """The same corner without mismatch: the kit's plain model sections and no seed.
+
+    Production measures a part but takes its trim tables from the nominal
+    circuit at the part's process corner, so a sample's run needs both.
+    """
+    lines, libraries = [], 0
+    for line in header_text.splitlines():
+        if line.lower().startswith(".lib "):
+            libraries += 1
+            line = re.sub(r"_mismatch\s*$", "", line.rstrip())
+        elif line.lower().startswith(".option"):
+            line = re.sub(r"\s+seed=\S+", "", line)
+        lines.append(line)
+    if not libraries:
+        raise SimulationError("header has no .lib lines, so its nominal models are unknown")
+    return "\n".join(lines) + "\n"
+
+
 def write_spiceinit(folder, extra_osdi=()):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]

@@ -7,7 +7,7 @@ import numpy as np
 
 from vilvec import macro, trim
 from vilvec.measure import MeasurementError, iq_gain_db, iq_vectors, least, phase_gain_rms, quadrature_deg, worst
-from vilvec.spice import SimulationError, header_at, read_complex_blocks, run, transient_op_points
+from vilvec.spice import SimulationError, header_at, nominal, read_complex_blocks, run, transient_op_points
 
 FULL_SCALE_STATES = {"i_pos": 0, "q_pos": 16, "i_neg": 32, "q_neg": 48}
 TOP_MAGS = range(8, 16)
@@ -61,7 +61,7 @@ def full_scale_points(table, ptrim, gtrim, suffix=""):
 
 
 def trim_tables(results):
-    """Phase trim and gain trim steps relative to the reset codes, from sweeps on this part."""
+    """Phase trim and gain trim steps relative to the reset codes, from the nominal sweeps."""
     def vectors(i_label, q_label, index):
         null = results["null"][index][1]
         return results[i_label][index][1] - null, results[q_label][index][1] - null
@@ -86,25 +86,46 @@ def trim_tables(results):
     return rows
 
 
-def production_trim(setup, table, work):
-    """Trim codes from the five states, at 27 C and 2.5 V with the corner's process and seed."""
-    bench = macro.testbench(header_at(setup["header"], temp=27, vdd=2.5, vdd_dig=1.2), setup["netlist"])
-    points = full_scale_points(table, macro.PTRIM_RESET, macro.GTRIM_RESET)
+def table_points(table):
+    points = [("null", macro.pin_levels((0, 0, 0, 0), macro.PTRIM_RESET, macro.GTRIM_RESET))]
     for code in range(16):
         points.append((f"pi{code}", macro.pin_levels(table[0, 15], code, macro.GTRIM_RESET)))
         points.append((f"pq{code}", macro.pin_levels(table[16, 15], code, macro.GTRIM_RESET)))
     for code in range(8):
         points.append((f"gq{code}", macro.pin_levels(table[16, 15], macro.PTRIM_RESET, code)))
-    results, _ = simulate(bench, points, work, "trim", 1.2)
+    return points
+
+
+def is_sample(setup):
+    return bool(setup["seed"]) and setup["seed"] != "0"
+
+
+def production_trim(setup, table, work):
+    """Trim codes from the five states, at 27 C and 2.5 V with the corner's process and seed.
+
+    The part is measured on its five states only. Its trim tables come from
+    the nominal circuit at the same process, as production would have them.
+    """
+    part_header = header_at(setup["header"], temp=27, vdd=2.5, vdd_dig=1.2)
+    part = macro.testbench(part_header, setup["netlist"])
+    five = full_scale_points(table, macro.PTRIM_RESET, macro.GTRIM_RESET)
+    sweep = [point for point in table_points(table) if point[0] != "null"]
+    if is_sample(setup):
+        measured, _ = simulate(part, five, work, "trim", 1.2)
+        swept, _ = simulate(macro.testbench(nominal(part_header), setup["netlist"]),
+                            table_points(table)[:1] + sweep, work, "trim_nominal", 1.2)
+    else:
+        measured, _ = simulate(part, five + sweep, work, "trim", 1.2)
+        swept = measured
 
     measurement = work / "trim_measurement.csv"
     lines = [",".join(trim.MEASUREMENT_COLUMNS)]
     for state in trim.STATES:
-        for freq, value in results[state]:
+        for freq, value in measured[state]:
             lines.append(f"{state},{freq:.6g},{value.real:.10g},{value.imag:.10g}")
     measurement.write_text("\n".join(lines) + "\n")
     table_path = work / "trim_table.csv"
-    rows = trim_tables(results)
+    rows = trim_tables(swept)
     table_path.write_text(",".join(trim.TABLE_COLUMNS) + "\n"
                           + "".join(f"{kind},{code},{dphase:.6f},{dgain:.6f}\n" for kind, code, dphase, dgain in rows))
     solved = trim.solve(trim.read_measurement(measurement), *trim.read_table(table_path))
@@ -142,7 +163,7 @@ def figures(results, mags, phases, samples):
 def main():
     try:
         setup, work, table = macro.prepare()
-        samples = bool(setup["seed"]) and setup["seed"] != "0"
+        samples = is_sample(setup)
 
         solved, gtrim_steps, ptrim_steps = production_trim(setup, table, work)
         ptrim, gtrim = solved["ptrim"], solved["gtrim"]
