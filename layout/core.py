@@ -979,7 +979,8 @@ def picture(gds, png):
     view.load_layer_props(PDK_ROOT + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(os.path.abspath(png), 900, 900)
+    box_um = layout.top_cell().dbbox()
+    view.save_image(os.path.abspath(png), 1200, int(1200 * box_um.height() / box_um.width()) + 40)
 
 
 def main():
