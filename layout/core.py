@@ -34,8 +34,10 @@ TRIM_L = 2.0
 TRIM_SWITCH_W = 2.0
 RQ_W, RQ_L = 1.0, 4.6
 CQC = 12.0              # quad base common-mode capacitor side
-SIGN_INV = [(2.0, 4.0), (2.0, 4.0)]          # nmos and pmos width of the sgb and sgt drivers
-MAG_INV = [((1.0, 2.0), (1.0, 2.0))] * 7      # each bit's m_b then m_t driver
+# switch drivers in placement order: nmos width, pmos width, input, output
+DRIVERS = [(2.0, 4.0, "sign", "sgb"), (2.0, 4.0, "sgb", "sgt")]
+for _bit in range(7):
+    DRIVERS += [(1.0, 2.0, f"mag{_bit}", f"m{_bit}b"), (1.0, 2.0, f"m{_bit}b", f"m{_bit}t")]
 GTRIM_INV = (1.0, 2.0)
 FINGER_MAX = 4.0        # drivers wider than this are folded
 SHIFT_SWITCH_FINGERS = 1
@@ -456,15 +458,14 @@ def draw_vga():
         channel_b.reach(net, join)
     top = channel_s.bottom - 1.2
     tallest = max(SWITCH_W[-1], SHIFT_SWITCH_W / SHIFT_SWITCH_FINGERS)
-    stages = [SIGN_INV[0] + ("sign", "sgb"), SIGN_INV[1] + ("sgb", "sgt")]
-    for k, (first, second) in enumerate(MAG_INV):
-        stages += [first + (f"mag{k}", f"m{k}b"), second + (f"m{k}b", f"m{k}t")]
+    stages = DRIVERS
     finger_n, finger_p = driver_extent(stages)
     driver_gap = top - 3.5 - finger_p
     driver_bottom = driver_gap - finger_n - 0.6 - 0.78
     channel_c_nets = ([f"m{k}t" for k in range(7)] + [f"m{k}b" for k in range(7)]
                       + ["sgt", "sgb", "qc", "hx", "iref", "vss", "vdd_dig", "sign"]
                       + [f"mag{k}" for k in range(7)])
+    channel_c_nets += sorted({net for stage in DRIVERS for net in stage[2:]} - set(channel_c_nets))
     channel_c = Channel(cell, channel_c_nets, min(top - tallest - 3.0, driver_bottom - 0.8), pitch=0.6,
                         width=0.3)
     sources = {}
