@@ -43,6 +43,7 @@ FINGER_MAX = 4.0        # drivers wider than this are folded
 SHIFT_SWITCH_FINGERS = 1
 REF_CAP = 0.0           # side of the gate-line MIM over the DAC, 0 for none
 LOAD_W, LOAD_L = 8.0, 2.45
+RF_METAL = "m5"         # base and output lines, the highest metal under the MIMs
 
 POLY_R_W, POLY_R_L = 4.0, 0.65
 POLY_C_FIRST = 8.97
@@ -179,10 +180,11 @@ def ring(cell, x1, y1, x2, y2):
 
 
 class Channel:
-    """Horizontal M3 tracks, one a net, reached by vertical M2 stubs."""
+    """Horizontal tracks, one a net, on Metal3 unless raised, reached by vertical M2 stubs."""
 
-    def __init__(self, cell, nets, top, pitch=0.8, width=0.4):
+    def __init__(self, cell, nets, top, pitch=0.8, width=0.4, raised=()):
         self.cell = cell
+        self.metal = {net: RF_METAL for net in raised}
         self.y = {}
         for i, entry in enumerate(nets):
             for net in (entry if isinstance(entry, tuple) else (entry,) if entry else ()):
@@ -198,7 +200,7 @@ class Channel:
         track = self.y[key]
         self.xs.append(x)
         vwire(self.cell, "m2", net, x, min(y, track), max(y, track), width)
-        via(self.cell, net, x, track, "m2", "m3", cols=cols)
+        via(self.cell, net, x, track, "m2", self.metal.get(key, "m3"), cols=cols)
         self.reach(key, x)
 
     def reach(self, net, x):
@@ -207,7 +209,8 @@ class Channel:
 
     def draw(self):
         for key, (low, high) in self.span.items():
-            hwire(self.cell, "m3", key.split("@")[0], low - 0.3, high + 0.3, self.y[key], self.width)
+            hwire(self.cell, self.metal.get(key, "m3"), key.split("@")[0], low - 0.3, high + 0.3, self.y[key],
+                  self.width)
 
 
 def npn(cell, nx, x_left, y):
@@ -427,9 +430,10 @@ def draw_vga():
     ring_left = 1.0
     ring_bottom, ring_top = -3.33 - 0.5 - 0.78, 3.78 + 0.5 + 0.78
     # Empty tracks keep the output and base lines apart from each other and from the rest.
-    channel_a = Channel(cell, ["outp", None, "ca", "cb", None, "outn"], ring_top + 0.6 + 5 * 0.8)
+    channel_a = Channel(cell, ["outp", None, "ca", "cb", None, "outn"], ring_top + 0.6 + 5 * 0.8,
+                        raised=("outp", "outn"))
     channel_b = Channel(cell, ["inp", None, "inn", None, "qb0", "qb1", "vcc", "tx", "ts", "tda", "tdb"],
-                        ring_bottom - 0.6)
+                        ring_bottom - 0.6, raised=("inp", "inn"))
     x = ring_left + 0.78 + 0.5
     for nx, collector, base, emitter, emitter_up in hbts:
         centre, base_x, collector_x, x_right = npn(cell, nx, x, 0.0)
@@ -915,8 +919,8 @@ def draw_polyphase(half, y_top, bases, ends):
                     ("qn", spans["qn"][1] - 1.2), ("qp", spans["qp"][0] + 1.2)):
         y_base, x_base = bases[net]
         vx = drop(vx - 2.0, vx + 2.0, y_base, net)
-        via(cell, net, vx, y_base, "m3", "m4")
-        hwire(cell, "m3", net, min(vx, x_base) - 0.2, max(vx, x_base) + 0.2, y_base, 0.4)
+        via(cell, net, vx, y_base, "m4", RF_METAL)
+        hwire(cell, RF_METAL, net, min(vx, x_base) - 0.2, max(vx, x_base) + 0.2, y_base, 0.4)
     pins = {}
     for net, px in (("inp", -1.5), ("inn", 1.5), ("ptrim0", -9.0), ("ptrim1", -6.0), ("ptrim2", 6.0),
                     ("ptrim3", 9.0), ("vss", -middle / 2 + 1.0), ("vdd_dig", middle / 2 - 4.0)):
@@ -950,7 +954,7 @@ def draw_load(top, channel_a, offset):
     """Summing load on the axis above channel A, outputs and vcc leaving upward."""
     y_outp, y_outn = channel_a.y["outp"], channel_a.y["outn"]
     for net, y in (("outp", y_outp), ("outn", y_outn)):
-        hwire(top, "m3", net, -offset - 0.3, offset + 0.3, y, channel_a.width)
+        hwire(top, RF_METAL, net, -offset - 0.3, offset + 0.3, y, channel_a.width)
     base = y_outp + 3.0
     heads = {}
     for i, net in enumerate(("outn", "outp")):
@@ -961,7 +965,7 @@ def draw_load(top, channel_a, offset):
     rail = top_edge - 4.0
     for net, x, y in (("outn", -2.0, y_outn), ("outp", 2.0, y_outp)):
         vwire(top, "m4", net, x, y - 0.3, top_edge, 0.6)
-        via(top, net, x, y, "m3", "m4", cols=2)
+        via(top, net, x, y, "m4", RF_METAL, cols=2)
         stack(top, net, x, heads[net][0], "m1", "m4")
         label(top, "m4", net, x, top_edge - 0.3, 0.6)
     for net in ("outn", "outp"):
