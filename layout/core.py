@@ -432,7 +432,7 @@ def draw_vga():
     # Empty tracks keep the output and base lines apart from each other and from the rest.
     channel_a = Channel(cell, ["outp", None, "ca", "cb", None, "outn"], ring_top + 0.6 + 5 * 0.8,
                         raised=("outp", "outn"))
-    channel_b = Channel(cell, ["inp", None, "inn", None, "qb0", "qb1", "vcc", "tx", "ts", "tda", "tdb"],
+    channel_b = Channel(cell, ["inp", None, None, "inn", None, "qb0", "qb1", "vcc", "tx", "ts", "tda", "tdb"],
                         ring_bottom - 0.6, raised=("inp", "inn"))
     x = ring_left + 0.78 + 0.5
     for nx, collector, base, emitter, emitter_up in hbts:
@@ -915,8 +915,8 @@ def draw_polyphase(half, y_top, bases, ends):
     channel.reach("vss", x)
 
     # outputs up to the VGAs' base lines, both of a pair from the boundary of their quarters
-    for net, vx in (("ip", spans["ip"][1] - 1.2), ("in", spans["in"][0] + 1.2),
-                    ("qn", spans["qn"][1] - 1.2), ("qp", spans["qp"][0] + 1.2)):
+    for net, vx in (("ip", spans["ip"][1] - 2.0), ("in", spans["in"][0] + 2.0),
+                    ("qn", spans["qn"][1] - 2.0), ("qp", spans["qp"][0] + 2.0)):
         y_base, x_base = bases[net]
         vx = drop(vx - 2.0, vx + 2.0, y_base, net)
         via(cell, net, vx, y_base, "m4", RF_METAL)
