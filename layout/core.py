@@ -148,6 +148,14 @@ def place(cell, device, params, x, y, mirror=False):
     cell.insert(db.CellInstArray(pcells[key], trans))
 
 
+def pcell_box(device, params, name):
+    """Bounding box in um of one layer of a PCell, as placed at the origin."""
+    key = (device, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(device, "SG13_dev", params).cell_index()
+    return layout.cell(pcells[key]).dbbox_per_layer(layer[name])
+
+
 def fmt(value):
     return f"{value:.6g}u"
 
@@ -780,147 +788,204 @@ def trim_switch(cell, w, ng, x, top, net_s, net_g, net_d, channel):
     return pad + 0.7, xs
 
 
+class Drops:
+    """Vertical Metal4 lines from a point to a channel track, kept apart where they overlap."""
+
+    def __init__(self, cell, channel, taken=()):
+        self.cell, self.channel, self.taken = cell, channel, list(taken)
+
+    def __call__(self, x_low, x_high, y, key, step=0.05):
+        ty = self.channel.y[key]
+        low, high = min(y, ty) - 1.0, max(y, ty) + 1.0
+        x = x_low
+        while any(abs(x - u) < 0.65 and low < b and a < high for u, a, b in self.taken):
+            x += step
+        assert min(x_low, x_high) <= x <= max(x_low, x_high), (key, x_low, x_high)
+        self.taken.append((x, low, high))
+        net = key.split("@")[0]
+        vwire(self.cell, "m4", net, x, min(y, ty) - 0.15, max(y, ty) + 0.15, 0.3)
+        via(self.cell, net, x, ty, "m3", "m4")
+        self.channel.reach(key, x)
+        return x
+
+
+def mims(cell, drop, x_low, x_high, y, caps):
+    """MIMs in rows from y down, each plate dropped on M4 to its track; gives the lowest edge."""
+    x, row_height, lowest = x_low + 1.0, 0.0, y
+    for size, top_net, bottom_net in caps:
+        if x + size + 1.0 > x_high:
+            y -= row_height + 4.6
+            x, row_height = x_low + 1.0, 0.0
+        row_height = max(row_height, size + 2.0)
+        bottom_name, top_name = bottom_net.split("@")[0], top_net.split("@")[0]
+        place(cell, "cmim", {"w": fmt(size), "l": fmt(size)}, x, y - size)
+        box(cell, "m5", x + 0.3, y - size - 2.0, x + size - 0.3, y - size, bottom_name)
+        xb = drop(x + 0.6, x + size - 0.6, y - size - 1.4, bottom_net)
+        stack(cell, bottom_name, xb, y - size - 1.4, "m4", "m5")
+        plate = pcell_box("cmim", {"w": fmt(size), "l": fmt(size)}, "tm1")
+        box(cell, "tm1", x + plate.left, y - 1.0, x + plate.right, y + 2.6, top_name)
+        xt = drop(x + 0.6, x + size - 0.6, y + 1.8, top_net)
+        via(cell, top_name, xt, y + 1.8, "m5", "tm1")
+        stack(cell, top_name, xt, y + 1.8, "m4", "m5")
+        x += size + 2.0
+        lowest = min(lowest, y - row_height)
+    return lowest
+
+
 ARMS = {  # output: cap top net, resistor source net, trim control
     "ip": ("mid4", "mid1", "trimp"), "in": ("mid2", "mid3", "trimp"),
     "qn": ("mid3", "mid4", "trimn"), "qp": ("mid1", "mid2", "trimn"),
 }
+LANE = 4.6      # strip along an arm's output side kept for the lines to the shared tracks
+
+
+def draw_arm(nets, top_track, row_s, width):
+    """One arm of the last stage with its trim bank, output side to the right.
+
+    Its nets are out (the output), ct (top plates of the second-stage and a-side MIMs), rs (the
+    second-stage resistor's source) and c0 to c3 (trim controls); the polyphase cell ties
+    them to ip, mid4, mid1 and trimp (and so on) in a strip along the output side."""
+    cell = layout.create_cell("polyphase_arm")
+    channel = Channel(cell, nets, top_track, pitch=0.5, width=0.29)
+    drop = Drops(cell, channel)
+    inner = width - LANE
+
+    # switches and gate resistors
+    x = 0.6
+    for k in range(4):
+        x, _ = trim_switch(cell, TRIM_SW_W[k], TRIM_SW_NG[k], x + 0.6, row_s - 1.0, f"s{k}", f"g{k}", f"d{k}",
+                           channel)
+    x += 0.3
+    for k in range(4):
+        resistor(cell, TRIM_R_W, TRIM_RG_L, x, row_s - TRIM_RG_L - 0.41, f"c{k}", f"g{k}", channel,
+                 channel_above=False)
+        x += TRIM_R_W + 1.5
+    assert x < width + 0.5, x
+
+    # second-stage resistor, its output head across the channel on M4, and the trim resistors
+    head = channel.bottom - 1.2
+    x = 1.0
+    place(cell, "rppd", {"w": fmt(POLY_R_W), "l": fmt(POLY_R_L)}, x, head - POLY_R_L - 0.28)
+    stack(cell, "out", x + POLY_R_W / 2, head, "m1", "m4")
+    drop(x + POLY_R_W / 2, x + POLY_R_W - 0.3, head, "out")
+    far_y = head - POLY_R_L - 0.56
+    box(cell, "m1", x + POLY_R_W - 0.1, far_y - 0.15, x + POLY_R_W + 0.8, far_y + 0.15, "rs")
+    via(cell, "rs", x + POLY_R_W + 0.6, far_y, "m1", "m2")
+    channel.stub("rs", x + POLY_R_W + 0.6, far_y, width=0.26)
+    x += POLY_R_W + 1.8
+    for k in range(4):
+        for terminal in "sd":
+            resistor(cell, TRIM_R_W, TRIM_R_L, x, head, f"{terminal}{k}@r", "vss@r", channel, channel_above=True)
+            x += TRIM_R_W + 1.5
+    assert x < width + 0.5, x
+
+    # output MIMs over the switches, the a-side MIMs under the resistors
+    outputs = [(TRIM_C[k], f"d{k}", "out") for k in (3, 2, 1)]
+    outputs += [(POLY_C_SECOND, "ct", "out"), (TRIM_C[0], "d0", "out")]
+    mims(cell, drop, 0.0, inner, row_s - 1.0, outputs)
+    lowest = mims(cell, drop, 0.0, inner, channel.bottom - 14.0,
+                  [(TRIM_C[k], "ct", f"s{k}@r") for k in range(4)])
+
+    # switch-side nets joined to their second tracks
+    for k in range(4):
+        for terminal in "sd":
+            net = f"{terminal}{k}"
+            x = drop(0.5, inner, channel.y[net], net + "@r")
+            via(cell, net, x, channel.y[net], "m3", "m4")
+            channel.reach(net, x)
+    # These tracks stop 0.3 um short of the output side, where the mirrored partner's meet them.
+    for key in ["out", "ct", "rs"] + [f"c{k}" for k in range(4)]:
+        channel.reach(key, width - LANE)
+        channel.reach(key, width - 0.6)
+    channel.draw()
+    return cell, drop.taken, lowest
 
 
 def draw_polyphase(half, y_top, bases, ends):
-    """Polyphase network between the VGAs, one arm a quarter, the first stage and trim drivers in the middle.
+    """Polyphase network between the VGAs: four mirrored arms, the first stage and trim drivers in the middle.
 
-    Switches and gate resistors sit above one channel and the other resistors below it. The
-    MIMs on an arm's output sit over the switches next to the output tracks, which lead the
-    channel; the rest sit under the resistors. An arm's own nets stay inside its quarter, so
-    the four arms share their tracks."""
+    Each arm's output side faces its partner's (ip and in, qn and qp), so the four arms are a
+    symmetric group about the axis and about the middle of each half."""
     cell = layout.create_cell("polyphase_layout")
     left, right = -half, half
     middle = 26.0
     quarter = (2 * half - middle) / 4
     spans = {"ip": (left, left + quarter), "in": (left + quarter, left + 2 * quarter),
              "qn": (middle / 2, middle / 2 + quarter), "qp": (middle / 2 + quarter, right)}
-    local = lambda name: tuple(f"{arm}{name}" for arm in ARMS)  # noqa: E731
-    nets = [tuple(ARMS), None, None] + [f"{p}{k}" for p in ("ptrim", "trimn", "trimp") for k in range(4)]
-    nets += ["vdd_dig"] + [local(f"g{k}") for k in range(4)] + [local(f"{t}{k}") for k in range(4) for t in "sd"]
-    nets += ["vss"] + [local(f"{t}{k}@r") for k in range(4) for t in "sd"]
-    nets += ["vss@r", "mid1", "mid2", "mid3", "mid4", "inp", "inn"]
+    nets = ["out", None, None] + [f"{p}{k}" for p in ("ptrim", "trimn", "trimp") for k in range(4)]
+    nets += ["vdd_dig"] + [f"c{k}" for k in range(4)] + [f"g{k}" for k in range(4)]
+    nets += [f"{t}{k}" for k in range(4) for t in "sd"] + ["vss"] + [f"{t}{k}@r" for k in range(4) for t in "sd"]
+    nets += ["vss@r", "ct", "rs", "mid1", "mid2", "mid3", "mid4", "inp", "inn"]
     row_s = y_top - 2.5
-    channel = Channel(cell, nets, row_s - TRIM_RG_L - 3.0, pitch=0.5, width=0.29)
-    drops = []
+    top_track = row_s - TRIM_RG_L - 3.0
+    channel = Channel(cell, nets, top_track, pitch=0.5, width=0.29)
+    arm_cell, arm_drops, lowest = draw_arm(nets, top_track, row_s, quarter)
 
-    def drop(x_low, x_high, y, key):
-        ty = channel.y[key]
-        low, high = min(y, ty) - 1.0, max(y, ty) + 1.0
-        x = x_low
-        while any(abs(x - u) < 0.65 and low < b and a < high for u, a, b in drops):
-            x += 0.05
-        assert x <= x_high, (key, x_low, x_high)
-        drops.append((x, low, high))
-        net = key.split("@")[0]
-        vwire(cell, "m4", net, x, min(y, ty) - 0.15, max(y, ty) + 0.15, 0.3)
-        via(cell, net, x, ty, "m3", "m4")
-        channel.reach(key, x)
-        return x
+    # ip and qn as drawn, in and qp mirrored
+    placements = {"ip": (spans["ip"][0], False), "in": (spans["in"][1], True),
+                  "qn": (spans["qn"][0], False), "qp": (spans["qp"][1], True)}
 
-    # substrate tie along the top
+    def place_x(arm, x):
+        origin, mirrored = placements[arm]
+        return origin - x if mirrored else origin + x
+
+    taken = []
+    for arm, (origin, mirrored) in placements.items():
+        trans = db.Trans(db.Trans.M90 if mirrored else db.Trans.R0, um(origin), 0)
+        cell.insert(db.CellInstArray(arm_cell.cell_index(), trans))
+        taken += [(place_x(arm, x), low, high) for x, low, high in arm_drops]
+    drop = Drops(cell, channel, taken)
+
+    # substrate tie along the top, trim drivers in the middle
     ptap(cell, left, right, row_s + 1.2)
-    via(cell, "vss", left + 0.6, row_s + 1.59, "m1", "m2")
-    channel.stub("vss", left + 0.6, row_s + 1.59, width=0.26)
-
-    # trim drivers in the middle, each arm's switches and gate resistors in its quarter
+    via(cell, "vss", middle / 2 - 0.8, row_s + 1.59, "m1", "m2")
+    channel.stub("vss", middle / 2 - 0.8, row_s + 1.59, width=0.26)
+    channel.reach("vss@r", left + 0.3)
+    channel.reach("vss@r", right - 0.3)
     stages = []
     for k in range(4):
         stages += [(TRIM_INV[0], TRIM_INV[1], f"ptrim{k}", f"trimn{k}"),
                    (TRIM_INV[0], TRIM_INV[1], f"trimn{k}", f"trimp{k}")]
     end = driver_row(cell, -middle / 2 + 2.0, row_s - 5.5, stages, channel)
     assert end < middle / 2, end
-    for arm, (_, _, control) in ARMS.items():
-        x = spans[arm][0] + 0.6
-        for k in range(4):
-            x, _ = trim_switch(cell, TRIM_SW_W[k], TRIM_SW_NG[k], x + 0.6, row_s - 1.0,
-                               f"{arm}s{k}", f"{arm}g{k}", f"{arm}d{k}", channel)
-        x += 0.3
-        for k in range(4):
-            resistor(cell, TRIM_R_W, TRIM_RG_L, x, row_s - TRIM_RG_L - 0.41, f"{control}{k}",
-                     f"{arm}g{k}", channel, channel_above=False)
-            x += TRIM_R_W + 1.5
-        assert x < spans[arm][1] + 0.5, (arm, x, spans[arm])
 
-    # resistors under the channel, on the second tracks of the nets they share
+    # first stage in the middle
     head = channel.bottom - 1.2
     x = -middle / 2 + 1.5
     for near, far in (("inp", "mid1"), ("inp", "mid2"), ("inn", "mid3"), ("inn", "mid4")):
         resistor(cell, POLY_R_W, POLY_R_L, x, head, near, far, channel, channel_above=True)
         x += POLY_R_W + 1.5
-    for arm, (_, source, _) in ARMS.items():
-        # the output head reaches its track on M4, across the channel
-        x = spans[arm][0] + 1.0
-        place(cell, "rppd", {"w": fmt(POLY_R_W), "l": fmt(POLY_R_L)}, x, head - POLY_R_L - 0.28)
-        stack(cell, arm, x + POLY_R_W / 2, head, "m1", "m4")
-        drop(x + POLY_R_W / 2, x + POLY_R_W - 0.3, head, arm)
-        far_y = head - POLY_R_L - 0.56
-        box(cell, "m1", x + POLY_R_W - 0.1, far_y - 0.15, x + POLY_R_W + 0.8, far_y + 0.15, source)
-        via(cell, source, x + POLY_R_W + 0.6, far_y, "m1", "m2")
-        channel.stub(source, x + POLY_R_W + 0.6, far_y, width=0.26)
-        x += POLY_R_W + 1.8
-        for k in range(4):
-            for terminal in "sd":
-                resistor(cell, TRIM_R_W, TRIM_R_L, x, head, f"{arm}{terminal}{k}@r", "vss@r", channel,
-                         channel_above=True)
-                x += TRIM_R_W + 1.5
-        assert x < spans[arm][1] + 0.5, (arm, x, spans[arm])
-
-    def mims(x_low, x_high, y, caps, downward=True):
-        """MIMs in rows from y, each plate dropped on M4 to its track; gives the lowest edge."""
-        x, row_height, lowest = x_low + 1.0, 0.0, y
-        for size, top_net, bottom_net in caps:
-            if x + size + 1.0 > x_high:
-                y -= row_height + 4.6
-                x, row_height = x_low + 1.0, 0.0
-            row_height = max(row_height, size + 2.0)
-            bottom_name, top_name = bottom_net.split("@")[0], top_net.split("@")[0]
-            place(cell, "cmim", {"w": fmt(size), "l": fmt(size)}, x, y - size)
-            box(cell, "m5", x + 0.3, y - size - 2.0, x + size - 0.3, y - size, bottom_name)
-            xb = drop(x + 0.6, x + size - 0.6, y - size - 1.4, bottom_net)
-            stack(cell, bottom_name, xb, y - size - 1.4, "m4", "m5")
-            box(cell, "tm1", x + 0.33, y - 1.0, x + size - 0.33, y + 2.6, top_name)
-            xt = drop(x + 0.6, x + size - 0.6, y + 1.8, top_net)
-            via(cell, top_name, xt, y + 1.8, "m5", "tm1")
-            stack(cell, top_name, xt, y + 1.8, "m4", "m5")
-            x += size + 2.0
-            lowest = min(lowest, y - row_height)
-        return lowest
-
-    # output MIMs over the switches, the others under the resistors
-    for arm, (cap_top, _, _) in ARMS.items():
-        outputs = [(TRIM_C[k], f"{arm}d{k}", arm) for k in (3, 2, 1)]
-        outputs += [(POLY_C_SECOND, cap_top, arm), (TRIM_C[0], f"{arm}d0", arm)]
-        mims(*spans[arm], row_s - 1.0, outputs)
-    below = channel.bottom - 14.0
-    lowest = mims(-middle / 2, middle / 2, below, [(POLY_C_FIRST, "inn", "mid1"), (POLY_C_FIRST, "inp", "mid2"),
-                                                  (POLY_C_FIRST, "inp", "mid3"), (POLY_C_FIRST, "inn", "mid4")])
-    for arm, (cap_top, _, _) in ARMS.items():
-        lowest = min(lowest, mims(*spans[arm], below, [(TRIM_C[k], cap_top, f"{arm}s{k}@r") for k in range(4)]))
-
-    # each arm's shared nets joined to their second tracks inside its quarter
-    for arm in ARMS:
-        for k in range(4):
-            for terminal in "sd":
-                net = f"{arm}{terminal}{k}"
-                x = drop(spans[arm][0] + 0.5, spans[arm][1], channel.y[net], net + "@r")
-                via(cell, net, x, channel.y[net], "m3", "m4")
-                channel.reach(net, x)
+    lowest = min(lowest, mims(cell, drop, -middle / 2, middle / 2, channel.bottom - 14.0,
+                              [(POLY_C_FIRST, "inn", "mid1"), (POLY_C_FIRST, "inp", "mid2"),
+                               (POLY_C_FIRST, "inp", "mid3"), (POLY_C_FIRST, "inn", "mid4")]))
     x = drop(-middle / 2, middle / 2, channel.y["vss"], "vss@r")
     via(cell, "vss", x, channel.y["vss"], "m3", "m4")
     channel.reach("vss", x)
 
-    # outputs up to the VGAs' base lines, both of a pair from the boundary of their quarters
-    for net, vx in (("ip", spans["ip"][1] - 2.0), ("in", spans["in"][0] + 2.0),
-                    ("qn", spans["qn"][1] - 2.0), ("qp", spans["qp"][0] + 2.0)):
-        y_base, x_base = bases[net]
-        vx = drop(vx - 2.0, vx + 2.0, y_base, net)
-        via(cell, net, vx, y_base, "m4", RF_METAL)
-        hwire(cell, RF_METAL, net, min(vx, x_base) - 0.2, max(vx, x_base) + 0.2, y_base, 0.4)
+    # each arm's output up to its VGA's base line, far from its partner's, and its ties in the strip
+    def line_length(arm):
+        y_base, x_base = bases[arm]
+        return abs(place_x(arm, quarter - LANE + 0.3) - x_base) + y_base - channel.y["out"]
+
+    for arm, (cap_top, source, control) in ARMS.items():
+        y_base, x_base = bases[arm]
+        lane = sorted((place_x(arm, quarter - LANE + 0.3), place_x(arm, quarter - 0.8)))
+        vx = place_x(arm, quarter - LANE + 0.3)
+        assert not any(abs(vx - u) < 0.65 and a < y_base for u, a, b in drop.taken), arm
+        drop.taken.append((vx, channel.y["out"] - 1.0, y_base + 1.0))
+        vwire(cell, "m4", arm, vx, channel.y["out"] - 0.15, y_base + 0.15, 0.3)
+        via(cell, arm, vx, channel.y["out"], "m3", "m4")
+        via(cell, arm, vx, y_base, "m4", RF_METAL)
+
+        # The nearer output of a pair gets an open end past its riser, so both lines load alike.
+        partner = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}[arm]
+        extra = max(0.0, line_length(partner) - line_length(arm))
+        far = vx + extra if vx > x_base else vx - extra
+        hwire(cell, RF_METAL, arm, min(far, x_base) - 0.2, max(far, x_base) + 0.2, y_base, 0.4)
+        ties = [("ct", cap_top), ("rs", source)] + [(f"c{k}", f"{control}{k}") for k in range(4)]
+        for local, net in ties:
+            x = drop(lane[0], lane[1], channel.y[local], net)
+            via(cell, net, x, channel.y[local], "m3", "m4")
     pins = {}
     for net, px in (("inp", -1.5), ("inn", 1.5), ("ptrim0", -9.0), ("ptrim1", -6.0), ("ptrim2", 6.0),
                     ("ptrim3", 9.0), ("vss", -middle / 2 + 1.0), ("vdd_dig", middle / 2 - 4.0)):
