@@ -6,15 +6,19 @@ PYTHON ?= python3
 
 corner_name = $(if $(filter ss slow_cold,$(1)),slow_cold,$(if $(filter ff fast_hot,$(1)),fast_hot,$(if $(filter tt typ,$(1)),typ,$(error CORNER must be tt, ss or ff))))
 
-.PHONY: typ corners test rom trim layout model datasheet
+.PHONY: deps typ corners test rom trim layout model datasheet
 
-typ:
+# Python packages the benches and tests import
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+
+typ: deps
 	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typ --samples 0 || status=1; done; exit $$status
 
-corners:
+corners: deps
 	signoff run $(CONFIG) --only spec
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -22,12 +26,12 @@ test:
 	done
 
 # magnitude ROM from the VGA's gain against code at typical
-rom:
+rom: deps
 	signoff sim $(CONFIG) vga_code --corner typ
 	$(PYTHON) scripts/collect_curve.py build/signoff/vilvec.sim.vga_code/spec/vga_code/typ/vga_code.txt rtl/vga_gain_typ.csv
 	$(PYTHON) scripts/gen_rom.py rtl/vga_gain_typ.csv rtl/vilvec_mag_rom.sv
 
-trim:
+trim: deps
 	signoff sim $(CONFIG) trim --corner $(call corner_name,$(CORNER))
 
 layout model datasheet:

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work, with only the specification and
 the plan as input. Each finding is a concrete case, worked by hand against
 the PDK's device models, that the plan fails. The plan was fixed before any
-circuit was drawn. The last two rows came from a second review of the plan
-and were taken up while the first circuit was built.
+circuit was drawn. Two rows came from a second review of the plan and were
+taken up while the first circuit was built. The rows after them come from a
+review of the first circuit at its corners and of the plan for the drawn
+core; the first three of those were found in the circuit's own runs.
 
 .. list-table::
    :header-rows: 1
@@ -89,3 +91,80 @@ and were taken up while the first circuit was built.
        I path held at code 4. The states bench prints the reach of the gain
        trim at each corner and our own rows hold it to +-1.2 dB.
      - ``states`` (gtrim_low_db, gtrim_high_db), ``vga_code``
+   * - A state still moves after its word changes. When DAC bits toggle, the
+       Q DAC gate line is kicked by 13 mV and creeps back over nanoseconds
+       (about 9 pF through the reference diode's 1/gm), the bit 5 switch
+       drive crosses 0.4 ns after the clock, and the quad bases swing 30 mV.
+       The transient phase RMS is 1.07 deg against 0.57 deg in AC, and one
+       state fails at slow_cold.
+     - serious
+     - A decoupled gate line, switch drivers sized for their load, switch
+       pairs that never both turn off, and a stiffer quad base. The function
+       bench measures settling against the AC of the same states.
+     - ``function`` (states_ok, settle_ns, transient_ac_deg at every corner)
+   * - The production trim took its trim tables from sweeps of the mismatched
+       part itself, 45 states where production has five.
+     - moderate
+     - A part is measured on its five states, and its trim tables come from
+       the nominal circuit at the part's process corner, 27 C and 2.5 V.
+     - ``states`` on the mismatch samples
+   * - The startup and bias_loop benches loaded the bias outputs with diode-
+       connected npn13G2, not with the VGA's reference and its gate line or
+       the driver's tail mirror.
+     - moderate
+     - Both benches load every output with the real input buffer, core at
+       full scale and driver.
+     - ``startup``, ``bias_loop``
+   * - CI took 126 CPU minutes before the extracted core, the layout checks,
+       the model and four faults. Each of 512 AC points a corner restarts its
+       operating point from zero with gmin stepping.
+     - serious
+     - Each operating point skips the plain Newton attempt that always failed
+       and steps gmin in smaller factors (40% less a point); the compression
+       sweep keeps to the levels its rows need; the two configurations run
+       side by side.
+     - CI time per bench in the README
+   * - op1db at slow_cold is set by the input followers, whose PTAT sinks
+       fall to about 2.3 mA at -40 C, not by the driver.
+     - serious
+     - The compression bench names the first stage to compress and the least
+       sink current of each follower. The input buffer's reference is now
+       temperature-flat.
+     - ``compression`` (op1db at every corner)
+   * - vce_max at fast_hot is 1.72 V, of which the tail's rise explains only
+       about 1.38 V, and at ff and -40 C the Vbe is highest.
+     - serious
+     - The worst collector waveform is split into DC, fundamental and second
+       harmonic, and the part that is not fundamental swing is removed in the
+       driver. The ff crossing at -40 C is run.
+     - ``compression`` at 2.625 V, crossed corners in the design notes
+   * - cap_cmim has no bottom-plate model, so each polyphase output gains
+       about 5 fF of MIM plate and 6 to 15 fF of base line once drawn,
+       against 6 fF estimated. The phase trim reach falls about 0.8% per fF
+       and already failed at slow_cold.
+     - serious
+     - 12 fF a polyphase output and 25 fF a summing node in the schematic, a
+       trim bank 22% larger (-11.0 deg at slow_cold), and an own row on the
+       extracted loads.
+     - ``states`` (phase_trim_low, phase_trim_high), extracted-load row
+   * - With core as a leaf cell, its schematic needs the polyphase and vga
+       subcircuits, a kind analog row whose bench holds a cell without layout
+       fails, and macro benches that include core.sp themselves would walk
+       the schematic core for Vce.
+     - serious
+     - The core's schematic lists its three files, core_states holds only the
+       core, the macro benches stop including core.sp, and the Vce walker
+       fails on a short npn13G2 count.
+     - ``signoff run`` on both configurations
+   * - The bias did not hold its currents under the PDK's mismatch: over 20
+       samples the supply current spanned 19.5 to 35.3 mA against 26.2 mA.
+       The 0.6 V resistor level shifts in the amplifier's sensing path and
+       undegenerated single HBTs set it, and every mismatch row is a ratio,
+       so none saw it.
+     - serious
+     - A pure PTAT core of eight devices a side with PMOS follower level
+       shifts that carry no core current, PMOS copies for every output, and a
+       separate Vbe/R generator for the flat outputs. Each output stays
+       within 7.6% over 20 samples and the supply current within 25.8 to 27.8
+       mA.
+     - ``null`` (bias_mismatch, 20 samples)
