@@ -50,12 +50,14 @@ def pin_levels(words, ptrim, gtrim):
     return levels
 
 
-def testbench(header, netlist, drive="dc", source=""):
+def testbench(header, netlist, drive="dc", source="", blocks=()):
     """The macro between a 100 ohm differential source and load, its pins driven by kit buffers.
 
     drive="dc" puts a DC source at each buffer input, drive="bridge" leaves the
     buffer inputs a_<pin> to the caller. Either way the circuit text up to the
-    buffers is the same, so a mismatch sample draws the same devices.
+    buffers is the same, so a mismatch sample draws the same devices. blocks
+    names schematic files to include beside the netlist, for a netlist that
+    holds only some of the blocks.
     """
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     lines = [
@@ -63,6 +65,7 @@ def testbench(header, netlist, drive="dc", source=""):
         header.rstrip(),
         f".include {netlist}",
     ]
+    lines += [f".include {ROOT / block}" for block in blocks]
     if not re.search(r"^\.subckt\s+sg13g2_buf_1\b", Path(netlist).read_text(), flags=re.M | re.I):
         lines.append(f".include {kit / STDCELLS}")
     lines += [

@@ -100,19 +100,19 @@ def is_sample(setup):
     return bool(setup["seed"]) and setup["seed"] != "0"
 
 
-def production_trim(setup, table, work):
+def production_trim(setup, table, work, blocks=()):
     """Trim codes from the five states, at 27 C and 2.5 V with the corner's process and seed.
 
     The part is measured on its five states only. Its trim tables come from
     the nominal circuit at the same process, as production would have them.
     """
     part_header = header_at(setup["header"], temp=27, vdd=2.5, vdd_dig=1.2)
-    part = macro.testbench(part_header, setup["netlist"])
+    part = macro.testbench(part_header, setup["netlist"], blocks=blocks)
     five = full_scale_points(table, macro.PTRIM_RESET, macro.GTRIM_RESET)
     sweep = [point for point in table_points(table) if point[0] != "null"]
     if is_sample(setup):
         measured, _ = simulate(part, five, work, "trim", 1.2)
-        swept, _ = simulate(macro.testbench(nominal(part_header), setup["netlist"]),
+        swept, _ = simulate(macro.testbench(nominal(part_header), setup["netlist"], blocks=blocks),
                             table_points(table)[:1] + sweep, work, "trim_nominal", 1.2)
     else:
         measured, _ = simulate(part, five + sweep, work, "trim", 1.2)
