@@ -44,7 +44,7 @@ both sides by different nets at one place, the row gets its own channel
 (the switch row's channel under the base and tail tracks, and the second
 track of each shared net in the polyphase channel).
 
-The bounding box is 444 um by 187 um, 83,100 um2 (``core.area_um2`` from
+The bounding box is 444 um by 188 um, 83,472 um2 (``core.area_um2`` from
 ``signoff run signoff/core.toml --only drc,lvs,pex``). That is wider and
 lower than the 300 um by 250 um of the plan. The HBT row of one VGA is
 125 um long, and the polyphase network needs 136 um between the VGAs for
@@ -74,12 +74,18 @@ DAC array
    the array instead of in its middle.
 
 Polyphase network
-   The four arms are identical copies, each in its own quarter, with the
-   output-side MIMs over the switches beside the output tracks and the
-   other trim MIMs under the resistors. ip and in leave their quarters at
-   their common boundary and run side by side to the I VGA, and qp and qn
-   likewise to the right. The arms are translated, not mirrored, and the
-   quarters are not a four-fold symmetric group.
+   One arm (second-stage R and C, the four trim bits with their switches
+   and resistors) is drawn once as a cell and placed four times: ip and qn
+   as drawn, in and qp mirrored. The output sides of ip and in face each
+   other, as do those of qn and qp, so the group is symmetric about the
+   axis and about the middle of each half. The output-side MIMs sit over the
+   switches next to the output track, which leads the channel, and the
+   a-side MIMs sit under the resistors. An arm's own nets (out, the
+   second-stage cap top and resistor source, and the four trim controls)
+   are tied to mid1 to mid4, trimp and trimn in a 4.6 um strip along its
+   output side. Each output rises from the far side of that strip, and the
+   nearer output of a pair gets an open end on its base line so both lines
+   have one length.
 
 Summing load
    Both resistors sit on the axis, one above the other, so the output lines
@@ -90,21 +96,22 @@ Checks
 
 ``make layout`` builds the GDS and the picture and then runs
 ``signoff run signoff/core.toml --only drc,lvs,pex``. On the schematic of
-commit 349a710 (polyphase trim bank of 31b1577, VGA of b260892):
+commit 2bf5837 (polyphase trim bank of 31b1577, VGA of b260892):
 
 ======  ==========================================================
 check   result
 ======  ==========================================================
 drc     pass, zero errors (density and antenna rules are not run)
 lvs     pass, 352 devices and 32 ports match
-pex     pass, 5,946 fF of wiring capacitance
+pex     pass, 6,018 fF of wiring capacitance
 faults  the swapped DAC bit lines of
         ``tests/faults/layout_swapped_dac_bits.patch`` fail LVS
 ======  ==========================================================
 
-``make layout`` took 18 s on the wall clock and 38 s of CPU. The script
-alone takes about 2 s. The planted fault run
-(``signoff run signoff/core.toml --only faults``) took 18 s.
+``make layout`` took 25 s on the wall clock and 42 s of CPU, the script
+alone about 2 s. The planted fault run
+(``signoff run signoff/core.toml --only faults``) took 18 s and 16 s of
+CPU.
 
 Extracted loads
 ---------------
@@ -117,20 +124,26 @@ qn outp outn``):
 ======  ========  =====================================
 net     total     schematic estimate (removed from core)
 ======  ========  =====================================
-ip      49.1 fF   12 fF
-in      51.3 fF   12 fF
-qp      48.8 fF   12 fF
-qn      51.9 fF   12 fF
-outp    32.4 fF   25 fF
-outn    28.7 fF   25 fF
+ip      45.9 fF   12 fF
+in      48.7 fF   12 fF
+qp      45.9 fF   12 fF
+qn      48.8 fF   12 fF
+outp    29.4 fF   25 fF
+outn    25.6 fF   25 fF
 ======  ========  =====================================
 
-On ip, 13.9 fF go to vss, 5.6 fF to in, 4.4 fF to the VGA tail nodes and
-16.5 fF lie across the trim MIMs of the arm (to ipd0 to ipd3, about
-0.18 fF per um of MIM perimeter). The base line in the VGA is 120 um long
-and the line from the polyphase quarter to it about 60 um. The loads are
-far over the estimates the trim reach was sized against. They have not been
-simulated here.
+On ip, 14.1 fF go to vss, 3.9 fF to in, 4.3 fF to the VGA tail nodes and
+15.1 fF to the trim nodes ipd0 to ipd3 of its own arm, whose MIMs share the
+output's bottom plates and whose lines pass under them. The I and Q sides
+agree within 0.02 fF. ip and in differ by 2.9 fF, which the equal line
+lengths did not remove. On outp, 17.6 fF go to vss and 4.5 fF to outn.
+For scale, one isolated 8.42 um MIM with its tabs extracts to 2 fF from its
+bottom plate to vss and 1 fF between its plates besides the device.
+
+The base line of each VGA is about 120 um long, since all eight input
+HBTs hang on it, and the line from the polyphase arm to it about 60 um.
+The loads are far over the estimates the trim reach was sized against, and
+they have not been simulated here.
 
 Design failures met
 -------------------
@@ -154,7 +167,18 @@ Long polyphase output lines
    The output tracks sat at the bottom of the polyphase channel, 42 um
    below the VGA base lines. They now lead the channel, the output-side
    MIMs sit over the switches, and the second-stage resistor reaches its
-   output track on Metal4. ip fell from 58.9 fF to 49.1 fF.
+   output track on Metal4. ip fell from 58.9 fF to 49.1 fF. Base and
+   output lines then moved to Metal5 with more room between the lines of a
+   pair (outp 32.4 to 29.4 fF), and the mirrored arm cell brought ip to
+   45.9 fF.
+
+Arm tracks meeting their mirror image
+   With in and qp mirrored, every arm track that ran to the output side
+   met its partner's at the common boundary, and LVS found ip joined to in
+   (four HBTs and two MIMs in parallel, 186 nets against 190). Those tracks
+   now stop 0.3 um short of the boundary. A tie that landed outside a
+   short trim-control track left a Metal3 pad below the minimum area
+   (M3.d) and trimn3 open, so the controls now span the whole strip.
 
 Second-stage capacitor after the trim change
    After the trim bank change LVS reported ``xcsecondip`` as 31.81 um2 in
@@ -174,9 +198,10 @@ Narrow driver nmos
 Schematic changes ahead
 -----------------------
 
-The table also holds the values of the next VGA (folded switch drivers, two
-fingers to each base switch, a 26-unit shift source, 2 um quad base
-resistors and the 60 um gate-line MIM over the DAC). With them the array
-becomes 7 rows of 41 units with two spare dummy units in the corners. That
-layout passed DRC and LVS against that VGA in a copy of the project; it is
-not the committed table until the VGA lands here.
+The script also draws the next VGA once its values are in the table
+(three-stage drivers on bits 4 to 6, folded wide drivers, two fingers to
+each base switch, a 26-unit shift source, 2 um quad base resistors and the
+60 um gate-line MIM over the DAC). With them the array becomes 7 rows of 41
+units with two spare dummy units in the corners. That layout passed DRC and
+LVS against that VGA in a copy of the project; the committed table follows
+the VGA of this branch.
