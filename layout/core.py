@@ -200,13 +200,11 @@ class Channel:
         self.width = width
         self.span = {}
         self.bottom = top - (len(nets) - 1) * pitch - width / 2
-        self.xs = []
 
     def stub(self, key, x, y, width=0.3, cols=1):
         """A net's second track is keyed 'net@tag'."""
         net = key.split("@")[0]
         track = self.y[key]
-        self.xs.append(x)
         vwire(self.cell, "m2", net, x, min(y, track), max(y, track), width)
         via(self.cell, net, x, track, "m2", self.metal.get(key, "m3"), cols=cols)
         self.reach(key, x)
@@ -622,7 +620,6 @@ def draw_dac(cell, channel_c, sources, edges):
     via(cell, "vss", ring_left + 0.39, ring_top - 0.39, "m1", "m2")
     track_top = ring_top - 0.78 - 0.4
     lowest = {}
-    iref_vias = []
     row_bottoms = []
     for r, row in enumerate(plan):
         nets = sorted(set(row) - {"vss"}, key=lambda n: (n == "iref", n == "hsh", n))
@@ -655,7 +652,6 @@ def draw_dac(cell, channel_c, sources, edges):
         box(cell, "poly", x0 - 1.3, y + 1.8, gates[fingers - 2] + UNIT_L / 2, y + 2.1)
         polycon(cell, "iref", iref_x, y + 1.95)
         via(cell, "iref", iref_x, y + 1.95, "m1", "m2")
-        iref_vias.append(y + 1.95)
 
         # drains to the row's tracks
         for u, net in enumerate(row):
@@ -767,16 +763,14 @@ def resistor(cell, w, l, x, near_y, net_near, net_far, channel, channel_above):
 
 
 def trim_switch(cell, w, ng, x, top, net_s, net_g, net_d, channel):
-    """Trim switch with every column and the gate taken down; gives its stub positions."""
+    """Trim switch with every column and the gate taken down; gives the x after it."""
     columns, fingers, finger_w = mos(cell, "n", w, 0.13, ng, x, top - w / ng)
     bottom = top - finger_w
-    xs = []
     for i, column in enumerate(columns):
         net = net_s if i % 2 == 0 else net_d
         vwire(cell, "m1", net, column, bottom + 0.1, bottom - 0.9, 0.16)
         via(cell, net, column, bottom - 0.75, "m1", "m2")
         channel.stub(net, column, bottom - 0.75, width=0.26)
-        xs.append(column)
     for finger in fingers:
         box(cell, "poly", finger - 0.065, top + 0.1, finger + 0.065, top + 0.45)
     pad = columns[-1] + 0.7
@@ -784,8 +778,7 @@ def trim_switch(cell, w, ng, x, top, net_s, net_g, net_d, channel):
     polycon(cell, net_g, pad, top + 0.55)
     via(cell, net_g, pad, top + 0.55, "m1", "m2")
     channel.stub(net_g, pad, top + 0.55, width=0.26)
-    xs.append(pad)
-    return pad + 0.7, xs
+    return pad + 0.7
 
 
 class Drops:
@@ -853,8 +846,8 @@ def draw_arm(nets, top_track, row_s, width):
     # switches and gate resistors
     x = 0.6
     for k in range(4):
-        x, _ = trim_switch(cell, TRIM_SW_W[k], TRIM_SW_NG[k], x + 0.6, row_s - 1.0, f"s{k}", f"g{k}", f"d{k}",
-                           channel)
+        x = trim_switch(cell, TRIM_SW_W[k], TRIM_SW_NG[k], x + 0.6, row_s - 1.0, f"s{k}", f"g{k}", f"d{k}",
+                        channel)
     x += 0.3
     for k in range(4):
         resistor(cell, TRIM_R_W, TRIM_RG_L, x, row_s - TRIM_RG_L - 0.41, f"c{k}", f"g{k}", channel,
