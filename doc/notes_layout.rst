@@ -38,8 +38,9 @@ bottom edge            vss rail on TopMetal1, vdd_dig rail on Metal5, and
 =====================  ====================================================
 
 Within each block the devices sit in rows. Every terminal reaches a Metal3
-track of its net in the channel above or below the row by a Metal2 stub,
-and channels are joined on Metal4. Where a channel would be reached from
+track of its net in the channel above or below the row by a Metal2 stub
+(the base and output lines are on Metal5), and channels are joined on
+Metal4. Where a channel would be reached from
 both sides by different nets at one place, the row gets its own channel
 (the switch row's channel under the base and tail tracks, and the second
 track of each shared net in the polyphase channel).
@@ -104,8 +105,8 @@ check   result
 drc     pass, zero errors (density and antenna rules are not run)
 lvs     pass, 352 devices and 32 ports match
 pex     pass, 6,018 fF of wiring capacitance
-faults  the swapped DAC bit lines of
-        ``tests/faults/layout_swapped_dac_bits.patch`` fail LVS
+faults  ``tests/faults/layout_swapped_dac_bits.patch`` (bits 5 and 6
+        reach each other's switch pair) fails LVS
 ======  ==========================================================
 
 ``make layout`` took 25 s on the wall clock and 42 s of CPU, the script
@@ -137,8 +138,6 @@ On ip, 14.1 fF go to vss, 3.9 fF to in, 4.3 fF to the VGA tail nodes and
 output's bottom plates and whose lines pass under them. The I and Q sides
 agree within 0.02 fF. ip and in differ by 2.9 fF, which the equal line
 lengths did not remove. On outp, 17.6 fF go to vss and 4.5 fF to outn.
-For scale, one isolated 8.42 um MIM with its tabs extracts to 2 fF from its
-bottom plate to vss and 1 fF between its plates besides the device.
 
 The base line of each VGA is about 120 um long, since all eight input
 HBTs hang on it, and the line from the polyphase arm to it about 60 um.
