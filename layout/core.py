@@ -606,6 +606,70 @@ def island(cell, x, y, channel):
     channel.stub("vss", x + 0.39, y)
 
 
+def trim_row(cell, track_top, centre, iref_x, x_end, ring_left, ring_right):
+    """Reference trim fingers and their switches as one row in the middle of the DAC array.
+
+    Each trim is split into two halves about the array's axis (trim 0 sits on it), the
+    switches close the row's ends, and every column reaches a track above like the array's
+    drains. Gives the next row's track top and where the gate tracks can be met on Metal4."""
+    nets = ["gsrc0", "gsrc1", "gsrc2", "gt0b", "gt1b", "gt2b", "iref"]
+    y = track_top - (3.2 + 0.5 * (len(nets) - 1) + 0.125)
+    track = {net: y + 3.2 + 0.5 * i for i, net in enumerate(nets)}
+    ptap(cell, ring_left + 0.78, ring_right - 0.78, y - 1.6)
+    pitch = TRIM_L + 0.38
+    pieces = [2, 1, 0, 1, 2]
+    widths = [TRIM_NG[k] // (1 if k == 0 else 2) * pitch + 0.3 for k in pieces]
+    x = centre - (sum(widths) + 1.6 * (len(pieces) - 1)) / 2
+
+    def up(net, column, bottom_top):
+        vwire(cell, "m1", net, column, bottom_top - 0.1, y + 2.65, 0.16)
+        via(cell, net, column, y + 2.5, "m1", "m2")
+        vwire(cell, "m2", net, column, y + 2.4, track[net] + 0.15, 0.3)
+        via(cell, net, column, track[net], "m2", "m3", pads=False)
+
+    spans = {}
+    for k, width in zip(pieces, widths):
+        ng = TRIM_NG[k] // (1 if k == 0 else 2)
+        columns, gates, _ = mos(cell, "n", UNIT_W * ng, TRIM_L, ng, x, y)
+        for gate in gates:
+            box(cell, "poly", gate - TRIM_L / 2, y + 1.5, gate + TRIM_L / 2, y + 1.85)
+        box(cell, "poly", x - 1.3, y + 1.8, gates[-1] + TRIM_L / 2, y + 2.1)
+        polycon(cell, "iref", x - 0.9, y + 1.95)
+        via(cell, "iref", x - 0.9, y + 1.95, "m1", "m2")
+        vwire(cell, "m2", "iref", x - 0.9, y + 1.95, track["iref"] + 0.15, 0.3)
+        via(cell, "iref", x - 0.9, track["iref"], "m2", "m3", pads=False)
+        for i, column in enumerate(columns):
+            up("iref" if i % 2 else f"gsrc{k}", column, y + UNIT_W)
+        spans.setdefault(f"gsrc{k}", []).extend([x, x + width])
+        x += width + 1.6
+
+    # switches at the ends of the row, sources on the tie strip
+    gate_tracks = []
+    left = centre - (sum(widths) + 1.6 * (len(pieces) - 1)) / 2
+    right = x - 1.6
+    places = [left - 6.0, left - 3.5, right + 1.5]
+    for k, sx in enumerate(places):
+        columns, gates, _ = mos(cell, "n", TRIM_SWITCH_W, 0.13, 1, sx, y)
+        up(f"gsrc{k}", columns[0], y + TRIM_SWITCH_W)
+        vwire(cell, "m1", "vss", columns[1], y + 0.1, y - 1.0, 0.16)
+        box(cell, "poly", gates[0] - 0.065, y + TRIM_SWITCH_W + 0.1, gates[0] + 0.065, y + TRIM_SWITCH_W + 0.7)
+        box(cell, "poly", gates[0] - 0.065, y + TRIM_SWITCH_W + 0.4, columns[1] + 0.45, y + TRIM_SWITCH_W + 0.7)
+        pad_x = columns[1] + 0.3
+        polycon(cell, f"gt{k}b", pad_x, y + TRIM_SWITCH_W + 0.55)
+        via(cell, f"gt{k}b", pad_x, y + TRIM_SWITCH_W + 0.55, "m1", "m2")
+        vwire(cell, "m2", f"gt{k}b", pad_x, y + TRIM_SWITCH_W + 0.55, track[f"gt{k}b"] + 0.15, 0.3)
+        via(cell, f"gt{k}b", pad_x, track[f"gt{k}b"], "m2", "m3", pads=False)
+        spans.setdefault(f"gsrc{k}", []).append(columns[0])
+        spans.setdefault(f"gt{k}b", []).append(pad_x)
+        gate_tracks.append((iref_x + 3.0 + 1.0 * k, track[f"gt{k}b"]))
+        spans[f"gt{k}b"].append(gate_tracks[-1][0])
+    for net, xs in spans.items():
+        hwire(cell, "m3", net, min(xs) - 0.3, max(xs) + 0.3, track[net], 0.25)
+    hwire(cell, "m3", "iref", iref_x - 0.3, x_end, track["iref"], 0.25)
+    via(cell, "iref", iref_x, track["iref"], "m2", "m3", pads=False)
+    return y - 1.6 - 0.3, gate_tracks
+
+
 def draw_dac(cell, channel_c, sources, edges):
     """DAC array under channel C, then the trims and gain-trim drivers, then channel D."""
     plan = dac_plan()
@@ -671,6 +735,9 @@ def draw_dac(cell, channel_c, sources, edges):
                 lowest[net] = ty
         row_bottoms.append(y)
         track_top = y - 1.6 - 0.3
+        if r == (ARRAY_ROWS - 1) // 2:
+            track_top, gate_tracks = trim_row(cell, track_top, (x0 + x_end) / 2, iref_x, x_end,
+                                              ring_left, ring_right)
     ring_bottom = track_top - 0.78 - 0.2
     ring(cell, ring_left, ring_bottom, ring_right, ring_top)
 
@@ -691,47 +758,18 @@ def draw_dac(cell, channel_c, sources, edges):
     for net, (x, y) in sources.items():
         vwire(cell, "m4", net, x, lowest[net] - 0.15, y, 0.3)
 
-    # reference trims and their switches under the array
     top = ring_bottom - 3.2
     x = x0 + 1.0
-    trims = []
-    for k, ng in enumerate(TRIM_NG):
-        columns, gates, _ = mos(cell, "n", UNIT_W * ng, TRIM_L, ng, x, top - UNIT_W)
-        bottom = top - UNIT_W
-        for gate in gates:
-            box(cell, "poly", gate - TRIM_L / 2, top + 0.1, gate + TRIM_L / 2, top + 0.45)
-        box(cell, "poly", x - 1.3, top + 0.4, gates[-1] + TRIM_L / 2, top + 0.7)
-        polycon(cell, "iref", x - 0.9, top + 0.55)
-        vwire(cell, "m1", "iref", x - 0.9, top + 0.55, top + 1.35, 0.31)
-        hwire(cell, "m1", "iref", x - 1.06, columns[-2] + 0.08, top + 1.35, 0.3)
-        for i, column in enumerate(columns):
-            if i % 2:
-                vwire(cell, "m1", "iref", column, top - 0.1, top + 1.45, 0.16)
-            else:
-                vwire(cell, "m1", f"gsrc{k}", column, bottom + 0.1, bottom - 0.9, 0.16)
-        switch_x = columns[-1] + 1.0
-        s_columns, s_gates, _ = mos(cell, "n", TRIM_SWITCH_W, 0.13, 1, switch_x, bottom)
-        hwire(cell, "m1", f"gsrc{k}", columns[0] - 0.08, s_columns[0] + 0.08, bottom - 0.75, 0.3)
-        vwire(cell, "m1", f"gsrc{k}", s_columns[0], bottom + 0.1, bottom - 0.9, 0.16)
-        vwire(cell, "m1", "vss", s_columns[1], bottom + TRIM_SWITCH_W - 0.1, ring_bottom + 0.4, 0.16)
-        pad = s_columns[1] + 0.65
-        box(cell, "poly", s_gates[0] - 0.065, bottom - 0.18, s_gates[0] + 0.065, bottom - 0.9)
-        box(cell, "poly", s_gates[0] - 0.065, bottom - 0.9, pad + 0.15, bottom - 0.6)
-        polycon(cell, f"gt{k}b", pad, bottom - 0.75)
-        via(cell, f"gt{k}b", pad, bottom - 0.75, "m1", "m2")
-        trims.append((f"gt{k}b", pad, bottom - 0.75))
-        trims.append(("iref", x - 0.9, top + 1.35))
-        via(cell, "iref", x - 0.9, top + 1.35, "m1", "m2")
-        x = pad + 2.4
-    hwire(cell, "m1", "iref", iref_x - 0.15, x0 + 1.0 - 1.06, top + 1.35, 0.3)
-    via(cell, "iref", iref_x, top + 1.35, "m1", "m2")
 
     # gain-trim drivers and channel D
     gap = top - 3.0
     channel_d = Channel(cell, ["iref", "vss", "vdd_dig", "gt0b", "gt1b", "gt2b",
                                "gtrim0", "gtrim1", "gtrim2"], gap - 4.5, pitch=0.6, width=0.3)
-    for net, px, py in trims:
-        channel_d.stub(net, px, py)
+    for k, (gx, gy) in enumerate(gate_tracks):
+        vwire(cell, "m4", f"gt{k}b", gx, channel_d.y[f"gt{k}b"] - 0.15, gy + 0.15, 0.3)
+        via(cell, f"gt{k}b", gx, gy, "m3", "m4", pads=False)
+        via(cell, f"gt{k}b", gx, channel_d.y[f"gt{k}b"], "m3", "m4")
+        channel_d.reach(f"gt{k}b", gx)
     stages = [GTRIM_INV + (f"gtrim{k}", f"gt{k}b") for k in range(3)]
     edges["gtrim_x"] = x + 1.0
     driver_row(cell, x + 1.5, gap, stages, channel_d)
