@@ -27,8 +27,8 @@ each VGA               switch row: trickle tails, crossed-pair cascode,
                        14 steering switch pairs, quad base resistors and
                        base switches, then the switch drivers at the outer
                        edge under the quad base MIM
-each VGA               DAC array in a ptap ring, reference trims and the
-                       gain-trim drivers under it
+each VGA               DAC array in a ptap ring with the reference trims as
+                       a row in its middle, the gain-trim drivers under it
 axis                   polyphase network: one quarter for each arm (ip, in,
                        qn, qp from the left), the first stage and the phase
                        trim drivers in the middle
@@ -45,7 +45,7 @@ both sides by different nets at one place, the row gets its own channel
 (the switch row's channel under the base and tail tracks, and the second
 track of each shared net in the polyphase channel).
 
-The bounding box is 444 um by 188 um, 83,472 um2 (``core.area_um2`` from
+The bounding box is 444 um by 196 um, 87,127 um2 (``core.area_um2`` from
 ``signoff run signoff/core.toml --only drc,lvs,pex``). That is wider and
 lower than the 300 um by 250 um of the plan. The HBT row of one VGA is
 125 um long, and the polyphase network needs 136 um between the VGAs for
@@ -71,8 +71,10 @@ DAC array
    to their weight, which interleaves them (bit 6 every other unit, bit 0
    once in each half). Each row ends in a dummy finger with its gate on vss,
    and has its own substrate strip under the sources. The reference trim
-   fingers have a 2 um length, so they cannot share the rows; they sit under
-   the array instead of in its middle.
+   fingers have a 2 um length, so they cannot share the rows. They form a
+   row of their own after the middle row: trim 0 on the array's axis, trims
+   1 and 2 split into halves on either side, and the three trim switches at
+   the row's ends.
 
 Polyphase network
    One arm (second-stage R and C, the four trim bits with their switches
@@ -104,14 +106,14 @@ check   result
 ======  ==========================================================
 drc     pass, zero errors (density and antenna rules are not run)
 lvs     pass, 352 devices and 32 ports match
-pex     pass, 6,018 fF of wiring capacitance
+pex     pass, 6,160 fF of wiring capacitance
 faults  ``tests/faults/layout_swapped_dac_bits.patch`` (bits 5 and 6
         reach each other's switch pair) fails LVS
 ======  ==========================================================
 
-``make layout`` took 25 s on the wall clock and 42 s of CPU, the script
+``make layout`` took 21 s on the wall clock and 40 s of CPU, the script
 alone about 2 s. The planted fault run
-(``signoff run signoff/core.toml --only faults``) took 18 s and 16 s of
+(``signoff run signoff/core.toml --only faults``) took 15 s and 15 s of
 CPU.
 
 Extracted loads
