@@ -140,12 +140,11 @@ def label(cell, metal, net, x, y, size=0.4):
     cell.shapes(pin_layer[metal]).insert(db.Text(net, db.Trans(um(x), um(y))))
 
 
-def place(cell, device, params, x, y, mirror=False):
+def place(cell, device, params, x, y):
     key = (device, tuple(sorted(params.items())))
     if key not in pcells:
         pcells[key] = layout.create_cell(device, "SG13_dev", params).cell_index()
-    trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, um(x), um(y))
-    cell.insert(db.CellInstArray(pcells[key], trans))
+    cell.insert(db.CellInstArray(pcells[key], db.Trans(um(x), um(y))))
 
 
 def pcell_box(device, params, name):
@@ -164,7 +163,7 @@ def mos(cell, kind, w, l, ng, x, y):
     """Places a MOS PCell with its active's lower left corner at (x, y); gives column x and finger width."""
     device = {"n": "nmos", "p": "pmos", "hv": "nmosHV"}[kind]
     place(cell, device, {"w": fmt(w), "l": fmt(l), "ng": ng}, x, y)
-    pitch = l + 0.38 if kind != "hv" else l + 0.38
+    pitch = l + 0.38
     columns = [x + 0.15 + i * pitch for i in range(ng + 1)]
     gates = [x + 0.34 + l / 2 + i * pitch for i in range(ng)]
     return columns, gates, w / ng
@@ -235,17 +234,15 @@ def switch_pair(cell, channel_up, channel_down, w, l, x, top, drains, gates, sou
         vwire(cell, "m1", net, column, top - 0.1, top + 0.75, 0.16)
         via(cell, net, column, top + 0.6, "m1", "m2")
         channel_up.stub(net, column, top + 0.6)
-    extend = 0.18 if kind == "n" else 0.18
     for side, (gate, net) in enumerate(zip(fingers, gates)):
         pad = columns[0] - 0.75 if side == 0 else columns[2] + 0.75
-        box(cell, "poly", gate - l / 2, bottom - extend, gate + l / 2, bottom - 0.9)
+        box(cell, "poly", gate - l / 2, bottom - 0.18, gate + l / 2, bottom - 0.9)
         box(cell, "poly", min(pad, gate) - 0.15, bottom - 0.9, max(pad, gate) + 0.15, bottom - 0.6)
         polycon(cell, net, pad, bottom - 0.75)
         via(cell, net, pad, bottom - 0.75, "m1", "m2")
         channel_down.stub(net, pad, bottom - 0.75)
     vwire(cell, "m1", source, columns[1], bottom + 0.1, bottom - 1.45, 0.16)
     return columns, bottom
-
 
 
 def single(cell, kind, w, l, x, top, drain, gate, source, channel_up, channel_down, ng=1):
