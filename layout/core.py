@@ -837,8 +837,11 @@ class Drops:
         return x
 
 
-def mims(cell, drop, x_low, x_high, y, caps):
-    """MIMs in rows from y down, each plate dropped on M4 to its track; gives the lowest edge."""
+def mims(cell, drop, x_low, x_high, y, caps, channel_below=False):
+    """MIMs in rows from y down, each plate dropped on M4 to its track; gives the lowest edge.
+
+    The top plate leaves by a TopMetal1 tab on the side that faces the channel, so its line
+    does not run under the bottom plate."""
     x, row_height, lowest = x_low + 1.0, 0.0, y
     for size, top_net, bottom_net in caps:
         if x + size + 1.0 > x_high:
@@ -851,10 +854,14 @@ def mims(cell, drop, x_low, x_high, y, caps):
         xb = drop(x + 0.6, x + size - 0.6, y - size - 1.4, bottom_net)
         stack(cell, bottom_name, xb, y - size - 1.4, "m4", "m5")
         plate = pcell_box("cmim", {"w": fmt(size), "l": fmt(size)}, "tm1")
-        box(cell, "tm1", x + plate.left, y - 1.0, x + plate.right, y + 2.6, top_name)
-        xt = drop(x + 0.6, x + size - 0.6, y + 1.8, top_net)
-        via(cell, top_name, xt, y + 1.8, "m5", "tm1")
-        stack(cell, top_name, xt, y + 1.8, "m4", "m5")
+        if channel_below:
+            tab_y, island_y = (y - size - 3.6, y - size + 1.0), y - size - 2.8
+        else:
+            tab_y, island_y = (y - 1.0, y + 2.6), y + 1.8
+        box(cell, "tm1", x + plate.left, tab_y[0], x + plate.right, tab_y[1], top_name)
+        xt = drop(x + 0.6, x + size - 0.6, island_y, top_net)
+        via(cell, top_name, xt, island_y, "m5", "tm1")
+        stack(cell, top_name, xt, island_y, "m4", "m5")
         x += size + 2.0
         lowest = min(lowest, y - row_height)
     return lowest
@@ -910,7 +917,7 @@ def draw_arm(nets, top_track, row_s, width):
     # output MIMs over the switches, the a-side MIMs under the resistors
     outputs = [(TRIM_C[k], f"d{k}", "out") for k in (3, 2, 1)]
     outputs += [(POLY_C_SECOND, "ct", "out"), (TRIM_C[0], "d0", "out")]
-    mims(cell, drop, 0.0, inner, row_s - 1.0, outputs)
+    mims(cell, drop, 0.0, inner, row_s - 1.0, outputs, channel_below=True)
     lowest = mims(cell, drop, 0.0, inner, channel.bottom - 14.0,
                   [(TRIM_C[k], "ct", f"s{k}@r") for k in range(4)])
 
