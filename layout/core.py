@@ -822,11 +822,16 @@ class Drops:
     def __init__(self, cell, channel, taken=()):
         self.cell, self.channel, self.taken = cell, channel, list(taken)
 
+    def free(self, x, y, key):
+        ty = self.channel.y[key]
+        low, high = min(y, ty) - 1.0, max(y, ty) + 1.0
+        return not any(abs(x - u) < 0.65 and low < b and a < high for u, a, b in self.taken)
+
     def __call__(self, x_low, x_high, y, key, step=0.05):
         ty = self.channel.y[key]
         low, high = min(y, ty) - 1.0, max(y, ty) + 1.0
         x = x_low
-        while any(abs(x - u) < 0.65 and low < b and a < high for u, a, b in self.taken):
+        while not self.free(x, y, key):
             x += step
         assert min(x_low, x_high) <= x <= max(x_low, x_high), (key, x_low, x_high)
         self.taken.append((x, low, high))
@@ -843,11 +848,17 @@ def mims(cell, drop, x_low, x_high, y, caps, channel_below=False):
     The top plate leaves by a TopMetal1 tab on the side that faces the channel, so its line
     does not run under the bottom plate."""
     x, row_height, lowest = x_low + 1.0, 0.0, y
+    places = []
     for size, top_net, bottom_net in caps:
         if x + size + 1.0 > x_high:
             y -= row_height + 4.6
             x, row_height = x_low + 1.0, 0.0
         row_height = max(row_height, size + 2.0)
+        places.append((x, y, size, top_net, bottom_net))
+        x += size + 2.0
+        lowest = min(lowest, y - row_height)
+
+    for x, y, size, top_net, bottom_net in places:
         bottom_name, top_name = bottom_net.split("@")[0], top_net.split("@")[0]
         place(cell, "cmim", {"w": fmt(size), "l": fmt(size)}, x, y - size)
         box(cell, "m5", x + 0.3, y - size - 2.0, x + size - 0.3, y - size, bottom_name)
@@ -859,11 +870,17 @@ def mims(cell, drop, x_low, x_high, y, caps, channel_below=False):
         else:
             tab_y, island_y = (y - 1.0, y + 2.6), y + 1.8
         box(cell, "tm1", x + plate.left, tab_y[0], x + plate.right, tab_y[1], top_name)
-        xt = drop(x + 0.6, x + size - 0.6, island_y, top_net)
+
+        # Where it can, a line to the channel passes between the bottom plates below, not under one.
+        below = [(px - 0.6, px + psize + 0.6) for px, py, psize, _, pnet in places
+                 if channel_below and py < y and pnet == bottom_net]
+        gaps = [(a + b) / 2 for (_, a), (b, _) in zip(sorted(below), sorted(below)[1:])
+                if x + 0.6 <= (a + b) / 2 <= x + size - 0.6]
+        gaps = [g for g in gaps if drop.free(g, island_y, top_net)]
+        xt = drop(gaps[0], gaps[0], island_y, top_net) if gaps else drop(x + 0.6, x + size - 0.6, island_y,
+                                                                          top_net)
         via(cell, top_name, xt, island_y, "m5", "tm1")
         stack(cell, top_name, xt, island_y, "m4", "m5")
-        x += size + 2.0
-        lowest = min(lowest, y - row_height)
     return lowest
 
 
