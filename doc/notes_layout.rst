@@ -127,20 +127,20 @@ qn outp outn``):
 ======  ========  =====================================
 net     total     schematic estimate (removed from core)
 ======  ========  =====================================
-ip      43.0 fF   12 fF
-in      45.8 fF   12 fF
-qp      43.0 fF   12 fF
-qn      45.8 fF   12 fF
+ip      40.0 fF   12 fF
+in      42.8 fF   12 fF
+qp      40.0 fF   12 fF
+qn      42.8 fF   12 fF
 outp    29.4 fF   25 fF
 outn    25.6 fF   25 fF
 ======  ========  =====================================
 
-On ip, 14.4 fF go to vss, 3.9 fF to in, 4.3 fF to the VGA tail nodes and
-12.7 fF to the trim nodes ipd0 to ipd3 of its own arm, whose MIMs share the
-output's bottom plates and whose lines pass near them. The I and Q sides
-agree within 0.02 fF. ip and in differ by 2.8 fF, which the equal line
-lengths did not remove. On outp, 17.6 fF go to vss and 4.5 fF to outn, and
-outp carries 3.2 fF more to vss than outn.
+On ip, 14.5 fF go to vss, 3.9 fF to in, 4.2 fF to the VGA tail nodes and
+9.4 fF to the trim nodes ipd0 to ipd3 of its own arm, whose MIMs share the
+output's bottom plates. The I and Q sides agree within 0.03 fF. ip and in
+differ by 2.8 fF, which the equal line lengths did not remove. On outp,
+17.6 fF go to vss and 4.5 fF to outn, and outp carries 3.2 fF more to vss
+than outn.
 
 The base line of each VGA is about 120 um long, since all eight input
 HBTs hang on it, and the line from the polyphase arm to it about 60 um.
@@ -174,8 +174,9 @@ Long polyphase output lines
    pair (outp 32.4 to 29.4 fF), and the mirrored arm cell brought ip to
    45.9 fF. The output-side MIMs first took their top plates out above
    the plate, so each trim node's line ran the plate's length under the
-   output's bottom plate; taking it out towards the channel brought ip to
-   43.0 fF.
+   output's bottom plate. Taking it out towards the channel brought ip to
+   43.0 fF, and passing the lines between the output plates of the next
+   row brought it to 40.0 fF.
 
 Arm tracks meeting their mirror image
    With in and qp mirrored, every arm track that ran to the output side
