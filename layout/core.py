@@ -212,6 +212,12 @@ class Channel:
         low, high = self.span.get(net, (x, x))
         self.span[net] = (min(low, x), max(high, x))
 
+    def balance(self, first, second):
+        """Both tracks of a pair span the union of their reaches, so they load alike."""
+        low = min(self.span[first][0], self.span[second][0])
+        high = max(self.span[first][1], self.span[second][1])
+        self.span[first] = self.span[second] = (low, high)
+
     def draw(self):
         for key, (low, high) in self.span.items():
             hwire(self.cell, self.metal.get(key, "m3"), key.split("@")[0], low - 0.3, high + 0.3, self.y[key],
@@ -571,6 +577,9 @@ def draw_vga():
         channel_d.reach(net, vx)
         edges["pins"][net] = vx
 
+    channel_a.balance("outp", "outn")
+    channel_a.balance("ca", "cb")
+    channel_b.balance("inp", "inn")
     for channel in (channel_a, channel_b, channel_s, channel_c, channel_d):
         channel.draw()
     edges["outer"] = outer + len(verticals)
