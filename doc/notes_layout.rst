@@ -127,20 +127,20 @@ qn outp outn``):
 ======  ========  =====================================
 net     total     schematic estimate (removed from core)
 ======  ========  =====================================
-ip      40.0 fF   12 fF
-in      42.8 fF   12 fF
-qp      40.0 fF   12 fF
-qn      42.8 fF   12 fF
+ip      41.2 fF   12 fF
+in      42.9 fF   12 fF
+qp      41.2 fF   12 fF
+qn      42.9 fF   12 fF
 outp    29.4 fF   25 fF
-outn    25.6 fF   25 fF
+outn    28.0 fF   25 fF
 ======  ========  =====================================
 
-On ip, 14.5 fF go to vss, 3.9 fF to in, 4.2 fF to the VGA tail nodes and
+On ip, 15.1 fF go to vss, 4.4 fF to in, 4.2 fF to the VGA tail nodes and
 9.4 fF to the trim nodes ipd0 to ipd3 of its own arm, whose MIMs share the
-output's bottom plates. The I and Q sides agree within 0.03 fF. ip and in
-differ by 2.8 fF, which the equal line lengths did not remove. On outp,
-17.6 fF go to vss and 4.5 fF to outn, and outp carries 3.2 fF more to vss
-than outn.
+output's bottom plates. On outp, 16.9 fF go to vss and 5.1 fF to outn. The
+I and Q sides agree within 0.03 fF. The two lines of each pair (base,
+output and quad emitter lines) span the same length, which leaves ip and
+in 1.7 fF apart and outp and outn 1.4 fF apart (2.8 fF and 3.8 fF before).
 
 The base line of each VGA is about 120 um long, since all eight input
 HBTs hang on it, and the line from the polyphase arm to it about 60 um.
