@@ -186,6 +186,13 @@ Arm tracks meeting their mirror image
    short trim-control track left a Metal3 pad below the minimum area
    (M3.d) and trimn3 open, so the controls now span the whole strip.
 
+Unequal lines within a pair
+   The quad emitter line ca reached from the first crossed device to the
+   last dummy, while cb started and ended one device further in, so ca
+   carried 25.8 fF and cb 22.6 fF. The base lines and output lines were
+   uneven in the same way. Each pair's two lines now span the union of
+   their reaches.
+
 Second-stage capacitor after the trim change
    After the trim bank change LVS reported ``xcsecondip`` as 31.81 um2 in
    the schematic and 37.58 um2 in the layout. The table now takes the
