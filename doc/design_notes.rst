@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first circuit, with
-its cause and the fix. Figures name the bench and corner that showed them,
-and all come from schematic simulation.
+Each entry is a design failure met while building the circuit, with its
+cause and the fix. Figures name the bench and corner that showed them, and
+all come from schematic simulation unless they say otherwise.
 
 Steering VGA
 ------------
@@ -67,6 +67,16 @@ Trim range shrank with the real VGA load
    +-7.5 deg compared with the stand-in pair. The trim capacitors were scaled
    by 1.33.
 
+Phase trim reach with the wire loads of the drawn core
+   The cap_cmim model has no bottom-plate capacitance, so the schematic now
+   carries 12 fF on each polyphase output and 25 fF on each summing node.
+   With those loads ``polyphase_trim`` at slow_cold reached only -9.13 and
+   +10.02 deg. Every trim capacitor and switch was scaled by 1.22, and the
+   fixed series capacitor of each last-stage arm went from 57 to 48 fF so
+   that the middle code keeps its arm capacitance. ``polyphase_trim`` now
+   gives -11.03 and +12.43 deg at slow_cold with steps of 1.37 to 1.93 deg,
+   and ``states`` at typ gives -12.00 and +12.47 deg.
+
 Driver
 ------
 
@@ -78,6 +88,38 @@ Gain 10.9 dB on the first try
 
 Bias
 ----
+
+Bias currents that followed the mismatch draw
+   Over the 20 null samples at typ the supply current spanned 19.5 to
+   35.3 mA against 26.2 mA, and one sample's input-follower sinks ran at
+   4.96 mA against 3.18 mA. The PDK draws a 10% area error for every
+   npn13G2 whatever its size, so the single Q1, the single 1:8 device and
+   the HBT copy of Q1 each erred by several percent of the 54 mV PTAT
+   voltage, and the 0.6 V rppd level shifts ahead of the amplifier added a
+   few millivolts more. The core is now eight Nx = 1 devices against eight
+   Nx = 8 devices, which averages the area error down to 3.5% a side. The
+   amplifier senses the core through PMOS followers that carry no core
+   current, so no resistor drop sits in its path. The PTAT outputs are PMOS
+   copies of the core mirror, and the flat outputs add a Vbe/R current from
+   a separate follower loop around one more HBT. ``signoff sim
+   signoff/vilvec.toml null --corner typ --samples 20`` gives every bias
+   output within 7.6% of its nominal value and a supply current of 25.8 to
+   27.8 mA.
+
+Core degeneration that multiplied the mirror error
+   A first rework put 0.2 V of emitter degeneration under both halves of
+   the core to lift the amplifier inputs and to copy Q1 through a
+   degenerated HBT. Its 20-sample run (an ngspice deck outside signoff at
+   typ) spread the PTAT output from 54.8 to 122 uA, because a branch
+   mismatch of the PMOS mirror now drops across the degeneration as well as
+   the PTAT resistor. The degeneration was removed, and the core mirror was
+   made large (80/2 um at 25 uA) so that its branch error stays near 0.5%.
+
+Error amplifier latched at full current
+   With long PMOS loads the amplifier's tail, which was fed from the core
+   mirror gates, outran its loads when the gates fell, and the core settled
+   at 1.4 mA a branch. The tail reference is now a rhigh resistor from vcc,
+   so it cannot grow with the core.
 
 Dead PTAT core at -40 C
    The bias settled with the PTAT pair off and only the Vbe/R legs running,
@@ -137,3 +179,21 @@ Operating points that fail from a fresh start at slow_cold
    HBTs during gmin stepping. Those states converge with ngspice's default
    sparse solver, and fail with KLU, which the AC sweeps had used for speed.
    The benches now use the default solver, at about 30% more run time.
+
+Operating points that each start from zero
+   Every AC point of the states bench computes its operating point from
+   scratch, because ngspice resets every junction before an operating
+   point. The plain Newton attempt never converged on the macro, so each
+   point spent 100 iterations there and about 400 more in dynamic gmin
+   stepping, 1.8 s a point at typ. The attempt fails for the VGA alone
+   (500 iterations) although its HBT half and its MOS half each converge in
+   20 and 54. ``noopiter gminfactor=2`` in the simulator options skips the
+   attempt and steps gmin in smaller factors: the null deck at typ went from
+   15.2 to 9.1 s with results equal to 1e-10. Nodesets were tried too. On
+   the VGA alone, nodesets from a neighbouring word converged in 15
+   iterations, but the same nodesets failed after a sign change or a large
+   magnitude change. Nodesets a sign group, taken from two probe operating
+   points, made the trim sweep of ``core_states`` 5 times slower, because
+   the points still fell back to gmin stepping with every node held. They
+   were dropped.
+
