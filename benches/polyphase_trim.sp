@@ -16,6 +16,10 @@ rsourcen sourcen feedn 50
 cblockp feedp rfp 10p
 cblockn feedn rfn 10p
 
+* the polyphase network and the VGAs are not cells of their own, so their schematics are included here
+.include $ROOT/spice/polyphase.sp
+.include $ROOT/spice/vga.sp
+
 xinbuf rfp rfn bufp bufn ibias inbuf_vcc 0 inbuf
 xpolyphase bufp bufn ip in qp qn ptrim0 ptrim1 ptrim2 ptrim3 vdig 0 polyphase
 
@@ -40,12 +44,12 @@ xloadp vcc outp 0 rppd w=8u l=2.45u
 xloadn vcc outn 0 rppd w=8u l=2.45u
 
 * wire load estimates, as in the core
-cwire_ip ip 0 12f
-cwire_in in 0 12f
-cwire_qp qp 0 12f
-cwire_qn qn 0 12f
-cwire_outp outp 0 25f
-cwire_outn outn 0 25f
+cwire_ip ip 0 42f
+cwire_in in 0 42f
+cwire_qp qp 0 42f
+cwire_qn qn 0 42f
+cwire_outp outp 0 29f
+cwire_outn outn 0 29f
 
 .control
 save v(vcc) v(xinbuf.sinkp) v(xinbuf.emitp) v(rfp) v(rfn) v(feedp) v(feedn) v(sourcep) v(ip) v(in) v(qp) v(qn) v(bufp) v(bufn) i(vsense) v(ibias) v(vdig)

@@ -68,14 +68,22 @@ Trim range shrank with the real VGA load
    by 1.33.
 
 Phase trim reach with the wire loads of the drawn core
-   The cap_cmim model has no bottom-plate capacitance, so the schematic now
-   carries 12 fF on each polyphase output and 25 fF on each summing node.
-   With those loads ``polyphase_trim`` at slow_cold reached only -9.13 and
-   +10.02 deg. Every trim capacitor and switch was scaled by 1.22, and the
-   fixed series capacitor of each last-stage arm went from 57 to 48 fF so
-   that the middle code keeps its arm capacitance. ``polyphase_trim`` now
-   gives -11.03 and +12.43 deg at slow_cold with steps of 1.37 to 1.93 deg,
-   and ``states`` at typ gives -12.00 and +12.47 deg.
+   The cap_cmim model has no bottom-plate capacitance, so the schematic
+   first carried 12 fF on each polyphase output and 25 fF on each summing
+   node. With those loads ``polyphase_trim`` at slow_cold reached only
+   -9.13 and +10.02 deg, and a bank 1.22 times larger gave -11.03 deg. The
+   first extraction of the drawn core then put 41 to 43 fF on each
+   polyphase output (15 fF to vss, 9 fF to the trim nodes of its own arm,
+   4 fF to the other side of the pair) and 28 to 29 fF on each summing
+   node. With 42 fF the 1.22 bank reached -9.42 deg at slow_cold. Every
+   trim capacitor is now 1.52 times its first size, every trim switch
+   3.8 um a finger, and the fixed series capacitor of each last-stage arm
+   went from 57 to 35 fF so that the middle code keeps its arm
+   capacitance. ``polyphase_trim`` with 42 fF and 29 fF now gives -11.21
+   and +13.55 deg at slow_cold, -12.23 and +13.01 deg at typ and -13.20 and
+   +12.62 deg at fast_hot, with steps of up to 2.27 deg. The gain of a pair
+   moves by up to 0.071 dB per degree of trim, against 0.05 dB planned,
+   which the trim solver takes from its table.
 
 Driver
 ------

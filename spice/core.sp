@@ -19,11 +19,11 @@ xload_p vcc outp vss rppd w=8e-6 l=2.45e-6
 xload_n vcc outn vss rppd w=8e-6 l=2.45e-6
 
 * wire load estimates, removed once the core is extracted
-* Each polyphase output is the bottom plate of five MIMs (about 5 fF) and a base line to four HBTs.
-cw_ip ip vss 12f
-cw_in in vss 12f
-cw_qp qp vss 12f
-cw_qn qn vss 12f
-cw_outp outp vss 25f
-cw_outn outn vss 25f
+* The values are those of the first extraction of the drawn core.
+cw_ip ip vss 42f
+cw_in in vss 42f
+cw_qp qp vss 42f
+cw_qn qn vss 42f
+cw_outp outp vss 29f
+cw_outn outn vss 29f
 .ends core

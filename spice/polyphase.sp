@@ -17,10 +17,10 @@ xrsecondip mid1 ip vss rppd w=4u l=0.65u $ 60 ohm, pole 11% above 24.125 GHz at 
 xrsecondqp mid2 qp vss rppd w=4u l=0.65u
 xrsecondin mid3 in vss rppd w=4u l=0.65u
 xrsecondqn mid4 qn vss rppd w=4u l=0.65u
-xcsecondip mid4 ip cap_cmim w=5.64u l=5.64u $ 48 fF, the rest of the arm is the trim bank
-xcsecondqp mid1 qp cap_cmim w=5.64u l=5.64u
-xcsecondin mid2 in cap_cmim w=5.64u l=5.64u
-xcsecondqn mid3 qn cap_cmim w=5.64u l=5.64u
+xcsecondip mid4 ip cap_cmim w=4.85u l=4.85u $ 35 fF, the rest of the arm is the trim bank
+xcsecondqp mid1 qp cap_cmim w=4.85u l=4.85u
+xcsecondin mid2 in cap_cmim w=4.85u l=4.85u
+xcsecondqn mid3 qn cap_cmim w=4.85u l=4.85u
 
 * trim drivers
 * A set bit adds its capacitance to both I arms and takes the same from both Q arms.
@@ -47,106 +47,106 @@ xmbufp3 trimp3 trimn3 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as
 
 * trim bank, ip arm, on for a 1
 * Bit capacitors are sized from the simulated step of each bit, so they are not exactly binary.
-* The bank reaches -11.0 deg at slow_cold with 12 fF on each output, 10% past the trim range, because wire load shrinks it.
-xctrimip0a mid4 ips0 cap_cmim w=3.12u l=3.12u $ 14.8 fF, two in series give 7.4 fF
-xmtrimip0 ips0 ipg0 ipd0 vss sg13_lv_nmos w=3.05u l=0.13u ng=1 ad=0.915p as=0.915p pd=6.7u ps=6.7u $ about 205 ohm on
-xctrimip0b ipd0 ip cap_cmim w=3.12u l=3.12u
+* The bank is sized for 42 fF on each output, the load of the drawn core, and reaches 10% past the trim range at slow_cold.
+xctrimip0a mid4 ips0 cap_cmim w=3.49u l=3.49u $ 18.4 fF, two in series give 9.2 fF
+xmtrimip0 ips0 ipg0 ipd0 vss sg13_lv_nmos w=3.8u l=0.13u ng=1 ad=1.14p as=1.14p pd=8.2u ps=8.2u $ about 164 ohm on
+xctrimip0b ipd0 ip cap_cmim w=3.49u l=3.49u
 xrtrimip0s ips0 vss vss rppd w=0.5u l=9.5u $ 5 kohm holds the switch at 0 V
 xrtrimip0d ipd0 vss vss rppd w=0.5u l=9.5u
 xrtrimip0g trimp0 ipg0 vss rppd w=0.5u l=19.2u $ 10 kohm lets the gate float at RF
-xctrimip1a mid4 ips1 cap_cmim w=4.29u l=4.29u $ 27.8 fF, two in series give 13.9 fF
-xmtrimip1 ips1 ipg1 ipd1 vss sg13_lv_nmos w=6.10u l=0.13u ng=2 ad=1.83p as=1.83p pd=13.4u ps=13.4u $ about 103 ohm on
-xctrimip1b ipd1 ip cap_cmim w=4.29u l=4.29u
+xctrimip1a mid4 ips1 cap_cmim w=4.79u l=4.79u $ 34.7 fF, two in series give 17.3 fF
+xmtrimip1 ips1 ipg1 ipd1 vss sg13_lv_nmos w=7.6u l=0.13u ng=2 ad=2.28p as=2.28p pd=16.4u ps=16.4u $ about 82 ohm on
+xctrimip1b ipd1 ip cap_cmim w=4.79u l=4.79u
 xrtrimip1s ips1 vss vss rppd w=0.5u l=9.5u
 xrtrimip1d ipd1 vss vss rppd w=0.5u l=9.5u
 xrtrimip1g trimp1 ipg1 vss rppd w=0.5u l=19.2u
-xctrimip2a mid4 ips2 cap_cmim w=5.97u l=5.97u $ 53.9 fF, two in series give 27.0 fF
-xmtrimip2 ips2 ipg2 ipd2 vss sg13_lv_nmos w=12.20u l=0.13u ng=4 ad=3.66p as=3.66p pd=26.8u ps=26.8u $ about 51 ohm on
-xctrimip2b ipd2 ip cap_cmim w=5.97u l=5.97u
+xctrimip2a mid4 ips2 cap_cmim w=6.67u l=6.67u $ 67.2 fF, two in series give 33.6 fF
+xmtrimip2 ips2 ipg2 ipd2 vss sg13_lv_nmos w=15.2u l=0.13u ng=4 ad=4.56p as=4.56p pd=32.8u ps=32.8u $ about 41 ohm on
+xctrimip2b ipd2 ip cap_cmim w=6.67u l=6.67u
 xrtrimip2s ips2 vss vss rppd w=0.5u l=9.5u
 xrtrimip2d ipd2 vss vss rppd w=0.5u l=9.5u
 xrtrimip2g trimp2 ipg2 vss rppd w=0.5u l=19.2u
-xctrimip3a mid4 ips3 cap_cmim w=8.42u l=8.42u $ 107 fF, two in series give 53.4 fF
-xmtrimip3 ips3 ipg3 ipd3 vss sg13_lv_nmos w=24.40u l=0.13u ng=8 ad=7.32p as=7.32p pd=53.6u ps=53.6u $ about 26 ohm on
-xctrimip3b ipd3 ip cap_cmim w=8.42u l=8.42u
+xctrimip3a mid4 ips3 cap_cmim w=9.41u l=9.41u $ 133 fF, two in series give 66.5 fF
+xmtrimip3 ips3 ipg3 ipd3 vss sg13_lv_nmos w=30.4u l=0.13u ng=8 ad=9.12p as=9.12p pd=65.6u ps=65.6u $ about 20 ohm on
+xctrimip3b ipd3 ip cap_cmim w=9.41u l=9.41u
 xrtrimip3s ips3 vss vss rppd w=0.5u l=9.5u
 xrtrimip3d ipd3 vss vss rppd w=0.5u l=9.5u
 xrtrimip3g trimp3 ipg3 vss rppd w=0.5u l=19.2u
 
 * trim bank, in arm, on for a 1
-xctrimin0a mid2 ins0 cap_cmim w=3.12u l=3.12u
-xmtrimin0 ins0 ing0 ind0 vss sg13_lv_nmos w=3.05u l=0.13u ng=1 ad=0.915p as=0.915p pd=6.7u ps=6.7u
-xctrimin0b ind0 in cap_cmim w=3.12u l=3.12u
+xctrimin0a mid2 ins0 cap_cmim w=3.49u l=3.49u
+xmtrimin0 ins0 ing0 ind0 vss sg13_lv_nmos w=3.8u l=0.13u ng=1 ad=1.14p as=1.14p pd=8.2u ps=8.2u
+xctrimin0b ind0 in cap_cmim w=3.49u l=3.49u
 xrtrimin0s ins0 vss vss rppd w=0.5u l=9.5u
 xrtrimin0d ind0 vss vss rppd w=0.5u l=9.5u
 xrtrimin0g trimp0 ing0 vss rppd w=0.5u l=19.2u
-xctrimin1a mid2 ins1 cap_cmim w=4.29u l=4.29u
-xmtrimin1 ins1 ing1 ind1 vss sg13_lv_nmos w=6.10u l=0.13u ng=2 ad=1.83p as=1.83p pd=13.4u ps=13.4u
-xctrimin1b ind1 in cap_cmim w=4.29u l=4.29u
+xctrimin1a mid2 ins1 cap_cmim w=4.79u l=4.79u
+xmtrimin1 ins1 ing1 ind1 vss sg13_lv_nmos w=7.6u l=0.13u ng=2 ad=2.28p as=2.28p pd=16.4u ps=16.4u
+xctrimin1b ind1 in cap_cmim w=4.79u l=4.79u
 xrtrimin1s ins1 vss vss rppd w=0.5u l=9.5u
 xrtrimin1d ind1 vss vss rppd w=0.5u l=9.5u
 xrtrimin1g trimp1 ing1 vss rppd w=0.5u l=19.2u
-xctrimin2a mid2 ins2 cap_cmim w=5.97u l=5.97u
-xmtrimin2 ins2 ing2 ind2 vss sg13_lv_nmos w=12.20u l=0.13u ng=4 ad=3.66p as=3.66p pd=26.8u ps=26.8u
-xctrimin2b ind2 in cap_cmim w=5.97u l=5.97u
+xctrimin2a mid2 ins2 cap_cmim w=6.67u l=6.67u
+xmtrimin2 ins2 ing2 ind2 vss sg13_lv_nmos w=15.2u l=0.13u ng=4 ad=4.56p as=4.56p pd=32.8u ps=32.8u
+xctrimin2b ind2 in cap_cmim w=6.67u l=6.67u
 xrtrimin2s ins2 vss vss rppd w=0.5u l=9.5u
 xrtrimin2d ind2 vss vss rppd w=0.5u l=9.5u
 xrtrimin2g trimp2 ing2 vss rppd w=0.5u l=19.2u
-xctrimin3a mid2 ins3 cap_cmim w=8.42u l=8.42u
-xmtrimin3 ins3 ing3 ind3 vss sg13_lv_nmos w=24.40u l=0.13u ng=8 ad=7.32p as=7.32p pd=53.6u ps=53.6u
-xctrimin3b ind3 in cap_cmim w=8.42u l=8.42u
+xctrimin3a mid2 ins3 cap_cmim w=9.41u l=9.41u
+xmtrimin3 ins3 ing3 ind3 vss sg13_lv_nmos w=30.4u l=0.13u ng=8 ad=9.12p as=9.12p pd=65.6u ps=65.6u
+xctrimin3b ind3 in cap_cmim w=9.41u l=9.41u
 xrtrimin3s ins3 vss vss rppd w=0.5u l=9.5u
 xrtrimin3d ind3 vss vss rppd w=0.5u l=9.5u
 xrtrimin3g trimp3 ing3 vss rppd w=0.5u l=19.2u
 
 * trim bank, qp arm, on for a 0
-xctrimqp0a mid1 qps0 cap_cmim w=3.12u l=3.12u
-xmtrimqp0 qps0 qpg0 qpd0 vss sg13_lv_nmos w=3.05u l=0.13u ng=1 ad=0.915p as=0.915p pd=6.7u ps=6.7u
-xctrimqp0b qpd0 qp cap_cmim w=3.12u l=3.12u
+xctrimqp0a mid1 qps0 cap_cmim w=3.49u l=3.49u
+xmtrimqp0 qps0 qpg0 qpd0 vss sg13_lv_nmos w=3.8u l=0.13u ng=1 ad=1.14p as=1.14p pd=8.2u ps=8.2u
+xctrimqp0b qpd0 qp cap_cmim w=3.49u l=3.49u
 xrtrimqp0s qps0 vss vss rppd w=0.5u l=9.5u
 xrtrimqp0d qpd0 vss vss rppd w=0.5u l=9.5u
 xrtrimqp0g trimn0 qpg0 vss rppd w=0.5u l=19.2u
-xctrimqp1a mid1 qps1 cap_cmim w=4.29u l=4.29u
-xmtrimqp1 qps1 qpg1 qpd1 vss sg13_lv_nmos w=6.10u l=0.13u ng=2 ad=1.83p as=1.83p pd=13.4u ps=13.4u
-xctrimqp1b qpd1 qp cap_cmim w=4.29u l=4.29u
+xctrimqp1a mid1 qps1 cap_cmim w=4.79u l=4.79u
+xmtrimqp1 qps1 qpg1 qpd1 vss sg13_lv_nmos w=7.6u l=0.13u ng=2 ad=2.28p as=2.28p pd=16.4u ps=16.4u
+xctrimqp1b qpd1 qp cap_cmim w=4.79u l=4.79u
 xrtrimqp1s qps1 vss vss rppd w=0.5u l=9.5u
 xrtrimqp1d qpd1 vss vss rppd w=0.5u l=9.5u
 xrtrimqp1g trimn1 qpg1 vss rppd w=0.5u l=19.2u
-xctrimqp2a mid1 qps2 cap_cmim w=5.97u l=5.97u
-xmtrimqp2 qps2 qpg2 qpd2 vss sg13_lv_nmos w=12.20u l=0.13u ng=4 ad=3.66p as=3.66p pd=26.8u ps=26.8u
-xctrimqp2b qpd2 qp cap_cmim w=5.97u l=5.97u
+xctrimqp2a mid1 qps2 cap_cmim w=6.67u l=6.67u
+xmtrimqp2 qps2 qpg2 qpd2 vss sg13_lv_nmos w=15.2u l=0.13u ng=4 ad=4.56p as=4.56p pd=32.8u ps=32.8u
+xctrimqp2b qpd2 qp cap_cmim w=6.67u l=6.67u
 xrtrimqp2s qps2 vss vss rppd w=0.5u l=9.5u
 xrtrimqp2d qpd2 vss vss rppd w=0.5u l=9.5u
 xrtrimqp2g trimn2 qpg2 vss rppd w=0.5u l=19.2u
-xctrimqp3a mid1 qps3 cap_cmim w=8.42u l=8.42u
-xmtrimqp3 qps3 qpg3 qpd3 vss sg13_lv_nmos w=24.40u l=0.13u ng=8 ad=7.32p as=7.32p pd=53.6u ps=53.6u
-xctrimqp3b qpd3 qp cap_cmim w=8.42u l=8.42u
+xctrimqp3a mid1 qps3 cap_cmim w=9.41u l=9.41u
+xmtrimqp3 qps3 qpg3 qpd3 vss sg13_lv_nmos w=30.4u l=0.13u ng=8 ad=9.12p as=9.12p pd=65.6u ps=65.6u
+xctrimqp3b qpd3 qp cap_cmim w=9.41u l=9.41u
 xrtrimqp3s qps3 vss vss rppd w=0.5u l=9.5u
 xrtrimqp3d qpd3 vss vss rppd w=0.5u l=9.5u
 xrtrimqp3g trimn3 qpg3 vss rppd w=0.5u l=19.2u
 
 * trim bank, qn arm, on for a 0
-xctrimqn0a mid3 qns0 cap_cmim w=3.12u l=3.12u
-xmtrimqn0 qns0 qng0 qnd0 vss sg13_lv_nmos w=3.05u l=0.13u ng=1 ad=0.915p as=0.915p pd=6.7u ps=6.7u
-xctrimqn0b qnd0 qn cap_cmim w=3.12u l=3.12u
+xctrimqn0a mid3 qns0 cap_cmim w=3.49u l=3.49u
+xmtrimqn0 qns0 qng0 qnd0 vss sg13_lv_nmos w=3.8u l=0.13u ng=1 ad=1.14p as=1.14p pd=8.2u ps=8.2u
+xctrimqn0b qnd0 qn cap_cmim w=3.49u l=3.49u
 xrtrimqn0s qns0 vss vss rppd w=0.5u l=9.5u
 xrtrimqn0d qnd0 vss vss rppd w=0.5u l=9.5u
 xrtrimqn0g trimn0 qng0 vss rppd w=0.5u l=19.2u
-xctrimqn1a mid3 qns1 cap_cmim w=4.29u l=4.29u
-xmtrimqn1 qns1 qng1 qnd1 vss sg13_lv_nmos w=6.10u l=0.13u ng=2 ad=1.83p as=1.83p pd=13.4u ps=13.4u
-xctrimqn1b qnd1 qn cap_cmim w=4.29u l=4.29u
+xctrimqn1a mid3 qns1 cap_cmim w=4.79u l=4.79u
+xmtrimqn1 qns1 qng1 qnd1 vss sg13_lv_nmos w=7.6u l=0.13u ng=2 ad=2.28p as=2.28p pd=16.4u ps=16.4u
+xctrimqn1b qnd1 qn cap_cmim w=4.79u l=4.79u
 xrtrimqn1s qns1 vss vss rppd w=0.5u l=9.5u
 xrtrimqn1d qnd1 vss vss rppd w=0.5u l=9.5u
 xrtrimqn1g trimn1 qng1 vss rppd w=0.5u l=19.2u
-xctrimqn2a mid3 qns2 cap_cmim w=5.97u l=5.97u
-xmtrimqn2 qns2 qng2 qnd2 vss sg13_lv_nmos w=12.20u l=0.13u ng=4 ad=3.66p as=3.66p pd=26.8u ps=26.8u
-xctrimqn2b qnd2 qn cap_cmim w=5.97u l=5.97u
+xctrimqn2a mid3 qns2 cap_cmim w=6.67u l=6.67u
+xmtrimqn2 qns2 qng2 qnd2 vss sg13_lv_nmos w=15.2u l=0.13u ng=4 ad=4.56p as=4.56p pd=32.8u ps=32.8u
+xctrimqn2b qnd2 qn cap_cmim w=6.67u l=6.67u
 xrtrimqn2s qns2 vss vss rppd w=0.5u l=9.5u
 xrtrimqn2d qnd2 vss vss rppd w=0.5u l=9.5u
 xrtrimqn2g trimn2 qng2 vss rppd w=0.5u l=19.2u
-xctrimqn3a mid3 qns3 cap_cmim w=8.42u l=8.42u
-xmtrimqn3 qns3 qng3 qnd3 vss sg13_lv_nmos w=24.40u l=0.13u ng=8 ad=7.32p as=7.32p pd=53.6u ps=53.6u
-xctrimqn3b qnd3 qn cap_cmim w=8.42u l=8.42u
+xctrimqn3a mid3 qns3 cap_cmim w=9.41u l=9.41u
+xmtrimqn3 qns3 qng3 qnd3 vss sg13_lv_nmos w=30.4u l=0.13u ng=8 ad=9.12p as=9.12p pd=65.6u ps=65.6u
+xctrimqn3b qnd3 qn cap_cmim w=9.41u l=9.41u
 xrtrimqn3s qns3 vss vss rppd w=0.5u l=9.5u
 xrtrimqn3d qnd3 vss vss rppd w=0.5u l=9.5u
 xrtrimqn3g trimn3 qng3 vss rppd w=0.5u l=19.2u
