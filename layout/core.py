@@ -47,9 +47,9 @@ RF_METAL = "m5"         # base and output lines, the highest metal under the MIM
 
 POLY_R_W, POLY_R_L = 4.0, 0.65
 POLY_C_FIRST = 8.97
-POLY_C_SECOND = 5.64
-TRIM_C = [3.12, 4.29, 5.97, 8.42]
-TRIM_SW_W = [3.05, 6.10, 12.20, 24.40]
+POLY_C_SECOND = 4.85
+TRIM_C = [3.49, 4.79, 6.67, 9.41]
+TRIM_SW_W = [3.8, 7.6, 15.2, 30.4]
 TRIM_SW_NG = [1, 2, 4, 8]
 TRIM_R_W, TRIM_R_L = 0.5, 9.5
 TRIM_RG_L = 19.2
