@@ -99,14 +99,15 @@ Checks
 
 ``make layout`` builds the GDS and the picture and then runs
 ``signoff run signoff/core.toml --only drc,lvs,pex``. On the schematic of
-commit 2bf5837 (polyphase trim bank of 31b1577, VGA of b260892):
+commit 05dbde1 (phase trim bank sized for 42 fF on each output, VGA of
+b260892):
 
 ======  ==========================================================
 check   result
 ======  ==========================================================
 drc     pass, zero errors (density and antenna rules are not run)
 lvs     pass, 352 devices and 32 ports match
-pex     pass, 6,160 fF of wiring capacitance
+pex     pass, 6,154 fF of wiring capacitance
 faults  ``tests/faults/layout_swapped_dac_bits.patch`` (bits 5 and 6
         reach each other's switch pair) fails LVS
 ======  ==========================================================
@@ -124,28 +125,33 @@ capacitor with one end on the net (``signoff extract signoff/core.toml
 core``, then ``python3 -m vilvec.netcap build/extracted/core.spice ip in qp
 qn outp outn``):
 
-======  ========  =====================================
-net     total     schematic estimate (removed from core)
-======  ========  =====================================
-ip      41.2 fF   12 fF
-in      42.9 fF   12 fF
-qp      41.2 fF   12 fF
-qn      42.9 fF   12 fF
+======  ========  ============================
+net     total     estimate in the plan
+======  ========  ============================
+ip      41.9 fF   12 fF
+in      43.7 fF   12 fF
+qp      41.9 fF   12 fF
+qn      43.7 fF   12 fF
 outp    29.4 fF   25 fF
 outn    28.0 fF   25 fF
-======  ========  =====================================
+======  ========  ============================
 
 On ip, 15.1 fF go to vss, 4.4 fF to in, 4.2 fF to the VGA tail nodes and
-9.4 fF to the trim nodes ipd0 to ipd3 of its own arm, whose MIMs share the
+9.9 fF to the trim nodes ipd0 to ipd3 of its own arm, whose MIMs share the
 output's bottom plates. On outp, 16.9 fF go to vss and 5.1 fF to outn. The
-I and Q sides agree within 0.03 fF. The two lines of each pair (base,
+I and Q sides agree within 0.05 fF. The two lines of each pair (base,
 output and quad emitter lines) span the same length, which leaves ip and
-in 1.7 fF apart and outp and outn 1.4 fF apart (2.8 fF and 3.8 fF before).
+in 1.8 fF apart and outp and outn 1.4 fF apart (2.8 fF and 3.8 fF before).
+
+The core's schematic carries no wire-load capacitors, because LVS fails on
+ideal elements (``the schematic holds ideal elements, which can't be
+drawn: cw_ip ...``). These loads reach a simulation only through the
+extracted core.
 
 The base line of each VGA is about 120 um long, since all eight input
 HBTs hang on it, and the line from the polyphase arm to it about 60 um.
-The loads are far over the estimates the trim reach was sized against, and
-they have not been simulated here.
+The phase trim bank is now sized for 42 fF on each output. No simulation
+of the extracted core was run here.
 
 Design failures met
 -------------------
