@@ -34,40 +34,45 @@ xmtrim1 iref iref gsrc1 vss sg13_lv_nmos w=5.6u l=2u ng=4 ad=1.904p as=1.904p pd
 xmtsw1 gsrc1 gt1b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; switch in the source, full gate drive
 xmtrim2 iref iref gsrc2 vss sg13_lv_nmos w=11.2u l=2u ng=8 ad=3.808p as=3.808p pd=23.08u ps=23.08u  ; 8 fingers
 xmtsw2 gsrc2 gt2b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; switch in the source, full gate drive
+xcref iref vss cap_cmim w=60u l=60u  ; 5 pF against the 0.2 pF of bit source Cgd, placed over the DAC
 
 * control inverters on vdd_dig
-xsgip sgb sign vdd_dig vdd_dig sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; drives an HV gate
-xsgin sgb sign vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsgtp sgt sgb vdd_dig vdd_dig sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsgtn sgt sgb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm0ip m0b mag0 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm0in m0b mag0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm0tp m0t m0b vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm0tn m0t m0b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm1ip m1b mag1 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm1in m1b mag1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm1tp m1t m1b vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm1tn m1t m1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm2ip m2b mag2 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm2in m2b mag2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm2tp m2t m2b vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm2tn m2t m2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsgip sgb sign vdd_dig vdd_dig sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; drives an HV gate
+xsgin sgb sign vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsgtp sgt sgb vdd_dig vdd_dig sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xsgtn sgt sgb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Each magnitude driver pulls up hard and down weakly, and the second inverter of a bit
+* switches high, so the rising switch gate is up before its partner falls. A source whose
+* switches are both off pulls its drain to ground and kicks the gate line through Cgd.
+* The pull-ups scale with the switch gates they drive.
+xm0ip m0b mag0 vdd_dig vdd_dig sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm0in m0b mag0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xm0tp m0t m0b vdd_dig vdd_dig sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm0tn m0t m0b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xm1ip m1b mag1 vdd_dig vdd_dig sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm1in m1b mag1 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xm1tp m1t m1b vdd_dig vdd_dig sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm1tn m1t m1b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xm2ip m2b mag2 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm2in m2b mag2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm2tp m2t m2b vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm2tn m2t m2b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm3ip m3b mag3 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm3in m3b mag3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm3tp m3t m3b vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm3tn m3t m3b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm4ip m4b mag4 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm4in m4b mag4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm4tp m4t m4b vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm4tn m4t m4b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm5ip m5b mag5 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm5in m5b mag5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm5tp m5t m5b vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm3tn m3t m3b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xm4ip m4b mag4 vdd_dig vdd_dig sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm4in m4b mag4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm4tp m4t m4b vdd_dig vdd_dig sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm4tn m4t m4b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm5ip m5b mag5 vdd_dig vdd_dig sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm5in m5b mag5 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm5tp m5t m5b vdd_dig vdd_dig sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xm5tn m5t m5b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm6ip m6b mag6 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm6in m6b mag6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm6tp m6t m6b vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm6tn m6t m6b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm6ip m6b mag6 vdd_dig vdd_dig sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xm6in m6b mag6 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm6tp m6t m6b vdd_dig vdd_dig sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  ; drives 38.4 um of switch gate in about 20 ps
+xm6tn m6t m6b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xgt0ip gt0b gtrim0 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xgt0in gt0b gtrim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgt1ip gt1b gtrim1 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -132,12 +137,12 @@ xmtrx hx iref vss vss sg13_lv_nmos w=1.4u l=4u ng=1 ad=0.476p as=0.476p pd=3.48u
 * quad base levels
 * The shift current always flows in xrqc, so the on base sits 0.25 V and the off base 0.5 V below vcc.
 * Both are PTAT current in rppd, as is the load drop they must track.
-xrqc vcc qc vss rppd w=1u l=4.6u  ; 1.25 kohm
-xrq0 qc qb0 vss rppd w=1u l=4.6u  ; 1.25 kohm, sign settles in about 0.3 ns
-xrq1 qc qb1 vss rppd w=1u l=4.6u
+xrqc vcc qc vss rppd w=2u l=4.6u  ; 625 ohm
+xrq0 qc qb0 vss rppd w=2u l=4.6u  ; 625 ohm, so DAC steps move the base half as far
+xrq1 qc qb1 vss rppd w=2u l=4.6u
 xcqc qc vcc cap_cmim w=12u l=12u  ; 200 fF, common mode only
-xmsh0 qb0 sgt hsh vss sg13_hv_nmos w=20u l=0.45u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  ; sign 1 pulls the straight pair down
-xmsh1 qb1 sgb hsh vss sg13_hv_nmos w=20u l=0.45u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmbsh hsh iref vss vss sg13_lv_nmos w=36.4u l=1u ng=26 ad=12.38p as=12.38p pd=73.48u ps=73.48u  ; 200 uA shift
+xmsh0 qb0 sgt hsh vss sg13_hv_nmos w=40u l=0.45u ng=2 ad=6.8p as=13.6p pd=40.68u ps=81.36u  ; sign 1 pulls the straight pair down
+xmsh1 qb1 sgb hsh vss sg13_hv_nmos w=40u l=0.45u ng=2 ad=6.8p as=13.6p pd=40.68u ps=81.36u
+xmbsh hsh iref vss vss sg13_lv_nmos w=72.8u l=1u ng=52 ad=24.75p as=24.75p pd=146.9u ps=146.9u  ; 400 uA shift
 
 .ends vga
