@@ -34,45 +34,52 @@ xmtrim1 iref iref gsrc1 vss sg13_lv_nmos w=5.6u l=2u ng=4 ad=1.904p as=1.904p pd
 xmtsw1 gsrc1 gt1b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; switch in the source, full gate drive
 xmtrim2 iref iref gsrc2 vss sg13_lv_nmos w=11.2u l=2u ng=8 ad=3.808p as=3.808p pd=23.08u ps=23.08u  ; 8 fingers
 xmtsw2 gsrc2 gt2b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; switch in the source, full gate drive
-xcref iref vss cap_cmim w=60u l=60u  ; 5 pF against the 0.2 pF of bit source Cgd, placed over the DAC
+xcref iref vss cap_cmim w=60u l=60u  ; 5 pF beside the 9 pF of source gates, placed over the DAC
 
 * control inverters on vdd_dig
-xsgip sgb sign vdd_dig vdd_dig sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; drives an HV gate
-xsgin sgb sign vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsgip sgb sign vdd_dig vdd_dig sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; drives an HV gate
+xsgin sgb sign vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsgtp sgt sgb vdd_dig vdd_dig sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xsgtn sgt sgb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* Each magnitude driver pulls up hard and down weakly, and the second inverter of a bit
-* switches high, so the rising switch gate is up before its partner falls. A source whose
-* switches are both off pulls its drain to ground and kicks the gate line through Cgd.
-* The pull-ups scale with the switch gates they drive.
+* magnitude switch drivers
+* The last stages pull up about three times harder than they pull down, so a switch gate
+* rises before its partner falls. A bit source with both switches off pulls its drain to
+* ground and kicks the gate line through Cgd. Bits 4 to 6 have a small input stage to keep
+* the pin light, and their dummy gate follows the signal gate.
 xm0ip m0b mag0 vdd_dig vdd_dig sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm0in m0b mag0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
 xm0tp m0t m0b vdd_dig vdd_dig sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm0tn m0t m0b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xm0tn m0t m0b vss vss sg13_lv_nmos w=0.17u l=0.13u ng=1 ad=0.0578p as=0.0578p pd=1.02u ps=1.02u
 xm1ip m1b mag1 vdd_dig vdd_dig sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm1in m1b mag1 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
 xm1tp m1t m1b vdd_dig vdd_dig sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm1tn m1t m1b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xm1tn m1t m1b vss vss sg13_lv_nmos w=0.17u l=0.13u ng=1 ad=0.0578p as=0.0578p pd=1.02u ps=1.02u
 xm2ip m2b mag2 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm2in m2b mag2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm2tp m2t m2b vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm2tn m2t m2b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xm2tn m2t m2b vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
 xm3ip m3b mag3 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm3in m3b mag3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm3tp m3t m3b vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm3tn m3t m3b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
-xm4ip m4b mag4 vdd_dig vdd_dig sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm4in m4b mag4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm4tp m4t m4b vdd_dig vdd_dig sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm4tn m4t m4b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm5ip m5b mag5 vdd_dig vdd_dig sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xm5in m5b mag5 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm5tp m5t m5b vdd_dig vdd_dig sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xm5tn m5t m5b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm6ip m6b mag6 vdd_dig vdd_dig sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xm6in m6b mag6 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xm6tp m6t m6b vdd_dig vdd_dig sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  ; drives 38.4 um of switch gate in about 20 ps
-xm6tn m6t m6b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm3tn m3t m3b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+xm4ip m4a mag4 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm4in m4a mag4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm4tp m4t m4a vdd_dig vdd_dig sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm4tn m4t m4a vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
+xm4bp m4b m4t vdd_dig vdd_dig sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm4bn m4b m4t vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
+xm5ip m5a mag5 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm5in m5a mag5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm5tp m5t m5a vdd_dig vdd_dig sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm5tn m5t m5a vss vss sg13_lv_nmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u
+xm5bp m5b m5t vdd_dig vdd_dig sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm5bn m5b m5t vss vss sg13_lv_nmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u
+xm6ip m6a mag6 vdd_dig vdd_dig sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm6in m6a mag6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm6tp m6t m6a vdd_dig vdd_dig sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xm6tn m6t m6a vss vss sg13_lv_nmos w=5.2u l=0.13u ng=1 ad=1.768p as=1.768p pd=11.08u ps=11.08u
+xm6bp m6b m6t vdd_dig vdd_dig sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xm6bn m6b m6t vss vss sg13_lv_nmos w=5.2u l=0.13u ng=1 ad=1.768p as=1.768p pd=11.08u ps=11.08u
 xgt0ip gt0b gtrim0 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xgt0in gt0b gtrim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgt1ip gt1b gtrim1 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
