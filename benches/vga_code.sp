@@ -57,6 +57,8 @@ rg0 sg0 gtrim0 1k
 rg1 sg1 gtrim1 1k
 rg2 sg2 gtrim2 1k
 
+* The VGA is part of the core cell, so its own schematic is included here.
+.include $ROOT/spice/vga.sp
 xvga inp inn outp outn sign mag0 mag1 mag2 mag3 mag4 mag5 mag6 gtrim0 gtrim1 gtrim2 iref vpin vdig 0 vga
 
 .control
