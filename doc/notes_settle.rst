@@ -50,7 +50,7 @@ Switch pairs turning off together
    switch's gate, so on a rising bit the dummy switch turned off one gate
    delay before the signal switch turned on. The bit source's drain fell
    from 0.5 V to 0.05 V and kicked the gate line through Cgd. At the 45
-   deg state (bit 6 of Q rising) the gate line fell 28 mV and the state
+   deg state (bit 6 of Q rising) the gate line fell 29 mV and the state
    still moved 3.2 deg inside its measuring window (short run, typ, trims
    held, old VGA). The drivers of bits 0 to 3 now pull up about three times
    harder than they pull down. Bits 4 to 6 have a three-stage driver, in
@@ -94,3 +94,114 @@ Phase bump at the clock's falling edge
    for 0.1 ns, so both its edges fall in the first 0.12 ns after a change.
    At typ the largest transient-to-AC difference went from 0.53 deg to
    0.14 deg and the worst settling from 0.53 ns to 0.38 ns (short run).
+
+Slow settling at slow_cold
+   At slow_cold every state takes 0.43 to 0.52 ns, because the switch
+   drivers run from 1.08 V with slow cold NMOS and PMOS. For bit 6 of the
+   second state (short run) the pin crosses half supply 0.10 ns after the
+   word change, the signal gate 0.28 ns after it, the dummy gate 0.34 ns
+   after it, and the output is within tolerance at 0.47 ns. Three driver
+   sizings were tried at slow_cold (short run, worst state):
+
+   ========================================================  ===========
+   driver of bits 4 to 6                                     settle
+   ========================================================  ===========
+   pull-downs one eighth, 2 um input stage on bit 6          0.75 ns
+   final stages twice as wide, 6 um input stage on bit 6     0.63 ns
+   2 um input stage on bit 6                                 0.56 ns
+   kept: 4 um input stage, pull-downs one third              0.52 ns
+   ========================================================  ===========
+
+   A weaker pull-down delays the falling gate, which is what ends the
+   steering. A larger input stage slows the pin, which is driven by a kit
+   buffer as the decoder's output would be, and a smaller one slows the
+   next stage. The settle and transient_ac rows stay missed at slow_cold.
+   Reaching 0.4 ns there needs about 0.12 ns less delay from the word to
+   the switch gates, for example a stronger decoder output on the DAC
+   pins, which the bench would then model.
+
+Results
+-------
+
+Function bench, schematic, after the changes above and the merge of the
+bias and polyphase updates
+(``signoff sim signoff/vilvec.toml function --corner CORNER``):
+
+============  ======  ==========  ==========  ==========  ==============  ========
+corner        states  phase RMS   AC phase    settle_ns   transient_ac    supply
+                      (deg)       RMS (deg)               (deg)           (mW)
+============  ======  ==========  ==========  ==========  ==============  ========
+typ           32      0.253       0.202       0.380       0.191           68.3
+slow_cold     32      0.514       0.488       0.523       0.905           53.3
+fast_hot      32      0.461       0.380       0.350       0.205           86.7
+============  ======  ==========  ==========  ==========  ==============  ========
+
+Before this work the same bench gave a transient phase RMS of 1.07 deg
+against 0.57 deg in AC at typ, and 31 of 32 states at slow_cold. At
+slow_cold seven states are still more than 0.5 deg from AC at the start of
+their window, the 45 deg states worst (0.91 deg at p = 56). A run took
+5.7 minutes at typ and 7.4 to 7.9 minutes at the other corners, of which
+the added AC of the 32 states is 25 to 70 s.
+
+The VGA's gain against code at typ moved by at most 0.0004 dB relative to
+full scale (``signoff sim signoff/vilvec.toml vga_code --corner typ``), so
+the ROM words are unchanged and ``make rom`` was not rerun. The decoder
+bench passes (``signoff sim signoff/vilvec.toml decoder``: 2048 vectors,
+no failure, no unknown output).
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at four crossed corners, outside
+CI, from a scratch configuration that includes ``signoff/vilvec.toml`` and
+adds the corners below, with
+``signoff sim CONFIG BENCH --corner CORNER --samples 0``. HBTs count as
+transistors here, so the slow corners take the slow HBT and the fast
+corners the fast one.
+
+==========  =======  =====  ======  ========  ========  ========  ========
+corner      MOS      T (C)  vdd     vdd_dig   rppd      cmim      HBT
+==========  =======  =====  ======  ========  ========  ========  ========
+ss_hot      ss       85     2.375   1.08      wcs       wcs       wcs
+ff_cold     ff       -40    2.625   1.32      bcs       bcs       bcs
+ss_bcs      ss       -40    2.375   1.08      bcs       bcs       wcs
+ff_wcs      ff       85     2.625   1.32      wcs       wcs       bcs
+==========  =======  =====  ======  ========  ========  ========  ========
+
+The polyphase_trim bench cannot find its polyphase subcircuit now that the
+core is the library cell, so a copy of it that includes the polyphase and
+VGA schematics was run.
+
+======================================  ========  ========  ========  ========
+figure                                  ss_hot    ff_cold   ss_bcs    ff_wcs
+======================================  ========  ========  ========  ========
+bias_loop phase margin (deg)            88.4      87.6      88.2      87.9
+bias_loop VGA reference (uA)            108.5     86.4      86.5      108.6
+startup settling (us)                   1.62      0.67      fails     1.12
+startup reached (flag)                  1         1         fails     1
+polyphase trim low / high (deg)         -10.85    -13.16    -12.06    -11.59
+                                        / 12.07   / 12.88   / 11.80   / 12.94
+polyphase raw quadrature (deg)          0.18      -0.60     -0.64     -0.11
+vga_code full-scale gain (dB)           7.54      9.45      6.36      10.19
+vga_code phase span, codes 16-127       2.67      1.34      1.32      2.29
+(deg)
+vga_code gain trim low / high (dB)      -1.62     -1.76     -2.19     -1.58
+                                        / 1.37    / 1.57    / 1.70    / 1.46
+vga_code null (dB)                      -50.9     -52.7     -52.2     -52.0
+driver_ac gain (dB)                     12.30     16.59     14.42     14.02
+driver_ac largest Vce (V)               1.31      1.57      1.53      1.34
+driver_ac output P1dB (dBm)             2.02      3.06      3.09      1.96
+null residual (dB)                      -48.3     -49.4     -48.8     -49.3
+null supply current (mA)                24.5      29.8      27.0      27.4
+======================================  ========  ========  ========  ========
+
+Two things do not hold. The startup bench finds no operating point at
+ss_bcs ("Transient op failed, timestep too small"), and it fails the same
+way at slow_cold with the VGA as it was before these changes, so the cause
+lies in the bench or the bias at ss and -40 C, not in the VGA. The
+driver_ac bench shows 1.57 V collector-emitter at ff_cold and 1.53 V at
+ss_bcs, above the specification's 1.5 V. That bench drives the driver 6
+and 3.5 dB into compression, further than the compression row's sweep, so
+it is a warning for the vce_max row at ff and -40 C rather than a
+measurement of it. Every other figure stays inside its row or its
+corner's range.

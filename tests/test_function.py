@@ -187,3 +187,10 @@ def test_garbled_waveform_file_fails(tmp_path):
     path.write_text((CASES / "function_waves_garbled.txt").read_text())
     with pytest.raises(MeasurementError):
         read_waves(path)
+
+
+def test_window_shorter_than_a_period_fails():
+    waves = settling_waves({1.0e-9: (5.0, 0.05e-9)})
+    window = {0: (1.5e-9, 1.51e-9, 50.0)}
+    with pytest.raises(MeasurementError):
+        settling_figures(waves, window, {0: 50.0}, VDD_DIG)

@@ -205,6 +205,8 @@ def settling_figures(waves, windows, ac, vdd_dig):
         ends, ratios = sliding_ratio(waves["time"], waves["out"], waves["in"], FREQUENCY, change, stop)
         settle[key] = settling(ends, ratios, reference, change)
         inside = ends >= start + 1 / FREQUENCY
+        if not inside.any():
+            raise MeasurementError(f"measuring window of p={key} is shorter than one period")
         difference[key] = float(np.max(np.abs(np.angle(ratios[inside] / reference, deg=True))))
     return settle, difference
 
