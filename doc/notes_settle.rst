@@ -63,10 +63,10 @@ Switch pairs turning off together
 
 Cross-coupled drivers too slow
    A cross-coupled NAND pair on bits 4 to 6 made every transition make
-   before break, and the gate line moved by 0.7 mV at most. The NAND waits
+   before break, and the gate line moved by 0.9 mV at most. The NAND waits
    for the other gate, though, and bit 6 switched 0.3 ns after its pin, so
-   the worst settling grew to 0.59 ns at typ (short run). It was dropped
-   for the three-stage driver.
+   the 45 deg state settled in 0.58 ns against 0.45 ns with sized
+   inverters (short run, typ). It was dropped for the three-stage driver.
 
 Drivers that loaded their pins
    The first sized drivers had a 16 um input inverter on bit 6. The pin is
@@ -140,7 +140,7 @@ Before this work the same bench gave a transient phase RMS of 1.07 deg
 against 0.57 deg in AC at typ, and 31 of 32 states at slow_cold. At
 slow_cold seven states are still more than 0.5 deg from AC at the start of
 their window, the 45 deg states worst (0.91 deg at p = 56). A run took
-5.7 minutes at typ and 7.4 to 7.9 minutes at the other corners, of which
+5.7 minutes at typ, 6.2 at slow_cold and 7.9 at fast_hot, of which
 the added AC of the 32 states is 25 to 70 s.
 
 The VGA's gain against code at typ moved by at most 0.0004 dB relative to
