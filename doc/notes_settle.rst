@@ -117,8 +117,11 @@ Slow settling at slow_cold
    buffer as the decoder's output would be, and a smaller one slows the
    next stage. The settle and transient_ac rows stay missed at slow_cold.
    Reaching 0.4 ns there needs about 0.12 ns less delay from the word to
-   the switch gates, for example a stronger decoder output on the DAC
-   pins, which the bench would then model.
+   the switch gates. Note that at slow_cold the bit sources' drains sit at
+   0.35 V, so a switch only conducts over the top fifth of its 1.08 V gate
+   swing. Two ways remain: a stronger decoder output on the DAC pins, which
+   the bench would then model, or a driver whose low level sits just below
+   conduction instead of at ground.
 
 Results
 -------
