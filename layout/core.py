@@ -20,28 +20,35 @@ UNIT_W = 1.4            # DAC finger
 UNIT_L = 1.0
 BIT_UNITS = [1, 2, 4, 8, 16, 32, 64]   # two-finger units in each half-weight source
 REF_UNITS = 5           # reference diode, 10 fingers
-SHIFT_UNITS = 13        # quad base shift source, 26 fingers
-ARRAY_ROWS = 8
-ARRAY_UNITS = 34        # units in a row; 8 x 34 = 254 bit + 5 reference + 13 shift units
+SHIFT_UNITS = 26        # quad base shift source, 52 fingers
+ARRAY_ROWS = 7
+ARRAY_UNITS = 41        # units in a row; 7 x 41 = 254 bit + 5 reference + 26 shift + 2 spare units
 SWITCH_W = [0.3, 0.6, 1.2, 2.4, 4.8, 9.6, 19.2]
 SWITCH_L = 0.13
 TRICKLE_W = 1.4
 TRICKLE_X_L = 4.0
 CASCODE_W, CASCODE_L = 1.0, 0.45
-SHIFT_SWITCH_W, SHIFT_SWITCH_L = 20.0, 0.45
+SHIFT_SWITCH_W, SHIFT_SWITCH_L = 40.0, 0.45   # each base switch, two fingers around its drain
 TRIM_NG = [2, 4, 8]     # reference trim fingers, 1.4 um each
 TRIM_L = 2.0
 TRIM_SWITCH_W = 2.0
-RQ_W, RQ_L = 1.0, 4.6
+RQ_W, RQ_L = 2.0, 4.6
 CQC = 12.0              # quad base common-mode capacitor side
 # switch drivers in placement order: nmos width, pmos width, input, output
-DRIVERS = [(2.0, 4.0, "sign", "sgb"), (2.0, 4.0, "sgb", "sgt")]
-for _bit in range(7):
-    DRIVERS += [(1.0, 2.0, f"mag{_bit}", f"m{_bit}b"), (1.0, 2.0, f"m{_bit}b", f"m{_bit}t")]
+DRIVERS = [
+    (2.0, 4.0, "sign", "sgb"), (4.0, 8.0, "sgb", "sgt"),
+    (0.25, 0.5, "mag0", "m0b"), (0.17, 0.5, "m0b", "m0t"),
+    (0.25, 0.5, "mag1", "m1b"), (0.17, 0.5, "m1b", "m1t"),
+    (0.5, 1.0, "mag2", "m2b"), (0.35, 1.0, "m2b", "m2t"),
+    (1.0, 2.0, "mag3", "m3b"), (0.7, 2.0, "m3b", "m3t"),
+    (0.5, 1.0, "mag4", "m4a"), (1.3, 4.0, "m4a", "m4t"), (1.3, 4.0, "m4t", "m4b"),
+    (1.0, 2.0, "mag5", "m5a"), (2.6, 8.0, "m5a", "m5t"), (2.6, 8.0, "m5t", "m5b"),
+    (2.0, 4.0, "mag6", "m6a"), (5.2, 16.0, "m6a", "m6t"), (5.2, 16.0, "m6t", "m6b"),
+]
 GTRIM_INV = (1.0, 2.0)
 FINGER_MAX = 4.0        # drivers wider than this are folded
-SHIFT_SWITCH_FINGERS = 1
-REF_CAP = 0.0           # side of the gate-line MIM over the DAC, 0 for none
+SHIFT_SWITCH_FINGERS = 2
+REF_CAP = 60.0          # side of the gate-line MIM over the DAC, 0 for none
 LOAD_W, LOAD_L = 8.0, 2.45
 RF_METAL = "m5"         # base and output lines, the highest metal under the MIMs
 
