@@ -28,7 +28,8 @@ each VGA               switch row: trickle tails, crossed-pair cascode,
                        base switches, then the switch drivers at the outer
                        edge under the quad base MIM
 each VGA               DAC array in a ptap ring with the reference trims as
-                       a row in its middle, the gain-trim drivers under it
+                       a row in its middle and the gate-line MIM over it,
+                       the gain-trim drivers under it
 axis                   polyphase network: one quarter for each arm (ip, in,
                        qn, qp from the left), the first stage and the phase
                        trim drivers in the middle
@@ -45,11 +46,12 @@ both sides by different nets at one place, the row gets its own channel
 (the switch row's channel under the base and tail tracks, and the second
 track of each shared net in the polyphase channel).
 
-The bounding box is 444 um by 196 um, 87,127 um2 (``core.area_um2`` from
+The bounding box is 478 um by 192 um, 91,830 um2 (``core.area_um2`` from
 ``signoff run signoff/core.toml --only drc,lvs,pex``). That is wider and
-lower than the 300 um by 250 um of the plan. The HBT row of one VGA is
-125 um long, and the polyphase network needs 136 um between the VGAs for
-its four arms side by side.
+lower than the 300 um by 250 um of the plan. One VGA is 168 um wide (the
+HBT row alone is 125 um, the DAC array 120 um and the switch row with its
+drivers 150 um), and the polyphase network needs 136 um between the VGAs
+for its four arms side by side.
 
 Matching
 --------
@@ -62,19 +64,29 @@ HBT row
    images, so they have one length.
 
 DAC array
-   The sources are rows of one multi-finger PCell of 1.4 um by 1 um fingers,
-   two fingers to a unit around one drain. Units mirrored through the array
-   centre form pairs. Each bit puts its a-source on one unit of a pair and
-   its b-source on the other, so every bit is centred on the array. The
-   reference diode takes the units nearest the centre. The rest of the upper
-   half is dealt to the bits and the quad base shift source in proportion
-   to their weight, which interleaves them (bit 6 every other unit, bit 0
-   once in each half). Each row ends in a dummy finger with its gate on vss,
+   The sources are 7 rows of 41 units, each row one multi-finger PCell of
+   1.4 um by 1 um fingers, two fingers to a unit around one drain. Units
+   mirrored through the array centre form pairs. Each bit puts its a-source
+   on one unit of a pair and its b-source on the other, so every bit is
+   centred on the array. The reference diode takes the centre unit and the
+   four nearest it, and the two units left over are tied-off dummies in
+   opposite corners. The rest of the upper half is dealt to the bits and
+   the quad base shift source (26 units) in proportion to their weight,
+   which interleaves them (bit 6 every other unit, bit 0 once in each
+   half). Each row ends in a dummy finger with its gate on vss,
    and has its own substrate strip under the sources. The reference trim
    fingers have a 2 um length, so they cannot share the rows. They form a
    row of their own after the middle row: trim 0 on the array's axis, trims
    1 and 2 split into halves on either side, and the three trim switches at
-   the row's ends.
+   the row's ends. The 60 um gate-line MIM covers the middle of the array,
+   with iref on its top plate and vss on its bottom plate.
+
+Drivers and base switches
+   Drivers wider than 4 um are folded into equal fingers, nmos and pmos
+   alike. The PCell draws a finger under 0.3 um as a dog-bone, which is
+   placed 0.03 um to the left so its gate meets the pmos gate. The two quad
+   base switches are one four-finger HV device (hsh, qb0, hsh, qb1, hsh), so
+   each switch has its drain between its own two fingers.
 
 Polyphase network
    One arm (second-stage R and C, the four trim bits with their switches
@@ -99,22 +111,22 @@ Checks
 
 ``make layout`` builds the GDS and the picture and then runs
 ``signoff run signoff/core.toml --only drc,lvs,pex``. On the schematic of
-commit 05dbde1 (phase trim bank sized for 42 fF on each output, VGA of
-b260892):
+commit b1dc643 (phase trim bank sized for 42 fF on each output, VGA with the
+settling changes):
 
 ======  ==========================================================
 check   result
 ======  ==========================================================
 drc     pass, zero errors (density and antenna rules are not run)
-lvs     pass, 352 devices and 32 ports match
-pex     pass, 6,154 fF of wiring capacitance
+lvs     pass, 366 devices and 32 ports match
+pex     pass, 6,916 fF of wiring capacitance
 faults  ``tests/faults/layout_swapped_dac_bits.patch`` (bits 5 and 6
         reach each other's switch pair) fails LVS
 ======  ==========================================================
 
-``make layout`` took 21 s on the wall clock and 40 s of CPU, the script
-alone about 2 s. The planted fault run
-(``signoff run signoff/core.toml --only faults``) took 15 s and 15 s of
+``make layout`` took 19 s on the wall clock and 43 s of CPU, the script
+alone 1.5 s. The planted fault run
+(``signoff run signoff/core.toml --only faults``) took 17 s and 18 s of
 CPU.
 
 Extracted loads
@@ -214,13 +226,6 @@ Narrow driver nmos
    0.03 um further right, which gave Gat.d errors against the gate strap.
    Such a device is now placed 0.03 um to the left.
 
-Schematic changes ahead
------------------------
-
-The script also draws the next VGA once its values are in the table
-(three-stage drivers on bits 4 to 6, folded wide drivers, two fingers to
-each base switch, a 26-unit shift source, 2 um quad base resistors and the
-60 um gate-line MIM over the DAC). With them the array becomes 7 rows of 41
-units with two spare dummy units in the corners. That layout passed DRC and
-LVS against that VGA in a copy of the project; the committed table follows
-the VGA of this branch.
+Wider quad base resistors
+   The 2 um quad base resistors at the 1 um resistors' pitch gave pSD.b and
+   EXTB.b errors between neighbours. The pitch now follows the width.
