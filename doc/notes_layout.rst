@@ -50,7 +50,7 @@ The bounding box is 478 um by 192 um, 91,830 um2 (``core.area_um2`` from
 ``signoff run signoff/core.toml --only drc,lvs,pex``). That is wider and
 lower than the 300 um by 250 um of the plan. One VGA is 168 um wide (the
 HBT row alone is 125 um, the DAC array 120 um and the switch row with its
-drivers 150 um), and the polyphase network needs 136 um between the VGAs
+drivers 155 um), and the polyphase network needs 136 um between the VGAs
 for its four arms side by side.
 
 Matching
