@@ -215,6 +215,15 @@ class Channel:
         via(self.cell, net, x, track, "m2", self.metal.get(key, "m3"), cols=cols)
         self.reach(key, x)
 
+    def drop(self, key, x, y):
+        """A Metal4 line from a Metal1 pad at (x, y) to the track, over other rows' Metal2 stubs."""
+        net = key.split("@")[0]
+        track = self.y[key]
+        via(self.cell, net, x, y, "m1", "m4")
+        vwire(self.cell, "m4", net, x, min(y, track) - 0.15, max(y, track) + 0.15, 0.3)
+        via(self.cell, net, x, track, "m3", "m4")
+        self.reach(key, x)
+
     def reach(self, net, x):
         low, high = self.span.get(net, (x, x))
         self.span[net] = (min(low, x), max(high, x))
@@ -285,7 +294,7 @@ def folds(wn, wp):
     return max(1, math.ceil(max(wn, wp) / FINGER_MAX - 1e-9))
 
 
-def inverter(cell, x, gap, wn, wp, net_in, net_out, channel, rail_low, rail_high):
+def inverter(cell, x, gap, wn, wp, net_in, net_out, channel, rail_low, rail_high, high_stubs=False):
     """nmos below, pmos above a 1.2 um gap, folded alike; input and output reach the channel below."""
     ng = folds(wn, wp)
     narrow = wn / ng < 0.3
@@ -304,8 +313,7 @@ def inverter(cell, x, gap, wn, wp, net_in, net_out, channel, rail_low, rail_high
         box(cell, "poly", x + 0.34 + 0.51 * i, gap + 0.05, x + 0.47 + 0.51 * i, gap + 1.1)
     box(cell, "poly", x - 0.5, middle - 0.15, x + 0.47 + 0.51 * (ng - 1), middle + 0.15)
     polycon(cell, net_in, x - 0.35, middle)
-    via(cell, net_in, x - 0.35, middle, "m1", "m2")
-    channel.stub(net_in, x - 0.35, middle)
+    reach(cell, channel, net_in, x - 0.35, middle, high_stubs)
     out_x = columns[-1] + 0.6
     for i, (column, n_column) in enumerate(zip(columns, n_columns)):
         if i % 2:
@@ -315,9 +323,17 @@ def inverter(cell, x, gap, wn, wp, net_in, net_out, channel, rail_low, rail_high
             vwire(cell, "m1", "vss", n_column, gap - n_height + 0.1, rail_low, 0.16)
             vwire(cell, "m1", "vdd_dig", column, gap + 1.2 + wp / ng - 0.1, rail_high, 0.16)
     hwire(cell, "m1", net_out, min(columns[1], n_columns[1]) - 0.08, out_x + 0.15, middle, 0.31)
-    via(cell, net_out, out_x, middle, "m1", "m2")
-    channel.stub(net_out, out_x, middle)
+    reach(cell, channel, net_out, out_x, middle, high_stubs)
     return out_x + 1.25
+
+
+def reach(cell, channel, net, x, y, high):
+    """From a Metal1 pad to the channel, on Metal2 or, over another row, on Metal4."""
+    if high:
+        channel.drop(net, x, y)
+    else:
+        via(cell, net, x, y, "m1", "m2")
+        channel.stub(net, x, y)
 
 
 def driver_extent(stages):
@@ -326,23 +342,41 @@ def driver_extent(stages):
             max(wp / folds(wn, wp) for wn, wp, _, _ in stages))
 
 
-def driver_row(cell, x, gap, stages, channel):
-    """Inverters between a substrate tie strip below and an n-well tie strip above."""
+def driver_row(cell, x, gap, stages, channel, avoid=None, high_stubs=False):
+    """Inverters between a substrate tie strip below and an n-well tie strip above.
+
+    Stubs keep 0.7 um from the x positions in avoid (lines of the same metal that pass by),
+    and the row's own stubs are added to it. With high_stubs the row reaches the channel on
+    Metal4, over a row below it."""
+    avoid = [] if avoid is None else avoid
+    taken = list(avoid)
+
+    def clear(*xs):
+        return all(abs(a - b) >= 0.7 for a in xs for b in taken)
+
     finger_n, finger_p = driver_extent(stages)
     low = gap - finger_n - 0.6
     high = gap + 1.2 + finger_p + 0.6
+    while not clear(x - 1.7):
+        x += 0.05
     start = x - 1.0
+    mine = [start - 0.7]
     for wn, wp, net_in, net_out in stages:
-        x = inverter(cell, x, gap, wn, wp, net_in, net_out, channel, low - 0.3, high + 0.3)
+        while not clear(x - 0.35, x + 0.75 + 0.51 * folds(wn, wp)):
+            x += 0.05
+        mine += [x - 0.35, x + 0.75 + 0.51 * folds(wn, wp)]
+        x = inverter(cell, x, gap, wn, wp, net_in, net_out, channel, low - 0.3, high + 0.3, high_stubs)
     end = x - 0.5
+    while not clear(end + 0.7):
+        end += 0.05
+    mine.append(end + 0.7)
+    avoid.extend(mine)
     ptap(cell, start - 1.2, end, low - 0.78)
     place(cell, "ntap1", {"w": fmt(end + 1.2 - start), "l": "1u"}, start, high)
     box(cell, "m1", start + 0.16, high + 0.03, end + 1.04, high + 0.97, "vdd_dig")
     box(cell, "nwell", start - 0.24, gap + 1.2 - 0.31, end + 1.44, high + 1.24)
-    via(cell, "vss", start - 0.7, low - 0.39, "m1", "m2")
-    channel.stub("vss", start - 0.7, low - 0.39)
-    via(cell, "vdd_dig", end + 0.7, high + 0.5, "m1", "m2")
-    channel.stub("vdd_dig", end + 0.7, high + 0.5)
+    reach(cell, channel, "vss", start - 0.7, low - 0.39, high_stubs)
+    reach(cell, channel, "vdd_dig", end + 0.7, high + 0.5, high_stubs)
     return end + 1.2
 
 
@@ -481,7 +515,8 @@ def draw_vga():
     stages = DRIVERS
     finger_n, finger_p = driver_extent(stages)
     driver_gap = top - 3.5 - finger_p
-    driver_bottom = driver_gap - finger_n - 0.6 - 0.78
+    driver_pitch = finger_n + 0.6 + 0.78 + 1.2 + finger_p + 0.6 + 1.24 + 1.0
+    driver_bottom = driver_gap - driver_pitch - finger_n - 0.6 - 0.78
     channel_c_nets = ([f"m{k}t" for k in range(7)] + [f"m{k}b" for k in range(7)]
                       + ["sgt", "sgb", "qc", "hx", "iref", "vss", "vdd_dig", "sign"]
                       + [f"mag{k}" for k in range(7)])
@@ -527,9 +562,16 @@ def draw_vga():
     island(cell, x, top - SHIFT_SWITCH_W / SHIFT_SWITCH_FINGERS / 2, channel_c)
     x += 2.4
 
-    # switch drivers
+    # switch drivers in two rows, the upper one's stubs passing between the lower one's
     drivers_left = x
-    x = driver_row(cell, x + 1.0, driver_gap, stages, channel_c)
+    rows = ([], [])
+    for stage in stages:
+        width = [sum(2.5 + 0.51 * folds(wn, wp) for wn, wp, _, _ in row) for row in rows]
+        rows[width.index(min(width))].append(stage)
+    lower_end = driver_row(cell, x + 1.0, driver_gap - driver_pitch, rows[0], channel_c)
+    upper_end = driver_row(cell, x + 1.0, driver_gap, rows[1], channel_c, [drivers_left + 8.0],
+                           high_stubs=True)
+    x = max(lower_end, upper_end)
 
     # quad base common-mode capacitor over the drivers
     cap_x, cap_y = drivers_left + 2.0, top - 14.0
