@@ -25,8 +25,8 @@ each VGA, top          HBT row in a ptap ring, with the output tracks above
                        and the base and tail tracks below it
 each VGA               switch row: trickle tails, crossed-pair cascode,
                        14 steering switch pairs, quad base resistors and
-                       base switches, then the switch drivers at the outer
-                       edge under the quad base MIM
+                       base switches, then the switch drivers in two rows at
+                       the outer edge under the quad base MIM
 each VGA               DAC array in a ptap ring with the reference trims as
                        a row in its middle and the gate-line MIM over it,
                        the gain-trim drivers under it
@@ -46,12 +46,12 @@ both sides by different nets at one place, the row gets its own channel
 (the switch row's channel under the base and tail tracks, and the second
 track of each shared net in the polyphase channel).
 
-The bounding box is 478 um by 192 um, 91,830 um2 (``core.area_um2`` from
+The bounding box is 428 um by 192 um, 82,213 um2 (``core.area_um2`` from
 ``signoff run signoff/core.toml --only drc,lvs,pex``). That is wider and
-lower than the 300 um by 250 um of the plan. One VGA is 168 um wide (the
-HBT row alone is 125 um, the DAC array 120 um and the switch row with its
-drivers 155 um), and the polyphase network needs 136 um between the VGAs
-for its four arms side by side.
+lower than the 300 um by 250 um of the plan. One VGA is 144 um wide (the
+HBT row alone is 125 um, the DAC array 120 um, and the supply and control
+lines along the outer edge 11 um), and the polyphase network needs 136 um
+between the VGAs for its four arms side by side.
 
 Matching
 --------
@@ -83,7 +83,9 @@ DAC array
 
 Drivers and base switches
    Drivers wider than 4 um are folded into equal fingers, nmos and pmos
-   alike. The PCell draws a finger under 0.3 um as a dog-bone, which is
+   alike. The switch drivers sit in two rows of about equal length; the
+   lower row reaches channel C on Metal2 and the upper one on Metal4, so
+   their lines never meet. The PCell draws a finger under 0.3 um as a dog-bone, which is
    placed 0.03 um to the left so its gate meets the pmos gate. The two quad
    base switches are one four-finger HV device (hsh, qb0, hsh, qb1, hsh), so
    each switch has its drain between its own two fingers.
@@ -119,7 +121,7 @@ check   result
 ======  ==========================================================
 drc     pass, zero errors (density and antenna rules are not run)
 lvs     pass, 366 devices and 32 ports match
-pex     pass, 6,916 fF of wiring capacitance
+pex     pass, 6,819 fF of wiring capacitance
 faults  ``tests/faults/layout_swapped_dac_bits.patch`` (bits 5 and 6
         reach each other's switch pair) fails LVS
 ======  ==========================================================
@@ -225,6 +227,13 @@ Narrow driver nmos
    The PCell draws a finger under 0.3 um as a dog-bone with its gate
    0.03 um further right, which gave Gat.d errors against the gate strap.
    Such a device is now placed 0.03 um to the left.
+
+One long driver row
+   The folded drivers of bits 4 to 6 made the driver row 53 um long and the
+   VGA 168 um wide. Split into two rows whose lines share Metal2, the upper
+   row's lines had to pass between the lower row's and grew to 51 um. The
+   upper row now takes Metal4, both rows are about 27 um long, and the core
+   is 428 um wide instead of 478 um.
 
 Wider quad base resistors
    The 2 um quad base resistors at the 1 um resistors' pitch gave pSD.b and
