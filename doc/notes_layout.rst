@@ -126,7 +126,7 @@ faults  ``tests/faults/layout_swapped_dac_bits.patch`` (bits 5 and 6
         reach each other's switch pair) fails LVS
 ======  ==========================================================
 
-``make layout`` took 19 s on the wall clock and 43 s of CPU, the script
+``make layout`` took 22 s on the wall clock and 46 s of CPU, the script
 alone 1.5 s. The planted fault run
 (``signoff run signoff/core.toml --only faults``) took 17 s and 18 s of
 CPU.
