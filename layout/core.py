@@ -562,7 +562,7 @@ def draw_vga():
     island(cell, x, top - SHIFT_SWITCH_W / SHIFT_SWITCH_FINGERS / 2, channel_c)
     x += 2.4
 
-    # switch drivers in two rows, the upper one's stubs passing between the lower one's
+    # switch drivers in two rows, the upper one on Metal4 over the lower one
     drivers_left = x
     rows = ([], [])
     for stage in stages:
@@ -813,11 +813,9 @@ def draw_dac(cell, channel_c, sources, edges):
     for net, (x, y) in sources.items():
         vwire(cell, "m4", net, x, lowest[net] - 0.15, y, 0.3)
 
-    top = ring_bottom - 3.2
+    # gain-trim drivers under the array, channel D under them
     x = x0 + 1.0
-
-    # gain-trim drivers and channel D
-    gap = top - 3.0
+    gap = ring_bottom - 6.2
     channel_d = Channel(cell, ["iref", "vss", "vdd_dig", "gt0b", "gt1b", "gt2b",
                                "gtrim0", "gtrim1", "gtrim2"], gap - 4.5, pitch=0.6, width=0.3)
     for k, (gx, gy) in enumerate(gate_tracks):
