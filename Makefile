@@ -7,19 +7,19 @@ PYTHON_EXE ?= python3
 
 corner_name = $(if $(filter ss slow_cold,$(1)),slow_cold,$(if $(filter ff fast_hot,$(1)),fast_hot,$(if $(filter tt typ,$(1)),typ,$(error CORNER must be tt, ss or ff))))
 
-.PHONY: deps typ corners test rom trim layout layout-gds model datasheet
+.PHONY: deps typ corners test rom trim layout layout-gds extract model datasheet
 
 # Python packages the benches and tests import
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
-typ: deps
+typ: deps extract
 	@status=0; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typ --samples 0 || status=1; done; exit $$status
 
-corners: deps
+corners: deps extract
 	signoff run $(CONFIG) --only spec
 
-test: deps layout-gds
+test: deps extract
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -32,14 +32,19 @@ rom: deps
 	$(PYTHON) scripts/collect_curve.py build/signoff/vilvec.sim.vga_code/spec/vga_code/typ/vga_code.txt rtl/vga_gain_typ.csv
 	$(PYTHON) scripts/gen_rom.py rtl/vga_gain_typ.csv rtl/vilvec_mag_rom.sv
 
-trim: deps
+trim: deps extract
 	signoff sim $(CONFIG) trim --corner $(call corner_name,$(CORNER))
 
 # drawn core: the script writes the GDS and its picture, then the drawn checks run
 layout-gds:
 	$(PYTHON_EXE) layout/core.py build/layout/core.gds
 
-layout:
+# the simulated core: Magic's extraction with the fingers of each transistor merged
+extract: layout-gds
+	signoff extract signoff/core.toml core
+	$(PYTHON) -m vilvec.fingers build/extracted/core.spice build/extracted/core_fingers.spice
+
+layout: extract
 	$(PYTHON_EXE) layout/core.py build/layout/core.gds doc/core_layout.png
 	signoff run signoff/core.toml --only drc,lvs,pex
 

@@ -55,9 +55,11 @@ xp6 ib_vga_i gate vcc vcc sg13_hv_pmos w=312u l=2u ng=32 ad=46.8p as=46.8p pd=33
 xp7 ib_vga_q gate vcc vcc sg13_hv_pmos w=312u l=2u ng=32 ad=46.8p as=46.8p pd=331.8u ps=331.8u
 
 * Vbe/R current: the follower xmv holds vbe_r at the Vbe of xq3, which xpq feeds with a PTAT current
+* The follower is LV for its low threshold, and 30 kohm above xq3 keeps its Vce under 1.5 V at -40 C.
 xpq q3_collector gate vcc vcc sg13_hv_pmos w=32u l=2u ng=4 ad=4.8p as=4.8p pd=35u ps=35u
-xq3 q3_collector vbe_r vss vss npn13G2 Nx=1
-xmv vbe_drain q3_collector vbe_r vss sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+xrq3 q3_collector q3_drop vss rppd w=0.5u l=57u
+xq3 q3_drop vbe_r vss vss npn13G2 Nx=1
+xmv vbe_drain q3_collector vbe_r vss sg13_lv_nmos w=20u l=1u ng=2 ad=3p as=3p pd=21.2u ps=21.2u
 xrv vbe_r vss vss rppd w=1u l=87u
 xcq q3_collector vss cap_cmim w=15u l=15u
 xpv vbe_drain vbe_drain vcc vcc sg13_hv_pmos w=48u l=2u ng=4 ad=7.2p as=7.2p pd=51u ps=51u
