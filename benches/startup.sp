@@ -77,6 +77,8 @@ end
 * The 1 us ramps run first (ramp 1), then the same copies on 100 us ramps (ramp 2).
 * A 20 ns step stalls Q1's self-heating node at -40 C as the core turns on, so the
 * fast ramps keep a 10 ns step. The slow ramps take 50 ns, which is 0.05% of a ramp.
+* Every supply is at zero when a ramp starts, so both transients start from zero (uic). The
+* operating point at zero supply stalled the HBT self-heating model at ss and -40 C.
 set good_now = "$&good"
 set settle_now = 0
 foreach ramp 1 2
@@ -85,10 +87,10 @@ foreach ramp 1 2
     alter @vdig_vcc_first[pwl] = [ 0 0 100.1u 0 200.1u $vdig_full ]
     alter @vcc_dig_first[pwl] = [ 0 0 100.1u 0 200.1u $vdd_full ]
     alter @vdig_dig_first[pwl] = [ 0 0 0.1u 0 100.1u $vdig_full ]
-    tran 50n 215u 0 50n
+    tran 50n 215u 0 50n uic
     set starts = ( 95.1u 195.1u )
   else
-    tran 10n 8u 0 10n
+    tran 10n 8u 0 10n uic
     set starts = ( 1.05u 2.05u )
   end
   let good = $good_now
