@@ -7,16 +7,34 @@ import numpy as np
 
 from vilvec import macro
 from vilvec.function import read_waves
-from vilvec.measure import MeasurementError, tone
+from vilvec.measure import MeasurementError, tone, worst
 from vilvec.netlist import devices
 from vilvec.spice import SimulationError, read_values, run
 
-LEVELS_DBM = [-40.0] + [float(level) for level in range(-29, -3, 3)]
-PERIODS = 24
-MEASURED_PERIODS = 12
+# The first level is linear, the rest bracket the knee in 2 dB steps, which
+# read P1dB within about 0.2 dB, and end 3 dB or more past it.
+# The top level is the one the Vce row is judged at.
+LEVELS_DBM = (-30.0, -15.0, -13.0, -11.0, -9.0, -7.0, -5.0)
+SETTLE_PERIODS = 4
+MEASURED_PERIODS = 8
+LEVEL_PERIODS = SETTLE_PERIODS + MEASURED_PERIODS
 SOURCE_OHMS = 100.0
 LOAD_OHMS = 100.0
+VCE_LIMIT = 1.5
 DRIVER_TAIL = "xdut.xdriver.tail"
+
+# stage name and the differential node at its output, in signal order
+STAGES = (
+    ("inbuf", "v(xdut.buf_p) - v(xdut.buf_n)"),
+    ("core", "v(xdut.sum_p) - v(xdut.sum_n)"),
+    ("driver", "v(rf_outp) - v(rf_outn)"),
+)
+FOLLOWERS = {
+    "follower_p": "xdut.xinbuf.xqfollowp",
+    "follower_n": "xdut.xinbuf.xqfollown",
+    "sink_p": "xdut.xinbuf.xqsinkp",
+    "sink_n": "xdut.xinbuf.xqsinkn",
+}
 
 
 def source_peak(level_dbm):
@@ -28,17 +46,22 @@ def output_dbm(peak):
     return 10 * math.log10(abs(peak) ** 2 / (2 * LOAD_OHMS) / 1e-3)
 
 
-def output_p1db(input_dbm, output_levels_dbm):
-    """Output 1 dB compression point from a level sweep whose first point is linear.
-
-    The sweep must reach at least 3 dB of input past the compression point.
-    """
+def _sweep(input_dbm, output_levels_dbm):
     pin = np.asarray(input_dbm, dtype=float)
     pout = np.asarray(output_levels_dbm, dtype=float)
-    if pin.size < 5 or pin.size != pout.size or not np.all(np.isfinite(pout)):
+    if pin.size < 5 or pin.size != pout.size or not np.all(np.isfinite(pout)) or not np.all(np.isfinite(pin)):
         raise MeasurementError("compression: at least five finite levels are needed")
     if np.any(np.diff(pin) <= 0):
         raise MeasurementError("compression: input levels must rise")
+    return pin, pout
+
+
+def input_p1db(input_dbm, output_levels_dbm):
+    """Input level at 1 dB of compression, from a sweep whose first point is linear.
+
+    The sweep must reach at least 3 dB of input past the compression point.
+    """
+    pin, pout = _sweep(input_dbm, output_levels_dbm)
     compression = (pout[0] - pin[0]) - (pout - pin)
     above = np.nonzero(compression >= 1.0)[0]
     if above.size == 0:
@@ -50,37 +73,168 @@ def output_p1db(input_dbm, output_levels_dbm):
     pin_1db = pin[k - 1] + fraction * (pin[k] - pin[k - 1])
     if pin[-1] < pin_1db + 3.0:
         raise MeasurementError("compression: the sweep stops less than 3 dB past compression")
-    return pin_1db + (pout[0] - pin[0]) - 1.0
+    return float(pin_1db)
+
+
+def output_p1db(input_dbm, output_levels_dbm):
+    """Output 1 dB compression point, with the same conditions as input_p1db."""
+    pin, pout = _sweep(input_dbm, output_levels_dbm)
+    return input_p1db(pin, pout) + (pout[0] - pin[0]) - 1.0
+
+
+def at_level(input_dbm, values, level_dbm):
+    """A figure taken at each input level, interpolated to one level inside the sweep."""
+    pin = np.asarray(input_dbm, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if pin.size < 2 or pin.size != values.size or not np.all(np.isfinite(values)):
+        raise MeasurementError("interpolation: levels and values differ or are not finite")
+    if np.any(np.diff(pin) <= 0):
+        raise MeasurementError("interpolation: input levels must rise")
+    if not pin[0] <= level_dbm <= pin[-1]:
+        raise MeasurementError(f"interpolation: {level_dbm:.2f} dBm lies outside the sweep")
+    return float(np.interp(level_dbm, pin, values))
+
+
+def stage_compression(input_dbm, node_db, level_dbm):
+    """Compression of each stage alone at one input level.
+
+    node_db maps each stage, in signal order, to the level in dB at its output
+    for every input level (any fixed reference). A stage's gain is its output
+    over the previous stage's output, the first stage's over the input. Its
+    compression is its gain at the lowest level less its gain at level_dbm, so
+    the stages add up to the compression of the last node.
+    """
+    pin = np.asarray(input_dbm, dtype=float)
+    if not node_db:
+        raise MeasurementError("stage compression: no stages")
+    previous = pin
+    result = {}
+    for name, levels in node_db.items():
+        levels = np.asarray(levels, dtype=float)
+        if levels.size != pin.size or not np.all(np.isfinite(levels)):
+            raise MeasurementError(f"stage compression: {name} has no finite level for every input level")
+        gain = levels - previous
+        result[name] = at_level(pin, gain[0] - gain, level_dbm)
+        previous = levels
+    return result
+
+
+def harmonics(times, values, frequency, start, periods):
+    """DC, and peak amplitudes of the fundamental and the second harmonic, over whole periods."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    first = abs(tone(times, values, frequency, start, periods))
+    second = abs(tone(times, values, 2 * frequency, start, 2 * periods))
+    stop = start + periods / frequency
+    points = 64 * int(periods)
+    grid = start + np.arange(points) * (stop - start) / points
+    dc = float(np.mean(np.interp(grid, times, values)))
+    return dc, first, second
+
+
+def envelope(levels_dbm):
+    """Half of the source's peak voltage at each level, against time in periods, as PWL pairs."""
+    pairs = []
+    for index, level in enumerate(levels_dbm):
+        half = source_peak(level) / 2
+        pairs += [(index * LEVEL_PERIODS, half), ((index + 1) * LEVEL_PERIODS, half)]
+    return pairs
+
+
+def window(index, frequency):
+    """Start time and periods of the measured part of one level."""
+    return (index * LEVEL_PERIODS + SETTLE_PERIODS) / frequency, MEASURED_PERIODS
 
 
 def deck(setup, table, npn):
-    bench = macro.testbench(setup["header"].read_text(), setup["netlist"],
-                            source=f"sin(0 0.001 {macro.FREQUENCIES[0]})")
+    bench = macro.testbench(setup["header"].read_text(), setup["netlist"])
+
+    # One transient a frequency carries every level. The source steps its
+    # amplitude at whole periods, where the carrier crosses zero, so each level
+    # starts from the settled state of the one below.
+    steps = ", ".join(f"{time}, {value:.6g}" for time, value in envelope(LEVELS_DBM))
+    stimulus = [
+        "* stepped-level source of this bench",
+        "vfreq carrier 0 dc 24e9",
+        f"bdrive_p drive_p 0 v = pwl(time * v(carrier), {steps}) * sin(2 * pi * v(carrier) * time)",
+        "bdrive_n drive_n 0 v = -v(drive_p)",
+    ]
+    for side in ("p", "n"):
+        old = f"rsrc_{side} src_{side} in_{side} 50"
+        if bench.count(old) != 1:
+            raise SimulationError(f"testbench source line '{old}' not found once")
+        bench = bench.replace(old, f"rsrc_{side} drive_{side} in_{side} 50")
+    bench += "\n".join(stimulus) + "\n"
+
     levels = macro.pin_levels(table[0, 15], macro.PTRIM_RESET, macro.GTRIM_RESET)
+    currents = {name: f"@q.{path}.qnpn13g2[ic]" for name, path in FOLLOWERS.items()}
     control = [".options method=gear reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames",
-               "set appendwrite"]
+               "save all " + " ".join(currents.values())]
     control += macro.alter_lines(levels, setup["vdd_dig"])
     control += ["op", "let icc_ma = -i(vcc) * 1000", 'echo "icc_ma = $&icc_ma"',
                 f"let tail_v = v({DRIVER_TAIL})", 'echo "tail_v = $&tail_v"']
     for f_index, freq in enumerate(macro.FREQUENCIES):
-        for l_index, level in enumerate(LEVELS_DBM):
-            half = source_peak(level) / 2
-            stop = (PERIODS + 0.5) / freq
+        stop = (len(LEVELS_DBM) * LEVEL_PERIODS + 0.25) / freq
+        top_start = (len(LEVELS_DBM) - 1) * LEVEL_PERIODS / freq
+        control += [
+            f"alter vfreq dc={freq:.6g}",
+            f"tran 0.5p {stop:.12g} 0 1p",
+            f"let in_{f_index} = v(drive_p) - v(drive_n)",
+        ]
+        columns = [f"in_{f_index}"]
+        for name, node in STAGES:
+            control.append(f"let {name}_{f_index} = {node}")
+            columns.append(f"{name}_{f_index}")
+        for name, vector in currents.items():
+            control.append(f"let {name}_{f_index} = {vector}")
+            columns.append(f"{name}_{f_index}")
+        control.append(f"wrdata waves_{f_index}.txt " + " ".join(columns))
+
+        # Vce of every npn13G2 over the top level, and the waveform of the largest
+        control += [f"let top = time ge {top_start:.12g}", "let worst_peak = -10", "let worst_index = -1",
+                    "let worst_wave = 0 * time"]
+        for n, (path, nodes) in enumerate(npn):
+            collector, emitter = (f"v({node})" if node != "0" else "0" for node in (nodes[0], nodes[2]))
             control += [
-                f"alter @vsrc_p[sin] = [ 0 {half:.6g} {freq:.6g} ]",
-                f"alter @vsrc_n[sin] = [ 0 {-half:.6g} {freq:.6g} ]",
-                f"tran 0.5p {stop:.6g} 0 1p",
-                f"let out_{f_index}_{l_index} = v(rf_outp) - v(rf_outn)",
-                f"let in_{f_index}_{l_index} = v(src_p) - v(src_n)",
-                f"wrdata waves_{f_index}_{l_index}.txt out_{f_index}_{l_index} in_{f_index}_{l_index}",
+                f"let wave = {collector} - {emitter}",
+                "let peak = vecmax(wave * top - 10 * (1 - top))",
+                f'echo "vce_{f_index}_{n} = $&peak"',
+                "if peak > worst_peak",
+                "  let worst_peak = peak",
+                f"  let worst_index = {n}",
+                "  let worst_wave = wave",
+                "end",
             ]
-            if l_index == len(LEVELS_DBM) - 1:
-                for n, (path, nodes) in enumerate(npn):
-                    collector, emitter = (f"v({node})" if node != "0" else "0" for node in (nodes[0], nodes[2]))
-                    control.append(f"let vce{n} = vecmax({collector} - {emitter})")
-                    control.append(f'echo "vce_{f_index}_{n} = $&vce{n}"')
+        control += [f"let vce_wave_{f_index} = worst_wave", f"let worst_index_{f_index} = worst_index",
+                    f'echo "vce_index_{f_index} = $&worst_index_{f_index}"',
+                    f"wrdata vce_{f_index}.txt vce_wave_{f_index}"]
     control += [".endc", ".end"]
     return bench + "\n".join(control) + "\n"
+
+
+def measure_frequency(waves, f_index, frequency):
+    """Fundamental at each node and least follower and sink currents, level by level."""
+    try:
+        time = waves["time"]
+        nodes = {name: waves[f"{name}_{f_index}"] for name, _ in STAGES}
+        source = waves[f"in_{f_index}"]
+        currents = {name: waves[f"{name}_{f_index}"] for name in FOLLOWERS}
+    except KeyError as missing:
+        raise MeasurementError(f"waveform {missing} missing") from None
+    node_db = {name: [] for name in nodes}
+    source_db, least_ma = [], {name: [] for name in currents}
+    for index in range(len(LEVELS_DBM)):
+        start, periods = window(index, frequency)
+        source_db.append(20 * math.log10(abs(tone(time, source, frequency, start, periods))))
+        for name, wave in nodes.items():
+            node_db[name].append(20 * math.log10(abs(tone(time, wave, frequency, start, periods))))
+        inside = (time >= start) & (time <= start + periods / frequency)
+        for name, wave in currents.items():
+            least_ma[name].append(1000 * float(np.min(wave[inside])))
+    expected = [20 * math.log10(source_peak(level)) for level in LEVELS_DBM]
+    if max(abs(a - b) for a, b in zip(source_db, expected)) > 0.05:
+        raise MeasurementError("the source levels in the waveform are not the ones asked for")
+    return node_db, least_ma
 
 
 def main():
@@ -92,31 +246,59 @@ def main():
         npn = devices(text, "vilvec", "xdut", pins, "npn13g2")
         if not npn:
             raise SimulationError("no npn13G2 found in the macro")
-        for stale in work.glob("waves_*.txt"):
+        missing = [path for path in FOLLOWERS.values() if path not in {found for found, _ in npn}]
+        if missing:
+            raise SimulationError("input followers not found: " + ", ".join(missing))
+        for stale in list(work.glob("waves_*.txt")) + list(work.glob("vce_*.txt")):
             stale.unlink()
         log = run(deck(setup, table, npn), work, "compression", timeout=3000)
         values = read_values(log, ["icc_ma", "tail_v"])
-        vce = read_values(log, [f"vce_{f}_{n}" for f in range(len(macro.FREQUENCIES)) for n in range(len(npn))])
-        p1db = {}
+        count = len(macro.FREQUENCIES)
+        vce = read_values(log, [f"vce_{f}_{n}" for f in range(count) for n in range(len(npn))])
+        vce_index = read_values(log, [f"vce_index_{f}" for f in range(count)])
+
+        p1db, stages, least = {}, {}, {}
         for f_index, freq in enumerate(macro.FREQUENCIES):
-            outputs = []
-            for l_index in range(len(LEVELS_DBM)):
-                waves = read_waves(work / f"waves_{f_index}_{l_index}.txt")
-                start = (PERIODS - MEASURED_PERIODS) / freq
-                outputs.append(output_dbm(tone(waves["time"], waves[f"out_{f_index}_{l_index}"], freq, start,
-                                               MEASURED_PERIODS)))
+            waves = read_waves(work / f"waves_{f_index}.txt")
+            node_db, least_ma = measure_frequency(waves, f_index, freq)
+            outputs = [output_dbm(10 ** (level / 20)) for level in node_db["driver"]]
             p1db[freq] = output_p1db(LEVELS_DBM, outputs)
-            print(f"# {freq / 1e9:.3f} GHz: gain {outputs[0] - LEVELS_DBM[0]:.2f} dB, output P1dB {p1db[freq]:.2f} dBm")
+            pin_1db = input_p1db(LEVELS_DBM, outputs)
+            stages[freq] = stage_compression(LEVELS_DBM, node_db, pin_1db)
+            least[freq] = {name: at_level(LEVELS_DBM, values_ma, pin_1db) for name, values_ma in least_ma.items()}
+            shares = ", ".join(f"{name} {value:.2f} dB" for name, value in stages[freq].items())
+            print(f"# {freq / 1e9:.3f} GHz: gain {outputs[0] - LEVELS_DBM[0]:.2f} dB, output P1dB "
+                  f"{p1db[freq]:.2f} dBm at {pin_1db:.2f} dBm in; stages at that point: {shares}")
+
+        worst_freq = min(p1db, key=p1db.get)
+        first, first_db = worst(stages[worst_freq])
+
+        worst_key, vce_max = worst(vce)
+        f_index, device = (int(part) for part in worst_key.split("_")[1:])
+        if int(vce_index[f"vce_index_{f_index}"]) != device:
+            raise MeasurementError("the saved Vce waveform is not that of the largest Vce")
+        freq = macro.FREQUENCIES[f_index]
+        wave = read_waves(work / f"vce_{f_index}.txt")
+        start, periods = window(len(LEVELS_DBM) - 1, freq)
+        dc, fundamental, second = harmonics(wave["time"], wave[f"vce_wave_{f_index}"], freq, start, periods)
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"compression: {error}", file=sys.stderr)
         return 1
 
-    worst_vce = max(vce.items(), key=lambda item: item[1])
-    device = npn[int(worst_vce[0].split("_")[2])][0]
     print(f"icc_ma = {values['icc_ma']:.3f}")
     print(f"tail_v = {values['tail_v']:.3f}")
-    print(f"# largest Vce in {device}")
-    print(f"vce_max_v = {worst_vce[1]:.4f}")
+    print(f"# first stage to compress at {worst_freq / 1e9:.3f} GHz: {first}")
+    for name, value in stages[worst_freq].items():
+        print(f"stage_{name}_db = {value:.3f}")
+    print(f"first_stage_db = {first_db:.3f}")
+    for name, value in least[worst_freq].items():
+        print(f"{name}_least_ma = {value:.3f}")
+    print(f"# largest Vce in {npn[device][0]} at {freq / 1e9:.3f} GHz, top level {LEVELS_DBM[-1]:.0f} dBm")
+    print(f"vce_dc_v = {dc:.4f}")
+    print(f"vce_fundamental_v = {fundamental:.4f}")
+    print(f"vce_second_v = {second:.4f}")
+    print(f"vce_max_v = {vce_max:.4f}")
+    print(f"vce_margin_v = {VCE_LIMIT - vce_max:.4f}")
     print(f"op1db_dbm = {min(p1db.values()):.3f}")
     return 0
 
