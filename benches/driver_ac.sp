@@ -24,7 +24,7 @@ vln loadn 0 dc 0 ac 0 180
 .control
 save v(sump) v(sumn) v(outp) v(outn) v(loadp) vdrv#branch
 save v(xdut.tail) v(xdut.colp) v(xdut.coln) v(xdut.emp) v(xdut.emn)
-save v(xdut.drainp) v(xdut.drainn) v(xdut.cas) v(xdut.replica)
+save v(xdut.drainp) v(xdut.drainn) v(vccdrv) v(xdut.replica)
 
 op
 let tail_v = v(xdut.tail)
@@ -62,7 +62,7 @@ foreach amplitude 0.05m 0.1m 0.2m 0.4m 0.6m 0.8m 1.1m 1.6m 2.2m
   let vce = vce + (v(xdut.coln) - v(xdut.emn) - vce)*(v(xdut.coln) - v(xdut.emn) gt vce)
   let vce = vce + (v(xdut.drainp) - v(xdut.colp) - vce)*(v(xdut.drainp) - v(xdut.colp) gt vce)
   let vce = vce + (v(xdut.drainn) - v(xdut.coln) - vce)*(v(xdut.drainn) - v(xdut.coln) gt vce)
-  let vce = vce + (v(xdut.cas) - v(xdut.replica) - vce)*(v(xdut.cas) - v(xdut.replica) gt vce)
+  let vce = vce + (v(vccdrv) - v(xdut.replica) - vce)*(v(vccdrv) - v(xdut.replica) gt vce)
   let vce_max_v = vecmax(vce)
   set vce_text = "$&vce_max_v"
   linearize v(sump) v(sumn) v(outp) v(outn)

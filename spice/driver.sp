@@ -18,20 +18,21 @@ xrep emp tail vss rppd w=80u l=0.3u
 xren emn tail vss rppd w=80u l=0.3u
 
 * cascode, Nx=4 at 1.25 mA a unit keeps fT high with half the collector capacitance of Nx=8
-xq3 drainp cas colp vss npn13G2 Nx=4
-xq4 drainn cas coln vss npn13G2 Nx=4
+* Its base is on vcc. Vce is then Vbe plus the collector swing, 0.1 V less than with the
+* base below vcc, and the base-collector junction still stays short of conduction at the 1 dB point.
+xq3 drainp vcc colp vss npn13G2 Nx=4
+xq4 drainn vcc coln vss npn13G2 Nx=4
 
 * tail mirror, 1:50 from ib_driver
 * L = 1 um limits the channel-length error of the copy while the tail moves from 0.6 V (slow_cold) to 1.1 V (fast_hot).
 xm1 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=10.7u ps=10.7u
 xm2 tail ibias vss vss sg13_lv_nmos w=400u l=1u ng=80 ad=68p as=68p pd=534u ps=534u
 
-* cascode base 0.1 V below vcc, pair bases 0.2 V above the pair collectors
+* pair bases 0.2 V above the pair collectors
 * The replica carries about 0.8 mA in Nx=1, near the cascode's current density, and the divider takes 0.23 of its Vbe.
-xrcas vcc cas vss rppd w=10u l=3.5u
-xccas cas vss cap_cmim w=40u l=40u
-xq5 cas cas replica vss npn13G2 Nx=1
-xrtop cas vb vss rppd w=1u l=12u
+xccas vcc vss cap_cmim w=40u l=40u $ local decoupling at the cascode bases
+xq5 vcc vcc replica vss npn13G2 Nx=1
+xrtop vcc vb vss rppd w=1u l=12u
 xrbot vb replica vss rppd w=1u l=3.4u
 xcvb vb vss cap_cmim w=20u l=20u
 

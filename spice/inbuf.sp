@@ -6,9 +6,10 @@ xrtermp inp tap vss rppd w=4u l=0.5u $ 50 ohm a side
 xrtermn inn tap vss rppd w=4u l=0.5u
 
 * centre tap bias
-* The tap sits 75 mV below vcc because the Nx = 10 followers need 25 mV less Vbe than the VGA pair.
-* Their outputs then land at the VGA input level of vcc - Vbe - 50 mV.
-xrtop vcc tap vss rppd w=1u l=2.59u $ 740 ohm, 75 mV at 100 uA
+* The followers at 0.67 mA a unit need about 10 mV more Vbe than the VGA pair, and their
+* base current also flows in the top resistor. Their outputs then land at the VGA input level
+* of vcc - Vbe - 50 mV.
+xrtop vcc tap vss rppd w=1u l=1.69u $ 480 ohm, 53 mV with the followers' base current
 xrbottom tap vss vss rppd w=0.5u l=46u $ 23.5 kohm, ratio to the top resistor sets the drop
 xctap tap vss cap_cmim w=18u l=18u $ 0.5 pF holds the tap against common-mode pickup
 
@@ -17,16 +18,15 @@ xqfollowp vcc inp outp vss npn13G2 Nx=10 $ 6.4 mA, largest device for the lowest
 xqfollown vcc inn outn vss npn13G2 Nx=10
 
 * current sinks
-* The followers run at 6.4 mA at 27 C. At 3.2 mA the sinks fell to 2.25 mA at -40 C,
-* the polyphase network took 1.6 mA peak at the 1 dB point, and the followers
-* set the compression there (0.67 of the 1 dB).
+* The sinks carry 5 mA at -40 C and 6.7 mA at 27 C. At 2.25 mA (-40 C) the polyphase
+* network took 1.6 mA peak at the 1 dB point, and the followers set the compression.
 * The collector resistors keep the sinks below 1.5 V Vce at fast_hot.
-xrdropp outp sinkp vss rppd w=8u l=1.27u $ 50 ohm, 0.32 V
-xrdropn outn sinkn vss rppd w=8u l=1.27u
-xqsinkp sinkp ibias emitp vss npn13G2 Nx=10 $ 6.4 mA
+xrdropp outp sinkp vss rppd w=8u l=1.9u $ 75 ohm, 0.4 V at -40 C
+xrdropn outn sinkn vss rppd w=8u l=1.9u
+xqsinkp sinkp ibias emitp vss npn13G2 Nx=10 $ 6.7 mA
 xqsinkn sinkn ibias emitn vss npn13G2 Nx=10
-xrdegenp emitp vss vss rppd w=20u l=0.58u $ 11 ohm, about 64:1 with the 1.2 kohm reference
-xrdegenn emitn vss vss rppd w=20u l=0.58u
+xrdegenp emitp vss vss rppd w=36u l=0.58u $ 6 ohm
+xrdegenn emitn vss vss rppd w=36u l=0.58u
 
 * reference diode
 xqref ibias ibias emitref vss npn13G2 Nx=1 $ keeps the ibias pin near 0.9 V
