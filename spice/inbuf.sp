@@ -25,8 +25,8 @@ xrdropp outp sinkp vss rppd w=8u l=1.9u $ 75 ohm, 0.4 V at -40 C
 xrdropn outn sinkn vss rppd w=8u l=1.9u
 xqsinkp sinkp ibias emitp vss npn13G2 Nx=10 $ 6.7 mA
 xqsinkn sinkn ibias emitn vss npn13G2 Nx=10
-xrdegenp emitp vss vss rppd w=36u l=0.58u $ 6 ohm
-xrdegenn emitn vss vss rppd w=36u l=0.58u
+xrdegenp emitp vss vss rppd w=48u l=0.58u $ 4.5 ohm
+xrdegenn emitn vss vss rppd w=48u l=0.58u
 
 * reference diode
 xqref ibias ibias emitref vss npn13G2 Nx=1 $ keeps the ibias pin near 0.9 V
