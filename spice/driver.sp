@@ -13,9 +13,10 @@ xrbn vb basen vss rppd w=1u l=3.7u
 xq1 colp basep emp vss npn13G2 Nx=8
 xq2 coln basen emn vss npn13G2 Nx=8
 
-* 1.9 ohm added to the 3.6 ohm emitter resistance of an Nx=8 device
-xrep emp tail vss rppd w=80u l=0.3u
-xren emn tail vss rppd w=80u l=0.3u
+* 0.9 ohm added to the 3.6 ohm emitter resistance of an Nx=8 device
+* The core ahead compresses first at slow_cold, so the driver takes more of the gain.
+xrep emp tail vss rppd w=160u l=0.3u
+xren emn tail vss rppd w=160u l=0.3u
 
 * cascode, Nx=4 at 1.25 mA a unit keeps fT high with half the collector capacitance of Nx=8
 * Its base is on vcc. Vce is then Vbe plus the collector swing, 0.1 V less than with the
@@ -43,8 +44,14 @@ xm3 sink ibias vss vss sg13_lv_nmos w=40u l=1u ng=8 ad=6.8p as=6.8p pd=53.4u ps=
 xrdrop replica sink vss rppd w=1u l=2.2u
 
 * collector feed and L-match, about 80 ohm a side at the collector
-xlfp vcc drainp inductor_q10 l=550p
-xlfn vcc drainn inductor_q10 l=550p
+* Each collector also has 20 fF to ground, and the feed is 440 pH in place of 550 pH.
+* The common mode sees only the collector side of the match, and with the smaller
+* inductor its impedance at 48 GHz falls from about 140 to 85 ohm, which cuts the
+* second harmonic on the cascode Vce.
+xlfp vcc drainp inductor_q10 l=440p
+xlfn vcc drainn inductor_q10 l=440p
+xcshp drainp vss cap_cmim w=3.6u l=3.6u
+xcshn drainn vss cap_cmim w=3.6u l=3.6u
 xcop drainp outp cap_cmim w=9u l=9u
 xcon drainn outn cap_cmim w=9u l=9u
 .ends driver
