@@ -44,14 +44,18 @@ xm3 sink ibias vss vss sg13_lv_nmos w=40u l=1u ng=8 ad=6.8p as=6.8p pd=53.4u ps=
 xrdrop replica sink vss rppd w=1u l=2.2u
 
 * collector feed and L-match, about 80 ohm a side at the collector
-* Each collector also has 20 fF to ground, and the feed is 440 pH in place of 550 pH.
-* The common mode sees only the collector side of the match, and with the smaller
-* inductor its impedance at 48 GHz falls from about 140 to 85 ohm, which cuts the
-* second harmonic on the cascode Vce.
 xlfp vcc drainp inductor_q10 l=440p
 xlfn vcc drainn inductor_q10 l=440p
-xcshp drainp vss cap_cmim w=3.6u l=3.6u
-xcshn drainn vss cap_cmim w=3.6u l=3.6u
+
+* common-mode trap at the second harmonic
+* The common mode sees only the collector side of the match, about 140 ohm at 48 GHz,
+* and the second harmonic of the collector current is common mode. The two 20 fF
+* capacitors and 270 pH resonate at 48 GHz for the common mode only. For the
+* signal their middle is a virtual ground, so they add to the tank and the feeds
+* are 440 pH in place of 550 pH.
+xcshp drainp trap cap_cmim w=3.6u l=3.6u
+xcshn drainn trap cap_cmim w=3.6u l=3.6u
+xltrap trap vss inductor_q10 l=270p
 xcop drainp outp cap_cmim w=9u l=9u
 xcon drainn outn cap_cmim w=9u l=9u
 .ends driver
