@@ -23,7 +23,7 @@ vln loadn 0 dc 0 ac 0 180
 
 .control
 save v(sump) v(sumn) v(outp) v(outn) v(loadp) vdrv#branch
-save v(xdut.tail) v(xdut.colp) v(xdut.coln) v(xdut.emp) v(xdut.emn)
+save v(xdut.tail) v(xdut.colp) v(xdut.coln)
 save v(xdut.drainp) v(xdut.drainn) v(vccdrv) v(xdut.replica)
 
 op
@@ -58,8 +58,8 @@ foreach amplitude 0.05m 0.1m 0.2m 0.4m 0.6m 0.8m 1.1m 1.6m 2.2m
   alter @iinp[sin] = [ 4m $amplitude 24.125g ]
   alter @iinn[sin] = [ 4m -$amplitude 24.125g ]
   tran 1.29534p 1.658035n 0 1.29534p
-  let vce = v(xdut.colp) - v(xdut.emp)
-  let vce = vce + (v(xdut.coln) - v(xdut.emn) - vce)*(v(xdut.coln) - v(xdut.emn) gt vce)
+  let vce = v(xdut.colp) - v(xdut.tail)
+  let vce = vce + (v(xdut.coln) - v(xdut.tail) - vce)*(v(xdut.coln) - v(xdut.tail) gt vce)
   let vce = vce + (v(xdut.drainp) - v(xdut.colp) - vce)*(v(xdut.drainp) - v(xdut.colp) gt vce)
   let vce = vce + (v(xdut.drainn) - v(xdut.coln) - vce)*(v(xdut.drainn) - v(xdut.coln) gt vce)
   let vce = vce + (v(vccdrv) - v(xdut.replica) - vce)*(v(vccdrv) - v(xdut.replica) gt vce)

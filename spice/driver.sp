@@ -10,13 +10,11 @@ xrbp vb basep vss rppd w=1u l=3.7u
 xrbn vb basen vss rppd w=1u l=3.7u
 
 * gain pair, 5 mA each (0.63 mA per emitter unit)
-xq1 colp basep emp vss npn13G2 Nx=8
-xq2 coln basen emn vss npn13G2 Nx=8
+xq1 colp basep tail vss npn13G2 Nx=8
+xq2 coln basen tail vss npn13G2 Nx=8
 
-* 0.9 ohm added to the 3.6 ohm emitter resistance of an Nx=8 device
-* The core ahead compresses first at slow_cold, so the driver takes more of the gain.
-xrep emp tail vss rppd w=160u l=0.3u
-xren emn tail vss rppd w=160u l=0.3u
+* The pair has no added degeneration beyond the 3.6 ohm emitter resistance of an Nx=8 device.
+* The core ahead compresses first at slow_cold, so the driver takes as much of the gain as it can.
 
 * cascode, Nx=4 at 1.25 mA a unit keeps fT high with half the collector capacitance of Nx=8
 * Its base is on vcc. Vce is then Vbe plus the collector swing, 0.1 V less than with the
@@ -43,19 +41,26 @@ xm3 sink ibias vss vss sg13_lv_nmos w=40u l=1u ng=8 ad=6.8p as=6.8p pd=53.4u ps=
 * drops 0.6 V so the replica sink stays within the LV drain rating at 2.625 V
 xrdrop replica sink vss rppd w=1u l=2.2u
 
-* collector feed and L-match, about 80 ohm a side at the collector
-xlfp vcc drainp inductor_q10 l=440p
-xlfn vcc drainn inductor_q10 l=440p
+* collector feed and low-pass L-match, about 110 ohm a side at the collector
+* The series inductor sets the transformation, so the collector load no longer
+* follows the MIM corner; the old series-C match gave 104 ohm at wcs and 123 ohm at bcs.
+* The match is tuned at the wcs corner, where the gain is short, and the tank is
+* detuned at bcs, which keeps the swing down where Vce is highest.
+xlfp vcc drainp inductor_q10 l=1n
+xlfn vcc drainn inductor_q10 l=1n
+xcxp drainp vss cap_cmim w=6.3u l=6.3u $ 61 fF tunes the collector
+xcxn drainn vss cap_cmim w=6.3u l=6.3u
+xlsp drainp serp inductor_q10 l=520p
+xlsn drainn sern inductor_q10 l=520p
+xcbp serp outp cap_cmim w=25u l=25u $ 0.94 pF DC block, 7 ohm
+xcbn sern outn cap_cmim w=25u l=25u
 
 * common-mode trap at the second harmonic
-* The common mode sees only the collector side of the match, about 140 ohm at 48 GHz,
-* and the second harmonic of the collector current is common mode. The two 20 fF
-* capacitors and 270 pH resonate at 48 GHz for the common mode only. For the
-* signal their middle is a virtual ground, so they add to the tank and the feeds
-* are 440 pH in place of 550 pH.
+* The second harmonic of the collector current is common mode, and the common mode
+* sees about 140 ohm at 48 GHz without the trap. The two 20 fF capacitors and 270 pH
+* resonate at 48 GHz for the common mode only. For the signal their middle is a
+* virtual ground, so they are part of the tuning capacitance.
 xcshp drainp trap cap_cmim w=3.6u l=3.6u
 xcshn drainn trap cap_cmim w=3.6u l=3.6u
 xltrap trap vss inductor_q10 l=270p
-xcop drainp outp cap_cmim w=9u l=9u
-xcon drainn outn cap_cmim w=9u l=9u
 .ends driver

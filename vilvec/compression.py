@@ -15,8 +15,8 @@ from vilvec.spice import SimulationError, read_values, run
 # read P1dB within about 0.2 dB, and end 3 dB or more past it.
 # The top level is the one the Vce row is judged at.
 LEVELS_DBM = (-30.0, -15.0, -13.0, -11.0, -9.0, -7.0, -5.0)
-SETTLE_PERIODS = 4
-MEASURED_PERIODS = 8
+SETTLE_PERIODS = 3
+MEASURED_PERIODS = 5
 LEVEL_PERIODS = SETTLE_PERIODS + MEASURED_PERIODS
 SOURCE_OHMS = 100.0
 LOAD_OHMS = 100.0
