@@ -48,8 +48,8 @@ xrdrop replica sink vss rppd w=1u l=2.2u
 * detuned at bcs, which keeps the swing down where Vce is highest.
 xlfp vcc drainp inductor_q10 l=1n
 xlfn vcc drainn inductor_q10 l=1n
-xcxp drainp vss cap_cmim w=6.3u l=6.3u $ 61 fF tunes the collector
-xcxn drainn vss cap_cmim w=6.3u l=6.3u
+xcxp drainp vss cap_cmim w=5.8u l=5.8u $ 51 fF tunes the collector
+xcxn drainn vss cap_cmim w=5.8u l=5.8u
 xlsp drainp serp inductor_q10 l=520p
 xlsn drainn sern inductor_q10 l=520p
 xcbp serp outp cap_cmim w=25u l=25u $ 0.94 pF DC block, 7 ohm

@@ -22,6 +22,7 @@ SOURCE_OHMS = 100.0
 LOAD_OHMS = 100.0
 VCE_LIMIT = 1.5
 DRIVER_TAIL = "xdut.xdriver.tail"
+BLOCKS = ("xbias", "xinbuf", "xcore", "xdriver")
 
 # stage name and the differential node at its output, in signal order
 STAGES = (
@@ -240,12 +241,12 @@ def measure_frequency(waves, f_index, frequency):
 def main():
     try:
         setup, work, table = macro.prepare()
-        text = "\n".join(open(path).read() for path in
-                         (setup["netlist"], macro.ROOT / "spice/core.sp", macro.ROOT / "spice/vilvec.sp"))
+        text = "\n".join(open(path).read() for path in (setup["netlist"], macro.ROOT / "spice/vilvec.sp"))
         pins = ["rf_inp", "rf_inn", "rf_outp", "rf_outn", *macro.PINS, "vcc", "vdd_dig", "0"]
         npn = devices(text, "vilvec", "xdut", pins, "npn13g2")
-        if not npn:
-            raise SimulationError("no npn13G2 found in the macro")
+        empty = [block for block in BLOCKS if not any(path.startswith(f"xdut.{block}.") for path, _ in npn)]
+        if empty:
+            raise SimulationError("no npn13G2 found in " + ", ".join(empty))
         missing = [path for path in FOLLOWERS.values() if path not in {found for found, _ in npn}]
         if missing:
             raise SimulationError("input followers not found: " + ", ".join(missing))
