@@ -44,8 +44,8 @@ xrdrop replica sink vss rppd w=1u l=2.2u
 * collector feed and low-pass L-match, about 110 ohm a side at the collector
 * The series inductor sets the transformation, so the collector load no longer
 * follows the MIM corner; the old series-C match gave 104 ohm at wcs and 123 ohm at bcs.
-* The match is tuned at the wcs corner, where the gain is short, and the tank is
-* detuned at bcs, which keeps the swing down where Vce is highest.
+* The tank is tuned just above the band at the wcs corner, where the gain is short,
+* and further above it at bcs, which keeps the swing down where Vce is highest.
 xlfp vcc drainp inductor_q10 l=1n
 xlfn vcc drainn inductor_q10 l=1n
 xcxp drainp vss cap_cmim w=5.8u l=5.8u $ 51 fF tunes the collector

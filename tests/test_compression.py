@@ -225,3 +225,21 @@ def test_waveform_files_that_are_garbled_or_short_fail():
         measure_frequency(read_waves(CASES / "compression_short.txt"), 0, FREQ)
     with pytest.raises(MeasurementError):
         read_waves(CASES / "compression_garbled.txt")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_vce_of_each_block_in_either_order(order):
+    paths = ["xdut.xdriver.xq3", "xdut.xdriver.xq4", "xdut.xbias.xcore.xq3", "xdut.xinbuf.xqsinkp"]
+    vce = {"vce_0_0": 1.20, "vce_1_1": 1.35, "vce_0_2": 0.90, "vce_2_3": 1.10, "vce_2_0": 1.31}
+    items = list(vce.items())[::order]
+    peaks = compression.largest_by_block(dict(items), paths)
+    assert peaks["xdriver"] == ("xdut.xdriver.xq4", 1.35)
+    assert peaks["xbias"] == ("xdut.xbias.xcore.xq3", 0.90)
+    assert peaks["xinbuf"] == ("xdut.xinbuf.xqsinkp", 1.10)
+
+
+def test_largest_vce_with_a_garbled_figure_fails():
+    with pytest.raises(MeasurementError):
+        compression.largest_by_block({"vce_0_0": float("nan")}, ["xdut.xdriver.xq3"])
+    with pytest.raises(MeasurementError):
+        compression.largest_by_block({}, ["xdut.xdriver.xq3"])

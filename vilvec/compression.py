@@ -133,6 +133,25 @@ def harmonics(times, values, frequency, start, periods):
     return dc, first, second
 
 
+def largest_by_block(vce, paths):
+    """Largest Vce of each block and the device that has it.
+
+    vce maps "vce_<frequency>_<device>" to a peak, and paths[device] is the
+    device's instance path, whose second part names its block.
+    """
+    peaks = {}
+    for key, value in vce.items():
+        path = paths[int(key.split("_")[2])]
+        block = path.split(".")[1]
+        if not math.isfinite(value):
+            raise MeasurementError(f"Vce of {path} is not finite")
+        if block not in peaks or value > peaks[block][1]:
+            peaks[block] = (path, value)
+    if not peaks:
+        raise MeasurementError("no Vce figures")
+    return peaks
+
+
 def envelope(levels_dbm):
     """Half of the source's peak voltage at each level, against time in periods, as PWL pairs."""
     pairs = []
@@ -275,6 +294,7 @@ def main():
         first, first_db = worst(stages[worst_freq])
 
         worst_key, vce_max = worst(vce)
+        by_block = largest_by_block(vce, [path for path, _ in npn])
         f_index, device = (int(part) for part in worst_key.split("_")[1:])
         if int(vce_index[f"vce_index_{f_index}"]) != device:
             raise MeasurementError("the saved Vce waveform is not that of the largest Vce")
@@ -300,6 +320,9 @@ def main():
     print(f"vce_second_v = {second:.4f}")
     print(f"vce_max_v = {vce_max:.4f}")
     print(f"vce_margin_v = {VCE_LIMIT - vce_max:.4f}")
+    for block, (path, value) in sorted(by_block.items()):
+        print(f"# largest Vce in {block[1:]}: {path}")
+        print(f"vce_{block[1:]}_v = {value:.4f}")
     print(f"op1db_dbm = {min(p1db.values()):.3f}")
     return 0
 
