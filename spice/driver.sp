@@ -17,19 +17,23 @@ xq2 coln basen tail vss npn13G2 Nx=8
 * The core ahead compresses first at slow_cold, so the driver takes as much of the gain as it can.
 
 * cascode, Nx=4 at 1.25 mA a unit keeps fT high with half the collector capacitance of Nx=8
-* Its base is on vcc. Vce is then Vbe plus the collector swing, 0.1 V less than with the
-* base below vcc, and the base-collector junction still stays short of conduction at the 1 dB point.
-xq3 drainp vcc colp vss npn13G2 Nx=4
-xq4 drainn vcc coln vss npn13G2 Nx=4
+* Its base is fed from vcc through a small stopper. Vce is then Vbe plus the collector swing,
+* 0.1 V less than with the base below vcc, and the base-collector junction still stays
+* short of conduction at the 1 dB point.
+xq3 drainp cas colp vss npn13G2 Nx=4
+xq4 drainn cas coln vss npn13G2 Nx=4
 
 * tail mirror, 1:50 from ib_driver
-* L = 1 um limits the channel-length error of the copy while the tail moves from 0.6 V (slow_cold) to 1.1 V (fast_hot).
+* L = 1 um limits the channel-length error of the copy while the tail moves from 0.7 V (slow_cold) to 1.2 V (fast_hot).
 xm1 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=10.7u ps=10.7u
 xm2 tail ibias vss vss sg13_lv_nmos w=400u l=1u ng=80 ad=68p as=68p pd=534u ps=534u
 
+* cascode base
+xrcas vcc cas vss rppd w=10u l=0.7u $ about 20 ohm base stopper, under 1 mV of drop
+xccas cas vss cap_cmim w=40u l=40u
+
 * pair bases 0.2 V above the pair collectors
 * The replica carries about 0.8 mA in Nx=1, near the cascode's current density, and the divider takes 0.23 of its Vbe.
-xccas vcc vss cap_cmim w=40u l=40u $ local decoupling at the cascode bases
 xq5 vcc vcc replica vss npn13G2 Nx=1
 xrtop vcc vb vss rppd w=1u l=12u
 xrbot vb replica vss rppd w=1u l=3.4u
