@@ -45,7 +45,7 @@ xm3 sink ibias vss vss sg13_lv_nmos w=40u l=1u ng=8 ad=6.8p as=6.8p pd=53.4u ps=
 * drops 0.6 V so the replica sink stays within the LV drain rating at 2.625 V
 xrdrop replica sink vss rppd w=1u l=2.2u
 
-* collector feed and low-pass L-match, about 110 ohm a side at the collector
+* collector feed and low-pass L-match, about 105 ohm a side at the collector
 * The series inductor sets the transformation, so the collector load no longer
 * follows the MIM corner; the old series-C match gave 104 ohm at wcs and 123 ohm at bcs.
 * The tank is tuned just above the band at the wcs corner, where the gain is short,
@@ -54,8 +54,8 @@ xlfp vcc drainp inductor_q10 l=1n
 xlfn vcc drainn inductor_q10 l=1n
 xcxp drainp vss cap_cmim w=5.8u l=5.8u $ 51 fF tunes the collector
 xcxn drainn vss cap_cmim w=5.8u l=5.8u
-xlsp drainp serp inductor_q10 l=520p
-xlsn drainn sern inductor_q10 l=520p
+xlsp drainp serp inductor_q10 l=490p
+xlsn drainn sern inductor_q10 l=490p
 xcbp serp outp cap_cmim w=25u l=25u $ 0.94 pF DC block, 7 ohm
 xcbn sern outn cap_cmim w=25u l=25u
 

@@ -16,7 +16,7 @@ from vilvec.spice import SimulationError, read_values, run
 # The top level is the one the Vce row is judged at.
 LEVELS_DBM = (-30.0, -15.0, -13.0, -11.0, -9.0, -7.0, -5.0)
 SETTLE_PERIODS = 3
-MEASURED_PERIODS = 5
+MEASURED_PERIODS = 4
 LEVEL_PERIODS = SETTLE_PERIODS + MEASURED_PERIODS
 SOURCE_OHMS = 100.0
 LOAD_OHMS = 100.0
@@ -210,24 +210,27 @@ def deck(setup, table, npn):
             columns.append(f"{name}_{f_index}")
         control.append(f"wrdata waves_{f_index}.txt " + " ".join(columns))
 
-        # Vce of every npn13G2 over the top level, and the waveform of the largest
-        control += [f"let top = time ge {top_start:.12g}", "let worst_peak = -10", "let worst_index = -1",
-                    "let worst_wave = 0 * time"]
+        # Vce of every npn13G2 over the top level, and the waveform of the largest in each block
+        control.append(f"let top = time ge {top_start:.12g}")
+        for block in BLOCKS:
+            control += [f"let peak_{block} = -10", f"let index_{block} = -1", f"let wave_{block} = 0 * time"]
         for n, (path, nodes) in enumerate(npn):
+            block = path.split(".")[1]
             collector, emitter = (f"v({node})" if node != "0" else "0" for node in (nodes[0], nodes[2]))
             control += [
                 f"let wave = {collector} - {emitter}",
                 "let peak = vecmax(wave * top - 10 * (1 - top))",
                 f'echo "vce_{f_index}_{n} = $&peak"',
-                "if peak > worst_peak",
-                "  let worst_peak = peak",
-                f"  let worst_index = {n}",
-                "  let worst_wave = wave",
+                f"if peak > peak_{block}",
+                f"  let peak_{block} = peak",
+                f"  let index_{block} = {n}",
+                f"  let wave_{block} = wave",
                 "end",
             ]
-        control += [f"let vce_wave_{f_index} = worst_wave", f"let worst_index_{f_index} = worst_index",
-                    f'echo "vce_index_{f_index} = $&worst_index_{f_index}"',
-                    f"wrdata vce_{f_index}.txt vce_wave_{f_index}"]
+        for block in BLOCKS:
+            control += [f"let vce_{block}_{f_index} = wave_{block}", f"let index_{block}_{f_index} = index_{block}",
+                        f'echo "vce_index_{block}_{f_index} = $&index_{block}_{f_index}"']
+        control.append(f"wrdata vce_{f_index}.txt " + " ".join(f"vce_{block}_{f_index}" for block in BLOCKS))
     control += [".endc", ".end"]
     return bench + "\n".join(control) + "\n"
 
@@ -275,7 +278,7 @@ def main():
         values = read_values(log, ["icc_ma", "tail_v"])
         count = len(macro.FREQUENCIES)
         vce = read_values(log, [f"vce_{f}_{n}" for f in range(count) for n in range(len(npn))])
-        vce_index = read_values(log, [f"vce_index_{f}" for f in range(count)])
+        vce_index = read_values(log, [f"vce_index_{block}_{f}" for block in BLOCKS for f in range(count)])
 
         p1db, stages, least = {}, {}, {}
         for f_index, freq in enumerate(macro.FREQUENCIES):
@@ -293,15 +296,21 @@ def main():
         worst_freq = min(p1db, key=p1db.get)
         first, first_db = worst(stages[worst_freq])
 
-        worst_key, vce_max = worst(vce)
+        _, vce_max = worst(vce)
         by_block = largest_by_block(vce, [path for path, _ in npn])
-        f_index, device = (int(part) for part in worst_key.split("_")[1:])
-        if int(vce_index[f"vce_index_{f_index}"]) != device:
-            raise MeasurementError("the saved Vce waveform is not that of the largest Vce")
-        freq = macro.FREQUENCIES[f_index]
-        wave = read_waves(work / f"vce_{f_index}.txt")
-        start, periods = window(len(LEVELS_DBM) - 1, freq)
-        dc, fundamental, second = harmonics(wave["time"], wave[f"vce_wave_{f_index}"], freq, start, periods)
+        splits = {}
+        for block, (path, value) in by_block.items():
+            device = [found for found, _ in npn].index(path)
+            f_index = next(f for f in range(count) if vce.get(f"vce_{f}_{device}") == value)
+            if int(vce_index[f"vce_index_{block}_{f_index}"]) != device:
+                raise MeasurementError(f"the saved Vce waveform of {block} is not that of its largest Vce")
+            freq = macro.FREQUENCIES[f_index]
+            wave = read_waves(work / f"vce_{f_index}.txt")
+            start, periods = window(len(LEVELS_DBM) - 1, freq)
+            if f"vce_{block}_{f_index}" not in wave:
+                raise MeasurementError(f"vce_{f_index}.txt has no waveform for {block}")
+            splits[block] = harmonics(wave["time"], wave[f"vce_{block}_{f_index}"], freq, start, periods)
+        worst_block = max(by_block, key=lambda block: by_block[block][1])
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"compression: {error}", file=sys.stderr)
         return 1
@@ -314,15 +323,19 @@ def main():
     print(f"first_stage_db = {first_db:.3f}")
     for name, value in least[worst_freq].items():
         print(f"{name}_least_ma = {value:.3f}")
-    print(f"# largest Vce in {npn[device][0]} at {freq / 1e9:.3f} GHz, top level {LEVELS_DBM[-1]:.0f} dBm")
+    dc, fundamental, second = splits[worst_block]
+    print(f"# largest Vce in {by_block[worst_block][0]} at the top level, {LEVELS_DBM[-1]:.0f} dBm")
     print(f"vce_dc_v = {dc:.4f}")
     print(f"vce_fundamental_v = {fundamental:.4f}")
     print(f"vce_second_v = {second:.4f}")
     print(f"vce_max_v = {vce_max:.4f}")
     print(f"vce_margin_v = {VCE_LIMIT - vce_max:.4f}")
     for block, (path, value) in sorted(by_block.items()):
-        print(f"# largest Vce in {block[1:]}: {path}")
-        print(f"vce_{block[1:]}_v = {value:.4f}")
+        name = block[1:]
+        print(f"# largest Vce in {name}: {path}")
+        print(f"vce_{name}_v = {value:.4f}")
+        for label, part in zip(("dc", "fundamental", "second"), splits[block]):
+            print(f"vce_{name}_{label}_v = {part:.4f}")
     print(f"op1db_dbm = {min(p1db.values()):.3f}")
     return 0
 
