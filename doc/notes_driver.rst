@@ -30,22 +30,26 @@ Nine CPU minutes a run
    (13.7 CPU minutes for the pair of runs at 2.375 and 2.625 V). The bench
    now runs one transient a frequency whose source steps through seven
    levels (-30 dBm, then -15 to -5 dBm in 2 dB steps) at whole periods,
-   where the carrier crosses zero. Each level has 3 periods to settle and 5
-   measured. In the finished runs the output amplitude over periods 3 to 8
-   of a level agrees with that over periods 4 to 12 within 0.003 dB. The
+   where the carrier crosses zero. Each level has 3 periods to settle and 4
+   measured. In runs with 12 periods a level the output amplitude over
+   periods 3 to 8 of a level agreed with that over periods 4 to 12 within
+   0.003 dB, and over periods 4 to 8 within 0.002 dB. The
    2 dB steps read P1dB within 0.2 dB on limiters of known P1dB (the tests),
    where 3 dB steps erred by up to 0.4 dB. The top level stays at -5 dBm,
    and the Vce row takes its maximum over the whole top level, including the
    step from -7 dBm. The common-mode trap added about 40% more time steps.
 
-   ===============================  ====================
-   run (final circuit)              CPU minutes a run
-   ===============================  ====================
-   slow_cold, 2.375 and 2.625 V     2.7
-   fast_hot                         3.1
-   typ, 2.5 and 2.625 V             see the report table
-   ff, -40 C, 2.625 V               see the report table
-   ===============================  ====================
+   The common-mode trap of the driver added about 40% more time steps. Times
+   of the final circuit, each the user time of ``signoff sim`` over its runs:
+
+   ===========================  =================
+   run                          CPU minutes a run
+   ===========================  =================
+   slow_cold, 2.375 and 2.625 V  2.4
+   fast_hot (2.625 V), twice     2.5
+   typ, 2.5 and 2.625 V          2.3
+   ff, -40 C, 2.625 V            2.5
+   ===========================  =================
 
 Input buffer
 ------------
@@ -110,13 +114,17 @@ Vce over 1.5 V at fast_hot, and more at ff and -40 C
    DC, 0.683 V fundamental).
 
    Attempt 4 replaced the series-C match by a low-pass match: 1 nH feed,
-   51 fF shunt, 520 pH series inductor and a 0.94 pF DC block. The series
-   inductor now sets the transformation, so the collector load is 115 ohm at
-   slow_cold and 103 ohm at ff and -40 C (detuned above the band there).
-   Fast_hot gave 1.321 V (0.743 V DC, 0.547 V fundamental), ff at -40 C
-   1.498 V with a shunt of 61 fF, and slow_cold gained 0.3 dB of P1dB. The
-   shunt was then cut to 51 fF, which detunes ff further for about 0.2 dB
-   of gain at slow_cold.
+   61 fF shunt, 520 pH series inductor and a 0.94 pF DC block. The series
+   inductor sets the transformation, so the MIM corner only detunes the
+   tank. In an AC run of the driver alone the collectors saw 229 ohm
+   differential at slow_cold and 212 ohm at ff and -40 C, where the old
+   match gave 207 and 247 ohm. Fast_hot gave 1.321 V (0.743 V DC, 0.547 V
+   fundamental), ff at -40 C 1.498 V, and slow_cold gained 0.3 dB of P1dB.
+
+   With the bias that has a flat input-buffer current the followers drive
+   the core harder at ff and -40 C, and the driver reached 1.500 V there.
+   The shunt is now 51 fF and the series inductors 490 pH, which give 208
+   and 189 ohm (slow_cold, ff at -40 C) for 0.26 dB of gain at slow_cold.
 
 Operating point lost at fast_hot with the cascode base on vcc
    After the merge of the new bias and the simulator options with
@@ -138,3 +146,32 @@ Output P1dB at slow_cold after the input buffer fix
    0.23 dB). The same gain raises the drive at the top level and with it
    Vce (1.527 to 1.562 V at fast_hot for 1 ohm less degeneration), which the
    trap and the new match then took back.
+
+Results
+-------
+
+Figures of the final circuit, from the runs named in the first paragraph
+(``--corner typ``, ``--corner slow_cold``, ``--corner fast_hot`` and
+``--corner fast_hot --at temp=-40 --at vdd=2.625``), with the merged bias.
+The largest Vce of every npn13G2 is in the bias block (``xbias.xcore.xq3``,
+a DC Vce), so the Vce row is judged on that device; the driver and input
+buffer columns give the largest Vce in those blocks.
+
+=====================  ==========  =========  ============  ============  ================
+corner                 P1dB (dBm)  gain (dB)  driver Vce    inbuf Vce     largest Vce
+=====================  ==========  =========  ============  ============  ================
+typ, 2.5 V             +0.02       9.95       1.227 V       1.199 V       1.777 V (bias)
+typ, 2.625 V           +0.14       10.04      1.232 V       1.317 V       1.776 V (bias)
+slow_cold, 2.375 V     -2.57       7.89       1.195 V       1.070 V       1.948 V (bias)
+slow_cold, 2.625 V     -2.32       8.10       1.204 V       1.214 V       1.945 V (bias)
+fast_hot, 2.625 V      +1.25       11.79      1.253 V       1.367 V       1.615 V (bias)
+ff, -40 C, 2.625 V     +1.49       15.40      1.447 V       1.077 V       1.843 V (bias)
+=====================  ==========  =========  ============  ============  ================
+
+The driver's largest Vce splits into 0.742 V DC, 0.485 V fundamental and
+0.034 V second harmonic at fast_hot, and 0.830 V, 0.571 V and 0.040 V at ff
+and -40 C. At the 1 dB point of slow_cold the core holds 0.67 dB, the
+driver 0.25 dB and the input buffer 0.08 dB, and the followers' least
+current is 3.09 mA against 6.26 mA in the sinks. The supply current at the
+operating point of the full-scale state at typ is 33.3 mA (83 mW at 2.5 V),
+from the compression bench, since the function bench was not run.
