@@ -42,14 +42,14 @@ Nine CPU minutes a run
    The common-mode trap of the driver added about 40% more time steps. Times
    of the final circuit, each the user time of ``signoff sim`` over its runs:
 
-   ===========================  =================
-   run                          CPU minutes a run
-   ===========================  =================
-   slow_cold, 2.375 and 2.625 V  2.4
-   fast_hot (2.625 V), twice     2.5
-   typ, 2.5 and 2.625 V          2.3
-   ff, -40 C, 2.625 V            2.5
-   ===========================  =================
+   ==============================  =================
+   run                             CPU minutes a run
+   ==============================  =================
+   slow_cold, 2.375 and 2.625 V    2.4
+   fast_hot (2.625 V), twice       2.5
+   typ, 2.5 and 2.625 V            2.3
+   ff, -40 C, 2.625 V              2.5
+   ==============================  =================
 
 Input buffer
 ------------
