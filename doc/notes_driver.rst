@@ -33,11 +33,16 @@ Nine CPU minutes a run
    where the carrier crosses zero. Each level has 3 periods to settle and 4
    measured. In runs with 12 periods a level the output amplitude over
    periods 3 to 8 of a level agreed with that over periods 4 to 12 within
-   0.003 dB, and over periods 4 to 8 within 0.002 dB. The
-   2 dB steps read P1dB within 0.2 dB on limiters of known P1dB (the tests),
+   0.003 dB, and over periods 4 to 8 within 0.002 dB. The 2 dB steps read
+   P1dB within 0.2 dB on limiters of known P1dB (the tests),
    where 3 dB steps erred by up to 0.4 dB. The top level stays at -5 dBm,
    and the Vce row takes its maximum over the whole top level, including the
-   step from -7 dBm. The common-mode trap added about 40% more time steps.
+   step from -7 dBm. The old bench started every level from the operating
+   point, so its Vce also held the turn-on of the full signal. Run on the
+   final circuit it gave 1.261 V on the driver at fast_hot and 1.471 V at ff
+   and -40 C (2.625 V), against 1.253 and 1.447 V from the new bench, and
+   P1dB 1.00 and 1.22 dBm against 1.25 and 1.49 dBm, the 3 dB steps reading
+   low.
 
    The common-mode trap of the driver added about 40% more time steps. Times
    of the final circuit, each the user time of ``signoff sim`` over its runs:
