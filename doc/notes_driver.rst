@@ -177,6 +177,9 @@ The driver's largest Vce splits into 0.742 V DC, 0.485 V fundamental and
 0.034 V second harmonic at fast_hot, and 0.830 V, 0.571 V and 0.040 V at ff
 and -40 C. At the 1 dB point of slow_cold the core holds 0.67 dB, the
 driver 0.25 dB and the input buffer 0.08 dB, and the followers' least
-current is 3.09 mA against 6.26 mA in the sinks. The supply current at the
-operating point of the full-scale state at typ is 33.3 mA (83 mW at 2.5 V),
-from the compression bench, since the function bench was not run.
+current is 3.09 mA against 6.26 mA in the sinks. The ``function`` bench at
+typ (``signoff sim signoff/vilvec.toml function --corner typ --samples 0``)
+gave 82.7 mW of supply power and 32 of 32 states. The ``states`` bench,
+which holds the full-scale gain row, was not run; the gains above are the
+compression bench's small-signal gain at -30 dBm in the same full-scale
+state.
