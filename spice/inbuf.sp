@@ -14,16 +14,17 @@ xrbottom tap vss vss rppd w=0.5u l=46u $ 23.5 kohm, ratio to the top resistor se
 xctap tap vss cap_cmim w=18u l=18u $ 0.5 pF holds the tap against common-mode pickup
 
 * followers
-xqfollowp vcc inp outp vss npn13G2 Nx=10 $ 6.4 mA, largest device for the lowest output impedance
+xqfollowp vcc inp outp vss npn13G2 Nx=10 $ 6.3 mA, largest device for the lowest output impedance
 xqfollown vcc inn outn vss npn13G2 Nx=10
 
 * current sinks
-* The sinks carry 5 mA at -40 C and 6.7 mA at 27 C. At 2.25 mA (-40 C) the polyphase
+* The sinks carry 6.3 mA at typ and slow_cold. At 2.25 mA (-40 C) the polyphase
 * network took 1.6 mA peak at the 1 dB point, and the followers set the compression.
+* The copy follows beta, up to 10 mA at ff and -40 C.
 * The collector resistors keep the sinks below 1.5 V Vce at fast_hot.
-xrdropp outp sinkp vss rppd w=8u l=1.9u $ 75 ohm, 0.4 V at -40 C
+xrdropp outp sinkp vss rppd w=8u l=1.9u $ 75 ohm, 0.47 V
 xrdropn outn sinkn vss rppd w=8u l=1.9u
-xqsinkp sinkp ibias emitp vss npn13G2 Nx=10 $ 6.7 mA
+xqsinkp sinkp ibias emitp vss npn13G2 Nx=10 $ 6.3 mA
 xqsinkn sinkn ibias emitn vss npn13G2 Nx=10
 xrdegenp emitp vss vss rppd w=48u l=0.58u $ 4.5 ohm
 xrdegenn emitn vss vss rppd w=48u l=0.58u
