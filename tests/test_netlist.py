@@ -1,3 +1,5 @@
+import pytest
+
 from vilvec.netlist import devices
 
 TEXT = """
@@ -48,3 +50,26 @@ def test_failed_ac_blocks_count_as_missing(tmp_path):
     path.write_text(" frequency s0_8 s0_8\n 2.4e10 1 x\n")
     with pytest.raises(MeasurementError):
         read_complex_blocks(path, ["s0_8"], partial=True)
+
+
+FLAT = """
+.subckt top p n vss
+Xx1_xq1 p n x1_tail vss npn13g2 nx=2
+Xx1_xq2 n p x1_tail vss npn13g2 nx=2
+Xx2_xq1 n inner x2_tail vss npn13g2 nx=2
+.ends top
+"""
+
+
+def test_short_device_count_fails():
+    from vilvec.netlist import count_in, require_all
+    from vilvec.spice import SimulationError
+
+    assert count_in(TEXT, "top", "npn13g2") == 4
+    found = devices(FLAT, "top", "xdut.xcore", ["rf_p", "rf_n", "0"], "npn13g2")
+    assert len(found) == 3
+    with pytest.raises(SimulationError, match="3 npn13g2 found"):
+        require_all(found, "xdut.xcore", TEXT, "top", "npn13g2")
+    assert require_all(found + [("xdut.xcore.xx2_xq2", [])], "xdut.xcore", TEXT, "top", "npn13g2") == (4, 4)
+    with pytest.raises(SimulationError):
+        count_in(TEXT, "nocell", "npn13g2")

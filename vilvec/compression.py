@@ -8,7 +8,7 @@ import numpy as np
 from vilvec import macro
 from vilvec.function import read_waves
 from vilvec.measure import MeasurementError, tone, worst
-from vilvec.netlist import devices
+from vilvec.netlist import devices, require_all
 from vilvec.spice import SimulationError, read_values, run
 
 # The first level is linear, the rest bracket the knee in 2 dB steps, which
@@ -23,6 +23,7 @@ LOAD_OHMS = 100.0
 VCE_LIMIT = 1.5
 DRIVER_TAIL = "xdut.xdriver.tail"
 BLOCKS = ("xbias", "xinbuf", "xcore", "xdriver")
+CORE_SCHEMATIC = ("spice/core.sp", "spice/polyphase.sp", "spice/vga.sp")
 
 # stage name and the differential node at its output, in signal order
 STAGES = (
@@ -269,6 +270,9 @@ def main():
         empty = [block for block in BLOCKS if not any(path.startswith(f"xdut.{block}.") for path, _ in npn)]
         if empty:
             raise SimulationError("no npn13G2 found in " + ", ".join(empty))
+        schematic = "\n".join((macro.ROOT / name).read_text() for name in CORE_SCHEMATIC)
+        have, expected = require_all(npn, "xdut.xcore", schematic, "core", "npn13g2")
+        print(f"# {have} npn13G2 in the simulated core, {expected} in its schematic")
         missing = [path for path in FOLLOWERS.values() if path not in {found for found, _ in npn}]
         if missing:
             raise SimulationError("input followers not found: " + ", ".join(missing))

@@ -59,3 +59,22 @@ def devices(text, top, instance, top_nodes, kind):
         raise SimulationError(f"no subcircuit {top}")
     walk(top, instance, dict(zip(cells[top][0], top_nodes)))
     return found
+
+
+def count_in(text, cell, kind):
+    """Instances of cell `kind` anywhere below subcircuit `cell`."""
+    cells = subcircuits(text)
+    if cell.lower() not in cells:
+        raise SimulationError(f"no subcircuit {cell}")
+    ports = cells[cell.lower()][0]
+    return len(devices(text, cell, cell.lower(), ports, kind))
+
+
+def require_all(found, instance, schematic_text, cell, kind):
+    """Fail unless the devices found below `instance` are at least as many as the schematic of `cell` holds."""
+    expected = count_in(schematic_text, cell, kind)
+    have = sum(1 for path, _ in found if path.startswith(instance + "."))
+    if have < expected:
+        raise SimulationError(f"{instance}: {have} {kind} found in the netlist, the schematic of {cell} has {expected}")
+    return have, expected
+
