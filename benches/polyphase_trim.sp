@@ -5,8 +5,8 @@ vsupply vcc 0 {vdd}
 vsense vcc inbuf_vcc 0
 vdigital vdig 0 {vdd_dig}
 
-* bias stand-in, 100 uA PTAT
-bbias vcc ibias i = 100u*(1+(temper-27)/300)
+* bias stand-ins: 100 uA flat for the input buffer, 120 uA PTAT for the VGAs
+bbias vcc ibias i = 100u
 
 * 100 ohm differential source, AC-coupled outside the macro
 vsourcep sourcep 0 dc 0 ac 0.5
@@ -34,8 +34,8 @@ rcode2 code2 ptrim2 1k
 rcode3 code3 ptrim3 1k
 
 * VGAs at full scale, gain trim at code 4, into the shared summing load
-bref_i vcc iref_i i = 100u*(1+(temper-27)/300)
-bref_q vcc iref_q i = 100u*(1+(temper-27)/300)
+bref_i vcc iref_i i = 120u*(1+(temper-27)/300)
+bref_q vcc iref_q i = 120u*(1+(temper-27)/300)
 rhigh vdig high 1k
 rlow low 0 1k
 xvga_i ip in outp outn low high high high high high high high low low high iref_i vcc vdig 0 vga

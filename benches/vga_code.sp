@@ -5,8 +5,8 @@ vcc vcc 0 {vdd}
 vdig vdig 0 {vdd_dig}
 vpin vcc vpin 0
 
-* bias block stand-in, 100 uA PTAT
-bref vcc irefa i = 100u*(temper+273.15)/300.15
+* bias block stand-in, 120 uA PTAT
+bref vcc irefa i = 120u*(temper+273.15)/300.15
 viref irefa iref 0
 
 * input common mode vcc - Vbe - 0.05 V from a diode and a resistor

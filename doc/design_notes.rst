@@ -205,3 +205,399 @@ Operating points that each start from zero
    the points still fell back to gmin stepping with every node held. They
    were dropped.
 
+Driver, input buffer and compression
+------------------------------------
+
+Each entry is a design failure or attempt met while closing output
+compression and the Vce bound. Every figure is from a schematic transient of
+the ``compression`` bench, run as
+``signoff sim signoff/vilvec.toml compression --corner CORNER [--at ...]``,
+with the supply and temperature named beside it. The bench takes the worst
+of 24.00, 24.125 and 24.25 GHz. Figures before the entry "Bias with a flat
+input-buffer current" come from the earlier PTAT bias.
+
+Compression bench
+~~~~~~~~~~~~~~~~~
+
+Bench could not say which stage compressed
+   The bench printed only the output P1dB, so a fix for slow_cold could go
+   to the wrong stage. It now also takes the fundamental at the input-buffer
+   output (``buf``), at the summing node (``sum``) and at the output, and
+   prints the compression of each stage alone at the 1 dB point (the three
+   add up to 1 dB). It names the stage with the most, and prints the least
+   collector current of each input follower and its sink over the measured
+   periods, interpolated to the 1 dB point. For the npn13G2 with the largest
+   Vce at the top level it splits Vce into DC, fundamental and second
+   harmonic (a one-bin DFT over whole periods), prints the margin to 1.5 V,
+   and prints the largest Vce in each block.
+
+Nine CPU minutes a run
+   Ten levels of 24 periods at each frequency, each a transient that started
+   from its own operating point, took 6.9 CPU minutes a run at slow_cold
+   (13.7 CPU minutes for the pair of runs at 2.375 and 2.625 V). The bench
+   now runs one transient a frequency whose source steps through seven
+   levels (-30 dBm, then -15 to -5 dBm in 2 dB steps) at whole periods,
+   where the carrier crosses zero. Each level has 3 periods to settle and 4
+   measured. In runs with 12 periods a level the output amplitude over
+   periods 3 to 8 of a level agreed with that over periods 4 to 12 within
+   0.003 dB, and over periods 4 to 8 within 0.002 dB. The 2 dB steps read
+   P1dB within 0.2 dB on limiters of known P1dB (the tests),
+   where 3 dB steps erred by up to 0.4 dB. The top level stays at -5 dBm,
+   and the Vce row takes its maximum over the whole top level, including the
+   step from -7 dBm. The old bench started every level from the operating
+   point, so its Vce also held the turn-on of the full signal. Run on the
+   final circuit it gave 1.261 V on the driver at fast_hot and 1.471 V at ff
+   and -40 C (2.625 V), against 1.253 and 1.447 V from the new bench, and
+   P1dB 1.00 and 1.22 dBm against 1.25 and 1.49 dBm, the 3 dB steps reading
+   low.
+
+   The common-mode trap of the driver added about 40% more time steps. Times
+   of the final circuit, each the user time of ``signoff sim`` over its runs:
+
+   ==============================  =================
+   run                             CPU minutes a run
+   ==============================  =================
+   slow_cold, 2.375 and 2.625 V    2.4
+   fast_hot (2.625 V), twice       2.5
+   typ, 2.5 and 2.625 V            2.3
+   ff, -40 C, 2.625 V              2.5
+   ==============================  =================
+
+Input buffer
+~~~~~~~~~~~~
+
+Input followers compressed first at slow_cold
+   With the first circuit, slow_cold gave -6.43 dBm. At the 1 dB point the
+   input buffer held 0.67 dB of the compression, the core 0.25 dB and the
+   driver 0.08 dB. The PTAT sinks carried 2.25 mA at -40 C and the
+   followers' least current fell to 0.42 mA, since the polyphase network
+   took about 1.6 mA peak.
+
+   Attempt 1 doubled the sink ratio (11 ohm degeneration). The sinks rose
+   only to 3.19 mA at -40 C and slow_cold gave -4.61 dBm (inbuf 0.43 dB,
+   core 0.45 dB, driver 0.13 dB).
+
+   Attempt 2 added a base-current helper to the reference. The sinks reached
+   4.48 mA at -40 C and slow_cold gave -3.55 dBm, with the core now first
+   (inbuf 0.21 dB, core 0.62 dB, driver 0.17 dB). The helper put two Vbe on
+   the reference collector, 1.70 V of Vce at slow_cold and 2.625 V, and an
+   HV NMOS helper needed about 1 V of Vgs at -40 C, so the helper went.
+
+   The sinks now have 4.5 ohm of degeneration with the plain reference diode
+   and a 75 ohm collector resistor. With the PTAT bias they carried 4.37 mA
+   at -40 C and 9.3 mA at fast_hot, since the copy also follows beta. The
+   doubled follower current lowered the VGA input level by 28 mV at
+   slow_cold, so the tap resistor went from 740 to 480 ohm.
+
+Bias with a flat input-buffer current
+   With the bias that holds ``ib_inbuf`` at 100 uA over temperature, the
+   sinks carry 6.26 mA at slow_cold and 7.07 mA at fast_hot, and the input
+   buffer's share of the compression at slow_cold fell from 0.21 to
+   0.08 dB.
+
+Driver
+~~~~~~
+
+Vce over 1.5 V at fast_hot, and more at ff and -40 C
+   The first circuit at fast_hot gave 1.517 V on the cascode (xq4): 0.891 V
+   DC, 0.590 V fundamental and 0.039 V second harmonic. At ff and -40 C
+   (2.625 V) it gave 1.740 V: 0.980 V DC, 0.713 V fundamental and 0.052 V
+   second harmonic. There the tail carried 12.1 mA (6.0 mA a side at the
+   operating point, against 10 mA), and the collector saw 123 ohm at
+   24 GHz against 104 ohm at slow_cold (an AC run of the driver alone at
+   those corners), since the series capacitor of the match sets its
+   transformation and is at its low corner. At the top level the cascode's
+   Vce already swung down to 0.35 V, so its base-collector junction clamps
+   the negative half, and the peak Vce is about that floor plus the
+   peak-to-peak swing, whatever the cascode base level.
+
+   Attempt 1 put the cascode base on vcc (0.1 V higher). At fast_hot the DC
+   fell to 0.785 V, but the second harmonic rose to 0.118 V and the
+   fundamental to 0.633 V, so Vce stayed at 1.527 V.
+
+   Attempt 2 put 20 fF from each collector to ground and cut the feeds to
+   440 pH, which lowered the common-mode impedance at 48 GHz from about 140
+   to 85 ohm. The second harmonic fell from 0.133 to 0.083 V and fast_hot
+   gave 1.494 V.
+
+   Attempt 3 made the two 20 fF capacitors a series trap with 270 pH to
+   ground, resonant at 48 GHz for the common mode only. The second harmonic
+   fell to 0.028 V: fast_hot gave 1.418 V, and ff at -40 C 1.587 V (0.885 V
+   DC, 0.683 V fundamental).
+
+   Attempt 4 replaced the series-C match by a low-pass match: 1 nH feed,
+   61 fF shunt, 520 pH series inductor and a 0.94 pF DC block. The series
+   inductor sets the transformation, so the MIM corner only detunes the
+   tank. In an AC run of the driver alone the collectors saw 229 ohm
+   differential at slow_cold and 212 ohm at ff and -40 C, where the old
+   match gave 207 and 247 ohm. Fast_hot gave 1.321 V (0.743 V DC, 0.547 V
+   fundamental), ff at -40 C 1.498 V, and slow_cold gained 0.3 dB of P1dB.
+
+   With the bias that has a flat input-buffer current the followers drive
+   the core harder at ff and -40 C, and the driver reached 1.500 V there.
+   The shunt is now 51 fF and the series inductors 490 pH, which give 208
+   and 189 ohm (slow_cold, ff at -40 C) for 0.26 dB of gain at slow_cold.
+
+Operating point lost at fast_hot with the cascode base on vcc
+   After the merge of the new bias and the simulator options with
+   ``noopiter gminfactor=2``, the operating point at fast_hot failed (NaN in
+   the bias core's self-heating nodes during gmin stepping). The same deck
+   converged with the old match, or with the cascode base fed through a
+   resistor. The cascode base is now fed from vcc through a 20 ohm stopper
+   with its 2.4 pF decoupling, which drops under 1 mV.
+
+Output P1dB at slow_cold after the input buffer fix
+   With the followers fixed the core (polyphase network and VGAs) compresses
+   first at slow_cold. Its own gain is -4.6 dB from the buffer output to the
+   summing node, so it sees a large input. Moving gain into the driver
+   helps: with the cascode base on vcc and 6 ohm sinks slow_cold gave
+   -3.75 dBm (inbuf 0.27 dB, core 0.57 dB, driver 0.15 dB). With 0.9 ohm of
+   degeneration in place of 1.9 ohm and 4.5 ohm sinks it gave -3.17 dBm,
+   with the 440 pH feeds -3.46 dBm, with the trap -3.22 dBm, and with no
+   added degeneration -2.91 dBm (inbuf 0.21 dB, core 0.56 dB, driver
+   0.23 dB). The same gain raises the drive at the top level and with it
+   Vce (1.527 to 1.562 V at fast_hot for 1 ohm less degeneration), which the
+   trap and the new match then took back.
+
+Results
+~~~~~~~
+
+Figures of the final circuit, from the runs named in the first paragraph
+(``--corner typ``, ``--corner slow_cold``, ``--corner fast_hot`` and
+``--corner fast_hot --at temp=-40 --at vdd=2.625``), with the merged bias.
+The largest Vce of every npn13G2 is in the bias block (``xbias.xcore.xq3``,
+a DC Vce), so the Vce row is judged on that device; the driver and input
+buffer columns give the largest Vce in those blocks.
+
+=====================  ==========  =========  ============  ============  ================
+corner                 P1dB (dBm)  gain (dB)  driver Vce    inbuf Vce     largest Vce
+=====================  ==========  =========  ============  ============  ================
+typ, 2.5 V             +0.02       9.95       1.227 V       1.199 V       1.777 V (bias)
+typ, 2.625 V           +0.14       10.04      1.232 V       1.317 V       1.776 V (bias)
+slow_cold, 2.375 V     -2.57       7.89       1.195 V       1.070 V       1.948 V (bias)
+slow_cold, 2.625 V     -2.32       8.10       1.204 V       1.214 V       1.945 V (bias)
+fast_hot, 2.625 V      +1.25       11.79      1.253 V       1.367 V       1.615 V (bias)
+ff, -40 C, 2.625 V     +1.49       15.40      1.447 V       1.077 V       1.843 V (bias)
+=====================  ==========  =========  ============  ============  ================
+
+The driver's largest Vce splits into 0.742 V DC, 0.485 V fundamental and
+0.034 V second harmonic at fast_hot, and 0.830 V, 0.571 V and 0.040 V at ff
+and -40 C. At the 1 dB point of slow_cold the core holds 0.67 dB, the
+driver 0.25 dB and the input buffer 0.08 dB, and the followers' least
+current is 3.09 mA against 6.26 mA in the sinks. The ``function`` bench at
+typ (``signoff sim signoff/vilvec.toml function --corner typ --samples 0``)
+gave 82.7 mW of supply power and 32 of 32 states. The ``states`` bench,
+which holds the full-scale gain row, was not run; the gains above are the
+compression bench's small-signal gain at -30 dBm in the same full-scale
+state.
+
+DAC settling
+--------------
+
+A new state must settle within 0.4 ns of its word change, because the
+function bench measures each state from 0.48 ns after the change. These
+entries follow the settling work on the steering VGA, in the order the
+failures were met. Every figure is from the schematic.
+
+Most figures come from a shortened run of the function bench: its own
+transient deck cut to 14 slots (15 ns), with the trim codes held at 8 and
+4 and the VGA's inner nodes saved, followed by AC of the same states. It is
+called the short run below. The bench itself is run as
+``signoff sim signoff/vilvec.toml function --corner CORNER``.
+
+How settling is measured
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The function bench now also runs AC at the 32 states on the same circuit
+text, corner and trim codes. For each state a one-period DFT of output over
+input slides from the word change on the pins to the end of the state's
+measuring window. ``settle_ns`` is the time from the change until every
+later window stays within 0.5 deg and 0.1 dB of the state's AC value.
+``transient_ac_deg`` is the largest phase difference of any window that
+lies inside the measuring window. A window is dated by its end, so both
+figures are pessimistic by up to half a period (21 ps).
+
+The transient and the AC differ by about -3.8 deg and -0.25 dB at typ, the
+same for every state to within 0.1 deg. This is the integration method
+(gear, 1.5 ps largest step) at 24 GHz, and it is removed as the mean
+ratio over the 32 states before either figure is taken. The phase rows are
+taken about the mean as well, so nothing that matters is lost.
+
+Design failures and fixes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Gate line ramping from the bench's start
+   The decoder model only drives its trim outputs at its first load, 2.5
+   ns into the run, while the operating point saw all trim pins low. The
+   gain trim step moved the Q gate line by 24 mV over the next 12 ns, and
+   the quad bases followed it by 50 mV through the shift mirror (short
+   run, typ, before any circuit change). The transient then drifted 0.4 dB
+   against AC over the first states. The trim pins are now held by DC
+   sources at the solved codes from the operating point on, as in the trim
+   and AC runs. The decoder's own trim outputs end on spare nodes, and the
+   bench fails if they differ from the held codes. With the trims held the
+   transient offset against AC was flat at -3.8 deg and -0.21 dB.
+
+Switch pairs turning off together
+   The second inverter of each bit drove the signal switch from the dummy
+   switch's gate, so on a rising bit the dummy switch turned off one gate
+   delay before the signal switch turned on. The bit source's drain fell
+   from 0.5 V to 0.05 V and kicked the gate line through Cgd. At the 45
+   deg state (bit 6 of Q rising) the gate line fell 29 mV and the state
+   still moved 3.2 deg inside its measuring window (short run, typ, trims
+   held, old VGA). The drivers of bits 0 to 3 now pull up about three times
+   harder than they pull down. Bits 4 to 6 have a three-stage driver, in
+   which the dummy gate follows the signal gate, so a rising bit turns on
+   before its partner turns off. A 5 pF cap_cmim holds the gate line. The
+   same transition now moves the gate line by 0.25 mV, and the largest
+   excursion over the 11 transitions of the short run is 4.8 mV at typ and
+   4.6 mV at slow_cold (a falling bit, where the signal gate still goes
+   first), against 29 mV before.
+
+Cross-coupled drivers too slow
+   A cross-coupled NAND pair on bits 4 to 6 made every transition make
+   before break, and the gate line moved by 0.9 mV at most. The NAND waits
+   for the other gate, though, and bit 6 switched 0.3 ns after its pin, so
+   the 45 deg state settled in 0.58 ns against 0.45 ns with sized
+   inverters (short run, typ). It was dropped for the three-stage driver.
+
+Drivers that loaded their pins
+   The first sized drivers had a 16 um input inverter on bit 6. The pin is
+   driven by a kit buffer, as from the decoder, and at slow_cold it took
+   0.5 ns to rise, so the 45 deg states settled only after 0.64 ns and sat
+   17.5 deg from AC at the start of their window
+   (``signoff sim signoff/vilvec.toml function --corner slow_cold``, first
+   VGA change). Bits 4 to 6 now have an input stage of 1 to 4 um, so each
+   pin sees at most 6 um of gate.
+
+Capacitors on the quad bases
+   A 100 fF cap_cmim on each quad base stiffened it against DAC steps but
+   slowed the sign change, so the state after the I sign flip (p = 18)
+   settled in 0.53 ns instead of 0.34 ns and moved 1.1 deg in its window
+   (short run, typ). The caps were removed. The base network is now 625
+   ohm with a 400 uA shift current, which keeps the base levels and halves
+   the base's resistance, with 40 um HV shift devices.
+
+Phase bump at the clock's falling edge
+   With the circuit settled, each state still showed a 0.5 deg bump at the
+   falling edge of the decoder clock, in the middle of its measuring
+   window. The simulator shortens its step at every source corner, and the
+   24 GHz phase error of the integration shrinks with the step, so the
+   phase jumps there. No node of the circuit moves. The clock is now high
+   for 0.1 ns, so both its edges fall in the first 0.12 ns after a change.
+   At typ the largest transient-to-AC difference went from 0.53 deg to
+   0.14 deg and the worst settling from 0.53 ns to 0.38 ns (short run).
+
+Slow settling at slow_cold
+   At slow_cold every state takes 0.43 to 0.52 ns, because the switch
+   drivers run from 1.08 V with slow cold NMOS and PMOS. For bit 6 of the
+   second state (short run) the pin crosses half supply 0.10 ns after the
+   word change, the signal gate 0.28 ns after it, the dummy gate 0.34 ns
+   after it, and the output is within tolerance at 0.47 ns. Three driver
+   sizings were tried at slow_cold (short run, worst state):
+
+   ========================================================  ===========
+   driver of bits 4 to 6                                     settle
+   ========================================================  ===========
+   pull-downs one eighth, 2 um input stage on bit 6          0.75 ns
+   final stages twice as wide, 6 um input stage on bit 6     0.63 ns
+   2 um input stage on bit 6                                 0.56 ns
+   kept: 4 um input stage, pull-downs one third              0.52 ns
+   ========================================================  ===========
+
+   A weaker pull-down delays the falling gate, which is what ends the
+   steering. A larger input stage slows the pin, which is driven by a kit
+   buffer as the decoder's output would be, and a smaller one slows the
+   next stage. The settle and transient_ac rows stay missed at slow_cold.
+   Reaching 0.4 ns there needs about 0.12 ns less delay from the word to
+   the switch gates. Note that at slow_cold the bit sources' drains sit at
+   0.35 V, so a switch only conducts over the top fifth of its 1.08 V gate
+   swing. Two ways remain: a stronger decoder output on the DAC pins, which
+   the bench would then model, or a driver whose low level sits just below
+   conduction instead of at ground.
+
+Results
+~~~~~~~
+
+Function bench, schematic, after the changes above and the merge of the
+bias and polyphase updates
+(``signoff sim signoff/vilvec.toml function --corner CORNER``):
+
+============  ======  ==========  ==========  ==========  ==============  ========
+corner        states  phase RMS   AC phase    settle_ns   transient_ac    supply
+                      (deg)       RMS (deg)               (deg)           (mW)
+============  ======  ==========  ==========  ==========  ==============  ========
+typ           32      0.253       0.202       0.380       0.191           68.3
+slow_cold     32      0.514       0.488       0.523       0.905           53.3
+fast_hot      32      0.461       0.380       0.350       0.205           86.7
+============  ======  ==========  ==========  ==========  ==============  ========
+
+Before this work the same bench gave a transient phase RMS of 1.07 deg
+against 0.57 deg in AC at typ, and 31 of 32 states at slow_cold. At
+slow_cold seven states are still more than 0.5 deg from AC at the start of
+their window, the 45 deg states worst (0.91 deg at p = 56). A run took
+5.7 minutes at typ, 6.2 at slow_cold and 7.9 at fast_hot, of which
+the added AC of the 32 states is 25 to 70 s.
+
+The VGA's gain against code at typ moved by at most 0.0004 dB relative to
+full scale (``signoff sim signoff/vilvec.toml vga_code --corner typ``), so
+the ROM words are unchanged and ``make rom`` was not rerun. The decoder
+bench passes (``signoff sim signoff/vilvec.toml decoder``: 2048 vectors,
+no failure, no unknown output).
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+Each block's shortest bench was run once at four crossed corners, outside
+CI, from a scratch configuration that includes ``signoff/vilvec.toml`` and
+adds the corners below, with
+``signoff sim CONFIG BENCH --corner CORNER --samples 0``. HBTs count as
+transistors here, so the slow corners take the slow HBT and the fast
+corners the fast one.
+
+==========  =======  =====  ======  ========  ========  ========  ========
+corner      MOS      T (C)  vdd     vdd_dig   rppd      cmim      HBT
+==========  =======  =====  ======  ========  ========  ========  ========
+ss_hot      ss       85     2.375   1.08      wcs       wcs       wcs
+ff_cold     ff       -40    2.625   1.32      bcs       bcs       bcs
+ss_bcs      ss       -40    2.375   1.08      bcs       bcs       wcs
+ff_wcs      ff       85     2.625   1.32      wcs       wcs       bcs
+==========  =======  =====  ======  ========  ========  ========  ========
+
+The polyphase_trim bench cannot find its polyphase subcircuit now that the
+core is the library cell, so a copy of it that includes the polyphase and
+VGA schematics was run.
+
+======================================  ========  ========  ========  ========
+figure                                  ss_hot    ff_cold   ss_bcs    ff_wcs
+======================================  ========  ========  ========  ========
+bias_loop phase margin (deg)            88.4      87.6      88.2      87.9
+bias_loop VGA reference (uA)            108.5     86.4      86.5      108.6
+startup settling (us)                   1.62      0.67      fails     1.12
+startup reached (flag)                  1         1         fails     1
+polyphase trim low / high (deg)         -10.85    -13.16    -12.06    -11.59
+                                        / 12.07   / 12.88   / 11.80   / 12.94
+polyphase raw quadrature (deg)          0.18      -0.60     -0.64     -0.11
+vga_code full-scale gain (dB)           7.54      9.45      6.36      10.19
+vga_code phase span, codes 16-127       2.67      1.34      1.32      2.29
+(deg)
+vga_code gain trim low / high (dB)      -1.62     -1.76     -2.19     -1.58
+                                        / 1.37    / 1.57    / 1.70    / 1.46
+vga_code null (dB)                      -50.9     -52.7     -52.2     -52.0
+driver_ac gain (dB)                     12.30     16.59     14.42     14.02
+driver_ac largest Vce (V)               1.31      1.57      1.53      1.34
+driver_ac output P1dB (dBm)             2.02      3.06      3.09      1.96
+null residual (dB)                      -48.3     -49.4     -48.8     -49.3
+null supply current (mA)                24.5      29.8      27.0      27.4
+======================================  ========  ========  ========  ========
+
+Two things do not hold. The startup bench finds no operating point at
+ss_bcs ("Transient op failed, timestep too small"), and it fails the same
+way at slow_cold with the VGA as it was before these changes, so the cause
+lies in the bench or the bias at ss and -40 C, not in the VGA. The
+driver_ac bench shows 1.57 V collector-emitter at ff_cold and 1.53 V at
+ss_bcs, above the specification's 1.5 V. That bench drives the driver 6
+and 3.5 dB into compression, further than the compression row's sweep, so
+it is a warning for the vce_max row at ff and -40 C rather than a
+measurement of it. Every other figure stays inside its row or its
+corner's range.

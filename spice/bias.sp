@@ -50,9 +50,10 @@ xrtail vcc tail_gate vss rhigh w=0.5u l=66u
 * dominant pole on the mirror gates, 1.9 pF
 xccomp vcc gate cap_cmim w=36u l=36u
 
-* PTAT outputs, 100 uA at 27 C
-xp6 ib_vga_i gate vcc vcc sg13_hv_pmos w=312u l=2u ng=32 ad=46.8p as=46.8p pd=331.8u ps=331.8u
-xp7 ib_vga_q gate vcc vcc sg13_hv_pmos w=312u l=2u ng=32 ad=46.8p as=46.8p pd=331.8u ps=331.8u
+* PTAT outputs, 120 uA at 27 C
+* 20% over the first design buys 1.6 dB of VGA gain, which the extracted core's wiring took away.
+xp6 ib_vga_i gate vcc vcc sg13_hv_pmos w=374.4u l=2u ng=32 ad=56.16p as=56.16p pd=394.2u ps=394.2u
+xp7 ib_vga_q gate vcc vcc sg13_hv_pmos w=374.4u l=2u ng=32 ad=56.16p as=56.16p pd=394.2u ps=394.2u
 
 * Vbe/R current: the follower xmv holds vbe_r at the Vbe of xq3, which xpq feeds with a PTAT current
 * The follower is LV for its low threshold, and 30 kohm above xq3 keeps its Vce under 1.5 V at -40 C.

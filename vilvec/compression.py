@@ -14,7 +14,7 @@ from vilvec.spice import SimulationError, read_values, run
 # The first level is linear, the rest bracket the knee in 2 dB steps, which
 # read P1dB within about 0.2 dB, and end 3 dB or more past it.
 # The top level is the one the Vce row is judged at.
-LEVELS_DBM = (-30.0, -15.0, -13.0, -11.0, -9.0, -7.0, -5.0)
+LEVELS_DBM = (-30.0, -15.0, -13.0, -11.0, -9.0, -7.0, -5.0, -3.0, -1.0)
 SETTLE_PERIODS = 3
 MEASURED_PERIODS = 4
 LEVEL_PERIODS = SETTLE_PERIODS + MEASURED_PERIODS
