@@ -19,12 +19,20 @@ typ: deps extract
 corners: deps extract
 	signoff run $(CONFIG) --only spec
 
+# Both configurations run side by side; the core's needs few cores, so the macro takes the rest.
 test: deps extract
 	$(PYTHON) -m pytest -q tests
-	@for config in signoff/*.toml; do \
+	@cores=$$(nproc); macro=$$((cores > 2 ? cores - 1 : cores)); status=0; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); jobs=$$macro; [ $$name = core ] && jobs=2; \
+	  ( signoff run $$config -j $$jobs > build/$$name.run.log 2>&1; echo $$? > build/$$name.run.rc ) & \
+	done; wait; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); cat build/$$name.run.log; \
+	  [ "$$(cat build/$$name.run.rc)" = 0 ] || status=1; \
+	done; exit $$status
 
 # magnitude ROM from the VGA's gain against code at typical
 rom: deps
@@ -41,8 +49,8 @@ layout-gds:
 
 # the simulated core: Magic's extraction with the fingers of each transistor merged
 extract: layout-gds
-	signoff extract signoff/core.toml core
-	$(PYTHON) -m vilvec.fingers build/extracted/core.spice build/extracted/core_fingers.spice
+	signoff extract signoff/core.toml core -D fingers= --to build/magic
+	$(PYTHON) -m vilvec.fingers build/magic/core.spice build/extracted/core_fingers.spice
 
 layout: extract
 	$(PYTHON_EXE) layout/core.py build/layout/core.gds doc/core_layout.png

@@ -49,7 +49,7 @@ let vdig_full = v(vdig_vcc_first)
 set vdd_full = "$&vdd_full"
 set vdig_full = "$&vdig_full"
 let good = 0
-let ptat = 100e-6*(v(temperature) + 273.15)/300.15
+let ptat = 120e-6*(v(temperature) + 273.15)/300.15
 foreach output vga_i vga_q
   let value_ua = 1e6*v.xvcc_first.vsense_{$output}#branch
   echo "final_{$output}_ua = $&value_ua"
@@ -114,6 +114,11 @@ foreach ramp 1 2
       let pass = 0
       let pass = abs(final - intended) lt 0.05*abs(intended)
       let good = good + pass
+      if pass = 0
+        let final_ua = 1e6*final
+        let intended_ua = 1e6*intended
+        echo "# ramp $ramp copy $copy: $output ends at $&final_ua uA against $&intended_ua uA"
+      end
     end
   end
   set good_now = "$&good"

@@ -128,15 +128,19 @@ core; the first three of those were found in the circuit's own runs.
        fall to about 2.3 mA at -40 C, not by the driver.
      - serious
      - The compression bench names the first stage to compress and the least
-       sink current of each follower. The input buffer's reference is now
-       temperature-flat.
+       current of each follower and sink. The input buffer's reference is
+       temperature-flat and its sinks run near 6.3 mA. Once the core was
+       extracted the VGA compressed first, and its reference went from 100
+       to 120 uA.
      - ``compression`` (op1db at every corner)
-   * - vce_max at fast_hot is 1.72 V, of which the tail's rise explains only
-       about 1.38 V, and at ff and -40 C the Vbe is highest.
+   * - vce_max at fast_hot is 1.72 V, of which the tail's rise explains
+       only about 1.38 V, and at ff and -40 C the Vbe is highest.
      - serious
-     - The worst collector waveform is split into DC, fundamental and second
-       harmonic, and the part that is not fundamental swing is removed in the
-       driver. The ff crossing at -40 C is run.
+     - The compression bench splits the largest collector waveform of every
+       block into DC, fundamental and second harmonic. The driver has a
+       low-pass match whose series inductor sets the transformation and a
+       48 GHz common-mode trap on its collectors, which took the second
+       harmonic from 0.13 to 0.03 V. The ff crossing at -40 C is run.
      - ``compression`` at 2.625 V, crossed corners in the design notes
    * - cap_cmim has no bottom-plate model, so each polyphase output gains
        about 5 fF of MIM plate and 6 to 15 fF of base line once drawn,

@@ -45,23 +45,24 @@ xsgtn sgt sgb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u 
 * The last stages pull up about three times harder than they pull down, so a switch gate
 * rises before its partner falls. A bit source with both switches off pulls its drain to
 * ground and kicks the gate line through Cgd. Bits 4 to 6 have a small input stage to keep
-* the pin light, and their dummy gate follows the signal gate.
-xm0ip m0b mag0 vdd_dig vdd_dig sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm0in m0b mag0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
-xm0tp m0t m0b vdd_dig vdd_dig sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm0tn m0t m0b vss vss sg13_lv_nmos w=0.17u l=0.13u ng=1 ad=0.0578p as=0.0578p pd=1.02u ps=1.02u
-xm1ip m1b mag1 vdd_dig vdd_dig sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm1in m1b mag1 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
-xm1tp m1t m1b vdd_dig vdd_dig sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm1tn m1t m1b vss vss sg13_lv_nmos w=0.17u l=0.13u ng=1 ad=0.0578p as=0.0578p pd=1.02u ps=1.02u
-xm2ip m2b mag2 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm2in m2b mag2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm2tp m2t m2b vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm2tn m2t m2b vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1 ad=0.119p as=0.119p pd=1.38u ps=1.38u
-xm3ip m3b mag3 vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm3in m3b mag3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm3tp m3t m3b vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm3tn m3t m3b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+* the pin light, and their dummy gate follows the signal gate. Bits 0 to 3 are sized for the
+* 25 to 30 fF of wiring that each of their gate lines carries in the drawn core.
+xm0ip m0b mag0 vdd_dig vdd_dig sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm0in m0b mag0 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm0tp m0t m0b vdd_dig vdd_dig sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm0tn m0t m0b vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
+xm1ip m1b mag1 vdd_dig vdd_dig sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm1in m1b mag1 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm1tp m1t m1b vdd_dig vdd_dig sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm1tn m1t m1b vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
+xm2ip m2b mag2 vdd_dig vdd_dig sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm2in m2b mag2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm2tp m2t m2b vdd_dig vdd_dig sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm2tn m2t m2b vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
+xm3ip m3b mag3 vdd_dig vdd_dig sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm3in m3b mag3 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm3tp m3t m3b vdd_dig vdd_dig sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm3tn m3t m3b vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
 xm4ip m4a mag4 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm4in m4a mag4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm4tp m4t m4a vdd_dig vdd_dig sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
