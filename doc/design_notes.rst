@@ -205,6 +205,48 @@ Operating points that each start from zero
    the points still fell back to gmin stepping with every node held. They
    were dropped.
 
+Drawn core in the macro
+-----------------------
+
+Extracted core six times slower to simulate
+   Magic writes every 1.4 um DAC finger as a device of its own, 1,484 MOS
+   instances against 234 in the schematic. ``core_states`` at typ took
+   10.2 minutes on that netlist against 2.0 on the schematic. The benches
+   now simulate the same extraction with the parallel fingers of each
+   transistor merged into one instance of summed width and junctions and
+   ``ng`` equal to the finger count (``vilvec/fingers.py``, ``make
+   extract``), which keeps the finger width that the model's narrow-width
+   terms see. signoff takes it as the project's extraction after matching
+   it against the schematic. ``core_states`` at typ took 2.5 minutes and
+   gave 0.370 deg against 0.364 deg on Magic's own netlist.
+
+Gain lost to the core's wiring
+   On the extracted core the compression bench at slow_cold gave 4.2 dB of
+   small-signal gain and -3.86 dBm of output P1dB, with the core taking
+   0.75 of the 1 dB, against 7.9 dB and -2.57 dBm on the schematic. The
+   polyphase outputs carry 42 to 44 fF and each quad emitter line about
+   25 fF, so less of the gm pair's current reaches the summing load, and
+   the pair compresses at a lower output level. The VGA reference went from
+   100 to 120 uA (1.6 dB more gm), and the ROM was made again from the VGA
+   curve at that current. Slow_cold now gives 5.2 dB and -2.50 dBm, and the
+   supply power at typ rises by about 4 mW.
+
+Low DAC bits never settling on the drawn core
+   The function bench at slow_cold on the extracted core found 24 of 32
+   states, with every state still moving at the end of its slot and up to
+   93 deg between transient and AC. The drivers of bits 0 to 3 had
+   0.17 um pull-downs, which were sized against the switch gates alone,
+   while each gate line carries 25 to 30 fF of wiring in the drawn core.
+   Those drivers are now 1/2 um and 1.3/4 um, like the last stages of
+   bit 4, with the same ratio of pull-up to pull-down.
+
+Vce of the Vbe/R device
+   The first Vbe/R loop of the new bias held xq3's collector at Vbe plus the
+   Vgs of an HV NMOS follower, 1.95 V at slow_cold and 1.62 V at fast_hot,
+   which the compression bench reported as the largest Vce of the macro.
+   The follower is now an LV NMOS, and 30 kohm above xq3 leaves it 0.57 to
+   1.02 V over the corners (an ngspice deck of the bias alone).
+
 Driver, input buffer and compression
 ------------------------------------
 
@@ -549,11 +591,12 @@ Crossed corners
 ~~~~~~~~~~~~~~~
 
 Each block's shortest bench was run once at four crossed corners, outside
-CI, from a scratch configuration that includes ``signoff/vilvec.toml`` and
-adds the corners below, with
-``signoff sim CONFIG BENCH --corner CORNER --samples 0``. HBTs count as
-transistors here, so the slow corners take the slow HBT and the fast
-corners the fast one.
+CI, on the circuit with the 120 uA VGA reference and the extracted core,
+from a scratch configuration ``build/crossed.toml`` that includes
+``signoff/vilvec.toml`` and adds the corners below:
+``signoff sim build/crossed.toml BENCH --corner ss_hot,ff_cold,ss_bcs,ff_wcs
+--samples 0``. HBTs count as transistors here, so the slow corners take the
+slow HBT and the fast corners the fast one.
 
 ==========  =======  =====  ======  ========  ========  ========  ========
 corner      MOS      T (C)  vdd     vdd_dig   rppd      cmim      HBT
@@ -564,40 +607,46 @@ ss_bcs      ss       -40    2.375   1.08      bcs       bcs       wcs
 ff_wcs      ff       85     2.625   1.32      wcs       wcs       bcs
 ==========  =======  =====  ======  ========  ========  ========  ========
 
-The polyphase_trim bench cannot find its polyphase subcircuit now that the
-core is the library cell, so a copy of it that includes the polyphase and
-VGA schematics was run.
-
 ======================================  ========  ========  ========  ========
 figure                                  ss_hot    ff_cold   ss_bcs    ff_wcs
 ======================================  ========  ========  ========  ========
-bias_loop phase margin (deg)            88.4      87.6      88.2      87.9
-bias_loop VGA reference (uA)            108.5     86.4      86.5      108.6
-startup settling (us)                   1.62      0.67      fails     1.12
-startup reached (flag)                  1         1         fails     1
-polyphase trim low / high (deg)         -10.85    -13.16    -12.06    -11.59
-                                        / 12.07   / 12.88   / 11.80   / 12.94
-polyphase raw quadrature (deg)          0.18      -0.60     -0.64     -0.11
-vga_code full-scale gain (dB)           7.54      9.45      6.36      10.19
-vga_code phase span, codes 16-127       2.67      1.34      1.32      2.29
-(deg)
-vga_code gain trim low / high (dB)      -1.62     -1.76     -2.19     -1.58
-                                        / 1.37    / 1.57    / 1.70    / 1.46
-vga_code null (dB)                      -50.9     -52.7     -52.2     -52.0
-driver_ac gain (dB)                     12.30     16.59     14.42     14.02
-driver_ac largest Vce (V)               1.31      1.57      1.53      1.34
-driver_ac output P1dB (dBm)             2.02      3.06      3.09      1.96
-null residual (dB)                      -48.3     -49.4     -48.8     -49.3
-null supply current (mA)                24.5      29.8      27.0      27.4
+bias_loop phase margin (deg)            88.6      87.8      88.4      88.2
+bias_loop VGA reference (uA)            130.1     103.5     103.6     130.2
+startup settling (us)                   1.80      aborted   0.64      1.27
+startup reached (flag)                  1         aborted   1         1
+polyphase trim low / high (deg)         -11.16    -13.30    -12.49    -11.46
+                                        / 13.23   / 12.84   / 12.06   / 13.68
+polyphase raw quadrature (deg)          0.24      -0.60     -0.65     -0.08
+vga_code full-scale gain (dB)           8.44      10.39     7.38      11.15
+vga_code gain trim low / high (dB)      -1.40     -1.59     -1.80     -1.46
+                                        / 1.17    / 1.45    / 1.45    / 1.20
+vga_code null (dB)                      -50.1     -52.1     -51.3     -51.5
+driver_ac gain (dB)                     14.49     17.73     15.26     16.41
+driver_ac largest Vce (V)               1.38      1.62      1.56      1.43
+null residual (dB)                      -47.6     -49.1     -48.2     -48.9
+null supply current (mA)                29.1      43.8      35.9      35.3
 ======================================  ========  ========  ========  ========
 
-Two things do not hold. The startup bench finds no operating point at
-ss_bcs ("Transient op failed, timestep too small"), and it fails the same
-way at slow_cold with the VGA as it was before these changes, so the cause
-lies in the bench or the bias at ss and -40 C, not in the VGA. The
-driver_ac bench shows 1.57 V collector-emitter at ff_cold and 1.53 V at
-ss_bcs, above the specification's 1.5 V. That bench drives the driver 6
-and 3.5 dB into compression, further than the compression row's sweep, so
-it is a warning for the vce_max row at ff and -40 C rather than a
-measurement of it. Every other figure stays inside its row or its
-corner's range.
+What failed, and what was done:
+
+- The startup bench first found no operating point at ss_bcs and at
+  slow_cold. The transients started from an operating point at zero supply,
+  where the HBT self-heating model stalls at -40 C. Both transients now
+  start from zero with ``uic``, which is where the supplies are.
+- The startup bench then reported a dead start at ss_bcs. It was not dead:
+  the bench still held the VGA references to 100 uA PTAT within 30% after
+  they went to 120 uA. With the design value corrected it settles in
+  0.64 us.
+- At ff_cold the 100 us ramp stops at 128 us, while vdd_dig rises, with
+  "timestep too small" on the self-heating node of a VGA signal-pair HBT.
+  A 20 ns step instead of 50 ns did not finish in 4 minutes. This case is
+  listed in ``signoff/pending``.
+- driver_ac drives the driver 4 to 8 dB into compression, further than the
+  compression row's sweep, and shows 1.62 V at ff_cold and 1.56 V at ss_bcs.
+  The compression bench itself at ff, -40 C and 2.625 V
+  (``signoff sim signoff/vilvec.toml compression --corner fast_hot --at
+  temp=-40 --at vdd=2.625``) gives 1.488 V, under 1.5 V with 12 mV to spare,
+  and 1.70 dBm of output P1dB.
+- The VGA alone reaches only +1.17 dB of gain trim at ss_hot and +1.20 dB at
+  ff_wcs. The trim is chosen at 27 C, where the states bench holds its reach
+  to 1.2 dB, so this is a note for the datasheet rather than a miss.
