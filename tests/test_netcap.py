@@ -34,3 +34,15 @@ def test_garbled_value_fails():
 def test_missing_file_fails():
     with pytest.raises(FileNotFoundError):
         caps("no_such_netlist.spice", ["a"])
+
+
+def test_core_lines_take_only_the_core(tmp_path):
+    from vilvec.core_load import core_lines
+
+    text = (".subckt other a b\nC9 ip vss 50f\n.ends other\n"
+            ".subckt core ip in vss\nC1 ip vss 10f\nC2 in ip 2f\n.ends core\n")
+    totals = net_caps(core_lines(text), ["ip", "in"])
+    assert totals["ip"] == pytest.approx(12e-15)
+    assert totals["in"] == pytest.approx(2e-15)
+    with pytest.raises(NetlistError):
+        core_lines(".subckt other a\n.ends other\n")
