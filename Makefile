@@ -50,6 +50,7 @@ layout-gds:
 # the simulated core: Magic's extraction with the fingers of each transistor merged
 extract: layout-gds
 	signoff extract signoff/core.toml core -D fingers= --to build/magic
+	@mkdir -p build/extracted
 	$(PYTHON) -m vilvec.fingers build/magic/core.spice build/extracted/core_fingers.spice
 
 layout: extract

@@ -102,8 +102,12 @@ def main(argv=None):
         return 1
     before = sum(1 for line in lines if parse_device(line))
     after = sum(1 for line in merged if parse_device(line))
-    with open(args.merged, "w") as handle:
-        handle.write("\n".join(merged) + "\n")
+    try:
+        with open(args.merged, "w") as handle:
+            handle.write("\n".join(merged) + "\n")
+    except OSError as error:
+        print(f"fingers: {error}", file=sys.stderr)
+        return 1
     print(f"fingers: {before} MOS instances merged into {after}")
     return 0
 
