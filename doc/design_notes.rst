@@ -231,14 +231,36 @@ Gain lost to the core's wiring
    curve at that current. Slow_cold now gives 5.2 dB and -2.50 dBm, and the
    supply power at typ rises by about 4 mW.
 
-Low DAC bits never settling on the drawn core
-   The function bench at slow_cold on the extracted core found 24 of 32
-   states, with every state still moving at the end of its slot and up to
-   93 deg between transient and AC. The drivers of bits 0 to 3 had
-   0.17 um pull-downs, which were sized against the switch gates alone,
-   while each gate line carries 25 to 30 fF of wiring in the drawn core.
-   Those drivers are now 1/2 um and 1.3/4 um, like the last stages of
-   bit 4, with the same ratio of pull-up to pull-down.
+Weak drivers on the low DAC bits
+   The drivers of bits 0 to 3 had 0.17 um pull-downs, sized against the
+   switch gates alone, while each gate line carries 25 to 30 fF of wiring in
+   the drawn core. Those drivers are now 1/2 um and 1.3/4 um, like the last
+   stages of bit 4, with the same ratio of pull-up to pull-down.
+
+Phase trim reach halved on the drawn core
+   The states bench at slow_cold on the extracted core gave -5.95 and
+   +6.27 deg of phase trim reach, against -11.21 and +13.55 deg from
+   ``polyphase_trim`` with the schematic network and 42 fF on each output.
+   The block bench loads only the outputs. In the drawn core each trim bit's
+   inner nodes (the switch's source and drain between its two MIMs) carry
+   wiring and the bottom plate of one MIM to ground, which divides the bit's
+   capacitance, and each output couples about 10 fF to the inner nodes of
+   its own arm. This is the third sizing of the bank (1.0, 1.22 and 1.52
+   times its first capacitors) and the rows stay in ``signoff/pending``.
+   The next step is to put the bottom plates on the switch side's far end
+   or to model the inner nodes in the block bench before sizing again.
+
+Function on the extracted core
+   On the extracted core the function bench at slow_cold found 21 of 32
+   states, with a transient phase RMS of 5.9 deg against 0.98 deg in AC of
+   the same states, and every state still moving at the end of its slot.
+   The schematic core with the same circuit (``signoff sim
+   signoff/vilvec.toml function --corner slow_cold --schematic``) gives 32
+   of 32 states, 0.667 deg RMS, 0.654 ns of settling and 1.78 deg from AC.
+   Sizing the drivers of bits 0 to 3 for their wiring (above) did not change
+   the extracted result (24 states before, 21 after). The node that the
+   wiring slows is not found yet. A run with the inner nodes of the
+   extracted core saved is the next step.
 
 Vce of the Vbe/R device
    The first Vbe/R loop of the new bias held xq3's collector at Vbe plus the

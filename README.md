@@ -6,7 +6,8 @@ steps (a 6-bit code, with bit 0 tied low for 5-bit use) and its magnitude in
 16 steps of 1 dB, and ends in a driver for the element's power amplifier.
 The input is split into I and Q by a polyphase network, each half is weighted
 and signed by a Gilbert-cell VGA, the two currents are summed in one load,
-and a cascode stage drives 100 ohm differential through a lumped L-match.
+and a cascode stage drives 100 ohm differential through a lumped low-pass
+match.
 
 ```
                    +--------+   I   +-------+
@@ -15,10 +16,10 @@ and a cascode stage drives 100 ohm differential through a lumped L-match.
                    +--------+  |                +-- load ----->| driver           |---> rf_out
                        polyphase (2 RC-CR)      |   (core)     | AC-coupled pair, |     100 ohm
                        4-bit phase trim         |              | cascode, 10 mA,  |     (diff)
-                               |    Q   +-------+              | L-match, Q 10    |
+                               |    Q   +-------+              | low-pass match   |
                                +------->| vga_q |--+           +------------------+
                                         +-------+   3-bit gain trim on Q
- bias: regulated PTAT core with start-up; PTAT currents for inbuf and VGAs, a flat one for the driver
+ bias: regulated PTAT core with start-up; PTAT currents for the VGAs, flat ones for inbuf and driver
  decoder (SystemVerilog, 1.2 V): phase, magnitude, mute, trims --> I and Q words (sign + 7-bit magnitude)
 ```
 
@@ -29,6 +30,13 @@ polyphase network and the load current do not move with the code. Only the
 signal part moves, so a trim taken on four full-scale states and the null
 state holds for every state. The decoder's magnitude ROM inverts the VGA's
 simulated gain against code, which removes the compression of the gain law.
+
+The bias holds its currents under the PDK's mismatch. Its PTAT core is eight
+Nx = 1 devices against eight Nx = 8 devices, sensed through PMOS followers
+that carry no core current, and every output is a PMOS copy: 120 uA PTAT for
+each VGA, 100 uA and 200 uA temperature-flat (PTAT plus Vbe/R) for the input
+buffer and the driver. Over 20 mismatch samples every output stays within
+7.6% of its nominal value.
 
 ## Results
 
@@ -70,11 +78,19 @@ The rows that are not met yet, and every part not built yet, are listed in
 
 ## Drawn core
 
-The core (polyphase network, both VGAs and the summing load) is drawn by
-`layout/core.py` on the kit's PCells and passes DRC and LVS. Its floorplan,
-matching and extracted loads are in `doc/notes_layout.rst`.
+The core (polyphase network, both VGAs with their DACs and switch drivers,
+and the summing load) is drawn by `layout/core.py` on the kit's PCells,
+symmetric about one axis, with common-centroid DACs. It measures 428 by
+192 um (82,213 um2, `core.area_um2`) and passes DRC and LVS. Its floorplan,
+matching and extracted loads are in `doc/layout.rst`.
 
 ![core layout](doc/core_layout.png)
+
+Every macro bench simulates the extracted core (capacitance only). Magic
+writes each 1.4 um DAC finger as a device of its own, so `make extract`
+merges the parallel fingers of each transistor into one instance with the
+finger count as `ng` before the benches run; signoff matches that netlist
+against the schematic. The raw extraction is in `build/magic/`.
 
 ## Use
 
@@ -86,6 +102,7 @@ matching and extracted loads are in `doc/notes_layout.rst`.
 | `make trim CORNER=ss` | production trim alone at a process corner (tt, ss or ff) |
 | `make rom` | the VGA code bench at typical, then the magnitude ROM from its curve |
 | `make layout` | the drawn core from `layout/core.py`, its picture, then DRC, LVS and extraction |
+| `make extract` | the drawn core and the extracted netlist the benches simulate |
 
 `make model` and `make datasheet` stop with an error until those parts are
 built.
@@ -114,10 +131,10 @@ two hours, an estimate from the CPU time that is close to the CI limit.
 |---|---|
 | `spice/` | one hand-written subcircuit a block: inbuf, polyphase, vga, core, driver, inductor_q10, bias, vilvec |
 | `benches/` | ngspice decks of the block benches, and the decoder testbenches |
-| `vilvec/` | command benches (states, null, compression, function, trim), production trim, measurement code |
+| `vilvec/` | command benches (states, null, compression, function, trim, core_states, core_load), production trim, measurement code, the finger merge of the extracted core |
 | `rtl/` | decoder RTL, its generated magnitude ROM and the VGA curve it was made from |
 | `layout/` | the script that draws the core |
 | `scripts/` | ROM generator |
-| `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `signoff/` | the macro's and the core's configurations, locked limits and the pending list |
+| `doc/` | design review table, design notes, the drawn core |
 | `tests/` | Python tests; `tests/cases/` holds the inputs written for them, `tests/faults/` the planted faults |
