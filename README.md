@@ -40,41 +40,59 @@ buffer and the driver. Over 20 mismatch samples every output stays within
 
 ## Results
 
-Figures are from `signoff run signoff/vilvec.toml`, run by `bash .ci/run` on
-a clean clone on 2026-12-21, on the schematic (the core is not drawn yet).
-Each is the worst over 24.00, 24.125 and 24.25 GHz. The corners are typ (tt,
-2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C) and fast_hot (ff, 2.625 V,
-85 C). The verdict of that run is SIGNOFF OPEN: every row that fails is on
-the pending list.
+The extracted-core figures are from `signoff run signoff/vilvec.toml`, run by
+`bash .ci/run` on a clean clone on 2026-12-21 (commit "make extract makes its
+output folder"). In that run the core is the extracted drawn core and the
+input buffer, driver and bias are their schematics. The schematic column is
+from `signoff sim signoff/vilvec.toml function --corner slow_cold
+--schematic` on the same circuit; no other row was run on the schematic core
+of this circuit. Each figure is the worst over 24.00, 24.125 and 24.25 GHz.
+The corners are typ (tt, 2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C) and
+fast_hot (ff, 2.625 V, 85 C). The verdict of the run is SIGNOFF OPEN for the
+macro and SIGNOFF PASS for the core: every row that fails is on the pending
+list.
 
-| row | limit | typ | worst corner | source |
+| row | limit | schematic | extracted core, typ | extracted core, worst corner |
 |---|---|---|---|---|
-| RMS phase error, 32 states, top 8 magnitudes, after trim | at most 4 deg | 0.57 deg | 0.65 deg (slow_cold) | schematic |
-| RMS gain error, same states | at most 0.7 dB | 0.067 dB | 0.093 dB (fast_hot) | schematic |
-| quadrature error after trim | at most 2 deg | 0.28 deg | 0.62 deg (slow_cold) | schematic |
-| full-scale transducer gain | at least 3 dB | 9.72 dB | 6.50 dB (slow_cold) | schematic |
-| RMS phase error, 5 mismatch samples at typ | at most 4 deg | | 1.68 deg | schematic |
-| RMS gain error, 5 mismatch samples at typ | at most 0.7 dB | | 0.19 dB | schematic |
-| quadrature error, 5 mismatch samples at typ | at most 2 deg | | 0.63 deg | schematic |
-| residual at zero magnitude, 20 mismatch samples, before trim | at most -25 dB | -48.8 dB (no mismatch) | -34.2 dB | schematic |
-| output 1 dB compression at full scale | at least -3 dBm | -1.06 dBm | **-5.98 dBm (slow_cold)** | schematic |
-| largest Vce of any npn13G2 at 2.625 V | at most 1.5 V | 1.43 V | **1.72 V (fast_hot)** | schematic |
-| supply power | at most 100 mW | 67.2 mW | | schematic |
-| whole macro with the decoder: states within half a step | 32 | 32 | **31 (slow_cold)** | schematic |
-| bias loop phase margin | at least 45 deg | 87.4 deg | 86.9 deg (slow_cold) | schematic |
-| bias start-up settling | at most 5 us | 0.061 us | 0.068 us (slow_cold) | schematic |
-| decoder mismatches against its reference model | 0 | 0 | | RTL (Icarus) |
-| decoder outputs unknown after reset | 0 | 0 | | RTL (Icarus) |
-| RMS phase error, 64 states (stretch) | at most 2 deg | 0.53 deg | 0.61 deg (slow_cold) | schematic |
-| output 1 dB compression (stretch) | at least +2 dBm | -1.06 dBm | -5.98 dBm (slow_cold) | schematic |
-| phase trim reach, code 0 / code 15 (our rows) | -10 / +10 deg | -10.28 / +10.58 deg | **-9.44 deg (slow_cold)** | schematic |
-| gain trim reach, code 0 / code 7 against code 4 (our rows) | -1.2 / +1.2 dB | -1.62 / +1.37 dB | +1.36 dB (fast_hot) | schematic |
+| RMS phase error, 32 states, top 8 magnitudes, after trim | at most 4 deg | | 0.61 deg | 1.41 deg (slow_cold) |
+| RMS gain error, same states | at most 0.7 dB | | 0.087 dB | 0.188 dB (slow_cold) |
+| quadrature error after trim | at most 2 deg | | 0.42 deg | 0.64 deg (slow_cold) |
+| full-scale transducer gain | at least 3 dB | | 7.32 dB | 5.32 dB (slow_cold) |
+| RMS phase error, 5 mismatch samples at typ | at most 4 deg | | | 1.62 deg |
+| RMS gain error, 5 mismatch samples at typ | at most 0.7 dB | | | 0.37 dB |
+| quadrature error, 5 mismatch samples at typ | at most 2 deg | | | 0.79 deg |
+| residual at zero magnitude, 20 mismatch samples, before trim | at most -25 dB | | | -30.7 dB |
+| output 1 dB compression at full scale | at least -3 dBm | | -0.16 dBm | -2.50 dBm (slow_cold) |
+| largest Vce of any npn13G2 at 2.625 V | at most 1.5 V | | 1.37 V | 1.42 V (fast_hot) |
+| supply power | at most 100 mW | | 88.7 mW | |
+| whole macro with the decoder: states within half a step | 32 | 32 (slow_cold) | 32 | **21 (slow_cold)** |
+| bias loop phase margin | at least 45 deg | | 88.2 deg | 87.9 deg (fast_hot) |
+| bias start-up settling | at most 5 us | | 0.85 us | 1.26 us (slow_cold) |
+| decoder mismatches against its reference model | 0 | | 0 (RTL) | |
+| decoder outputs unknown after reset | 0 | | 0 (RTL) | |
+| core alone: RMS phase error, 32 full-scale states (core configuration) | at most 4 deg | | 0.38 deg | 0.99 deg (slow_cold) |
+| RMS phase error, 64 states (stretch) | at most 2 deg | | 0.60 deg | 1.39 deg (slow_cold) |
+| output 1 dB compression (stretch) | at least +2 dBm | | -0.16 dBm | -2.50 dBm (slow_cold) |
+| phase trim reach, code 0 / code 15 (our rows) | -10 / +10 deg | | **-6.00 / +6.08 deg** | **+5.92 deg (fast_hot)** |
+| gain trim reach, code 0 / code 7 against code 4 (our rows) | -1.2 / +1.2 dB | | -1.53 / +1.31 dB | +1.30 dB (fast_hot) |
+| every bias output against its nominal value, 20 samples (our row) | within 10% | | | 7.6% |
+| settling after a word change (our row) | at most 0.4 ns | 0.65 ns (slow_cold) | **0.96 ns** | **0.96 ns (slow_cold)** |
+| transient against AC in the window (our row) | at most 0.5 deg | 1.78 deg (slow_cold) | **19.2 deg** | **92.6 deg (slow_cold)** |
+| wiring on a polyphase output / a summing node (our rows) | 42 / 29 fF | | **43.7 / 29.4 fF** | |
 
-Bold figures miss their limit. The model agreement row and the decoder's
-flow rows have no bench yet.
+Bold figures miss their limit. The core alone is judged by `signoff run
+signoff/core.toml` in the same CI run: DRC, LVS and extraction pass and the
+planted layout fault is caught by LVS (`make layout` on the same layout
+reports 366 devices and 32 ports matched and 6,819 fF of wiring). The
+model agreement row and the decoder's flow rows have no bench yet.
 
-The rows that are not met yet, and every part not built yet, are listed in
-`signoff/pending` with the best figure and the reason.
+The two serious misses come with the drawn core. The phase trim reaches
+only about +-6 deg, because the wiring on the trim bank's inner nodes
+divides its capacitance, and at slow_cold the whole-macro transient
+disagrees with the AC of the same states, although the schematic core
+passes 32 of 32 there. Both, and every part not built yet, are listed in
+`signoff/pending` with their figures and reasons, and `doc/design_notes.rst`
+has the attempts so far.
 
 ## Drawn core
 
@@ -121,9 +139,25 @@ The project needs, on the PATH or in the environment:
 | KLayout's Python module (`$PYTHON_EXE`) | the core's layout script and its picture |
 
 `.ci/run` checks these and installs the Python packages. On a clean clone it
-took 32 minutes on 8 cores (224 CPU minutes, 2026-12-21), most of it in the
-states, function and compression benches. On a 2-core machine expect about
-two hours, an estimate from the CPU time that is close to the CI limit.
+took 46.5 minutes on 8 cores and 233 CPU minutes (user time, 2026-12-21),
+against the 30 minutes it aims at. The two configurations run side by side.
+The table gives the wall minutes of each run in that CI run, with up to nine
+runs sharing the eight cores, so each is an upper bound on its CPU time.
+
+| bench | runs | minutes a run |
+|---|---|---|
+| states | 3 corners, 5 samples | 19.3 (typ), 43.4 (slow_cold), 29.5 (fast_hot), 9 to 11 a sample |
+| function | 3 corners | 14 to 17 |
+| compression | 3 corners and 3 at 2.625 V | 2.9 to 3.6 |
+| core_states (core configuration) | 3 corners | 3.0 to 5.2 |
+| startup, and its planted fault | 3 corners each | 1.8 to 2.9 |
+| null | 20 samples | 0.3 to 0.4 |
+| bias_loop, decoder, core_load | 3, 1, 1 | up to 0.5 |
+
+The states bench at slow_cold sets the wall time: each of its 557 operating
+points starts from zero and goes through gmin stepping, slower at -40 C. On
+a 2-core machine the 233 CPU minutes would take about two hours, which is at
+the CI limit; this is an estimate from the CPU time, not a run.
 
 ## Files
 
