@@ -112,9 +112,10 @@ Checks
 ------
 
 ``make layout`` builds the GDS and the picture and then runs
-``signoff run signoff/core.toml --only drc,lvs,pex``. On the schematic of
-commit b1dc643 (phase trim bank sized for 42 fF on each output, VGA with the
-settling changes):
+``signoff run signoff/core.toml --only drc,lvs,pex``. On the final
+schematic (phase trim bank sized for 42 fF on each output, VGA with the
+settling changes and the larger drivers of DAC bits 0 to 3), and again in
+the clean-clone CI run:
 
 ======  ==========================================================
 check   result
