@@ -250,6 +250,40 @@ Phase trim reach halved on the drawn core
    The next step is to put the bottom plates on the switch side's far end
    or to model the inner nodes in the block bench before sizing again.
 
+Phase trim switch wiring across the open switch
+   Reading the extracted capacitors of each trim bit showed the cause of the
+   halved reach above: 55 fF between the source and the drain of the bit 3
+   switch (27.6, 14.8 and 7.5 fF on bits 2, 1 and 0). Every source and
+   drain column of a switch had its own Metal2 line down to the channel,
+   32 um long and 0.25 um from its neighbour of the other net. An open
+   bit 3 then still coupled about 30 fF of its 66 fF, so each bit's step
+   was about half its design. Each side's columns now join on a short
+   Metal3 bar under the switch, and one line a side runs to the channel,
+   the source's from the first column and the drain's from past the gate
+   pad (``trim_switch`` in ``layout/core.py``). Source to drain is now
+   9.2 fF on bit 3 and 2.5 fF on bit 0, which includes the finger wiring.
+
+   The reach was then taken on the extracted core itself: a scratch copy of
+   ``polyphase_trim`` with the core's extracted netlist in place of the
+   network, the VGAs and the wire estimates (outside the project, not
+   kept), at 27 C and 2.5 V as the trim rows are. Its first run on the
+   previous layout gave -5.93/+6.25 deg at ss, the same as the states bench
+   (-5.95/+6.27), so it stands in for the rows while sizing.
+
+   =====================================  =====================  =====================  =====================
+   layout, bank                           ss low / high (deg)    tt low / high (deg)    ff low / high (deg)
+   =====================================  =====================  =====================  =====================
+   before, 1.52 times the first sizing    -5.93 / +6.25
+   one line a side, same bank             -8.73 / +9.77          -9.18 / +9.49          -9.63 / +9.32
+   one line a side, bank 1.45 times       -11.04 / +12.83        -11.85 / +12.40        -12.71 / +12.14
+   (drawn and extracted)
+   =====================================  =====================  =====================  =====================
+
+   This is the fourth sizing of the bank, 1.45 times the third in
+   capacitance. The larger MIMs raise the total capacitance on each output
+   from 41.9 to 43.7 fF to 49.1 to 51.4 fF, of which the couplings to the
+   bank's own drain nodes are part of the bank's step.
+
 Function on the extracted core
    On the extracted core the function bench at slow_cold found 21 of 32
    states, with a transient phase RMS of 5.9 deg against 0.98 deg in AC of

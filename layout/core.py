@@ -55,7 +55,7 @@ RF_METAL = "m5"         # base and output lines, the highest metal under the MIM
 POLY_R_W, POLY_R_L = 4.0, 0.65
 POLY_C_FIRST = 8.97
 POLY_C_SECOND = 4.85
-TRIM_C = [3.49, 4.79, 6.67, 9.41]
+TRIM_C = [4.20, 5.77, 8.03, 11.33]
 TRIM_SW_W = [3.8, 7.6, 15.2, 30.4]
 TRIM_SW_NG = [1, 2, 4, 8]
 TRIM_R_W, TRIM_R_L = 0.5, 9.5
@@ -854,22 +854,39 @@ def resistor(cell, w, l, x, near_y, net_near, net_far, channel, channel_above):
 
 
 def trim_switch(cell, w, ng, x, top, net_s, net_g, net_d, channel):
-    """Trim switch with every column and the gate taken down; gives the x after it."""
+    """Trim switch with each side's columns joined on a Metal3 bar just below it; gives the x after it.
+
+    Only one line a side runs down to the channel, the source's from the first column and the
+    drain's from past the gate pad, because side by side lines from every column put tens of fF
+    across the open switch and halved the trim reach of the drawn core."""
     columns, fingers, finger_w = mos(cell, "n", w, 0.13, ng, x, top - w / ng)
     bottom = top - finger_w
+    pad = columns[-1] + 0.7
+    x_d = pad + 0.75
+    bars = {net_s: bottom - 1.7, net_d: bottom - 2.6}
     for i, column in enumerate(columns):
         net = net_s if i % 2 == 0 else net_d
         vwire(cell, "m1", net, column, bottom + 0.1, bottom - 0.9, 0.16)
         via(cell, net, column, bottom - 0.75, "m1", "m2")
-        channel.stub(net, column, bottom - 0.75, width=0.26)
+        if i == 0:
+            channel.stub(net, column, bottom - 0.75, width=0.26)
+        else:
+            vwire(cell, "m2", net, column, bottom - 0.75, bars[net], 0.26)
+        if i > 0 or ng > 1:
+            via(cell, net, column, bars[net], "m2", "m3")
+    sources, drains = columns[0::2], columns[1::2]
+    if ng > 1:
+        hwire(cell, "m3", net_s, sources[0] - 0.2, sources[-1] + 0.2, bars[net_s], 0.3)
+    hwire(cell, "m3", net_d, drains[0] - 0.2, x_d + 0.2, bars[net_d], 0.3)
+    via(cell, net_d, x_d, bars[net_d], "m2", "m3")
+    channel.stub(net_d, x_d, bars[net_d], width=0.26)
     for finger in fingers:
         box(cell, "poly", finger - 0.065, top + 0.1, finger + 0.065, top + 0.45)
-    pad = columns[-1] + 0.7
     box(cell, "poly", fingers[0] - 0.065, top + 0.4, pad + 0.15, top + 0.7)
     polycon(cell, net_g, pad, top + 0.55)
     via(cell, net_g, pad, top + 0.55, "m1", "m2")
     channel.stub(net_g, pad, top + 0.55, width=0.26)
-    return pad + 0.7
+    return x_d + 0.1
 
 
 class Drops:
