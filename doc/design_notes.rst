@@ -296,6 +296,42 @@ Function on the extracted core
    wiring slows is not found yet. A run with the inner nodes of the
    extracted core saved is the next step.
 
+Word changes on the drawn core
+   The function bench at typ on the extracted core (``signoff sim
+   signoff/vilvec.toml function --corner typ --samples 0``) gave 32 states
+   but 0.959 ns of settling and 19.2 deg from AC in the measuring windows.
+   A copy of its deck, cut to 8 ns with the inner nodes of the core saved
+   (outside the project, not kept), showed three causes, each absent from
+   the schematic core:
+
+   * Crosstalk between control lines. The sign and magnitude pins ran down
+     the VGA's outer edge on Metal4 at 1 um pitch, 95 um long, and each pin
+     coupled 16 fF to each neighbour; the switch gate lines in channel C
+     sat at 0.6 um pitch and coupled 8 to 10 fF. A pin that switched
+     slowed its neighbours that switched the other way and kicked the quiet
+     ones, so the gate of a switch crossed half supply 0.21 to 0.46 ns
+     after its pin, against 0.11 to 0.18 ns on the schematic. The pins now
+     run 2 um apart and the gate and pin lines of channel C keep an empty
+     track between them: a pin carries 18 fF instead of 37 fF and a gate
+     line 20 fF instead of 30 fF, and the delay is 0.20 to 0.32 ns. The core
+     grew from 82,213 to 91,145 um2.
+   * Coupled DAC sources. Every bit's source track ran the whole width of
+     each array row beside the next bit's, so neighbouring bits' sources
+     coupled 20 to 70 fF. Each track now spans only its own units and its
+     riser; bits 0 to 2 carry 10 to 57 fF in all instead of 33 to 196 fF.
+   * Two dummy tails. A clear bit sent its a-half to one dummy tail (into
+     ca) and its b-half to another (into cb). The two halves' sources sit
+     in different places of the array with different wiring, so after each
+     word change they settled apart, and the difference of the two dump
+     currents reached the output as a slow differential step of about half
+     the signal's amplitude (read from the summing nodes' low-pass
+     difference, 4 mV against under 0.5 mV on the schematic). The four
+     dummy HBTs now share one tail (``td`` in ``spice/vga.sp``, its two
+     tracks joined in the layout), so the dump current splits evenly
+     between ca and cb however the halves settle. This removed the ringing
+     from the sliding phase; what is left is a 0.1 ns lag behind the
+     schematic and a 3.8 deg overshoot that decays in about 0.2 ns.
+
 Vce of the Vbe/R device
    The first Vbe/R loop of the new bias held xq3's collector at Vbe plus the
    Vgs of an HV NMOS follower, 1.95 V at slow_cold and 1.62 V at fast_hot,

@@ -474,15 +474,15 @@ def draw_vga():
         (SIGNAL_NX, "cb", "inn", "ts", False), (CROSSED_NX, "cb", "inp", "tx", False),
         (QUAD_NX, "outn", "qb0", "ca", True), (QUAD_NX, "outn", "qb1", "cb", True),
         (QUAD_NX, "outp", "qb0", "cb", True), (QUAD_NX, "outp", "qb1", "ca", True),
-        (DUMMY_NX, "ca", "inp", "tda", False), (DUMMY_NX, "cb", "inp", "tdb", False),
-        (DUMMY_NX, "cb", "inn", "tdb", False), (DUMMY_NX, "ca", "inn", "tda", False),
+        (DUMMY_NX, "ca", "inp", "td", False), (DUMMY_NX, "cb", "inp", "td@b", False),
+        (DUMMY_NX, "cb", "inn", "td@b", False), (DUMMY_NX, "ca", "inn", "td", False),
     ]
     ring_left = 1.0
     ring_bottom, ring_top = -3.33 - 0.5 - 0.78, 3.78 + 0.5 + 0.78
     # Empty tracks keep the output and base lines apart from each other and from the rest.
     channel_a = Channel(cell, ["outp", None, "ca", "cb", None, "outn"], ring_top + 0.6 + 5 * 0.8,
                         raised=("outp", "outn"))
-    channel_b = Channel(cell, ["inp", None, None, "inn", None, "qb0", "qb1", "vcc", "tx", "ts", "tda", "tdb"],
+    channel_b = Channel(cell, ["inp", None, None, "inn", None, "qb0", "qb1", "vcc", "tx", "ts", "td", "td@b"],
                         ring_bottom - 0.6, raised=("inp", "inn"))
     x = ring_left + 0.78 + 0.5
     for nx, collector, base, emitter, emitter_up in hbts:
@@ -502,7 +502,7 @@ def draw_vga():
     edges["hbt_top"] = channel_a.y["outp"] + 0.5
 
     # switch row, tops aligned under its own channel, which joins channel B on M4
-    channel_s = Channel(cell, ["qb0", "qb1", "vcc", "tx", "ts", "tda", "tdb"], channel_b.bottom - 0.8)
+    channel_s = Channel(cell, ["qb0", "qb1", "vcc", "tx", "ts", "td", "td@b"], channel_b.bottom - 0.8)
     for i, net in enumerate(channel_s.y):
         join = 24.0 + 9.0 * i
         vwire(cell, "m4", net, join, channel_s.y[net] - 0.3, channel_b.y[net] + 0.3, 0.6)
@@ -510,6 +510,13 @@ def draw_vga():
         via(cell, net, join, channel_b.y[net], "m3", "m4", cols=2)
         channel_s.reach(net, join)
         channel_b.reach(net, join)
+    # The dummy tail's two tracks are one net, joined here, so both halves of a clear bit
+    # share one tail and split evenly between ca and cb however their sources settle.
+    bridge = 24.0 + 9.0 * (len(channel_s.y) - 1.5)
+    vwire(cell, "m4", "td", bridge, channel_s.y["td@b"] - 0.3, channel_s.y["td"] + 0.3, 0.6)
+    for key in ("td", "td@b"):
+        via(cell, "td", bridge, channel_s.y[key], "m3", "m4", cols=2)
+        channel_s.reach(key, bridge)
     top = channel_s.bottom - 1.2
     tallest = max(SWITCH_W[-1], SHIFT_SWITCH_W / SHIFT_SWITCH_FINGERS)
     stages = DRIVERS
@@ -517,21 +524,24 @@ def draw_vga():
     driver_gap = top - 3.5 - finger_p
     driver_pitch = finger_n + 0.6 + 0.78 + 1.2 + finger_p + 0.6 + 1.24 + 1.0
     driver_bottom = driver_gap - driver_pitch - finger_n - 0.6 - 0.78
-    channel_c_nets = ([f"m{k}t" for k in range(7)] + [f"m{k}b" for k in range(7)]
-                      + ["sgt", "sgb", "qc", "hx", "iref", "vss", "vdd_dig", "sign"]
-                      + [f"mag{k}" for k in range(7)])
+    # Switch gate lines and pin lines keep an empty track between them: at one track apart,
+    # neighbours that switch the other way doubled each line's load and kicked the quiet ones.
+    spaced = lambda nets: [entry for net in nets for entry in (net, None)]
+    channel_c_nets = (spaced([f"m{k}t" for k in range(7)]) + spaced([f"m{k}b" for k in range(7)])
+                      + ["sgt", "sgb", "qc", "hx", "iref", "vss", "vdd_dig"]
+                      + spaced(["sign"] + [f"mag{k}" for k in range(7)]))
     channel_c_nets += sorted({net for stage in DRIVERS for net in stage[2:]} - set(channel_c_nets))
     channel_c = Channel(cell, channel_c_nets, min(top - tallest - 3.0, driver_bottom - 0.8), pitch=0.6,
                         width=0.3)
     sources = {}
     x = 4.6
-    for drain in ("ts", "tda", "tdb"):
+    for drain in ("ts", "td", "td@b"):
         x = single(cell, "n", TRICKLE_W, UNIT_L, x, top, drain, "iref", "vss", channel_s, channel_c)
     x = single_down(cell, TRICKLE_W, TRICKLE_X_L, x, top, "hx", "iref", "vss", channel_c) + 0.5
     x = single(cell, "hv", CASCODE_W, CASCODE_L, x, top, "tx", "vdd_dig", "hx", channel_s, channel_c)
     x += 0.8
     for k, w in enumerate(SWITCH_W):
-        for half, dummy in (("a", "tda"), ("b", "tdb")):
+        for half, dummy in (("a", "td"), ("b", "td@b")):
             columns, bottom = switch_pair(cell, channel_s, channel_c, w, SWITCH_L, x + 0.9, top,
                                           ("ts", dummy), (f"m{k}t", f"m{k}b"), f"s{k}{half}")
             stack(cell, f"s{k}{half}", columns[1], bottom - 1.3, "m1", "m4")
@@ -594,10 +604,12 @@ def draw_vga():
     outer = max(x, hbt_ring_right, edges["array"][2]) + 1.5
     bottom = channel_d.bottom - 2.0
     edges["bottom"] = bottom
+    # The sign and magnitude pins are 2 um apart, so a pin that switches does not slow or kick its neighbours.
     verticals = ["vss", "vdd_dig", "sign"] + [f"mag{k}" for k in range(7)] + ["vcc"]
+    pitches = [1.0, 1.0] + [2.0] * 8 + [1.0]
     edges["pins"] = {}
     for i, net in enumerate(verticals):
-        vx = outer + i * 1.0
+        vx = outer + sum(pitches[:i])
         if net == "vcc":
             vwire(cell, "m4", net, vx, channel_b.y[net] - 0.3, edges["hbt_top"] + 2.0, 0.6)
             via(cell, net, vx, channel_b.y[net], "m3", "m4", cols=2)
@@ -631,7 +643,7 @@ def draw_vga():
     channel_b.balance("inp", "inn")
     for channel in (channel_a, channel_b, channel_s, channel_c, channel_d):
         channel.draw()
-    edges["outer"] = outer + len(verticals)
+    edges["outer"] = outer + sum(pitches)
     edges["channel_a"] = channel_a
     edges["channel_b"] = channel_b
     return cell, edges
@@ -781,8 +793,14 @@ def draw_dac(cell, channel_c, sources, edges):
             via(cell, net, column, y + 2.5, "m1", "m2")
             vwire(cell, "m2", net, column, y + 2.4, track[net] + 0.15, 0.3)
             via(cell, net, column, track[net], "m2", "m3", pads=False)
+        # Each source track spans only its own units and its riser: full-width tracks side by side
+        # coupled neighbouring bits' sources by about 60 fF, so one bit's switching moved them all.
         for net, ty in track.items():
-            hwire(cell, "m3", net, iref_x - 0.3, x_end, ty, 0.25)
+            if net == "iref":
+                hwire(cell, "m3", net, iref_x - 0.3, x_end, ty, 0.25)
+            else:
+                ends = [columns[2 * u + 2] for u, unit in enumerate(row) if unit == net] + [sources[net][0]]
+                hwire(cell, "m3", net, min(ends) - 0.3, max(ends) + 0.3, ty, 0.25)
             if net == "iref":
                 via(cell, net, iref_x, ty, "m2", "m3", pads=False)
             else:
@@ -1124,7 +1142,7 @@ def check_shorts():
     space = {"m1": 0.18, "tm1": 1.64, "tm2": 2.0}
     by_layer = {}
     for cell_name, metal, net, (x1, y1, x2, y2) in wires:
-        by_layer.setdefault((cell_name, metal), {}).setdefault(net, db.Region()).insert(
+        by_layer.setdefault((cell_name, metal), {}).setdefault(net.split("@")[0], db.Region()).insert(
             db.Box(um(x1), um(y1), um(x2), um(y2)))
     problems = []
     for (cell_name, metal), nets in by_layer.items():

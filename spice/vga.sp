@@ -16,11 +16,14 @@ xs2 cb inn ts vss npn13G2 Nx=4
 xn1 ca inn tx vss npn13G2 Nx=4
 xn2 cb inp tx vss npn13G2 Nx=4
 
-* dummy pairs, each on its own tail and tied at the collector
-xda1 ca inp tda vss npn13G2 Nx=2  ; half size, half current
-xda2 ca inn tda vss npn13G2 Nx=2
-xdb1 cb inp tdb vss npn13G2 Nx=2
-xdb2 cb inn tdb vss npn13G2 Nx=2
+* dummy pairs on one shared tail, each tied at its collector
+* The tail is shared so that the current of a clear bit splits evenly between ca and cb however
+* its two halves settle. With a tail for each half, the drawn core's unequal source wiring made the
+* halves settle apart and put a slow differential step on the output at every word change.
+xda1 ca inp td vss npn13G2 Nx=2  ; half size, half current
+xda2 ca inn td vss npn13G2 Nx=2
+xdb1 cb inp td vss npn13G2 Nx=2
+xdb2 cb inn td vss npn13G2 Nx=2
 
 * reference diode, widened by gtrim
 * Every mirror device is made of 1.4 um fingers, since wide single fingers
@@ -90,55 +93,55 @@ xgt2in gt2b gtrim2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2
 
 * magnitude DAC
 * Every bit is two half-weight sources. A set bit sends both to the signal tail,
-* and a clear bit sends each to its own dummy tail. Switch widths follow the weights,
+* and a clear bit sends both to the shared dummy tail. Switch widths follow the weights,
 * so every switch runs at one current density and acts as a cascode when it conducts.
 xmsrc0a s0a iref vss vss sg13_lv_nmos w=2.8u l=1u ng=2 ad=0.952p as=0.952p pd=6.28u ps=6.28u  ; 15 uA
 xmon0a ts m0t s0a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmoff0a tda m0b s0a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmoff0a td m0b s0a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmsrc0b s0b iref vss vss sg13_lv_nmos w=2.8u l=1u ng=2 ad=0.952p as=0.952p pd=6.28u ps=6.28u
 xmon0b ts m0t s0b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmoff0b tdb m0b s0b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmoff0b td m0b s0b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmsrc1a s1a iref vss vss sg13_lv_nmos w=5.6u l=1u ng=4 ad=1.904p as=1.904p pd=11.88u ps=11.88u  ; 30 uA
 xmon1a ts m1t s1a vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmoff1a tda m1b s1a vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmoff1a td m1b s1a vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmsrc1b s1b iref vss vss sg13_lv_nmos w=5.6u l=1u ng=4 ad=1.904p as=1.904p pd=11.88u ps=11.88u
 xmon1b ts m1t s1b vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmoff1b tdb m1b s1b vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmoff1b td m1b s1b vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmsrc2a s2a iref vss vss sg13_lv_nmos w=11.2u l=1u ng=8 ad=3.808p as=3.808p pd=23.08u ps=23.08u  ; 60 uA
 xmon2a ts m2t s2a vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xmoff2a tda m2b s2a vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmoff2a td m2b s2a vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xmsrc2b s2b iref vss vss sg13_lv_nmos w=11.2u l=1u ng=8 ad=3.808p as=3.808p pd=23.08u ps=23.08u
 xmon2b ts m2t s2b vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xmoff2b tdb m2b s2b vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmoff2b td m2b s2b vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xmsrc3a s3a iref vss vss sg13_lv_nmos w=22.4u l=1u ng=16 ad=7.616p as=7.616p pd=45.48u ps=45.48u  ; 120 uA
 xmon3a ts m3t s3a vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-xmoff3a tda m3b s3a vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmoff3a td m3b s3a vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 xmsrc3b s3b iref vss vss sg13_lv_nmos w=22.4u l=1u ng=16 ad=7.616p as=7.616p pd=45.48u ps=45.48u
 xmon3b ts m3t s3b vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-xmoff3b tdb m3b s3b vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmoff3b td m3b s3b vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 xmsrc4a s4a iref vss vss sg13_lv_nmos w=44.8u l=1u ng=32 ad=15.23p as=15.23p pd=90.28u ps=90.28u  ; 240 uA
 xmon4a ts m4t s4a vss sg13_lv_nmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
-xmoff4a tda m4b s4a vss sg13_lv_nmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
+xmoff4a td m4b s4a vss sg13_lv_nmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
 xmsrc4b s4b iref vss vss sg13_lv_nmos w=44.8u l=1u ng=32 ad=15.23p as=15.23p pd=90.28u ps=90.28u
 xmon4b ts m4t s4b vss sg13_lv_nmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
-xmoff4b tdb m4b s4b vss sg13_lv_nmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
+xmoff4b td m4b s4b vss sg13_lv_nmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
 xmsrc5a s5a iref vss vss sg13_lv_nmos w=89.6u l=1u ng=64 ad=30.46p as=30.46p pd=179.9u ps=179.9u  ; 480 uA
 xmon5a ts m5t s5a vss sg13_lv_nmos w=9.6u l=0.13u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u
-xmoff5a tda m5b s5a vss sg13_lv_nmos w=9.6u l=0.13u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u
+xmoff5a td m5b s5a vss sg13_lv_nmos w=9.6u l=0.13u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u
 xmsrc5b s5b iref vss vss sg13_lv_nmos w=89.6u l=1u ng=64 ad=30.46p as=30.46p pd=179.9u ps=179.9u
 xmon5b ts m5t s5b vss sg13_lv_nmos w=9.6u l=0.13u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u
-xmoff5b tdb m5b s5b vss sg13_lv_nmos w=9.6u l=0.13u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u
+xmoff5b td m5b s5b vss sg13_lv_nmos w=9.6u l=0.13u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u
 xmsrc6a s6a iref vss vss sg13_lv_nmos w=179.2u l=1u ng=128 ad=60.93p as=60.93p pd=359.1u ps=359.1u  ; 960 uA
 xmon6a ts m6t s6a vss sg13_lv_nmos w=19.2u l=0.13u ng=1 ad=6.528p as=6.528p pd=39.08u ps=39.08u
-xmoff6a tda m6b s6a vss sg13_lv_nmos w=19.2u l=0.13u ng=1 ad=6.528p as=6.528p pd=39.08u ps=39.08u
+xmoff6a td m6b s6a vss sg13_lv_nmos w=19.2u l=0.13u ng=1 ad=6.528p as=6.528p pd=39.08u ps=39.08u
 xmsrc6b s6b iref vss vss sg13_lv_nmos w=179.2u l=1u ng=128 ad=60.93p as=60.93p pd=359.1u ps=359.1u
 xmon6b ts m6t s6b vss sg13_lv_nmos w=19.2u l=0.13u ng=1 ad=6.528p as=6.528p pd=39.08u ps=39.08u
-xmoff6b tdb m6b s6b vss sg13_lv_nmos w=19.2u l=0.13u ng=1 ad=6.528p as=6.528p pd=39.08u ps=39.08u
+xmoff6b td m6b s6b vss sg13_lv_nmos w=19.2u l=0.13u ng=1 ad=6.528p as=6.528p pd=39.08u ps=39.08u
 
 * trickle tails, about 0.2% of full scale
 xmtrs ts iref vss vss sg13_lv_nmos w=1.4u l=1u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u  ; 8 uA
-xmtra tda iref vss vss sg13_lv_nmos w=1.4u l=1u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-xmtrb tdb iref vss vss sg13_lv_nmos w=1.4u l=1u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+xmtra td iref vss vss sg13_lv_nmos w=1.4u l=1u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+xmtrb td iref vss vss sg13_lv_nmos w=1.4u l=1u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 xmcx tx vdd_dig hx vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; tx reaches 1.31 V at fast_hot, so the LV source gets a cascode
 xmtrx hx iref vss vss sg13_lv_nmos w=1.4u l=4u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u  ; 2 uA
 
