@@ -46,12 +46,14 @@ both sides by different nets at one place, the row gets its own channel
 (the switch row's channel under the base and tail tracks, and the second
 track of each shared net in the polyphase channel).
 
-The bounding box is 428 um by 192 um, 82,213 um2 (``core.area_um2`` from
+The bounding box is 444 um by 205 um, 91,145 um2 (``core.area_um2`` from
 ``signoff run signoff/core.toml --only drc,lvs,pex``). That is wider and
-lower than the 300 um by 250 um of the plan. One VGA is 144 um wide (the
+lower than the 300 um by 250 um of the plan. One VGA is 152 um wide (the
 HBT row alone is 125 um, the DAC array 120 um, and the supply and control
-lines along the outer edge 11 um), and the polyphase network needs 136 um
-between the VGAs for its four arms side by side.
+lines along the outer edge 19 um, with the sign and magnitude pins 2 um
+apart), and the polyphase network needs 136 um between the VGAs for its
+four arms side by side. The core was 428 um by 192 um before the control
+lines were spaced (see below).
 
 Matching
 --------
@@ -143,17 +145,19 @@ qn outp outn``):
 ======  ========  ============================
 net     total     estimate in the plan
 ======  ========  ============================
-ip      41.9 fF   12 fF
-in      43.7 fF   12 fF
-qp      41.9 fF   12 fF
-qn      43.7 fF   12 fF
+ip      49.1 fF   12 fF
+in      51.4 fF   12 fF
+qp      49.1 fF   12 fF
+qn      51.6 fF   12 fF
 outp    29.4 fF   25 fF
 outn    28.0 fF   25 fF
 ======  ========  ============================
 
-On ip, 15.1 fF go to vss, 4.4 fF to in, 4.2 fF to the VGA tail nodes and
-9.9 fF to the trim nodes ipd0 to ipd3 of its own arm, whose MIMs share the
-output's bottom plates. On outp, 16.9 fF go to vss and 5.1 fF to outn. The
+On ip, 17.2 fF go to vss, 4.4 fF to in, 4.3 fF to the VGA tail nodes and
+13.5 fF to the trim nodes ipd0 to ipd3 of its own arm, whose MIMs share the
+output's bottom plates. These figures are for the bank after its fourth
+sizing (1.45 times the third in capacitance); before it, ip carried
+41.9 fF. On outp, 16.9 fF go to vss and 5.1 fF to outn. The
 I and Q sides agree within 0.05 fF. The two lines of each pair (base,
 output and quad emitter lines) span the same length, which leaves ip and
 in 1.8 fF apart and outp and outn 1.4 fF apart (2.8 fF and 3.8 fF before).
@@ -165,8 +169,9 @@ extracted core.
 
 The base line of each VGA is about 120 um long, since all eight input
 HBTs hang on it, and the line from the polyphase arm to it about 60 um.
-The phase trim bank is now sized for 42 fF on each output. No simulation
-of the extracted core was run here.
+The phase trim bank was first sized for 42 fF on each output in the
+schematic block bench. Its fourth sizing was made on the extracted core
+itself (the design notes have the table).
 
 Design failures met
 -------------------
@@ -239,3 +244,37 @@ One long driver row
 Wider quad base resistors
    The 2 um quad base resistors at the 1 um resistors' pitch gave pSD.b and
    EXTB.b errors between neighbours. The pitch now follows the width.
+
+Trim switch lines across the open switch
+   Every source and drain column of a phase trim switch had its own Metal2
+   line down to the channel, 32 um long beside a line of the other net.
+   Magic's extraction put 55 fF from source to drain of the bit 3 switch,
+   so an open bit still passed about half its capacitance and the trim
+   reach of the extracted core was half the schematic's. Each side's
+   columns now join on a Metal3 bar under the switch and one line a side
+   goes down, which leaves 9.2 fF on bit 3.
+
+Control lines one track apart
+   The sign and magnitude pins ran 95 um down the VGA's outer edge at 1 um
+   pitch (16 fF from each pin to each neighbour), and the switch gate lines
+   of channel C sat on adjacent tracks (8 to 10 fF). Neighbours that
+   switched the other way slowed each other, and the quiet ones were
+   kicked. The pins are now 2 um apart and channel C keeps an empty track
+   between its gate lines and between its pin lines. A pin carries 18 fF
+   instead of 37 fF.
+
+DAC source tracks the width of the array
+   Every bit's source track ran the whole width of each array row it
+   appeared in, beside the next bit's, and neighbouring sources coupled 20
+   to 70 fF. A track now spans only its own units and its riser. The high
+   bits still span the row, and bits 4 to 6 keep 50 to 62 fF to their
+   neighbours, which their larger currents recharge quickly.
+
+One dummy tail
+   The two halves of each bit dumped into two dummy tails (tda into ca,
+   tdb into cb). Since the halves sit in mirrored places of the array with
+   different wiring, they settled apart after a word change and the
+   difference reached the output. The schematic now has one dummy tail
+   ``td``, and its two tracks in channels B and S are joined by a Metal4
+   bridge in channel S.
+
