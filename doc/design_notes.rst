@@ -301,8 +301,8 @@ Word changes on the drawn core
    signoff/vilvec.toml function --corner typ --samples 0``) gave 32 states
    but 0.959 ns of settling and 19.2 deg from AC in the measuring windows.
    A copy of its deck, cut to 8 ns with the inner nodes of the core saved
-   (outside the project, not kept), showed three causes, each absent from
-   the schematic core:
+   (outside the project, not kept), showed what the wiring does that the
+   schematic core does not, and what was done about it:
 
    * Crosstalk between control lines. The sign and magnitude pins ran down
      the VGA's outer edge on Metal4 at 1 um pitch, 95 um long, and each pin
@@ -314,23 +314,33 @@ Word changes on the drawn core
      run 2 um apart and the gate and pin lines of channel C keep an empty
      track between them: a pin carries 18 fF instead of 37 fF and a gate
      line 20 fF instead of 30 fF, and the delay is 0.20 to 0.32 ns. The core
-     grew from 82,213 to 91,145 um2.
+     grew from 82,213 to 91,145 um2 (92,193 um2 with the wider drivers below).
    * Coupled DAC sources. Every bit's source track ran the whole width of
      each array row beside the next bit's, so neighbouring bits' sources
      coupled 20 to 70 fF. Each track now spans only its own units and its
      riser; bits 0 to 2 carry 10 to 57 fF in all instead of 33 to 196 fF.
-   * Two dummy tails. A clear bit sent its a-half to one dummy tail (into
+   * Two dummy tails. A clear bit sends its a-half to one dummy tail (into
      ca) and its b-half to another (into cb). The two halves' sources sit
-     in different places of the array with different wiring, so after each
-     word change they settled apart, and the difference of the two dump
-     currents reached the output as a slow differential step of about half
-     the signal's amplitude (read from the summing nodes' low-pass
-     difference, 4 mV against under 0.5 mV on the schematic). The four
-     dummy HBTs now share one tail (``td`` in ``spice/vga.sp``, its two
-     tracks joined in the layout), so the dump current splits evenly
-     between ca and cb however the halves settle. This removed the ringing
-     from the sliding phase; what is left is a 0.1 ns lag behind the
-     schematic and a 3.8 deg overshoot that decays in about 0.2 ns.
+     in mirrored places of the array with different wiring, so after a word
+     change they settled apart, and the difference of the two dump currents
+     reached the output as a slow differential step of about half the
+     signal's amplitude (4 mV on the summing nodes' low-pass difference
+     against under 0.5 mV on the schematic). Joining the two tails removed
+     the step in the 8 ns copy, but it brings back the fault of the first
+     review (a tied dummy pair sharing its tail with the other pair leaks
+     the RF input under HBT mismatch, about -26 dB of full scale), so the
+     join was taken out again and the tails stay apart.
+   * Switch drivers for their wiring. Every stage output of the switch
+     drivers carries 10 to 20 fF of wiring, so each stage was about 0.05 ns
+     slower than on the schematic at typ and 0.15 ns at slow_cold. The
+     first stages are now twice as wide and the later stages 1.5 times
+     (``spice/vga.sp``). In the 8 ns copy at slow_cold, the largest phase
+     step left in a measuring window fell from 23.4 to 9.0 deg with the
+     joined tails, and with the tails apart and the drawn drivers it is
+     17.0 deg. At typ, with the tails apart, the states settle within
+     0.03 ns of the schematic in that copy (0.47 and 0.60 ns against 0.45
+     and 0.60 ns, each to within 0.5 deg of the value at the end of its
+     window).
 
 Vce of the Vbe/R device
    The first Vbe/R loop of the new bias held xq3's collector at Vbe plus the

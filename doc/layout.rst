@@ -46,9 +46,9 @@ both sides by different nets at one place, the row gets its own channel
 (the switch row's channel under the base and tail tracks, and the second
 track of each shared net in the polyphase channel).
 
-The bounding box is 444 um by 205 um, 91,145 um2 (``core.area_um2`` from
+The bounding box is 449 um by 205 um, 92,193 um2 (``core.area_um2`` from
 ``signoff run signoff/core.toml --only drc,lvs,pex``). That is wider and
-lower than the 300 um by 250 um of the plan. One VGA is 152 um wide (the
+lower than the 300 um by 250 um of the plan. One VGA is 154 um wide (the
 HBT row alone is 125 um, the DAC array 120 um, and the supply and control
 lines along the outer edge 19 um, with the sign and magnitude pins 2 um
 apart), and the polyphase network needs 136 um between the VGAs for its
@@ -270,11 +270,8 @@ DAC source tracks the width of the array
    bits still span the row, and bits 4 to 6 keep 50 to 62 fF to their
    neighbours, which their larger currents recharge quickly.
 
-One dummy tail
-   The two halves of each bit dumped into two dummy tails (tda into ca,
-   tdb into cb). Since the halves sit in mirrored places of the array with
-   different wiring, they settled apart after a word change and the
-   difference reached the output. The schematic now has one dummy tail
-   ``td``, and its two tracks in channels B and S are joined by a Metal4
-   bridge in channel S.
-
+Dummy tails kept apart
+   Joining the two dummy tails (tda and tdb) with a Metal4 bridge made the
+   DAC halves' unequal wiring harmless after a word change, but it brings
+   back a fault of the first review (RF leak through the shared tail under
+   HBT mismatch), so the two tails stay separate nets.

@@ -37,13 +37,13 @@ CQC = 12.0              # quad base common-mode capacitor side
 # switch drivers in placement order: nmos width, pmos width, input, output
 DRIVERS = [
     (2.0, 4.0, "sign", "sgb"), (4.0, 8.0, "sgb", "sgt"),
-    (1.0, 2.0, "mag0", "m0b"), (1.3, 4.0, "m0b", "m0t"),
-    (1.0, 2.0, "mag1", "m1b"), (1.3, 4.0, "m1b", "m1t"),
-    (1.0, 2.0, "mag2", "m2b"), (1.3, 4.0, "m2b", "m2t"),
-    (1.0, 2.0, "mag3", "m3b"), (1.3, 4.0, "m3b", "m3t"),
-    (0.5, 1.0, "mag4", "m4a"), (1.3, 4.0, "m4a", "m4t"), (1.3, 4.0, "m4t", "m4b"),
-    (1.0, 2.0, "mag5", "m5a"), (2.6, 8.0, "m5a", "m5t"), (2.6, 8.0, "m5t", "m5b"),
-    (2.0, 4.0, "mag6", "m6a"), (5.2, 16.0, "m6a", "m6t"), (5.2, 16.0, "m6t", "m6b"),
+    (2.0, 4.0, "mag0", "m0b"), (2.0, 6.0, "m0b", "m0t"),
+    (2.0, 4.0, "mag1", "m1b"), (2.0, 6.0, "m1b", "m1t"),
+    (2.0, 4.0, "mag2", "m2b"), (2.0, 6.0, "m2b", "m2t"),
+    (2.0, 4.0, "mag3", "m3b"), (2.0, 6.0, "m3b", "m3t"),
+    (1.0, 2.0, "mag4", "m4a"), (2.0, 6.0, "m4a", "m4t"), (2.0, 6.0, "m4t", "m4b"),
+    (2.0, 4.0, "mag5", "m5a"), (3.9, 12.0, "m5a", "m5t"), (3.9, 12.0, "m5t", "m5b"),
+    (4.0, 8.0, "mag6", "m6a"), (7.8, 24.0, "m6a", "m6t"), (7.8, 24.0, "m6t", "m6b"),
 ]
 GTRIM_INV = (1.0, 2.0)
 FINGER_MAX = 4.0        # drivers wider than this are folded
@@ -474,15 +474,15 @@ def draw_vga():
         (SIGNAL_NX, "cb", "inn", "ts", False), (CROSSED_NX, "cb", "inp", "tx", False),
         (QUAD_NX, "outn", "qb0", "ca", True), (QUAD_NX, "outn", "qb1", "cb", True),
         (QUAD_NX, "outp", "qb0", "cb", True), (QUAD_NX, "outp", "qb1", "ca", True),
-        (DUMMY_NX, "ca", "inp", "td", False), (DUMMY_NX, "cb", "inp", "td@b", False),
-        (DUMMY_NX, "cb", "inn", "td@b", False), (DUMMY_NX, "ca", "inn", "td", False),
+        (DUMMY_NX, "ca", "inp", "tda", False), (DUMMY_NX, "cb", "inp", "tdb", False),
+        (DUMMY_NX, "cb", "inn", "tdb", False), (DUMMY_NX, "ca", "inn", "tda", False),
     ]
     ring_left = 1.0
     ring_bottom, ring_top = -3.33 - 0.5 - 0.78, 3.78 + 0.5 + 0.78
     # Empty tracks keep the output and base lines apart from each other and from the rest.
     channel_a = Channel(cell, ["outp", None, "ca", "cb", None, "outn"], ring_top + 0.6 + 5 * 0.8,
                         raised=("outp", "outn"))
-    channel_b = Channel(cell, ["inp", None, None, "inn", None, "qb0", "qb1", "vcc", "tx", "ts", "td", "td@b"],
+    channel_b = Channel(cell, ["inp", None, None, "inn", None, "qb0", "qb1", "vcc", "tx", "ts", "tda", "tdb"],
                         ring_bottom - 0.6, raised=("inp", "inn"))
     x = ring_left + 0.78 + 0.5
     for nx, collector, base, emitter, emitter_up in hbts:
@@ -502,7 +502,7 @@ def draw_vga():
     edges["hbt_top"] = channel_a.y["outp"] + 0.5
 
     # switch row, tops aligned under its own channel, which joins channel B on M4
-    channel_s = Channel(cell, ["qb0", "qb1", "vcc", "tx", "ts", "td", "td@b"], channel_b.bottom - 0.8)
+    channel_s = Channel(cell, ["qb0", "qb1", "vcc", "tx", "ts", "tda", "tdb"], channel_b.bottom - 0.8)
     for i, net in enumerate(channel_s.y):
         join = 24.0 + 9.0 * i
         vwire(cell, "m4", net, join, channel_s.y[net] - 0.3, channel_b.y[net] + 0.3, 0.6)
@@ -510,13 +510,6 @@ def draw_vga():
         via(cell, net, join, channel_b.y[net], "m3", "m4", cols=2)
         channel_s.reach(net, join)
         channel_b.reach(net, join)
-    # The dummy tail's two tracks are one net, joined here, so both halves of a clear bit
-    # share one tail and split evenly between ca and cb however their sources settle.
-    bridge = 24.0 + 9.0 * (len(channel_s.y) - 1.5)
-    vwire(cell, "m4", "td", bridge, channel_s.y["td@b"] - 0.3, channel_s.y["td"] + 0.3, 0.6)
-    for key in ("td", "td@b"):
-        via(cell, "td", bridge, channel_s.y[key], "m3", "m4", cols=2)
-        channel_s.reach(key, bridge)
     top = channel_s.bottom - 1.2
     tallest = max(SWITCH_W[-1], SHIFT_SWITCH_W / SHIFT_SWITCH_FINGERS)
     stages = DRIVERS
@@ -535,13 +528,13 @@ def draw_vga():
                         width=0.3)
     sources = {}
     x = 4.6
-    for drain in ("ts", "td", "td@b"):
+    for drain in ("ts", "tda", "tdb"):
         x = single(cell, "n", TRICKLE_W, UNIT_L, x, top, drain, "iref", "vss", channel_s, channel_c)
     x = single_down(cell, TRICKLE_W, TRICKLE_X_L, x, top, "hx", "iref", "vss", channel_c) + 0.5
     x = single(cell, "hv", CASCODE_W, CASCODE_L, x, top, "tx", "vdd_dig", "hx", channel_s, channel_c)
     x += 0.8
     for k, w in enumerate(SWITCH_W):
-        for half, dummy in (("a", "td"), ("b", "td@b")):
+        for half, dummy in (("a", "tda"), ("b", "tdb")):
             columns, bottom = switch_pair(cell, channel_s, channel_c, w, SWITCH_L, x + 0.9, top,
                                           ("ts", dummy), (f"m{k}t", f"m{k}b"), f"s{k}{half}")
             stack(cell, f"s{k}{half}", columns[1], bottom - 1.3, "m1", "m4")

@@ -25,7 +25,7 @@ match.
 
 The VGAs steer their tail current instead of switching it. Each DAC bit sends
 its current either to the signal pair or to two tied-collector dummy pairs on
-one shared tail, so the gm-stage current, the input capacitance seen by the
+their own tails, so the gm-stage current, the input capacitance seen by the
 polyphase network and the load current do not move with the code. Only the
 signal part moves, so a trim taken on four full-scale states and the null
 state holds for every state. The decoder's magnitude ROM inverts the VGA's
