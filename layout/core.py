@@ -36,7 +36,7 @@ RQ_W, RQ_L = 2.0, 4.6
 CQC = 12.0              # quad base common-mode capacitor side
 # switch drivers in placement order: nmos width, pmos width, input, output
 DRIVERS = [
-    (2.0, 4.0, "sign", "sgb"), (4.0, 8.0, "sgb", "sgt"),
+    (4.0, 8.0, "sign", "sgb"), (8.0, 16.0, "sgb", "sgt"),
     (2.0, 4.0, "mag0", "m0b"), (2.0, 6.0, "m0b", "m0t"),
     (2.0, 4.0, "mag1", "m1b"), (2.0, 6.0, "m1b", "m1t"),
     (2.0, 4.0, "mag2", "m2b"), (2.0, 6.0, "m2b", "m2t"),
@@ -599,7 +599,7 @@ def draw_vga():
     edges["bottom"] = bottom
     # The sign and magnitude pins are 2 um apart, so a pin that switches does not slow or kick its neighbours.
     verticals = ["vss", "vdd_dig", "sign"] + [f"mag{k}" for k in range(7)] + ["vcc"]
-    pitches = [1.0, 1.0] + [2.0] * 8 + [1.0]
+    pitches = [1.0, 2.0] + [2.0] * 8 + [1.0]
     edges["pins"] = {}
     for i, net in enumerate(verticals):
         vx = outer + sum(pitches[:i])
