@@ -341,6 +341,16 @@ Word changes on the drawn core
      0.03 ns of the schematic in that copy (0.47 and 0.60 ns against 0.45
      and 0.60 ns, each to within 0.5 deg of the value at the end of its
      window).
+   * Sign drivers. The full function bench at slow_cold with the tails
+     apart and the drivers above gave 31 of 32 states: p = 34 landed
+     -6.06 deg off, one of the states where a sign changes. A longer copy
+     at slow_cold showed sgb starting to fall 0.28 ns after its pin and
+     sgt crossing half supply 0.52 ns after it, with both quad base
+     switches off for about 0.25 ns in between. Each sign stage drives a
+     40 um HV base switch (about 150 fF of gate), and the sign pin ran 1 um
+     from the vdd_dig line (18.6 fF of its 30 fF). Both sign stages are now
+     twice as wide and the pin is 2 um from vdd_dig (22 fF in all). In the
+     copy this brought the output to its new phase about 0.08 ns earlier.
 
 Vce of the Vbe/R device
    The first Vbe/R loop of the new bias held xq3's collector at Vbe plus the

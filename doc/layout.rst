@@ -46,11 +46,11 @@ both sides by different nets at one place, the row gets its own channel
 (the switch row's channel under the base and tail tracks, and the second
 track of each shared net in the polyphase channel).
 
-The bounding box is 449 um by 205 um, 92,193 um2 (``core.area_um2`` from
+The bounding box is 455 um by 205 um, 93,450 um2 (``core.area_um2`` from
 ``signoff run signoff/core.toml --only drc,lvs,pex``). That is wider and
-lower than the 300 um by 250 um of the plan. One VGA is 154 um wide (the
+lower than the 300 um by 250 um of the plan. One VGA is 157 um wide (the
 HBT row alone is 125 um, the DAC array 120 um, and the supply and control
-lines along the outer edge 19 um, with the sign and magnitude pins 2 um
+lines along the outer edge 20 um, with the sign and magnitude pins 2 um
 apart), and the polyphase network needs 136 um between the VGAs for its
 four arms side by side. The core was 428 um by 192 um before the control
 lines were spaced (see below).
