@@ -77,6 +77,10 @@ end
 * The 1 us ramps run first (ramp 1), then the same copies on 100 us ramps (ramp 2).
 * A 20 ns step stalls Q1's self-heating node at -40 C as the core turns on, so the
 * fast ramps keep a 10 ns step. The slow ramps take 50 ns, which is 0.05% of a ramp.
+* On a slow ramp the bias kicks on near 0.73 V of vcc and the input buffer's sinks saturate
+* within 0.2 us. The slow ramps therefore run with trtol=3, which shortens the step only where
+* waveforms bend. With the default of 7, Newton sometimes overshot there at ff and -40 C and
+* drove the self-heating nodes of a follower and its sink to NaN, which stopped the run.
 * Every supply is at zero when a ramp starts, so both transients start from zero (uic). The
 * operating point at zero supply stalled the HBT self-heating model at ss and -40 C.
 set good_now = "$&good"
@@ -87,6 +91,7 @@ foreach ramp 1 2
     alter @vdig_vcc_first[pwl] = [ 0 0 100.1u 0 200.1u $vdig_full ]
     alter @vcc_dig_first[pwl] = [ 0 0 100.1u 0 200.1u $vdd_full ]
     alter @vdig_dig_first[pwl] = [ 0 0 0.1u 0 100.1u $vdig_full ]
+    option trtol=3
     tran 50n 215u 0 50n uic
     set starts = ( 95.1u 195.1u )
   else
