@@ -724,8 +724,8 @@ figure                                  ss_hot    ff_cold   ss_bcs    ff_wcs
 ======================================  ========  ========  ========  ========
 bias_loop phase margin (deg)            88.6      87.8      88.4      88.2
 bias_loop VGA reference (uA)            130.1     103.5     103.6     130.2
-startup settling (us)                   1.80      aborted   0.64      1.27
-startup reached (flag)                  1         aborted   1         1
+startup settling (us)                   1.80      0.70 *    0.64      1.27
+startup reached (flag)                  1         1 *       1         1
 polyphase trim low / high (deg)         -11.16    -13.30    -12.49    -11.46
                                         / 13.23   / 12.84   / 12.06   / 13.68
 polyphase raw quadrature (deg)          0.24      -0.60     -0.65     -0.08
@@ -749,10 +749,27 @@ What failed, and what was done:
   the bench still held the VGA references to 100 uA PTAT within 30% after
   they went to 120 uA. With the design value corrected it settles in
   0.64 us.
-- At ff_cold the 100 us ramp stops at 128 us, while vdd_dig rises, with
-  "timestep too small" on the self-heating node of a VGA signal-pair HBT.
-  A 20 ns step instead of 50 ns did not finish in 4 minutes. This case is
-  listed in ``signoff/pending``.
+- At ff_cold the 100 us ramp stopped at 128 us with "timestep too small",
+  and ngspice named the self-heating node of a VGA signal-pair HBT. That
+  node is only where the convergence test looked first. The NaN came from
+  the other supply order, whose vcc was at 0.73 V at that moment: the
+  start-up kick had just turned the bias mirrors on, and the input
+  buffer's sinks, which copy up to 10 mA at ff and -40 C, saturated within
+  0.2 us while the followers could not yet conduct. Newton overshot on
+  that edge and put NaN on the self-heating nodes of a follower and its
+  sink, and ngspice does not recover from a NaN by shortening the step.
+  The circuit does nothing wrong there, so it was kept, and the slow ramps
+  run with trtol=3, which shortens the step only where the waveforms bend.
+  A deck with only the bias, the input buffer and the driver, run at 121
+  ramp times between 100 and 106 us, stopped five times with the default
+  and never with trtol=3, and the bench at typ took 126 s against 130 s.
+  Because both supply orders share one timestep, the failure depends on the
+  step history, and small changes elsewhere made it come and go. The
+  figures marked * are from ``signoff sim build/crossed.toml startup
+  --corner ff_cold --samples 0`` with the fix, on the circuit of the commit
+  "Drawn core: control lines spaced, DAC source tracks trimmed, one dummy
+  tail for both DAC halves"; at the three locked corners the settling times
+  did not move by more than 0.01 us.
 - driver_ac drives the driver 4 to 8 dB into compression, further than the
   compression row's sweep, and shows 1.62 V at ff_cold and 1.56 V at ss_bcs.
   The compression bench itself at ff, -40 C and 2.625 V
