@@ -347,7 +347,8 @@ Word changes on the drawn core
      at slow_cold showed sgb starting to fall 0.28 ns after its pin and
      sgt crossing half supply 0.52 ns after it, with both quad base
      switches off for about 0.25 ns in between. Each sign stage drives a
-     40 um HV base switch (about 150 fF of gate), and the sign pin ran 1 um
+     40 um HV base switch (70 fF of gate when on, from an AC run of the
+     device alone), and the sign pin ran 1 um
      from the vdd_dig line (18.6 fF of its 30 fF). Both sign stages are now
      twice as wide and the pin is 2 um from vdd_dig (22 fF in all). In the
      copy this brought the output to its new phase about 0.08 ns earlier.

@@ -37,7 +37,7 @@ xmtsw2 gsrc2 gt2b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.
 xcref iref vss cap_cmim w=60u l=60u  ; 5 pF beside the 9 pF of source gates, placed over the DAC
 
 * control inverters on vdd_dig
-* The sign stages are wide because each drives a 40 um HV base switch, about 150 fF of gate.
+* The sign stages are wide because each drives a 40 um HV base switch, about 70 fF of gate when on.
 xsgip sgb sign vdd_dig vdd_dig sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; drives an HV gate
 xsgin sgb sign vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xsgtp sgt sgb vdd_dig vdd_dig sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
