@@ -78,13 +78,17 @@ end
 * A 20 ns step stalls Q1's self-heating node at -40 C as the core turns on, so the
 * fast ramps keep a 10 ns step. The slow ramps take 50 ns, which is 0.05% of a ramp.
 * On a slow ramp the bias kicks on near 0.73 V of vcc and the input buffer's sinks saturate
-* within 0.2 us. The slow ramps therefore run with trtol=3, which shortens the step only where
-* waveforms bend. With the default of 7, Newton sometimes overshot there at ff and -40 C and
-* drove the self-heating nodes of a follower and its sink to NaN, which stopped the run.
+* within 0.2 us. With the default trtol of 7, Newton sometimes overshot there at ff and -40 C
+* and drove the self-heating nodes of a follower and its sink to NaN, which stopped the run.
+* The slow ramps therefore run with trtol=3, which shortens the step only where the waveforms
+* bend. With the planted start-up fault the fast ramp at fast_hot also stopped with "timestep
+* too small", on a PTAT core device, so the fast ramps run with trtol=5; trtol=3 there made
+* the faulted bias at typ run past the bench's time-out.
 * Every supply is at zero when a ramp starts, so both transients start from zero (uic). The
 * operating point at zero supply stalled the HBT self-heating model at ss and -40 C.
 set good_now = "$&good"
 set settle_now = 0
+option trtol=5
 foreach ramp 1 2
   if $ramp = 2
     alter @vcc_vcc_first[pwl] = [ 0 0 0.1u 0 100.1u $vdd_full ]

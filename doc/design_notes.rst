@@ -771,6 +771,15 @@ What failed, and what was done:
   "Drawn core: control lines spaced, DAC source tracks trimmed, one dummy
   tail for both DAC halves"; at the three locked corners the settling times
   did not move by more than 0.01 us.
+  The first clean-clone CI run after this change failed its planted
+  start-up fault: with the fault in place the fast ramp at fast_hot stopped
+  at 0.70 us with "timestep too small" on a PTAT core device, so the row
+  gave no value instead of a miss. The fast ramps now run with trtol=5
+  (trtol=3 there made the faulted bias at typ run past the bench's
+  4-minute time-out). With that, the faulted bench completes at all three
+  corners and misses startup_reached at each, the bench passes at the three
+  corners (0.84, 1.26 and 0.99 us), and ff_cold and ss_bcs start in 0.71
+  and 0.65 us.
 - driver_ac drives the driver 4 to 8 dB into compression, further than the
   compression row's sweep, and shows 1.62 V at ff_cold and 1.56 V at ss_bcs.
   The compression bench itself at ff, -40 C and 2.625 V
