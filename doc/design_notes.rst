@@ -281,8 +281,11 @@ Phase trim switch wiring across the open switch
 
    This is the fourth sizing of the bank, 1.45 times the third in
    capacitance. The larger MIMs raise the total capacitance on each output
-   from 41.9 to 43.7 fF to 49.1 to 51.4 fF, of which the couplings to the
-   bank's own drain nodes are part of the bank's step.
+   from 41.9 to 43.7 fF to 49.1 to 51.6 fF, of which the couplings to the
+   bank's own drain nodes are part of the bank's step. A trim step is now
+   about 1.5 deg instead of 0.8 deg, so the quadrature error left after
+   trim rose from 0.64 deg to 1.53 deg at worst in the clean-clone CI run,
+   against the 2 deg limit.
 
 Function on the extracted core
    On the extracted core the function bench at slow_cold found 21 of 32
@@ -292,9 +295,8 @@ Function on the extracted core
    signoff/vilvec.toml function --corner slow_cold --schematic``) gives 32
    of 32 states, 0.667 deg RMS, 0.654 ns of settling and 1.78 deg from AC.
    Sizing the drivers of bits 0 to 3 for their wiring (above) did not change
-   the extracted result (24 states before, 21 after). The node that the
-   wiring slows is not found yet. A run with the inner nodes of the
-   extracted core saved is the next step.
+   the extracted result (24 states before, 21 after). The next entry finds
+   the causes with the inner nodes of the extracted core saved.
 
 Word changes on the drawn core
    The function bench at typ on the extracted core (``signoff sim
