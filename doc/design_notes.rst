@@ -283,9 +283,11 @@ Phase trim switch wiring across the open switch
    capacitance. The larger MIMs raise the total capacitance on each output
    from 41.9 to 43.7 fF to 49.1 to 51.6 fF, of which the couplings to the
    bank's own drain nodes are part of the bank's step. A trim step is now
-   about 1.5 deg instead of 0.8 deg, so the quadrature error left after
-   trim rose from 0.64 deg to 1.53 deg at worst in the clean-clone CI run,
-   against the 2 deg limit.
+   about 1.5 deg instead of 0.8 deg, and in the clean-clone CI run the
+   quadrature error left after trim rose from 0.64 deg to 1.53 deg at worst,
+   against the 2 deg limit. Half a step is 0.75 deg of that; the spread over
+   the three frequencies and the other layout changes of this session were
+   not separated from it.
 
 Function on the extracted core
    On the extracted core the function bench at slow_cold found 21 of 32
