@@ -41,8 +41,10 @@ buffer and the driver. Over 20 mismatch samples every output stays within
 ## Results
 
 The extracted-core figures are from `signoff run signoff/vilvec.toml`, run by
-`bash .ci/run` on a clean clone on 2026-12-21 (RUN_NAME). In that run
-the core is the extracted drawn core and the input buffer, driver and bias
+`bash .ci/run` on a clean clone on 2026-12-21 (commit "Start-up bench:
+trtol=5 on the fast ramps, so the planted fault runs to its miss at every
+corner; README results"; the commits after it change only documents and
+comments). In that run the core is the extracted drawn core and the input buffer, driver and bias
 are their schematics. The schematic column is from `signoff sim
 signoff/vilvec.toml function --corner slow_cold --schematic` on an earlier
 version of the same circuit (before the drivers were resized for the drawn
@@ -67,7 +69,7 @@ every row that fails is on the pending list.
 | supply power | at most 100 mW | | 89.9 mW | |
 | whole macro with the decoder: states within half a step | 32 | 32 (slow_cold) | 32 | 32 (every corner) |
 | bias loop phase margin | at least 45 deg | | | 87.9 deg (fast_hot) |
-| bias start-up settling | at most 5 us | | STARTUP_TYP | STARTUP_WORST |
+| bias start-up settling | at most 5 us | | 0.84 us | 1.26 us (slow_cold) |
 | decoder mismatches against its reference model | 0 | | 0 (RTL) | |
 | decoder outputs unknown after reset | 0 | | 0 (RTL) | |
 | core alone: RMS phase error, 32 full-scale states (core configuration) | at most 4 deg | | 0.76 deg | 0.77 deg (fast_hot) |
@@ -76,8 +78,8 @@ every row that fails is on the pending list.
 | phase trim reach, code 0 / code 15 (our rows) | -10 / +10 deg | | | -11.08 deg (slow_cold) / +12.14 deg (fast_hot) |
 | gain trim reach, code 0 / code 7 against code 4 (our rows) | -1.2 / +1.2 dB | | | -1.47 / +1.31 dB (fast_hot) |
 | every bias output against its nominal value, 20 samples (our row) | within 10% | | | 7.6% |
-| settling after a word change (our row) | at most 0.4 ns | 0.65 ns (slow_cold) | | **0.96 ns (slow_cold)** |
-| transient against AC in the window (our row) | at most 0.5 deg | 1.78 deg (slow_cold) | | **99.8 deg (slow_cold)** |
+| settling after a word change (our row) | at most 0.4 ns | 0.65 ns (slow_cold) | **0.76 ns** | **0.96 ns (slow_cold)** |
+| transient against AC in the window (our row) | at most 0.5 deg | 1.78 deg (slow_cold) | **3.2 deg** | **99.8 deg (slow_cold)** |
 | wiring on a polyphase output / a summing node (our rows) | 42 / 29 fF | | **51.6 / 29.4 fF** | |
 
 Bold figures miss their limit. The core alone is judged by `signoff run
@@ -88,11 +90,10 @@ decoder's flow rows have no bench yet.
 The quadrature error after trim is 1.53 deg where it was 0.64 deg before the
 phase trim bank grew. A trim step is now about 1.5 deg, so trim can leave up
 to 0.75 deg of the mean quadrature error over the three frequencies it
-measures. Whenever a
-word changes, the states still move for about 0.5 ns at slow_cold, because
-the pin and three driver stages take about 0.45 ns from the word to a
-switch gate there. Every state still lands within half a step, 3.1 deg at
-worst. These misses, and every part not built yet, are listed in
+measures. Whenever a word changes, the states still move for about 0.5 ns
+at slow_cold, because the pin and three driver stages take about 0.45 ns
+from the word to a switch gate there. Every state still lands within half a
+step, 3.1 deg at worst (slow_cold). These misses, and every part not built yet, are listed in
 `signoff/pending` with their figures and reasons, and `doc/design_notes.rst`
 has the attempts so far.
 
@@ -141,25 +142,26 @@ The project needs, on the PATH or in the environment:
 | KLayout's Python module (`$PYTHON_EXE`) | the core's layout script and its picture |
 
 `.ci/run` checks these and installs the Python packages. On a clean clone it
-took 46.5 minutes on 8 cores and 233 CPU minutes (user time, 2026-12-21),
-against the 30 minutes it aims at. The two configurations run side by side.
-The table gives the wall minutes of each run in that CI run, with up to nine
-runs sharing the eight cores, so each is an upper bound on its CPU time.
+took 42.3 minutes on 8 cores and 220 CPU minutes (user time, 2026-12-21, the
+run of the results above), against the 30 minutes it aims at. The two
+configurations run side by side. The table gives the wall minutes of each
+run in that CI run, with up to nine runs sharing the eight cores, so each is
+an upper bound on its CPU time.
 
 | bench | runs | minutes a run |
 |---|---|---|
-| states | 3 corners, 5 samples | 19.3 (typ), 43.4 (slow_cold), 29.5 (fast_hot), 9 to 11 a sample |
-| function | 3 corners | 14 to 17 |
-| compression | 3 corners and 3 at 2.625 V | 2.9 to 3.6 |
-| core_states (core configuration) | 3 corners | 3.0 to 5.2 |
-| startup, and its planted fault | 3 corners each | 1.8 to 2.9 |
-| null | 20 samples | 0.3 to 0.4 |
-| bias_loop, decoder, core_load | 3, 1, 1 | up to 0.5 |
+| states | 3 corners, 5 samples | 18.5 (typ), 39.8 (slow_cold), 27.1 (fast_hot), 8.0 to 10.3 a sample |
+| function | 3 corners | 13.6 to 16.1 |
+| compression | 3 corners and 3 at 2.625 V | 2.5 to 3.5 |
+| core_states (core configuration) | 3 corners | 2.8 to 4.8 |
+| startup, and its planted fault | 3 corners each | 1.8 to 2.0 |
+| null | 20 samples | 0.2 to 0.3 |
+| bias_loop, decoder, core_load | 3, 1, 1 | up to 0.9 |
 
 The states bench at slow_cold sets the wall time: each of its 557 operating
-points starts from zero and goes through gmin stepping, slower at -40 C. On
-a 2-core machine the 233 CPU minutes would take about two hours, which is at
-the CI limit; this is an estimate from the CPU time, not a run.
+points goes through gmin stepping, slower at -40 C. On a 2-core machine the
+220 CPU minutes would take close to two hours, which is at the CI limit;
+this is an estimate from the CPU time, not a run.
 
 ## Files
 
