@@ -90,12 +90,13 @@ decoder's flow rows have no bench yet.
 The quadrature error after trim is 1.53 deg where it was 0.64 deg before the
 phase trim bank grew. A trim step is now about 1.5 deg, so trim can leave up
 to 0.75 deg of the mean quadrature error over the three frequencies it
-measures. Whenever a word changes, the states still move for about 0.5 ns
-at slow_cold, because the pin and three driver stages take about 0.45 ns
-from the word to a switch gate there. Every state still lands within half a
-step, 3.1 deg at worst (slow_cold). These misses, and every part not built yet, are listed in
-`signoff/pending` with their figures and reasons, and `doc/design_notes.rst`
-has the attempts so far.
+measures. At slow_cold the states are still moving when their measuring
+window opens, 0.5 ns after a word change, because the pin and the driver
+stages take 0.29 to 0.42 ns from the word to a switch gate there (an 8 ns
+copy of the function deck). Every state still lands within half a step,
+3.1 deg at worst (slow_cold). These misses, and every part not built yet,
+are listed in `signoff/pending` with their figures and reasons, and
+`doc/design_notes.rst` has the attempts so far.
 
 ## Drawn core
 
