@@ -356,6 +356,11 @@ Word changes on the drawn core
      from the vdd_dig line (18.6 fF of its 30 fF). Both sign stages are now
      twice as wide and the pin is 2 um from vdd_dig (22 fF in all). In the
      copy this brought the output to its new phase about 0.08 ns earlier.
+     On the final drawn core the 8 ns copy at slow_cold gives 0.29 to
+     0.42 ns from a word on the pins to a switch gate crossing half supply
+     (0.41 to 0.46 ns for bit 4 before the drivers were resized), and the
+     full function bench gives 32 of 32 states at every corner in the
+     clean-clone CI run, 3.09 deg off at worst.
 
 Vce of the Vbe/R device
    The first Vbe/R loop of the new bias held xq3's collector at Vbe plus the
