@@ -205,6 +205,22 @@ Operating points that each start from zero
    the points still fell back to gmin stepping with every node held. They
    were dropped.
 
+The plain Newton attempt still ran in the states bench
+   On the extracted core the states bench took 18.5, 39.8 and 27.1 minutes
+   at typ, slow_cold and fast_hot in the clean-clone CI run, about 1,380
+   iterations a point at slow_cold. Its decks set the transient fallback
+   with ``optran 1 1 1 1n 10n 0``, and the first entry of that command
+   overrides ``noopiter``, so every point still spent its 100 iterations on
+   the plain attempt. With ``optran 0 1 1 1n 10n 0`` and a gmin factor of 3
+   (factors 2, 3, 4, 5, 8 and 10 were run on five states at each corner,
+   in decks outside the project) a point takes about 600 iterations.
+   ``signoff sim signoff/vilvec.toml states --corner C --samples 0`` then
+   took 9.2, 15.4 and 12.3 CPU minutes at typ, slow_cold and fast_hot,
+   with every printed figure equal to the CI run's. Nodesets of every node
+   from the null state cut the null point itself to 12 iterations but left
+   the others at about 700, and nodesets of the bias, input buffer and
+   driver nodes alone changed nothing, so they were not kept.
+
 Drawn core in the macro
 -----------------------
 

@@ -22,8 +22,9 @@ def simulate(bench, points, work, name, vdd_dig, extra=()):
     fresh start after a reset. A point that fails both ways fails the bench.
     """
     def control(chosen, fresh):
-        # a short transient fallback, because its result is thrown away anyway
-        lines = [".control", "optran 1 1 1 1n 10n 0", "set wr_singlescale", "set wr_vecnames", "set appendwrite",
+        # The optran command overrides noopiter, so it skips the plain Newton attempt itself.
+        # Its transient fallback is short, because a point that needs it is run again.
+        lines = [".control", "optran 0 1 1 1n 10n 0", "set wr_singlescale", "set wr_vecnames", "set appendwrite",
                  *extra]
         for label, levels in chosen:
             lines.append(f"echo point {label}")
