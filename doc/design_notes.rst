@@ -134,6 +134,18 @@ Dead PTAT core at -40 C
    because the start-up sensed a node that is high in that state too. The
    start-up now senses current in a copy of the PTAT device.
 
+No operating point for two mismatch samples at slow_cold
+   The null bench with 20 mismatch samples at slow_cold, outside CI
+   (``signoff sim signoff/vilvec.toml null --corner slow_cold``), gave no
+   value for samples 1 and 7 with the simulator options before and after
+   the gmin factor went to 3. Gmin stepping, true gmin stepping and source
+   stepping each failed, and ngspice named the bias core's Q1a. The same
+   sample 7 deck with its supplies ramped from zero in 1 us (a transient
+   outside the project) settles at 29.48 mA at 2, 4 and 6 us, against
+   30.50 mA in the nominal circuit, so the bias starts and holds there.
+   The failure is the operating point search, not the circuit. CI draws
+   its samples at typ, where all 20 converge.
+
 Start-up half on at -40 C
    The detector pull-down drew more than the detector current, so the
    start-up device stayed partly on and the PTAT output read 93.5 uA against
