@@ -40,7 +40,8 @@ bottom edge            vss rail on TopMetal1, vdd_dig rail on Metal5, and
 
 Within each block the devices sit in rows. Every terminal reaches a Metal3
 track of its net in the channel above or below the row by a Metal2 stub
-(the base and output lines are on Metal5), and channels are joined on
+(the base and output lines are on Metal5, and the quad collectors reach
+the output lines on Metal4), and channels are joined on
 Metal4. Where a channel would be reached from
 both sides by different nets at one place, the row gets its own channel
 (the switch row's channel under the base and tail tracks, and the second
@@ -137,10 +138,11 @@ CPU.
 Extracted loads
 ---------------
 
-Capacitance on the RF nets of the extracted core, summed over every
-capacitor with one end on the net (``signoff extract signoff/core.toml
-core``, then ``python3 -m vilvec.netcap build/extracted/core.spice ip in qp
-qn outp outn``):
+Capacitance on the RF nets of the extracted drawn core, summed over every
+capacitor with one end on the net. The figures come from ``make extract``
+(Magic's extraction of ``build/layout/core.gds`` by ``signoff extract``),
+then ``python3 -m vilvec.netcap build/magic/core.spice ip in qp qn outp
+outn``:
 
 ======  ========  ============================
 net     total     estimate in the plan
@@ -149,18 +151,22 @@ ip      49.1 fF   12 fF
 in      51.4 fF   12 fF
 qp      49.1 fF   12 fF
 qn      51.6 fF   12 fF
-outp    29.4 fF   25 fF
-outn    28.0 fF   25 fF
+outp    27.9 fF   25 fF
+outn    27.3 fF   25 fF
 ======  ========  ============================
 
 On ip, 17.2 fF go to vss, 4.4 fF to in, 4.3 fF to the VGA tail nodes and
 13.5 fF to the trim nodes ipd0 to ipd3 of its own arm, whose MIMs share the
 output's bottom plates. These figures are for the bank after its fourth
 sizing (1.45 times the third in capacitance); before it, ip carried
-41.9 fF. On outp, 16.9 fF go to vss and 5.1 fF to outn. The
-I and Q sides agree within 0.05 fF. The two lines of each pair (base,
-output and quad emitter lines) span the same length, which leaves ip and
-in 1.8 fF apart and outp and outn 1.4 fF apart (2.8 fF and 3.8 fF before).
+41.9 fF. On outp, 16.7 fF go to vss, 5.4 fF to outn and 4.2 fF to the
+quad emitter nodes (ca and cb) of both VGAs. The I and Q sides agree within
+0.05 fF. The two lines of each pair (base, output and quad emitter lines)
+span the same length, which leaves ip and in 1.8 fF apart (2.8 fF before)
+and took outp and outn from 3.8 fF to 1.4 fF apart. The quad collectors on
+Metal4 (see Design failures met) brought that to 0.6 fF. outp stays the
+higher of the two because it takes the outer output track, 4 um further
+from the HBT collectors.
 
 The core's schematic carries no wire-load capacitors, because LVS fails on
 ideal elements (``the schematic holds ideal elements, which can't be
@@ -275,3 +281,32 @@ Dummy tails kept apart
    DAC halves' unequal wiring harmless after a word change, but it brings
    back a fault of the first review (RF leak through the shared tail under
    HBT mismatch), so the two tails stay separate nets.
+
+Summing-node load over its limit
+   The summing_load row allows 29 fF on each summing node, and outp carried
+   29.40 fF (outn 28.02 fF). Each quad collector ran up to the output
+   tracks on Metal2, 0.55 um beside its own emitter line to ca or cb, and
+   the four outp collectors of each VGA ran 4 um further than those of
+   outn. The quad collectors now rise on Metal4, which brought outp to
+   27.88 fF and outn to 27.26 fF. ca and cb of both VGAs fell by 0.2 to
+   0.3 fF, and ip, in, qp and qn stayed within 0.01 fF. These figures come
+   from ``make extract`` and ``python3 -m vilvec.netcap
+   build/magic/core.spice``, as in Extracted loads.
+
+   We also drew vga_i with its two output tracks swapped, so that each
+   output has the long collector lines in one VGA only, with the lines
+   changing tracks on the axis. With the Metal4 collectors this gave
+   27.73 fF on outp and 28.00 fF on outn. The crossing added about 0.3 fF
+   to each line and raised the larger of the two, so the swap was dropped.
+   Without the Metal4 collectors the swap missed the row: with outn
+   crossing under the lower outp line on a Metal4 loop, outp carried
+   28.82 fF and outn 29.36 fF, and with outn stepping over the outp riser
+   1.2 um above the upper track, 29.00 fF and 29.39 fF. In the swapped
+   layout, lifting the upper lines between the VGAs by 7 um and 4.6 um,
+   past Magic's 8 um side halo of the lower lines, cut the outp to outn
+   coupling from 5.6 fF to 3.4 fF but raised the load to vss by 2.7 fF
+   (29.90 fF and 29.99 fF, against 29.18 fF and 29.55 fF unlifted). Magic
+   counts a line's fringe to the substrate as shielded by a neighbour within
+   the halo, so the 4 um pitch is kept. A 2 um Metal2 jog of each quad
+   collector away from its emitter line raised both outputs by about
+   0.85 fF.

@@ -215,13 +215,14 @@ class Channel:
         via(self.cell, net, x, track, "m2", self.metal.get(key, "m3"), cols=cols)
         self.reach(key, x)
 
-    def drop(self, key, x, y):
+    def drop(self, key, x, y, width=0.3, cols=1):
         """A Metal4 line from a Metal1 pad at (x, y) to the track, over other rows' Metal2 stubs."""
         net = key.split("@")[0]
         track = self.y[key]
-        via(self.cell, net, x, y, "m1", "m4")
-        vwire(self.cell, "m4", net, x, min(y, track) - 0.15, max(y, track) + 0.15, 0.3)
-        via(self.cell, net, x, track, "m3", "m4")
+        via(self.cell, net, x, y, "m1", "m4", cols=cols)
+        vwire(self.cell, "m4", net, x, min(y, track) - 0.15, max(y, track) + 0.15, width)
+        metal = self.metal.get(key, "m3")
+        via(self.cell, net, x, track, *sorted(("m4", metal), key=METALS.index), cols=cols)
         self.reach(key, x)
 
     def reach(self, net, x):
@@ -487,8 +488,13 @@ def draw_vga():
     x = ring_left + 0.78 + 0.5
     for nx, collector, base, emitter, emitter_up in hbts:
         centre, base_x, collector_x, x_right = npn(cell, nx, x, 0.0)
-        via(cell, collector, collector_x, 1.24, "m1", "m2", cols=2)
-        channel_a.stub(collector, collector_x, 1.24, width=0.7, cols=2)
+        # The quad collectors rise on Metal4. On Metal2 each ran 0.55 um beside its own emitter
+        # line, which put 1.5 fF more on outp and 0.8 fF more on outn.
+        if emitter_up:
+            channel_a.drop(collector, collector_x, 1.24, width=0.7, cols=2)
+        else:
+            via(cell, collector, collector_x, 1.24, "m1", "m2", cols=2)
+            channel_a.stub(collector, collector_x, 1.24, width=0.7, cols=2)
         via(cell, base, base_x, -1.15, "m1", "m2", cols=2)
         channel_b.stub(base, base_x, -1.15, width=0.7, cols=2)
         (channel_a if emitter_up else channel_b).stub(emitter, centre, 0.0, width=0.6, cols=1)
