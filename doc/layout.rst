@@ -125,7 +125,7 @@ check   result
 ======  ==========================================================
 drc     pass, zero errors (density and antenna rules are not run)
 lvs     pass, 366 devices and 32 ports match
-pex     pass, 6,819 fF of wiring capacitance
+pex     pass, 5,212 fF of wiring capacitance
 faults  ``tests/faults/layout_swapped_dac_bits.patch`` (bits 5 and 6
         reach each other's switch pair) fails LVS
 ======  ==========================================================
@@ -161,7 +161,7 @@ output's bottom plates. These figures are for the bank after its fourth
 sizing (1.45 times the third in capacitance); before it, ip carried
 41.9 fF. On outp, 16.7 fF go to vss, 5.4 fF to outn and 4.2 fF to the
 quad emitter nodes (ca and cb) of both VGAs. The I and Q sides agree within
-0.05 fF. The two lines of each pair (base, output and quad emitter lines)
+0.05 fF on ip and qp, and in and qn are 0.26 fF apart. The two lines of each pair (base, output and quad emitter lines)
 span the same length, which leaves ip and in 1.8 fF apart (2.8 fF before)
 and took outp and outn from 3.8 fF to 1.4 fF apart. The quad collectors on
 Metal4 (see Design failures met) brought that to 0.6 fF. outp stays the
