@@ -41,10 +41,9 @@ buffer and the driver. Over 20 mismatch samples every output stays within
 ## Results
 
 The extracted-core figures are from `signoff run signoff/vilvec.toml`, run by
-`bash .ci/run` on a clean clone on 2026-12-21 (commit "Start-up bench:
-trtol=5 on the fast ramps, so the planted fault runs to its miss at every
-corner; README results"; the commits after it change only documents and
-comments). In that run the core is the extracted drawn core and the input buffer, driver and bias
+`bash .ci/run` on a clean clone on 2026-12-21 (commit "Pending:
+polyphase_load attempts as recorded"; the commits after it change only
+documents). In that run the core is the extracted drawn core and the input buffer, driver and bias
 are their schematics. The schematic column is from `signoff sim
 signoff/vilvec.toml function --corner slow_cold --schematic` on an earlier
 version of the same circuit (before the drivers were resized for the drawn
@@ -57,14 +56,14 @@ every row that fails is on the pending list.
 | row | limit | schematic | extracted core, typ | extracted core, worst corner |
 |---|---|---|---|---|
 | RMS phase error, 32 states, top 8 magnitudes, after trim | at most 4 deg | | 1.11 deg | 1.11 deg (typ) |
-| RMS gain error, same states | at most 0.7 dB | | 0.153 dB | 0.153 dB (typ) |
+| RMS gain error, same states | at most 0.7 dB | | 0.152 dB | 0.152 dB (typ) |
 | quadrature error after trim | at most 2 deg | | 1.53 deg | 1.53 deg (typ) |
-| full-scale transducer gain | at least 3 dB | | | 5.12 dB (slow_cold) |
+| full-scale transducer gain | at least 3 dB | | 7.17 dB | 5.17 dB (slow_cold) |
 | RMS phase error, 5 mismatch samples at typ | at most 4 deg | | | 1.77 deg |
 | RMS gain error, 5 mismatch samples at typ | at most 0.7 dB | | | 0.38 dB |
-| quadrature error, 5 mismatch samples at typ | at most 2 deg | | | 1.57 deg |
+| quadrature error, 5 mismatch samples at typ | at most 2 deg | | | 1.58 deg |
 | residual at zero magnitude, 20 mismatch samples, before trim | at most -25 dB | | | -30.7 dB |
-| output 1 dB compression at full scale | at least -3 dBm | | | -2.58 dBm (slow_cold) |
+| output 1 dB compression at full scale | at least -3 dBm | | -0.22 dBm | -2.54 dBm (slow_cold) |
 | largest Vce of any npn13G2 at 2.625 V | at most 1.5 V | | | 1.42 V (fast_hot) |
 | supply power | at most 100 mW | | 89.9 mW | |
 | whole macro with the decoder: states within half a step | 32 | 32 (slow_cold) | 32 | 32 (every corner) |
@@ -72,15 +71,15 @@ every row that fails is on the pending list.
 | bias start-up settling | at most 5 us | | 0.84 us | 1.26 us (slow_cold) |
 | decoder mismatches against its reference model | 0 | | 0 (RTL) | |
 | decoder outputs unknown after reset | 0 | | 0 (RTL) | |
-| core alone: RMS phase error, 32 full-scale states (core configuration) | at most 4 deg | | 0.76 deg | 0.77 deg (fast_hot) |
+| core alone: RMS phase error, 32 full-scale states (core configuration) | at most 4 deg | | 0.75 deg | 0.76 deg (fast_hot) |
 | RMS phase error, 64 states (stretch) | at most 2 deg | | 1.10 deg | 1.10 deg (typ) |
-| output 1 dB compression (stretch) | at least +2 dBm | | | -2.58 dBm (slow_cold) |
+| output 1 dB compression (stretch) | at least +2 dBm | | -0.22 dBm | -2.54 dBm (slow_cold) |
 | phase trim reach, code 0 / code 15 (our rows) | -10 / +10 deg | | | -11.08 deg (slow_cold) / +12.14 deg (fast_hot) |
 | gain trim reach, code 0 / code 7 against code 4 (our rows) | -1.2 / +1.2 dB | | | -1.47 / +1.31 dB (fast_hot) |
 | every bias output against its nominal value, 20 samples (our row) | within 10% | | | 7.6% |
-| settling after a word change (our row) | at most 0.4 ns | 0.65 ns (slow_cold) | **0.76 ns** | **0.96 ns (slow_cold)** |
-| transient against AC in the window (our row) | at most 0.5 deg | 1.78 deg (slow_cold) | **3.2 deg** | **99.8 deg (slow_cold)** |
-| wiring on a polyphase output / a summing node (our rows) | 42 / 29 fF | | **51.6 / 29.4 fF** | |
+| settling after a word change (our row) | at most 0.4 ns | 0.65 ns (slow_cold) | **0.77 ns** | **0.96 ns (slow_cold)** |
+| transient against AC in the window (our row) | at most 0.5 deg | 1.78 deg (slow_cold) | **3.2 deg** | **99.9 deg (slow_cold)** |
+| wiring on a polyphase output / a summing node (our rows) | 42 / 29 fF | | **51.6** / 27.9 fF | |
 
 Bold figures miss their limit. The core alone is judged by `signoff run
 signoff/core.toml` in the same CI run: DRC, LVS and extraction pass and the
@@ -94,7 +93,7 @@ measures. At slow_cold the states are still moving when their measuring
 window opens, 0.5 ns after a word change, because the pin and the driver
 stages take 0.29 to 0.42 ns from the word to a switch gate there (an 8 ns
 copy of the function deck). Every state still lands within half a step,
-3.1 deg at worst (slow_cold). These misses, and every part not built yet,
+3.2 deg at worst (slow_cold). These misses, and every part not built yet,
 are listed in `signoff/pending` with their figures and reasons, and
 `doc/design_notes.rst` has the attempts so far.
 
@@ -143,26 +142,31 @@ The project needs, on the PATH or in the environment:
 | KLayout's Python module (`$PYTHON_EXE`) | the core's layout script and its picture |
 
 `.ci/run` checks these and installs the Python packages. On a clean clone it
-took 42.3 minutes on 8 cores and 220 CPU minutes (user time, 2026-12-21, the
-run of the results above), against the 30 minutes it aims at. The two
-configurations run side by side. The table gives the wall minutes of each
-run in that CI run, with up to nine runs sharing the eight cores, so each is
-an upper bound on its CPU time.
+took 31.7 minutes on 8 cores and 172 CPU minutes (user time, 2026-12-21, the
+run of the results above), against the 30 minutes and 150 CPU minutes it aims
+at. The two configurations run side by side. The table gives the wall minutes
+of each run in that CI run, with up to nine runs sharing the eight cores, so
+each is an upper bound on its CPU time.
 
 | bench | runs | minutes a run |
 |---|---|---|
-| states | 3 corners, 5 samples | 18.5 (typ), 39.8 (slow_cold), 27.1 (fast_hot), 8.0 to 10.3 a sample |
-| function | 3 corners | 13.6 to 16.1 |
-| compression | 3 corners and 3 at 2.625 V | 2.5 to 3.5 |
-| core_states (core configuration) | 3 corners | 2.8 to 4.8 |
-| startup, and its planted fault | 3 corners each | 1.8 to 2.0 |
-| null | 20 samples | 0.2 to 0.3 |
-| bias_loop, decoder, core_load | 3, 1, 1 | up to 0.9 |
+| states | 3 corners, 5 samples | 12.3 (typ), 20.3 (slow_cold), 17.4 (fast_hot), 7.1 to 8.9 a sample |
+| function | 3 corners | 14.7 to 15.6 |
+| compression | 3 corners and 3 at 2.625 V | 2.2 to 2.8 |
+| core_states (core configuration) | 3 corners | 1.6 to 2.3 |
+| startup, and its planted fault | 3 corners each | 1.7 to 3.0 |
+| null | 20 samples | 0.2 to 0.4 |
+| bias_loop, decoder, core_load | 3, 1, 1 | up to 0.4 |
 
-The states bench at slow_cold sets the wall time: each of its 557 operating
-points goes through gmin stepping, slower at -40 C. On a 2-core machine the
-220 CPU minutes would take close to two hours, which is at the CI limit;
-this is an estimate from the CPU time, not a run.
+Each AC point of the states bench still finds its operating point from zero
+through gmin stepping, about 600 Newton iterations at slow_cold, and states
+at slow_cold takes 15.4 CPU minutes when it runs alone. The function bench
+spends most of its time in the 37 ns transient, where loading the device
+models took three quarters of the time in a 4 ns copy of its deck. We found
+no way to reach 30 minutes and 150 CPU minutes without dropping a row, a
+corner or a state, and none was dropped. On a 2-core machine the 172 CPU
+minutes would take about 90 minutes, an estimate from the CPU time, not a
+run.
 
 ## Files
 
