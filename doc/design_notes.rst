@@ -146,6 +146,30 @@ No operating point for two mismatch samples at slow_cold
    The failure is the operating point search, not the circuit. CI draws
    its samples at typ, where all 20 converge.
 
+Compression, Vce and supply current on the mismatch samples
+   The output P1dB, the largest Vce and the supply power all follow the bias
+   currents, so the compression bench was run once on the same 20 samples
+   as the null bench, outside CI (``signoff sim signoff/vilvec.toml
+   compression --corner typ --samples 20``, and again with ``--at
+   vdd=2.625``). The supply currents equal the null bench's to 0.01 mA, so
+   both draw the same devices.
+
+   ===============================  ==============  =====================
+   figure                           nominal         20 samples
+   ===============================  ==============  =====================
+   output P1dB at 2.5 V (dBm)       -0.22           -0.97 (sample 10) to
+                                                    +0.18
+   largest Vce at 2.625 V (V)       1.367           1.300 to 1.464
+                                                    (sample 18)
+   vcc current at 2.5 V (mA)        35.79           33.82 to 37.75
+                                                    (sample 14)
+   ===============================  ==============  =====================
+
+   Sample 10, whose VGA references sit 7.6% low, compresses first. The
+   largest Vce on every sample is on an input-buffer sink HBT and is mostly
+   DC, so it moves with the follower's Vbe rather than with the swing. At
+   37.75 mA the vcc supply draws 94.4 mW against the 100 mW limit.
+
 Start-up half on at -40 C
    The detector pull-down drew more than the detector current, so the
    start-up device stayed partly on and the PTAT output read 93.5 uA against
