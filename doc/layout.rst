@@ -161,8 +161,9 @@ output's bottom plates. These figures are for the bank after its fourth
 sizing (1.45 times the third in capacitance); before it, ip carried
 41.9 fF. On outp, 16.7 fF go to vss, 5.4 fF to outn and 4.2 fF to the
 quad emitter nodes (ca and cb) of both VGAs. The I and Q sides agree within
-0.05 fF on ip and qp, and in and qn are 0.26 fF apart. The two lines of each pair (base, output and quad emitter lines)
-span the same length, which leaves ip and in 1.8 fF apart (2.8 fF before)
+0.05 fF on ip and qp, and in and qn are 0.26 fF apart. The two lines of
+each pair (base, output and quad emitter lines) span the same length,
+which leaves ip and in 1.8 fF apart (2.8 fF before)
 and took outp and outn from 3.8 fF to 1.4 fF apart. The quad collectors on
 Metal4 (see Design failures met) brought that to 0.6 fF. outp stays the
 higher of the two because it takes the outer output track, 4 um further
