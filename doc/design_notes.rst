@@ -248,8 +248,10 @@ The plain Newton attempt still ran in the states bench
    with ``optran 1 1 1 1n 10n 0``, and the first entry of that command
    overrides ``noopiter``, so every point still spent its 100 iterations on
    the plain attempt. With ``optran 0 1 1 1n 10n 0`` and a gmin factor of 3
-   (factors 2, 3, 4, 5, 8 and 10 were run on five states at each corner,
-   in decks outside the project) a point takes about 600 iterations.
+   (factors 2, 3, 4 and 10 were run on five states at each corner, and 5
+   and 8 at slow_cold only, in decks outside the project) a point takes
+   about 600 iterations. Factor 3 was quickest at typ and fast_hot, and
+   at slow_cold it came within 10% of the best (factor 8).
    ``signoff sim signoff/vilvec.toml states --corner C --samples 0`` then
    took 9.2, 15.4 and 12.3 CPU minutes at typ, slow_cold and fast_hot,
    with every printed figure equal to the CI run's. Nodesets of every node
