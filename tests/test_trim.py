@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from vilvec.measure import MeasurementError
-from vilvec.trim import main, read_measurement, read_table, solve
+from vilvec.trim import largest_step, main, read_measurement, read_table, solve, steps
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCIES = (24.0e9, 24.125e9, 24.25e9)
@@ -97,3 +97,37 @@ def test_missing_files_fail(tmp_path):
     (tmp_path / "short.csv").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(MeasurementError):
         read_table(tmp_path / "short.csv")
+
+
+def phase_table(sizes):
+    levels = np.concatenate([[0.0], np.cumsum(sizes)])
+    return {code: (float(level - levels[8]), 0.02 * code) for code, level in enumerate(levels)}
+
+
+@pytest.mark.parametrize("wide", [2, 7, 12])
+def test_largest_step_is_found_wherever_it_is(wide):
+    sizes = [1.5] * 15
+    sizes[wide] = 2.68
+    assert largest_step(phase_table(sizes)) == (wide, pytest.approx(2.68))
+
+
+def test_largest_step_takes_magnitude_on_a_falling_table():
+    sizes = [-1.6] * 15
+    sizes[3], sizes[11] = -3.2, 1.0
+    code, size = largest_step(phase_table(sizes))
+    assert (code, size) == (3, pytest.approx(-3.2))
+
+
+def test_largest_step_of_the_gain_column():
+    table = {code: (1.5 * code, 0.1 * code * code) for code in range(16)}
+    assert largest_step(table, 1) == (14, pytest.approx(2.9))
+    assert [size for _, size in steps(table)] == pytest.approx([1.5] * 15)
+
+
+def test_steps_need_every_code():
+    table = phase_table([1.5] * 15)
+    del table[9]
+    with pytest.raises(MeasurementError):
+        steps(table)
+    with pytest.raises(MeasurementError):
+        steps({0: (0.0, 0.0)})

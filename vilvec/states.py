@@ -131,8 +131,8 @@ def production_trim(setup, table, work, blocks=()):
                           + "".join(f"{kind},{code},{dphase:.6f},{dgain:.6f}\n" for kind, code, dphase, dgain in rows))
     solved = trim.solve(trim.read_measurement(measurement), *trim.read_table(table_path))
     gtrim_steps = {code: dgain for kind, code, _, dgain in rows if kind == "gtrim"}
-    ptrim_steps = {code: dphase for kind, code, dphase, _ in rows if kind == "ptrim"}
-    return solved, gtrim_steps, ptrim_steps
+    ptrim_table = {code: (dphase, dgain) for kind, code, dphase, dgain in rows if kind == "ptrim"}
+    return solved, gtrim_steps, ptrim_table
 
 
 def figures(results, mags, phases, samples):
@@ -166,7 +166,7 @@ def main():
         setup, work, table = macro.prepare()
         samples = is_sample(setup)
 
-        solved, gtrim_steps, ptrim_steps = production_trim(setup, table, work)
+        solved, gtrim_steps, ptrim_table = production_trim(setup, table, work)
         ptrim, gtrim = solved["ptrim"], solved["gtrim"]
 
         phases = list(range(0, 64, 2) if samples else range(64))
@@ -191,9 +191,17 @@ def main():
     print(f"null_at_trim_db = {solved['null_residual_db']:.2f}")
     print(f"gtrim_low_db = {gtrim_steps[0]:.3f}")
     print(f"gtrim_high_db = {gtrim_steps[7]:.3f}")
-    middle = (ptrim_steps[7] + ptrim_steps[8]) / 2
-    print(f"ptrim_low_deg = {ptrim_steps[0] - middle:.3f}")
-    print(f"ptrim_high_deg = {ptrim_steps[15] - middle:.3f}")
+    middle = (ptrim_table[7][0] + ptrim_table[8][0]) / 2
+    print(f"ptrim_low_deg = {ptrim_table[0][0] - middle:.3f}")
+    print(f"ptrim_high_deg = {ptrim_table[15][0] - middle:.3f}")
+    code, size = trim.largest_step(ptrim_table)
+    print(f"# ptrim largest step from code {code} to {code + 1}")
+    print(f"ptrim_step_max_deg = {abs(size):.3f}")
+    smallest = min(abs(step) for _, step in trim.steps(ptrim_table))
+    print(f"ptrim_step_min_deg = {smallest:.3f}")
+    coupling = max(ptrim_table.items(), key=lambda item: abs(item[1][1]))
+    print(f"# ptrim gain coupling largest at code {coupling[0]}")
+    print(f"ptrim_gain_max_db = {coupling[1][1]:.3f}")
     for name, (where, value) in found.items():
         print(f"# {name} worst at {where}")
         print(f"{name} = {value:.4f}")

@@ -94,6 +94,19 @@ def read_table(path):
     return tables["ptrim"], tables["gtrim"]
 
 
+def steps(table, column=0):
+    """Change from each code to the next: [(code, size)], column 0 for phase and 1 for gain."""
+    codes = sorted(table)
+    if len(codes) < 2 or codes != list(range(len(codes))):
+        raise MeasurementError(f"trim table needs codes 0 to n once each, got {codes}")
+    return [(code, table[code + 1][column] - table[code][column]) for code in codes[:-1]]
+
+
+def largest_step(table, column=0):
+    """(code, size) of the largest step between neighbouring codes, by magnitude."""
+    return max(steps(table, column), key=lambda step: (abs(step[1]), -step[0]))
+
+
 def imbalance(measurement):
     """Mean quadrature error and Q/I gain over the measured frequencies, and the null residual."""
     quadrature, gain, residual = [], [], []

@@ -2,7 +2,7 @@
 
 import sys
 
-from vilvec import macro
+from vilvec import macro, trim
 from vilvec.measure import MeasurementError
 from vilvec.spice import SimulationError
 from vilvec.states import production_trim
@@ -11,7 +11,7 @@ from vilvec.states import production_trim
 def main():
     try:
         setup, work, table = macro.prepare()
-        solved, gtrim_steps, ptrim_steps = production_trim(setup, table, work)
+        solved, gtrim_steps, ptrim_table = production_trim(setup, table, work)
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -22,8 +22,12 @@ def main():
     print(f"quadrature_left_deg = {solved['quadrature_left_deg']:.3f}")
     print(f"iq_gain_left_db = {solved['iq_gain_left_db']:.3f}")
     print(f"trim_in_range = {int(solved['in_range'])}")
+    code, size = trim.largest_step(ptrim_table)
+    print(f"# ptrim largest step from code {code} to {code + 1}")
+    print(f"ptrim_step_max_deg = {abs(size):.3f}")
     for code in range(16):
-        print(f"# ptrim {code}: {ptrim_steps[code]:+.2f} deg")
+        dphase, dgain = ptrim_table[code]
+        print(f"# ptrim {code}: {dphase:+.2f} deg {dgain:+.3f} dB")
     for code in range(8):
         print(f"# gtrim {code}: {gtrim_steps[code]:+.3f} dB")
     return 0
