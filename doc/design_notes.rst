@@ -170,6 +170,23 @@ Compression, Vce and supply current on the mismatch samples
    DC, so it moves with the follower's Vbe rather than with the swing. At
    37.75 mA the vcc supply draws 94.4 mW against the 100 mW limit.
 
+PTAT outputs spread more than the flat ones
+   Over 100 mismatch samples at typ (``signoff sim signoff/vilvec.toml
+   null --corner typ --samples 100``, outside CI, at the commit that made
+   ``make typ`` run side by side) the supply current spans 33.2 to 37.8 mA
+   (sigma 2.3%). The two PTAT VGA references spread 3.3% (sigma) against
+   1.3% for the flat inbuf and driver outputs, and the furthest sample
+   (94) puts ib_vga_q 8.25% low. The design review reports one sample with
+   a VGA reference 11.3% off. Our 100 samples hold none past 8.3%, so that
+   sample came from another draw, which we have not repeated. The cause is
+   the PTAT voltage itself. Each side of the 1:8 core averages eight 10%
+   area draws, which leaves about 5% of area ratio error, or 1.3 mV of the
+   54 mV. The amplifier's offset adds about as much. The flat outputs take
+   half their current from the Vbe/R loop, which does not see that error.
+   This is not fixed yet. A larger core ratio or a chopper-free offset trim
+   of the amplifier would be the next step, and both move the start-up and
+   loop stability benches.
+
 Start-up half on at -40 C
    The detector pull-down drew more than the detector current, so the
    start-up device stayed partly on and the PTAT output read 93.5 uA against
