@@ -181,11 +181,11 @@ PTAT outputs spread more than the flat ones
    sample came from another draw, which we have not repeated. The cause is
    the PTAT voltage itself. Each side of the 1:8 core averages eight 10%
    area draws, which leaves about 5% of area ratio error, or 1.3 mV of the
-   54 mV. The amplifier's offset adds about as much. The flat outputs take
-   half their current from the Vbe/R loop, which does not see that error.
-   This is not fixed yet. A larger core ratio or a chopper-free offset trim
-   of the amplifier would be the next step, and both move the start-up and
-   loop stability benches.
+   54 mV. By our estimate the amplifier's offset adds about as much. The
+   flat outputs take about half their current from the Vbe/R loop, which
+   does not see that error. This is not fixed yet. A larger core ratio or
+   larger amplifier input devices would be the next step, and both move
+   the start-up and loop stability benches.
 
 Start-up half on at -40 C
    The detector pull-down drew more than the detector current, so the
