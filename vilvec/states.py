@@ -16,10 +16,11 @@ TOP_MAGS = range(8, 16)
 def simulate(bench, points, work, name, vdd_dig, extra=()):
     """AC at the three frequencies for each (label, pin levels); label -> [(freq, output)].
 
-    The points run in one ngspice process, each operating point starting from
-    the one before. The few points whose operating point fails there, or falls
-    back to ngspice's transient operating point, are run again each from a
-    fresh start after a reset. A point that fails both ways fails the bench.
+    The points run in one ngspice process. Gmin stepping clears the solution
+    before every operating point, so a point depends on its pin levels alone and
+    points with the same levels are simulated once. The few points whose
+    operating point fails, or falls back to ngspice's transient operating point,
+    are run again each after a reset. A point that fails both ways fails the bench.
     """
     def control(chosen, fresh):
         # The optran command overrides noopiter, so it skips the plain Newton attempt itself.
@@ -32,6 +33,13 @@ def simulate(bench, points, work, name, vdd_dig, extra=()):
                 lines.append("reset")
             lines += macro.alter_lines(levels, vdd_dig) + macro.ac_lines(label) + ["destroy all"]
         return lines + [".endc", ".end"]
+
+    first_of = {}
+    for label, levels in points:
+        first_of.setdefault(tuple(levels[pin] for pin in macro.PINS), label)
+    same = {label: first_of[tuple(levels[pin] for pin in macro.PINS)] for label, levels in points}
+    every = [label for label, _ in points]
+    points = [(label, levels) for label, levels in points if same[label] == label]
 
     results_path = work / "results.txt"
     results_path.unlink(missing_ok=True)
@@ -50,8 +58,9 @@ def simulate(bench, points, work, name, vdd_dig, extra=()):
             raise SimulationError(f"{name}: no DC operating point for {', '.join(failed[:5])}")
         found.update(redone)
         log += again
-    print(f"# {name}: {len(points)} points, {len(retry)} run again from a fresh start")
-    return {label: found[label] for label in labels}, log
+    print(f"# {name}: {len(every)} points, {len(every) - len(points)} of them repeats, "
+          f"{len(retry)} run again from a fresh start")
+    return {label: found[same[label]] for label in every}, log
 
 
 def full_scale_points(table, ptrim, gtrim, suffix=""):
