@@ -852,3 +852,96 @@ What failed, and what was done:
 - The VGA alone reaches only +1.17 dB of gain trim at ss_hot and +1.20 dB at
   ff_wcs. The trim is chosen at 27 C, where the states bench holds its reach
   to 1.2 dB, so this is a note for the datasheet rather than a miss.
+
+Operating points of the macro benches
+-------------------------------------
+
+Every AC point of the states bench finds its operating point from zero, and
+that is nearly all of the bench's time. The trials below ran on the extracted
+core with the schematic input buffer, driver and bias, in decks outside the
+project that hold the states bench's circuit text and six of its points
+(s0_15, s2_15, s4_15, s16_15, s34_12 and s50_8 at the reset trim codes), with
+``rusage`` after each point. The machine was shared with other runs, so the
+seconds are for comparison within this table only.
+
+=========================================  =========  ===============  ===============
+simulator settings                         corner     iterations       seconds a point
+=========================================  =========  ===============  ===============
+present: dynamic gmin from zero, factor 3  typ        387 to 393       2.1 to 2.5
+present                                    slow_cold  637 to 641       2.8 to 3.6
+gmin factor 5, ``itl2=100``                typ        463 to 467       2.1 to 2.6
+gmin factor 10, ``itl2=100``               typ        561 to 821       2.9 to 4.9
+gmin factor 10, ``itl2=30``                typ        598 to 606       3.2 to 3.8
+gmin factor 3, ``itl2=100``                typ        387 to 393       2.1 to 2.4
+``gmin=1e-12`` in place of ``1e-14``       typ        377 to 383       1.4 to 2.5
+``vntol=1e-4``                             typ        378 to 382       2.2 to 2.3
+``abstol=1e-10``                           typ        387 to 393       2.4 to 2.5
+spice3 gmin stepping, 12 steps of 10       typ        over 35,000      stopped
+nodesets of all named nodes from s0_15     typ        493 to 495       4.1 to 4.5
+transient operating point alone            typ        3,764 to 3,819   18 to 23
+``uic`` transient from ``.ic``, then AC    typ        about 1,500      5.2 to 6.6
+=========================================  =========  ===============  ===============
+
+The transient operating point alone is ``optran 0 0 0 1n 100n 0`` after the
+first point, and the ``uic`` transient is ``tran 1n 20n 0 1n uic`` from
+``.ic`` values of every named node of s0_15 before each AC.
+
+In a point at typ the matrix load takes 1.73 s of the 2.31 s of analysis,
+and the LU factor 0.36 s.
+
+Plain Newton from zero
+   With gmin and source stepping off, the non-convergence list holds NaN on
+   602 of its 630 nodes, the substrate and thermal nodes of every bias core
+   HBT among them, and ngspice's VBIC reports NaN in its temperature
+   limiting. The transient fallback then ran 35,451 iterations (200 s) and
+   stopped at "timestep too small". The first iteration of an operating
+   point sets every VBIC junction to its critical voltage with no
+   temperature rise, whatever the solution before, so every HBT starts far
+   on at once.
+
+Nodesets from a neighbouring state
+   Nodesets can hold only the 598 named nodes. The other 1,626 unknowns are
+   internal to the devices (the PSP gate, source, drain, bulk and noise
+   nodes, the r3_cmc resistor nodes and the VBIC internal collector and
+   substrate). With nodesets from the solved s0_15, s0_15 itself converged
+   in 12 iterations (1.0 s). The two other states tried, s2_15 and s16_15,
+   failed their plain attempt (s2_15 with NaN on every node) and needed gmin
+   stepping after it, about 100 iterations more than today.
+
+Starting from the previous point's solution
+   ngspice gives no route to it for an AC point. The AC analysis always
+   starts its operating point with the junction initialisation above, and
+   gmin and source stepping set the solution and the device states to zero
+   first. The AC solve also leaves the last frequency's small-signal
+   solution in the simulator's solution vector, so the next analysis never
+   sees the previous DC solution, only the device states. The transient
+   operating point that starts from that vector took 10 times the present
+   iterations, because the capacitors take their starting voltages from it. The
+   option ``noopac`` skips the operating point only for a linear circuit
+   (the AC results with it were identical to the present ones), and a
+   ``uic`` transient from fixed ``.ic`` values of every named node still
+   needs its own operating point for the AC that follows.
+
+Gmin schedule and tolerances
+   The dynamic gmin steps never fail at factor 3 (``itl2=100`` gave the
+   same count), and larger factors cost more iterations a step. Neither
+   ``vntol`` nor ``abstol`` limits the steps. ``gmin=1e-12`` saves 2.6% and
+   moves the outputs by at most 1.4e-7 relative, too little to be worth a
+   change that every bench would share. Without ``rshunt`` the count is the
+   same and the outputs move by 5e-6 relative, which we take as the scale of
+   the bench's own noise.
+
+Repeated pin words
+   The trim's sweep at the reset codes repeats the i_pos word (pi8) and the
+   q_pos word (pq8 and gq4). A state simulated twice in one process, with
+   another state between, gave the same output to all ten printed digits,
+   because gmin stepping clears everything first. The command benches now
+   simulate each set of pin levels once: 42 of the 45 trim points of a
+   nominal run and 40 of the 41 nominal points of a sample. That saves three
+   points, about 10 s, in each run of states, function, core_states and trim.
+
+The kit buffers on the control pins
+   The 23 ``sg13g2_buf_1`` that drive the control pins hold 92 of the 356 PSP
+   transistors. With 1 ohm resistors in their place a point took 1.3 to 1.6 s
+   against 2.1 to 2.4 s, and the outputs moved by up to 4e-4 relative
+   (0.023 deg), so the buffers stay.
