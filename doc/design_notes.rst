@@ -945,3 +945,21 @@ The kit buffers on the control pins
    transistors. With 1 ohm resistors in their place a point took 1.3 to 1.6 s
    against 2.1 to 2.4 s, and the outputs moved by up to 4e-4 relative
    (0.023 deg), so the buffers stay.
+
+Whole runs before and after
+   ``signoff sim signoff/vilvec.toml states --corner slow_cold --samples 0``
+   on the extracted core, before and after the repeats were dropped, printed
+   the same figures to the last digit (phase 0.8758 deg, gain 0.1132 dB,
+   quadrature 1.2093 deg, full-scale gain 5.1683 dB, 64-state phase
+   0.8528 deg, trim codes 9 and 5, phase trim -11.079 / +12.880 deg, gain
+   trim -1.647 / +1.353 dB, 30.4972 mA), and its results file was identical
+   byte for byte. The trim took 42 points in place of 45. The runs took 34.8
+   and 27.5 minutes, one core each, while other runs shared the machine, so
+   the difference is the load and not the change. ``signoff sim
+   signoff/vilvec.toml function --corner typ --samples 0`` after the change
+   spent 1.2 minutes in the trim, 18.3 in the 37 ns transient and 0.9 in the
+   32 AC states, and printed 32 states within half a step, 0.813 deg of
+   transient phase RMS, 0.767 ns of settling and 3.185 deg against AC,
+   the figures of the last CI run. With ngspice as it is, every AC point
+   still pays a whole gmin-stepped operating point, so the states bench
+   keeps its time a point.
