@@ -876,6 +876,8 @@ gmin factor 3, ``itl2=100``                typ        387 to 393       2.1 to 2.
 ``gmin=1e-12`` in place of ``1e-14``       typ        377 to 383       1.4 to 2.5
 ``vntol=1e-4``                             typ        378 to 382       2.2 to 2.3
 ``abstol=1e-10``                           typ        387 to 393       2.4 to 2.5
+``klu`` solver                             typ        412 to 462       1.7 to 2.2
+``klu`` solver                             slow_cold  680 to 709       2.5 to 3.4
 spice3 gmin stepping, 12 steps of 10       typ        over 35,000      stopped
 nodesets of all named nodes from s0_15     typ        493 to 495       4.1 to 4.5
 transient operating point alone            typ        3,764 to 3,819   18 to 23
@@ -929,7 +931,9 @@ Gmin schedule and tolerances
    moves the outputs by at most 1.4e-7 relative, too little to be worth a
    change that every bench would share. Without ``rshunt`` the count is the
    same and the outputs move by 5e-6 relative, which we take as the scale of
-   the bench's own noise.
+   the bench's own noise. KLU takes 6 to 18% more iterations, and what it
+   saves a point is within the spread of the shared machine, while the
+   states that failed from zero with KLU before (see above) would fail again.
 
 Repeated pin words
    The trim's sweep at the reset codes repeats the i_pos word (pi8) and the
@@ -959,7 +963,9 @@ Whole runs before and after
    signoff/vilvec.toml function --corner typ --samples 0`` after the change
    spent 1.2 minutes in the trim, 18.3 in the 37 ns transient and 0.9 in the
    32 AC states, and printed 32 states within half a step, 0.813 deg of
-   transient phase RMS, 0.767 ns of settling and 3.185 deg against AC,
-   the figures of the last CI run. With ngspice as it is, every AC point
+   transient phase RMS, 0.767 ns of settling, 3.185 deg against AC and
+   89.87 mW, as the last clean-clone CI run printed them (0.77 ns, 3.2 deg,
+   89.9 mW). The function bench was not run before the change. With ngspice
+   as it is, every AC point
    still pays a whole gmin-stepped operating point, so the states bench
    keeps its time a point.
