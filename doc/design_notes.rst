@@ -896,6 +896,7 @@ gmin factor 3, ``itl2=100``                typ        387 to 393       2.1 to 2.
 ``klu`` solver                             typ        412 to 462       1.7 to 2.2
 ``klu`` solver                             slow_cold  680 to 709       2.5 to 3.4
 spice3 gmin stepping, 12 steps of 10       typ        over 35,000      stopped
+source stepping alone, ``optran 0 0 1``     typ        35,148, failed   190
 nodesets of all named nodes from s0_15     typ        493 to 495       4.1 to 4.5
 transient operating point alone            typ        3,764 to 3,819   18 to 23
 ``uic`` transient from ``.ic``, then AC    typ        about 1,500      5.2 to 6.6
@@ -904,6 +905,9 @@ transient operating point alone            typ        3,764 to 3,819   18 to 23
 The transient operating point alone is ``optran 0 0 0 1n 100n 0`` after the
 first point, and the ``uic`` transient is ``tran 1n 20n 0 1n uic`` from
 ``.ic`` values of every named node of s0_15 before each AC.
+
+With source stepping alone every point of four tried at typ failed its
+stepping and then its transient operating point ("timestep too small").
 
 In a point at typ the matrix load takes 1.73 s of the 2.31 s of analysis,
 and the LU factor 0.36 s.
