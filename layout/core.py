@@ -55,9 +55,10 @@ RF_METAL = "m5"         # base and output lines, the highest metal under the MIM
 POLY_R_W, POLY_R_L = 4.0, 0.65
 POLY_C_FIRST = 8.97
 POLY_C_SECOND = 4.85
-TRIM_C = [4.20, 5.77, 8.03, 11.33]
-TRIM_SW_W = [3.8, 7.6, 15.2, 30.4]
-TRIM_SW_NG = [1, 2, 4, 8]
+TRIM_C = [3.89, 5.42, 7.38, 9.80]
+TRIM_SW_W = [3.8, 5.32, 9.12, 15.2]
+TRIM_SW_NG = [1, 2, 4, 4]
+SWITCH_GAP = 1.3      # between trim switches, whose lines to the channel would couple neighbouring bits
 TRIM_R_W, TRIM_R_L = 0.5, 9.5
 TRIM_RG_L = 19.2
 TRIM_INV = (0.5, 1.0)
@@ -940,7 +941,7 @@ def mims(cell, drop, x_low, x_high, y, caps, channel_below=False):
     x, row_height, lowest = x_low + 1.0, 0.0, y
     places = []
     for size, top_net, bottom_net in caps:
-        if x + size + 1.0 > x_high:
+        if x + size + 0.5 > x_high:
             y -= row_height + 4.6
             x, row_height = x_low + 1.0, 0.0
         row_height = max(row_height, size + 2.0)
@@ -995,8 +996,8 @@ def draw_arm(nets, top_track, row_s, width):
     # switches and gate resistors
     x = 0.6
     for k in range(4):
-        x = trim_switch(cell, TRIM_SW_W[k], TRIM_SW_NG[k], x + 0.6, row_s - 1.0, f"s{k}", f"g{k}", f"d{k}",
-                        channel)
+        x = trim_switch(cell, TRIM_SW_W[k], TRIM_SW_NG[k], x + (0.6 if k == 0 else SWITCH_GAP), row_s - 1.0,
+                        f"s{k}", f"g{k}", f"d{k}", channel)
     x += 0.3
     for k in range(4):
         resistor(cell, TRIM_R_W, TRIM_RG_L, x, row_s - TRIM_RG_L - 0.41, f"c{k}", f"g{k}", channel,
