@@ -852,3 +852,192 @@ What failed, and what was done:
 - The VGA alone reaches only +1.17 dB of gain trim at ss_hot and +1.20 dB at
   ff_wcs. The trim is chosen at 27 C, where the states bench holds its reach
   to 1.2 dB, so this is a note for the datasheet rather than a miss.
+
+Phase trim steps on the drawn core
+----------------------------------
+
+On the extracted core the phase trim steps were uneven. The ``trim``
+bench at typ (``signoff sim signoff/vilvec.toml trim --corner typ
+--samples 0``) gave steps of 1.17 to 2.10 deg with 2.68 deg from code 7 to
+code 8, and the bits acted as 1.29, 3.11, 6.41 and 13.20 deg (a least-squares
+fit of the 16 codes). Trim could then leave 1.34 deg of quadrature near the
+middle of the range. The phase trim also moved the I/Q gain by +1.05 dB at
+code 0, about 0.08 dB per degree. The bank is now sized on the extracted
+core for even steps, with the largest step at most 1.8 deg at every corner
+and the reach rows kept.
+
+Most of the work below was done with a scratch copy of the
+``polyphase_trim`` deck in which the extracted core (``make extract``)
+replaces the schematic network, the VGAs and the wire estimates, at 27 C
+and 2.5 V with the corner's process, measured on the polyphase outputs
+(outside the project, not kept). On the extracted core before this work it
+gave every code within 0.03 deg and 0.002 dB of the ``trim`` bench at typ,
+in 12 s a corner against 2 minutes. Every figure below is from the
+extracted core.
+
+Steps taken by the bank's own wiring
+   Removing groups of the bank's extracted capacitors from a copy of the
+   netlist (scratch deck, typ, bank before this work) shows where the steps
+   go. Without any of them the bits are nearly binary, and the small bits
+   lose the largest share to the wiring:
+
+   ==========================================  ==============================  ============
+   extracted capacitors removed                bits 0 to 3 (deg)               code 0 (dB)
+   ==========================================  ==============================  ============
+   none                                        1.29, 3.10, 6.40, 13.17         +1.05
+   between the lines of neighbouring bits      1.47, 3.62, 7.10, 13.80         +1.16
+   source to drain of each switch              1.61, 3.47, 7.27, 14.74         +1.31
+   inner nodes to vss                          1.40, 3.29, 6.70, 13.88         +0.90
+   gate lines                                  1.35, 3.23, 6.61, 13.54         +1.00
+   every capacitor on a bank node              2.46, 4.86, 9.37, 17.80         +1.25
+   ==========================================  ==============================  ============
+
+   The drain line of each bit runs down to the channel next to the source
+   line of the next bit (3.8 to 4.5 fF), and each open switch still passes
+   2.2 to 9.1 fF of wiring between its own source and drain. The fixed part of that
+   coupling is a larger fraction of the small bits, so bit 0 acted as 1.29
+   deg where bit 3 over 8 would be 1.65 deg.
+
+Gain moving with the phase trim
+   Each output of the last stage is (G VR + jwC VC) / (G + jw(C + CL)), with
+   G the 60 ohm arm, C the series capacitance of the arm with its trim bank
+   and CL the VGA input and the wiring. At the middle code G is about
+   16.7 mS, wC about 19 mS (125 fF) and wCL about 15 mS (66 fF of VGA input
+   and the wiring). More series capacitance then raises the arm's gain as
+   well as turning its phase, by about 0.056 dB per degree for a purely
+   capacitive trim (hand calculation). Without a load it would be
+   -0.013 dB per degree, and it crosses zero near CL = 33 fF, which the VGA
+   input alone exceeds. So a series-C trim in this network always moves the
+   gain, and the extracted load on the outputs adds to it.
+
+   The switch's on-resistance gives a set bit a resistive part, which turns
+   the phase but lowers the arm's gain, against the capacitive part. Scaling
+   the width of every trim switch in a copy of the netlist (scratch deck,
+   typ, bank before this work) shows it:
+
+   ============  ==============================  ============  ==============  ================
+   switch width  bits 0 to 3 (deg)               reach (deg)   code 0 / 15     bit 0 / bit 3
+                                                                (dB)            (dB per deg)
+   ============  ==============================  ============  ==============  ================
+   2 times       1.21, 2.77, 5.59, 11.38         -10.3 / 10.9  +1.29 / -0.81   -0.069 / -0.109
+   as drawn      1.29, 3.10, 6.40, 13.17         -11.9 / 12.4  +1.05 / -0.54   -0.027 / -0.076
+   0.7 times     1.22, 3.12, 6.58, 13.82         -12.3 / 12.7  +0.84 / -0.33   -0.006 / -0.058
+   0.5 times     1.09, 2.99, 6.49, 14.06         -12.3 / 12.5  +0.56 / -0.11   +0.014 / -0.038
+   0.35 times    0.90, 2.67, 5.98, 13.53         -11.6 / 11.5  +0.20 / +0.11   +0.035 / -0.013
+   ============  ==============================  ============  ==============  ================
+
+   A narrower switch also has smaller junctions, so the large bits gain
+   reach. Bit 0 already has the highest on-resistance for its capacitance
+   and loses its step when narrowed. The switches are now 1, 0.7, 0.6 and
+   0.5 times their old widths (3.8, 5.32, 9.12 and 15.2 um, about 164, 117,
+   68 and 40 ohm). In the scratch deck this gave -0.035 dB per degree for
+   every bit at typ, -0.048 at ss and -0.022 at ff.
+
+   The narrower switches make the phase at a fixed code follow the switch
+   drive a little more. At ss, from 27 C and 1.2 V of vdd_dig to 85 C and
+   1.08 V, the quadrature at the 16 codes moves by +0.12 to +0.71 deg with
+   the new bank and +0.19 to +0.66 deg with the old one, and by -0.05 to
+   +0.15 deg against -0.15 to +0.07 deg at -40 C (scratch deck, polyphase
+   outputs, the trim codes held as production holds them).
+
+Sizing attempts
+   Each attempt sets the four MIM sides of every arm (both MIMs of a bit
+   have the same side). The first three changed only the sides in a copy of
+   the old extracted netlist, with the new switches, so they keep the old
+   wiring; the others were drawn and extracted. Steps are from code k to
+   k + 1 at typ, the worst step and the reach are over tt, ss and ff at
+   27 C (scratch deck):
+
+   ===  ==========================  =======================  ===================
+   try  MIM sides, bits 0 to 3 (um)  worst step (deg)         least reach (deg)
+   ===  ==========================  =======================  ===================
+   1    4.30, 5.39, 7.24, 9.34      1.84 (ss, 14 to 15)      -10.15 / +10.54
+   2    4.18, 5.42, 7.40, 10.15     1.84 (ff, 7 to 8)        -10.76 / +11.23
+   3    4.17, 5.41, 7.38, 10.03     1.67 (ss, 14 to 15)      -10.67 / +11.12
+   4    4.17, 5.41, 7.38, 10.03     1.98 (ff, 7 to 8)        -11.08 / +11.68
+   5    3.97, 5.28, 7.19, 9.59      1.80 (ff, 7 to 8)        -10.31 / +10.77
+   6    3.96, 5.50, 7.42, 9.81      1.98 (ss, 14 to 15)      -10.94 / +11.53
+   7    3.97, 5.28, 7.19, 9.59      1.78 (ss, 14 to 15)      -10.42 / +10.89
+   8    3.89, 5.42, 7.38, 9.80      1.67 (ss, 14 to 15)      -10.57 / +11.04
+   ===  ==========================  =======================  ===================
+
+   ::
+
+      try  steps at typ, codes 0 to 15 (deg)
+      1    1.67 1.46 1.61 1.23 1.56 1.40 1.54 0.06 1.55 1.42 1.58 1.26 1.65 1.50 1.72
+      2    1.51 1.57 1.45 1.52 1.39 1.49 1.38 1.72 1.39 1.51 1.42 1.55 1.50 1.61 1.57
+      3    1.51 1.56 1.45 1.52 1.39 1.49 1.38 1.50 1.39 1.51 1.42 1.56 1.50 1.61 1.56
+      4    1.66 1.50 1.59 1.46 1.52 1.43 1.50 1.82 1.52 1.46 1.55 1.50 1.65 1.55 1.72
+      5    1.56 1.28 1.51 1.42 1.45 1.24 1.43 1.65 1.45 1.27 1.47 1.45 1.56 1.31 1.61
+      6    1.46 1.87 1.40 1.62 1.34 1.77 1.32 1.27 1.34 1.80 1.37 1.66 1.46 1.92 1.52
+      7    1.61 1.33 1.55 1.37 1.49 1.28 1.47 1.48 1.48 1.31 1.51 1.40 1.60 1.36 1.67
+      8    1.50 1.56 1.43 1.51 1.38 1.49 1.36 1.49 1.37 1.52 1.40 1.53 1.49 1.60 1.56
+
+   Try 1 took bit 3 too far, so the step from 7 to 8 nearly vanished. Tries
+   2 and 3 were made from a Jacobian of the bit weights against the four
+   sides. Drawn (try 4), the same sides gave larger steps than in the copy,
+   because the narrower switches carry less wiring and junction (bit 0
+   gained 10% and bit 3 6%). In try 6 the output MIM of bit 2 no longer fitted
+   beside bit 3, the output plates took three rows, and the wiring changed
+   (48.25 fF on qn against 43.98 fF in try 5); the layout notes have the row
+   rule. Try 7 is try 5 with the trim switches drawn 1.3 um apart, which
+   cut the coupling between neighbouring bits from 3.6 to 5.1 fF to 2.5 to
+   4.0 fF. Try 8 is the bank now, with the output MIMs of bits 2 and 3 in
+   one row.
+
+   The largest step left is at the far end of the range at ss and at the
+   middle at ff. The phase is not linear in the arm capacitance, so a
+   binary bank steps further at the ends of its range than in the middle,
+   and the process corner tilts that one way or the other. Even steps of
+   about 1.5 deg leave about 0.15 deg between the largest step and the row,
+   and about 0.6 deg of reach beyond it at ss.
+
+Result
+   The ``trim`` bench on the extracted core with the bank now drawn
+   (``signoff sim signoff/vilvec.toml trim --corner CORNER --samples 0``)
+   gives the phase and I/Q gain at each code against code 8. slow_hot trims
+   at the same process, 27 C and 2.5 V as slow_cold and gave the same table.
+
+   ====  ================  ================  ================
+   code  typ (deg / dB)    slow_cold         fast_hot
+   ====  ================  ================  ================
+   0     -11.75 / +0.605   -11.31 / +0.783   -12.23 / +0.423
+   1     -10.25 / +0.537   -9.88 / +0.683    -10.67 / +0.386
+   2     -8.69 / +0.498    -8.37 / +0.618    -9.06 / +0.372
+   3     -7.25 / +0.429    -7.00 / +0.519    -7.55 / +0.331
+   4     -5.74 / +0.375    -5.54 / +0.447    -5.98 / +0.299
+   5     -4.36 / +0.307    -4.20 / +0.355    -4.56 / +0.253
+   6     -2.86 / +0.266    -2.75 / +0.294    -3.01 / +0.235
+   7     -1.50 / +0.199    -1.41 / +0.206    -1.62 / +0.188
+   8     0 / 0             0 / 0             0 / 0
+   9     +1.38 / -0.065    +1.39 / -0.082    +1.38 / -0.047
+   10    +2.90 / -0.094    +2.94 / -0.118    +2.87 / -0.068
+   11    +4.31 / -0.157    +4.38 / -0.195    +4.26 / -0.115
+   12    +5.85 / -0.199    +5.92 / -0.240    +5.80 / -0.149
+   13    +7.34 / -0.253    +7.49 / -0.301    +7.22 / -0.194
+   14    +8.94 / -0.273    +9.15 / -0.320    +8.76 / -0.211
+   15    +10.50 / -0.322   +10.82 / -0.370   +10.22 / -0.254
+   ====  ================  ================  ================
+
+   ==============================  ========  =============  ========
+   figure                          typ       slow_cold and  fast_hot
+                                             slow_hot
+   ==============================  ========  =============  ========
+   ptrim_step_max_deg              1.601     1.671          1.620
+   ptrim_low_deg                   -11.00    -10.61         -11.42
+   ptrim_high_deg                  +11.25    +11.53         +11.03
+   gtrim_low_db                    -1.528    -1.642         -1.464
+   gtrim_high_db                   +1.305    +1.346         +1.300
+   phase trim code, gain trim code 7, 4      8, 5           8, 4
+   quadrature left by the trim     -0.43     +0.18          +0.64
+   ==============================  ========  =============  ========
+
+   Before this work the same bench gave 2.68, 2.52 and 2.90 deg of largest
+   step (typ, slow_cold, fast_hot), and a reach of -11.88 / +12.44, -11.08 /
+   +12.88 and -12.71 / +12.14 deg. The gain at code 0 fell from +1.05 to
+   +0.61 dB at typ, from +1.29 to +0.78 dB at slow_cold and from +0.82 to
+   +0.42 dB at fast_hot, so the gain trim keeps more of its range for the
+   raw I/Q gain error (-0.19, -0.39 and -0.00 dB). The smaller bank also
+   took the largest wiring load on a polyphase output from 51.64 to 44.19 fF
+   (``signoff sim signoff/vilvec.toml core_load --samples 0``), still over
+   our 42 fF row. The summing nodes stay at 27.88 fF.

@@ -100,7 +100,13 @@ Polyphase network
    other, as do those of qn and qp, so the group is symmetric about the
    axis and about the middle of each half. The output-side MIMs sit over the
    switches next to the output track, which leads the channel, and the
-   a-side MIMs sit under the resistors. An arm's own nets (out, the
+   a-side MIMs sit under the resistors. The output-side MIMs of bits 3 and
+   2 share the first row, and those of bits 1 and 0 the second with the
+   second-stage MIM. A row takes a MIM while it ends 0.5 um short of the
+   strip along the output side, so bits 2 and 3 stay in one row while
+   their sides add up to at most 17.4 um. The trim switches are drawn
+   1.3 um apart, because the drain line of each bit runs down to the
+   channel beside the source line of the next. An arm's own nets (out, the
    second-stage cap top and resistor source, and the four trim controls)
    are tied to mid1 to mid4, trimp and trimn in a 4.6 um strip along its
    output side. Each output rises from the far side of that strip, and the
@@ -115,25 +121,25 @@ Checks
 ------
 
 ``make layout`` builds the GDS and the picture and then runs
-``signoff run signoff/core.toml --only drc,lvs,pex``. On the final
-schematic (phase trim bank sized for 42 fF on each output, VGA with the
-settling changes and the larger drivers of DAC bits 0 to 3), and again in
-the clean-clone CI run:
+``signoff run signoff/core.toml --only drc,lvs,pex``. With the phase trim
+bank of its fifth sizing (sized on the extracted core for even steps):
 
 ======  ==========================================================
 check   result
 ======  ==========================================================
 drc     pass, zero errors (density and antenna rules are not run)
 lvs     pass, 366 devices and 32 ports match
-pex     pass, 5,212 fF of wiring capacitance
+pex     pass, 5,140 fF of wiring capacitance
 faults  ``tests/faults/layout_swapped_dac_bits.patch`` (bits 5 and 6
         reach each other's switch pair) fails LVS
 ======  ==========================================================
 
-``make layout`` took 22 s on the wall clock and 46 s of CPU, the script
-alone 1.5 s. The planted fault run
+The faults row is from the clean-clone CI run on the bank before (5,212 fF
+of wiring then) and was not run again with this bank. ``make layout``
+took 44 s on the wall clock and 75 s of CPU on a shared machine (22 s and
+46 s in the CI run), the script alone 1.5 s. The planted fault run
 (``signoff run signoff/core.toml --only faults``) took 17 s and 18 s of
-CPU.
+CPU in the CI run.
 
 Extracted loads
 ---------------
@@ -147,23 +153,23 @@ outn``:
 ======  ========  ============================
 net     total     estimate in the plan
 ======  ========  ============================
-ip      49.1 fF   12 fF
-in      51.4 fF   12 fF
-qp      49.1 fF   12 fF
-qn      51.6 fF   12 fF
+ip      42.3 fF   12 fF
+in      44.1 fF   12 fF
+qp      42.4 fF   12 fF
+qn      44.2 fF   12 fF
 outp    27.9 fF   25 fF
 outn    27.3 fF   25 fF
 ======  ========  ============================
 
-On ip, 17.2 fF go to vss, 4.4 fF to in, 4.3 fF to the VGA tail nodes and
-13.5 fF to the trim nodes ipd0 to ipd3 of its own arm, whose MIMs share the
-output's bottom plates. These figures are for the bank after its fourth
-sizing (1.45 times the third in capacitance); before it, ip carried
-41.9 fF. On outp, 16.7 fF go to vss, 5.4 fF to outn and 4.2 fF to the
-quad emitter nodes (ca and cb) of both VGAs. The I and Q sides agree within
-0.05 fF on ip and qp, and in and qn are 0.26 fF apart. The two lines of
-each pair (base, output and quad emitter lines) span the same length,
-which leaves ip and in 1.8 fF apart (2.8 fF before)
+On ip, 16.1 fF go to vss, 4.4 fF to in, 4.3 fF to the VGA tail nodes and
+9.6 fF to the trim nodes ipd0 to ipd3 of its own arm, whose MIMs share the
+output's bottom plates. These figures are for the bank after its fifth
+sizing (even steps, see the design notes); ip carried 49.1 fF after the
+fourth sizing and 41.9 fF before it. On outp, 16.7 fF go to vss, 5.4 fF to
+outn and 4.2 fF to the quad emitter nodes (ca and cb) of both VGAs. The I
+and Q sides agree within 0.01 fF on ip and qp, and in and qn are 0.08 fF
+apart. The two lines of each pair (base, output and quad emitter lines)
+span the same length, which leaves ip and in 1.8 fF apart (2.8 fF before)
 and took outp and outn from 3.8 fF to 1.4 fF apart. The quad collectors on
 Metal4 (see Design failures met) brought that to 0.6 fF. outp stays the
 higher of the two because it takes the outer output track, 4 um further
@@ -177,8 +183,8 @@ extracted core.
 The base line of each VGA is about 120 um long, since all eight input
 HBTs hang on it, and the line from the polyphase arm to it about 60 um.
 The phase trim bank was first sized for 42 fF on each output in the
-schematic block bench. Its fourth sizing was made on the extracted core
-itself (the design notes have the table).
+schematic block bench. Its fourth and fifth sizings were made on the
+extracted core itself (the design notes have the tables).
 
 Design failures met
 -------------------
@@ -311,3 +317,20 @@ Summing-node load over its limit
    the halo, so the 4 um pitch is kept. A 2 um Metal2 jog of each quad
    collector away from its emitter line raised both outputs by about
    0.85 fF.
+
+Trim MIMs in three rows
+   With MIM sides of 7.42 um on bit 2 and 9.81 um on bit 3 the output MIM
+   of bit 2 no longer fitted beside bit 3 in the first row, which needed
+   1.0 um to spare before the strip along the output side. The output
+   plates took three rows with longer lines, and qn rose from 43.98 to
+   48.25 fF. A row now needs 0.5 um to spare, which changes no other row of
+   the core (the GDS of the bank before was the same shape for shape with
+   either rule), and bits 2 and 3 keep one row up to 17.4 um of sides.
+
+Lines of neighbouring trim switches
+   The trim switches stood 0.6 um apart, so the drain line of each bit ran
+   down to the channel 0.85 um from the source line of the next, and each
+   pair coupled 3.6 to 5.1 fF. An open bit then still passed part of its
+   neighbour's step. Drawn 1.3 um apart, which the narrower switches left
+   room for, the pairs couple 2.5 to 4.0 fF (the capacitors between those
+   nodes in the netlist of ``make extract``) and ip stays at 42.1 fF.
