@@ -46,12 +46,11 @@ xmbufn3 trimp3 trimn3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p
 xmbufp3 trimp3 trimn3 vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * trim bank, ip arm, on for a 1
-* The bank is sized on the extracted core, whose switch wiring, inner nodes and couplings between
-* neighbouring bits take part of each step, so the capacitors are far from binary. They give even
-* steps of about 1.5 deg with the largest step at most 1.8 deg at every process corner at 27 C.
-* The switches of bits 1 to 3 are narrower than the capacitance alone would ask. Their on-resistance
-* makes a set bit partly resistive, which cancels part of the gain change that the series capacitor
-* brings against the capacitive load of the output, and their smaller junctions load the inner nodes less.
+* Sized on the extracted core, whose switch wiring, inner nodes and couplings between bits take part
+* of each step, so the capacitors are far from binary while the steps are even (about 1.5 deg at 27 C).
+* The switches of bits 1 to 3 are narrow on purpose. Their on-resistance makes a set bit partly
+* resistive, which cancels part of the gain change that the series capacitor brings against the
+* capacitive load of the output.
 xctrimip0a mid4 ips0 cap_cmim w=3.89u l=3.89u $ 22.8 fF, two in series give 11.4 fF
 xmtrimip0 ips0 ipg0 ipd0 vss sg13_lv_nmos w=3.8u l=0.13u ng=1 ad=1.14p as=1.14p pd=8.2u ps=8.2u $ about 164 ohm on
 xctrimip0b ipd0 ip cap_cmim w=3.89u l=3.89u
@@ -64,14 +63,14 @@ xctrimip1b ipd1 ip cap_cmim w=5.42u l=5.42u
 xrtrimip1s ips1 vss vss rppd w=0.5u l=9.5u
 xrtrimip1d ipd1 vss vss rppd w=0.5u l=9.5u
 xrtrimip1g trimp1 ipg1 vss rppd w=0.5u l=19.2u
-xctrimip2a mid4 ips2 cap_cmim w=7.38u l=7.38u $ 81.9 fF, two in series give 41 fF
+xctrimip2a mid4 ips2 cap_cmim w=7.38u l=7.38u $ 81.9 fF, two in series give 41.0 fF
 xmtrimip2 ips2 ipg2 ipd2 vss sg13_lv_nmos w=9.12u l=0.13u ng=4 ad=2.736p as=2.736p pd=20.64u ps=20.64u $ about 68 ohm on
 xctrimip2b ipd2 ip cap_cmim w=7.38u l=7.38u
 xrtrimip2s ips2 vss vss rppd w=0.5u l=9.5u
 xrtrimip2d ipd2 vss vss rppd w=0.5u l=9.5u
 xrtrimip2g trimp2 ipg2 vss rppd w=0.5u l=19.2u
 xctrimip3a mid4 ips3 cap_cmim w=9.8u l=9.8u $ 144 fF, two in series give 72.2 fF
-xmtrimip3 ips3 ipg3 ipd3 vss sg13_lv_nmos w=15.2u l=0.13u ng=4 ad=4.56p as=4.56p pd=32.8u ps=32.8u $ about 40 ohm on
+xmtrimip3 ips3 ipg3 ipd3 vss sg13_lv_nmos w=15.2u l=0.13u ng=4 ad=4.56p as=4.56p pd=32.8u ps=32.8u $ about 41 ohm on
 xctrimip3b ipd3 ip cap_cmim w=9.8u l=9.8u
 xrtrimip3s ips3 vss vss rppd w=0.5u l=9.5u
 xrtrimip3d ipd3 vss vss rppd w=0.5u l=9.5u
