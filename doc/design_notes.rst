@@ -1041,3 +1041,25 @@ Result
    took the largest wiring load on a polyphase output from 51.64 to 44.19 fF
    (``signoff sim signoff/vilvec.toml core_load --samples 0``), still over
    our 42 fF row. The summing nodes stay at 27.88 fF.
+
+   The ``states`` bench at typ on the extracted core (``signoff sim
+   signoff/vilvec.toml states --corner typ --samples 0``, with the input
+   buffer, driver and bias as schematics) trims to codes 7 and 4 and gives
+   0.435 deg of quadrature error after trim (1.53 deg in the clean-clone CI
+   run before), 0.537 deg of RMS phase error (1.11 deg), 0.0745 dB of RMS
+   gain error (0.152 dB), 7.28 dB of full-scale gain (7.17 dB) and 0.520 deg
+   of 64-state RMS phase error (1.10 deg). It prints the same trim figures
+   as the ``trim`` bench. ``core_states`` in the core configuration
+   (``signoff sim signoff/core.toml core_states --corner typ --samples 0``)
+   gives 0.259 deg and 0.0638 dB (0.75 deg before). Over five mismatch
+   samples at typ the ``trim`` bench (``--samples 5``) leaves -0.52 to
+   +0.35 deg of quadrature by its own measurement of the five states, with
+   phase trim codes 7 to 9. The states bench was not run at the other
+   corners or on mismatch samples, so the quadrature rows there are not
+   verified with this bank. The ``compression`` bench at slow_cold gives
+   -2.46 dBm of output P1dB (-2.54 dBm in the CI run before).
+
+   The schematic block bench ``polyphase_trim`` has no wiring on the bank's
+   inner nodes, so it no longer shows the drawn steps: at typ it gives
+   0.04 deg from code 7 to code 8 and up to 2.68 deg elsewhere, with
+   -15.06 / +15.97 deg of reach. The bank is judged on the extracted core.
