@@ -44,12 +44,79 @@ xloadp vcc outp 0 rppd w=8u l=2.45u
 xloadn vcc outn 0 rppd w=8u l=2.45u
 
 * wire load estimates, as in the core
-cwire_ip ip 0 42f
-cwire_in in 0 42f
-cwire_qp qp 0 42f
-cwire_qn qn 0 42f
+* Each output carries 42 fF in all, of which 14 fF sit in its bank's wiring below.
+cwire_ip ip 0 28f
+cwire_in in 0 28f
+cwire_qp qp 0 28f
+cwire_qn qn 0 28f
 cwire_outp outp 0 29f
 cwire_outn outn 0 29f
+xwire_ip ip xpolyphase.mid4 xpolyphase.ips0 xpolyphase.ipd0 xpolyphase.ipg0 xpolyphase.ips1 xpolyphase.ipd1 xpolyphase.ipg1 xpolyphase.ips2 xpolyphase.ipd2 xpolyphase.ipg2 xpolyphase.ips3 xpolyphase.ipd3 xpolyphase.ipg3 0 bank_wiring
+xwire_in in xpolyphase.mid2 xpolyphase.ins0 xpolyphase.ind0 xpolyphase.ing0 xpolyphase.ins1 xpolyphase.ind1 xpolyphase.ing1 xpolyphase.ins2 xpolyphase.ind2 xpolyphase.ing2 xpolyphase.ins3 xpolyphase.ind3 xpolyphase.ing3 0 bank_wiring
+xwire_qp qp xpolyphase.mid1 xpolyphase.qps0 xpolyphase.qpd0 xpolyphase.qpg0 xpolyphase.qps1 xpolyphase.qpd1 xpolyphase.qpg1 xpolyphase.qps2 xpolyphase.qpd2 xpolyphase.qpg2 xpolyphase.qps3 xpolyphase.qpd3 xpolyphase.qpg3 0 bank_wiring
+xwire_qn qn xpolyphase.mid3 xpolyphase.qns0 xpolyphase.qnd0 xpolyphase.qng0 xpolyphase.qns1 xpolyphase.qnd1 xpolyphase.qng1 xpolyphase.qns2 xpolyphase.qnd2 xpolyphase.qng2 xpolyphase.qns3 xpolyphase.qnd3 xpolyphase.qng3 0 bank_wiring
+
+* wiring of one arm's trim bank, from the extracted core (ip arm, 0.45 fF and up)
+* The open switches, the lines of neighbouring bits and the inner nodes take a large part of each
+* step, so the bank's steps only show with this wiring in place.
+.subckt bank_wiring out mid s0 d0 g0 s1 d1 g1 s2 d2 g2 s3 d3 g3 vss
+cd0_d1 d0 d1 0.6f
+cd0_d2 d0 d2 0.7f
+cd0_g0 d0 g0 2.7f
+cd0_mid d0 mid 0.5f
+cd0_out d0 out 1.8f
+cd0_s0 d0 s0 2.5f
+cd0_s1 d0 s1 2.5f
+cd0_vss d0 vss 3.1f
+cd3_g0 d3 g0 0.6f
+cg0_g1 g0 g1 3.5f
+cg0_out g0 out 0.7f
+cg0_s0 g0 s0 1.1f
+cg0_vss g0 vss 2.4f
+cmid_s0 mid s0 3.1f
+cout_s0 out s0 0.5f
+cs0_s1 s0 s1 0.5f
+cs0_s2 s0 s2 0.8f
+cs0_vss s0 vss 4.5f
+cd1_d3 d1 d3 0.5f
+cd1_g1 d1 g1 2.6f
+cd1_mid d1 mid 0.5f
+cd1_out d1 out 1.8f
+cd1_s1 d1 s1 4.0f
+cd1_s2 d1 s2 4.0f
+cd1_vss d1 vss 3.0f
+cg1_g2 g1 g2 2.8f
+cg1_out g1 out 0.5f
+cg1_s1 g1 s1 1.0f
+cg1_vss g1 vss 2.1f
+cmid_s1 mid s1 4.2f
+cout_s1 out s1 0.6f
+cs1_s3 s1 s3 0.9f
+cs1_vss s1 vss 3.6f
+cd2_d3 d2 d3 0.9f
+cd2_g2 d2 g2 2.7f
+cd2_out d2 out 3.1f
+cd2_s2 d2 s2 6.1f
+cd2_s3 d2 s3 4.5f
+cd2_vss d2 vss 3.5f
+cg2_g3 g2 g3 2.1f
+cg2_out g2 out 0.5f
+cg2_s2 g2 s2 0.7f
+cg2_vss g2 vss 2.5f
+cmid_s2 mid s2 5.1f
+cout_s2 out s2 1.4f
+cs2_s3 s2 s3 0.8f
+cs2_vss s2 vss 4.8f
+cd3_g3 d3 g3 2.6f
+cd3_mid d3 mid 0.6f
+cd3_out d3 out 2.9f
+cd3_s3 d3 s3 6.5f
+cd3_vss d3 vss 6.0f
+cg3_s3 g3 s3 0.8f
+cg3_vss g3 vss 2.7f
+cmid_s3 mid s3 6.2f
+cs3_vss s3 vss 5.9f
+.ends bank_wiring
 
 .control
 save v(vcc) v(xinbuf.sinkp) v(xinbuf.emitp) v(rfp) v(rfn) v(feedp) v(feedn) v(sourcep) v(ip) v(in) v(qp) v(qn) v(bufp) v(bufn) i(vsense) v(ibias) v(vdig)

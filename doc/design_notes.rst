@@ -1059,7 +1059,14 @@ Result
    verified with this bank. The ``compression`` bench at slow_cold gives
    -2.46 dBm of output P1dB (-2.54 dBm in the CI run before).
 
-   The schematic block bench ``polyphase_trim`` has no wiring on the bank's
-   inner nodes, so it no longer shows the drawn steps: at typ it gives
-   0.04 deg from code 7 to code 8 and up to 2.68 deg elsewhere, with
-   -15.06 / +15.97 deg of reach. The bank is judged on the extracted core.
+   The schematic block bench ``polyphase_trim`` had no wiring on the bank's
+   inner nodes, so with this bank it gave 0.04 deg from code 7 to code 8
+   and up to 2.68 deg elsewhere, with -15.06 / +15.97 deg of reach (typ).
+   It now carries the bank's wiring as estimates taken from the extracted
+   ip arm (every capacitor of 0.45 fF and up on a bank node, the same for
+   all four arms), and the output estimates keep 42 fF in all. At typ
+   (``signoff sim signoff/vilvec.toml polyphase_trim --corner typ
+   --samples 0``) it gives steps of 1.42 to 1.66 deg, -11.13 / +11.53 deg
+   of reach and +0.57 dB at code 0, against 1.36 to 1.60 deg, -11.00 /
+   +11.25 deg and +0.61 dB from the ``trim`` bench on the extracted core.
+   The bank is still judged on the extracted core.
