@@ -1069,4 +1069,7 @@ Result
    --samples 0``) it gives steps of 1.42 to 1.66 deg, -11.13 / +11.53 deg
    of reach and +0.57 dB at code 0, against 1.36 to 1.60 deg, -11.00 /
    +11.25 deg and +0.61 dB from the ``trim`` bench on the extracted core.
-   The bank is still judged on the extracted core.
+   At the corners' own temperatures and supplies the block bench gives
+   -10.59 / +11.60 deg with a largest step of 1.74 deg at slow_cold,
+   -10.50 / +11.19 and 1.65 deg at slow_hot, and -11.52 / +11.22 and
+   1.63 deg at fast_hot. The bank is still judged on the extracted core.
