@@ -894,9 +894,9 @@ Steps taken by the bank's own wiring
 
    The drain line of each bit runs down to the channel next to the source
    line of the next bit (3.8 to 4.5 fF), and each open switch still passes
-   2.2 to 9.1 fF of wiring between its own source and drain. The fixed part of that
-   coupling is a larger fraction of the small bits, so bit 0 acted as 1.29
-   deg where bit 3 over 8 would be 1.65 deg.
+   2.2 to 9.1 fF of wiring between its own source and drain. The fixed part
+   of that coupling is a larger fraction of the small bits, so bit 0 acted
+   as 1.29 deg where bit 3 over 8 would be 1.65 deg.
 
 Gain moving with the phase trim
    Each output of the last stage is (G VR + jwC VC) / (G + jw(C + CL)), with
@@ -930,7 +930,7 @@ Gain moving with the phase trim
    reach. Bit 0 already has the highest on-resistance for its capacitance
    and loses its step when narrowed. The switches are now 1, 0.7, 0.6 and
    0.5 times their old widths (3.8, 5.32, 9.12 and 15.2 um, about 164, 117,
-   68 and 40 ohm). In the scratch deck this gave -0.035 dB per degree for
+   68 and 41 ohm). In the scratch deck this gave -0.035 dB per degree for
    every bit at typ, -0.048 at ss and -0.022 at ff.
 
    The narrower switches make the phase at a fixed code follow the switch
@@ -948,18 +948,18 @@ Sizing attempts
    k + 1 at typ, the worst step and the reach are over tt, ss and ff at
    27 C (scratch deck):
 
-   ===  ==========================  =======================  ===================
+   ===  ===========================  =======================  ===================
    try  MIM sides, bits 0 to 3 (um)  worst step (deg)         least reach (deg)
-   ===  ==========================  =======================  ===================
-   1    4.30, 5.39, 7.24, 9.34      1.84 (ss, 14 to 15)      -10.15 / +10.54
-   2    4.18, 5.42, 7.40, 10.15     1.84 (ff, 7 to 8)        -10.76 / +11.23
-   3    4.17, 5.41, 7.38, 10.03     1.67 (ss, 14 to 15)      -10.67 / +11.12
-   4    4.17, 5.41, 7.38, 10.03     1.98 (ff, 7 to 8)        -11.08 / +11.68
-   5    3.97, 5.28, 7.19, 9.59      1.80 (ff, 7 to 8)        -10.31 / +10.77
-   6    3.96, 5.50, 7.42, 9.81      1.98 (ss, 14 to 15)      -10.94 / +11.53
-   7    3.97, 5.28, 7.19, 9.59      1.78 (ss, 14 to 15)      -10.42 / +10.89
-   8    3.89, 5.42, 7.38, 9.80      1.67 (ss, 14 to 15)      -10.57 / +11.04
-   ===  ==========================  =======================  ===================
+   ===  ===========================  =======================  ===================
+   1    4.30, 5.39, 7.24, 9.34       1.84 (ss, 14 to 15)      -10.15 / +10.54
+   2    4.18, 5.42, 7.40, 10.15      1.84 (ff, 7 to 8)        -10.76 / +11.23
+   3    4.17, 5.41, 7.38, 10.03      1.67 (ss, 14 to 15)      -10.67 / +11.12
+   4    4.17, 5.41, 7.38, 10.03      1.98 (ff, 7 to 8)        -11.08 / +11.68
+   5    3.97, 5.28, 7.19, 9.59       1.80 (ff, 7 to 8)        -10.31 / +10.77
+   6    3.96, 5.50, 7.42, 9.81       1.98 (ss, 14 to 15)      -10.94 / +11.53
+   7    3.97, 5.28, 7.19, 9.59       1.78 (ss, 14 to 15)      -10.42 / +10.89
+   8    3.89, 5.42, 7.38, 9.80       1.67 (ss, 14 to 15)      -10.57 / +11.04
+   ===  ===========================  =======================  ===================
 
    ::
 
@@ -1019,18 +1019,18 @@ Result
    15    +10.50 / -0.322   +10.82 / -0.370   +10.22 / -0.254
    ====  ================  ================  ================
 
-   ==============================  ========  =============  ========
-   figure                          typ       slow_cold and  fast_hot
-                                             slow_hot
-   ==============================  ========  =============  ========
-   ptrim_step_max_deg              1.601     1.671          1.620
-   ptrim_low_deg                   -11.00    -10.61         -11.42
-   ptrim_high_deg                  +11.25    +11.53         +11.03
-   gtrim_low_db                    -1.528    -1.642         -1.464
-   gtrim_high_db                   +1.305    +1.346         +1.300
-   phase trim code, gain trim code 7, 4      8, 5           8, 4
-   quadrature left by the trim     -0.43     +0.18          +0.64
-   ==============================  ========  =============  ========
+   ================================  ========  =============  ========
+   figure                            typ       slow_cold and  fast_hot
+                                               slow_hot
+   ================================  ========  =============  ========
+   ptrim_step_max_deg                1.601     1.671          1.620
+   ptrim_low_deg                     -11.00    -10.61         -11.42
+   ptrim_high_deg                    +11.25    +11.53         +11.03
+   gtrim_low_db                      -1.528    -1.642         -1.464
+   gtrim_high_db                     +1.305    +1.346         +1.300
+   phase trim code, gain trim code   7, 4      8, 5           8, 4
+   quadrature left by the trim       -0.43     +0.18          +0.64
+   ================================  ========  =============  ========
 
    Before this work the same bench gave 2.68, 2.52 and 2.90 deg of largest
    step (typ, slow_cold, fast_hot), and a reach of -11.88 / +12.44, -11.08 /
