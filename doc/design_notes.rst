@@ -1054,9 +1054,26 @@ Result
    gives 0.259 deg and 0.0638 dB (0.75 deg before). Over five mismatch
    samples at typ the ``trim`` bench (``--samples 5``) leaves -0.52 to
    +0.35 deg of quadrature by its own measurement of the five states, with
-   phase trim codes 7 to 9. The states bench was not run at the other
-   corners or on mismatch samples, so the quadrature rows there are not
-   verified with this bank. The ``compression`` bench at slow_cold gives
+   phase trim codes 7 to 9.
+
+   The same ``states`` bench at slow_hot and fast_hot gives:
+
+   ============================  ==========  ==========
+   figure                        slow_hot    fast_hot
+   ============================  ==========  ==========
+   quadrature after trim (deg)   1.276       0.593
+   RMS phase error (deg)         0.933       0.551
+   RMS gain error (dB)           0.128       0.107
+   full-scale gain (dB)          1.49        9.07
+   64-state RMS phase (deg)      0.915       0.540
+   ============================  ==========  ==========
+
+   slow_hot trims at 27 C to code 8 and then runs at 85 C and 1.08 V of
+   vdd_dig, where the quadrature drifts as in the entry above. The
+   full-scale gain at slow_hot misses the specification's 3 dB as before
+   (review finding 27), which this bank does not change. The states bench
+   was not run on mismatch samples with this bank, so the quadrature
+   mismatch row is not verified. The ``compression`` bench at slow_cold gives
    -2.46 dBm of output P1dB (-2.54 dBm in the CI run before).
 
    The schematic block bench ``polyphase_trim`` had no wiring on the bank's
