@@ -1071,10 +1071,11 @@ Result
    slow_hot trims at 27 C to code 8 and then runs at 85 C and 1.08 V of
    vdd_dig, where the quadrature drifts as in the entry above. The
    full-scale gain at slow_hot misses the specification's 3 dB as before
-   (finding 27 of the design review), which this bank does not change. The states bench
-   was not run on mismatch samples with this bank, so the quadrature
-   mismatch row is not verified. The ``compression`` bench at slow_cold gives
-   -2.46 dBm of output P1dB (-2.54 dBm in the CI run before).
+   (finding 27 of the design review), which this bank does not change. The
+   states bench was not run on mismatch samples with this bank, so the
+   quadrature mismatch row is not verified. The ``compression`` bench at
+   slow_cold gives -2.46 dBm of output P1dB (-2.54 dBm in the CI run
+   before).
 
    The schematic block bench ``polyphase_trim`` had no wiring on the bank's
    inner nodes, so with this bank it gave 0.04 deg from code 7 to code 8
