@@ -1056,20 +1056,21 @@ Result
    +0.35 deg of quadrature by its own measurement of the five states, with
    phase trim codes 7 to 9.
 
-   The same ``states`` bench at slow_hot and fast_hot gives:
+   The same ``states`` bench at the other corners gives:
 
-   ============================  ==========  ==========
-   figure                        slow_hot    fast_hot
-   ============================  ==========  ==========
-   quadrature after trim (deg)   1.276       0.593
-   RMS phase error (deg)         0.933       0.551
-   RMS gain error (dB)           0.128       0.107
-   full-scale gain (dB)          1.49        9.07
-   64-state RMS phase (deg)      0.915       0.540
-   ============================  ==========  ==========
+   ============================  ==========  ==========  ==========
+   figure                        slow_cold   slow_hot    fast_hot
+   ============================  ==========  ==========  ==========
+   quadrature after trim (deg)   1.125       1.276       0.593
+   RMS phase error (deg)         1.115       0.933       0.551
+   RMS gain error (dB)           0.146       0.128       0.107
+   full-scale gain (dB)          5.33        1.49        9.07
+   64-state RMS phase (deg)      1.098       0.915       0.540
+   ============================  ==========  ==========  ==========
 
-   slow_hot trims at 27 C to code 8 and then runs at 85 C and 1.08 V of
-   vdd_dig, where the quadrature drifts as in the entry above. The
+   slow_cold and slow_hot trim at 27 C to code 8 and then run at -40 C or
+   85 C with 1.08 V of vdd_dig, where the quadrature drifts as in the entry
+   above. The
    full-scale gain at slow_hot misses the specification's 3 dB as before
    (finding 27 of the design review), which this bank does not change. The
    states bench was not run on mismatch samples with this bank, so the
