@@ -172,3 +172,67 @@ core; the first three of those were found in the circuit's own runs.
        within 7.6% over 20 samples and the supply current within 25.8 to 27.8
        mA.
      - ``null`` (bias_mismatch, 20 samples)
+
+Runs of the landed circuit at conditions CI did not hold
+--------------------------------------------------------
+
+The circuit as landed with three corners was run again at conditions and
+sample counts outside CI, and the results were read as a designer would.
+These five findings came from those runs. Each is now covered by a run in
+CI, except the bias spread, which is noted and not fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss, 85 C and 2.375 V with wcs passives and HBT the full-scale gain
+       on the extracted core was 1.30 dB against 3 dB, where slow_cold gave
+       5.17 dB. No corner was slow and hot. The flat driver tail loses gm as
+       I / Vt, the input followers' sinks fell from 6.3 to 3.9 mA at hot,
+       and the driver's input capacitance loaded the 90 ohm summing node.
+     - serious
+     - A fourth corner, slow_hot, for every row. The driver's bases are
+       tuned by a 1 nH differential inductor, the driver reference rises
+       slightly with temperature, and the input-buffer sinks copy a 400 uA
+       reference through degeneration. The states bench gives 6.14 dB at
+       slow_hot.
+     - every row at slow_hot, ``states`` (gain_fs)
+   * - The phase trim's steps were uneven on the extracted core: 2.68 deg
+       from code 7 to code 8 at typ against 1.17 to 2.10 deg for the
+       others, so trim could leave 1.34 deg of quadrature at mid-range and
+       the nominal part ended at 1.53 deg. The trim also moved the I/Q
+       gain by up to 1.05 dB at code 0.
+     - serious
+     - The bank's MIMs and switches sized on the extracted core. The
+       largest step is 1.60 to 1.67 deg at the four corners and the gain
+       moves by at most 0.78 dB (ss, code 0). The quadrature after trim is
+       0.44 deg at typ.
+     - ``states`` (phase_trim_step, quadrature, quadrature_mismatch)
+   * - At ff, -40 C and 2.625 V the driver cascode reached 1.486 V against
+       1.5 V, where the row at fast_hot saw 1.42 V. Vbe is highest at cold
+       and no locked condition was fast and cold.
+     - moderate
+     - The Vce row runs at 2.625 V at both -40 C and 85 C at every corner,
+       and the gain at slow_hot was raised with that margin in view (1.470
+       V at ff and -40 C on the final circuit).
+     - ``compression`` at 2.625 V, -40 C and 85 C
+   * - Over 100 mismatch samples at typ one sample put a VGA reference 11.3%
+       from its nominal value against our 10% row, which holds over CI's 20
+       samples. The PTAT outputs spread about 3.5% (sigma) against 1.4% for
+       the flat ones.
+     - moderate
+     - Not fixed yet. Our own 100-sample run and the cause are in the design
+       notes (Bias, PTAT outputs spread more than the flat ones).
+     - ``null`` (bias_mismatch, 20 samples)
+   * - ``make typ`` ran its six benches one after another for 35 minutes and
+       exited with status 2, because ``signoff sim`` returns non-zero when a
+       row misses.
+     - moderate
+     - The benches run side by side, signoff's table of figures against
+       limits is printed with every miss marked, and the target fails only
+       when a bench could not run or printed no figure.
+     - ``make typ`` on a clean clone, timed in the README
