@@ -4,8 +4,8 @@ vcc vcc 0 {vdd}
 vdrv vccdrv 0 {vdd}
 vdig vdig 0 {vdd_dig}
 
-* temperature-flat driver reference, as from the bias block
-ib vcc ibias dc 200u
+* driver reference as from the bias block, 200 uA at 27 C rising 0.15% a degree
+bib vcc ibias i = 200u*(1 + 0.0015*(temper - 27))
 
 * summing load stand-in: 90 ohm a side carrying 4 mA, the VGA output current as a Norton source
 xrsp vcc sump 0 rppd w=4u l=1.12u

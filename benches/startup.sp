@@ -59,7 +59,7 @@ foreach output vga_i vga_q
     let good = good + pass
   end
 end
-set flat_design = ( 100e-6 200e-6 )
+set flat_design = ( 400e-6 200e-6 )
 let index = 0
 foreach output inbuf driver
   let index = index + 1

@@ -65,11 +65,12 @@ xrv vbe_r vss vss rppd w=1u l=87u
 xcq q3_collector vss cap_cmim w=15u l=15u
 xpv vbe_drain vbe_drain vcc vcc sg13_hv_pmos w=48u l=2u ng=4 ad=7.2p as=7.2p pd=51u ps=51u
 
-* flat outputs, PTAT plus Vbe/R, 100 uA and 200 uA
-xp5a ib_inbuf gate vcc vcc sg13_hv_pmos w=104u l=2u ng=16 ad=15.6p as=15.6p pd=114.2u ps=114.2u
-xp5b ib_inbuf vbe_drain vcc vcc sg13_hv_pmos w=98u l=2u ng=8 ad=14.7p as=14.7p pd=103.4u ps=103.4u
-xp8a ib_driver gate vcc vcc sg13_hv_pmos w=208u l=2u ng=32 ad=31.2p as=31.2p pd=227.8u ps=227.8u
-xp8b ib_driver vbe_drain vcc vcc sg13_hv_pmos w=196u l=2u ng=16 ad=29.4p as=29.4p pd=206.2u ps=206.2u
+* flat input-buffer output, PTAT plus Vbe/R, 400 uA
+* driver output, 200 uA at 27 C, twice the PTAT share of a flat output, so it rises 0.15% a degree
+xp5a ib_inbuf gate vcc vcc sg13_hv_pmos w=416u l=2u ng=64 ad=62.4p as=62.4p pd=456.8u ps=456.8u
+xp5b ib_inbuf vbe_drain vcc vcc sg13_hv_pmos w=392u l=2u ng=32 ad=58.8p as=58.8p pd=413.6u ps=413.6u
+xp8a ib_driver gate vcc vcc sg13_hv_pmos w=400u l=2u ng=40 ad=60p as=60p pd=424.6u ps=424.6u
+xp8b ib_driver vbe_drain vcc vcc sg13_hv_pmos w=108u l=2u ng=9 ad=16.2p as=16.2p pd=114u ps=114u
 
 * start-up: kick rises unless the core mirror carries current, and then pulls the mirror gates down
 * The long pull-up and pull-down draw about 1 uA against the 10 uA detector copy.

@@ -9,12 +9,19 @@ xcinn inn basen cap_cmim w=25u l=25u
 xrbp vb basep vss rppd w=1u l=3.7u
 xrbn vb basen vss rppd w=1u l=3.7u
 
+* input shunt inductor, 1 nH across the bases
+* It tunes out most of the pair's input capacitance, which the 90 ohm summing load would
+* otherwise see at 24 GHz, and peaks near 19 GHz. The bases share one DC level, so the
+* inductor carries no DC.
+xlin basep basen inductor_q10 l=1n
+
 * gain pair, 5 mA each (0.63 mA per emitter unit)
 xq1 colp basep tail vss npn13G2 Nx=8
 xq2 coln basen tail vss npn13G2 Nx=8
 
 * The pair has no added degeneration beyond the 3.6 ohm emitter resistance of an Nx=8 device.
-* The core ahead compresses first at slow_cold, so the driver takes as much of the gain as it can.
+* Nx=8 gives the most gain from the summing node: Nx=6 and Nx=16 lose more in the summing load
+* or in the emitter resistance than they gain elsewhere.
 
 * cascode, Nx=4 at 1.25 mA a unit keeps fT high with half the collector capacitance of Nx=8
 * Its base is fed from vcc through a small stopper. Vce is then Vbe plus the collector swing,
@@ -24,6 +31,8 @@ xq3 drainp cas colp vss npn13G2 Nx=4
 xq4 drainn cas coln vss npn13G2 Nx=4
 
 * tail mirror, 1:50 from ib_driver
+* ib_driver rises about 0.15% a degree, so the tail is 9% below the flat value at -40 C and
+* 9% above it at 85 C. The cold end holds the cascode swing at ff, the hot end the gain at ss.
 * L = 1 um limits the channel-length error of the copy while the tail moves from 0.7 V (slow_cold) to 1.2 V (fast_hot).
 xm1 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=1.36p pd=10.7u ps=10.7u
 xm2 tail ibias vss vss sg13_lv_nmos w=400u l=1u ng=80 ad=68p as=68p pd=534u ps=534u

@@ -18,19 +18,21 @@ xqfollowp vcc inp outp vss npn13G2 Nx=10 $ 6.3 mA, largest device for the lowest
 xqfollown vcc inn outn vss npn13G2 Nx=10
 
 * current sinks
-* The sinks carry 6.3 mA at typ and slow_cold. At 2.25 mA (-40 C) the polyphase
-* network took 1.6 mA peak at the 1 dB point, and the followers set the compression.
-* The copy follows beta, up to 10 mA at ff and -40 C.
+* The sinks carry 6.4 mA at typ, 5.9 mA at slow_cold and 5.4 mA at slow_hot. At 2.25 mA (-40 C)
+* the polyphase network took 1.6 mA peak at the 1 dB point, and the followers set the compression.
+* The reference runs at 400 uA, 0.6 of the sinks' current density, and the copy ratio is set by
+* the degeneration, so it moves little with temperature and the sinks' base current takes
+* about 10% of the reference instead of 30%.
 * The collector resistors keep the sinks below 1.5 V Vce at fast_hot.
 xrdropp outp sinkp vss rppd w=8u l=1.9u $ 75 ohm, 0.47 V
 xrdropn outn sinkn vss rppd w=8u l=1.9u
 xqsinkp sinkp ibias emitp vss npn13G2 Nx=10 $ 6.3 mA
 xqsinkn sinkn ibias emitn vss npn13G2 Nx=10
-xrdegenp emitp vss vss rppd w=48u l=0.58u $ 4.5 ohm
-xrdegenn emitn vss vss rppd w=48u l=0.58u
+xrdegenp emitp vss vss rppd w=20u l=0.67u $ 11.5 ohm, 74 mV
+xrdegenn emitn vss vss rppd w=20u l=0.67u
 
 * reference diode
 xqref ibias ibias emitref vss npn13G2 Nx=1 $ keeps the ibias pin near 0.9 V
-xrdegenref emitref vss vss rppd w=1u l=4.4u $ 1.2 kohm
+xrdegenref emitref vss vss rppd w=2u l=1.71u $ 250 ohm, 95 mV
 
 .ends inbuf
