@@ -42,6 +42,9 @@ foreach copy vcc_first dig_first
 end
 
 * intended currents: the operating point at full supply, which must also sit near the design values
+* The plain Newton attempt runs first here (optran's first entry overrides noopiter). With the
+* driver's input inductor, gmin and source stepping alone found no operating point at slow_hot.
+optran 1 1 1 1n 10n 0
 op
 set op_plot = $curplot
 let vdd_full = v(vcc_vcc_first)

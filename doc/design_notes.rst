@@ -852,3 +852,154 @@ What failed, and what was done:
 - The VGA alone reaches only +1.17 dB of gain trim at ss_hot and +1.20 dB at
   ff_wcs. The trim is chosen at 27 C, where the states bench holds its reach
   to 1.2 dB, so this is a note for the datasheet rather than a miss.
+
+Full-scale gain at slow_hot
+---------------------------
+
+At ss, 85 C and 2.375 V with wcs passives and HBT the states bench gave
+1.30 dB of full-scale transducer gain on the extracted core, against the
+specification's 3 dB, where slow_cold gave 5.17 dB and typ 7.17 dB. The
+entries below find where the gain went and what was changed, with the
+figure each attempt gave.
+
+Where the gain goes
+~~~~~~~~~~~~~~~~~~~
+
+The stage gains come from a deck outside the project (under ``build/``)
+that builds the states bench's testbench with the extracted core and the
+schematics of the other blocks, and runs AC at 24.125 GHz on the four
+full-scale states with the trims at their reset codes (8 and 4). Each stage
+is the ratio of its differential output to its input: the input match is
+the macro's input over the source voltage, the input buffer its output over
+the macro's input, the polyphase stage the I (or Q) output of the network
+over the buffer output, the VGA the summing node over that, and the driver
+the output over the summing node. The total is 20 log(2 |vout|), as in the
+states bench. I and Q differ only in the polyphase stage, and the figures
+are for i_pos and q_pos.
+
+===================  =========  =========  =========
+stage (dB)           typ        slow_cold  slow_hot
+===================  =========  =========  =========
+input match          -5.79      -5.46      -5.64
+input buffer         -2.48      -2.46      -3.96
+polyphase, I / Q     -10.01 /   -10.04 /   -10.31 /
+                     -10.32     -10.57     -10.86
+VGA                  4.31       2.02       2.00
+driver               15.28      15.14      13.40
+total, I / Q         7.33 /     5.21 /     1.51 /
+                     7.01       4.68       0.96
+===================  =========  =========  =========
+
+===========================  =========  =========  =========
+operating point              typ        slow_cold  slow_hot
+===========================  =========  =========  =========
+ib_inbuf (uA)                99.9       90.9       91.2
+ib_vga_i, ib_vga_q (uA)      120.1      84.7       130.1
+ib_driver (uA)               200.0      182.0      182.6
+input follower (mA)          6.38       6.34       3.88
+VGA signal pair, I (mA)      2 x 2.26   2 x 1.43   2 x 2.32
+driver pair (mA)             2 x 5.37   2 x 4.79   2 x 4.78
+vcc current (mA)             35.34      30.17      29.14
+===========================  =========  =========  =========
+
+From slow_cold to slow_hot, which differ only in temperature, the total
+falls 3.7 dB. The driver takes 1.74 dB of it: its tail is flat, so its gm
+falls as I / Vt. The input buffer takes 1.50 dB, because its sinks fall
+from 6.3 to 3.9 mA. The sinks' base current (13 uA each, beta 290) comes
+out of a 91 uA reference, and the copy ratio was set by a difference of
+Vbe, which shrinks as Vt grows. The polyphase stage loses 0.27 dB, mostly
+to the follower's higher output impedance. The VGA gain does not move with
+temperature, since its tail is PTAT. It is 2.3 dB lower at the slow
+corners than at typ, which is process and not temperature.
+
+Attempts
+~~~~~~~~
+
+Every figure in this table is from the deck above at slow_hot (i_pos, the
+larger of I and Q; q_pos is 0.55 dB lower), extracted core.
+
+=================================================  =======  =======  ========
+change                                             VGA      driver   total
+                                                   (dB)     (dB)     (dB)
+=================================================  =======  =======  ========
+none                                               2.00     13.40    1.51
+ideal 6.3 mA sinks in the input buffer             2.01     13.40    2.73
+driver tail 20% larger                             1.87     14.21    2.19
+both                                               1.88     14.21    3.41
+input-buffer reference 400 uA (kept)               2.01     13.40    2.27
+and a driver pair of Nx = 4                        3.85     10.63    1.35
+and a driver pair of Nx = 6                        2.87     12.38    2.12
+and a driver pair of Nx = 16                       -0.61    14.92    1.18
+and 1.5 nH across the driver bases                 4.04     13.85    4.75
+and 1 nH across the driver bases                   5.12     14.08    6.06
+and 700 pH across the driver bases                 6.26     14.40    7.52
+and 500 pH across the driver bases                 6.39     14.83    8.08
+1 nH, and the driver reference rising with T       5.04     14.47    6.37
+(kept)
+=================================================  =======  =======  ========
+
+A larger driver current buys gain at hot, but much of it goes again in
+the summing load, because the pair's input capacitance grows with its gm.
+The pair size is at its optimum at Nx = 8. What costs the most is that
+input capacitance itself on the 90 ohm summing load, so a differential
+inductor (our Q = 10 model) across the driver's bases now tunes most of it
+out. The bases share one DC level, so it carries no DC. With 1 nH the gain
+peaks near 19 GHz and is 1 dB lower at 24.125 GHz (an AC sweep of i_pos at
+typ from 1 to 100 GHz, the same deck).
+
+That gain is the same at every temperature, and at ff, -40 C and 2.625 V
+the cascode's Vce is set by the saturated swing, which grows with the
+drive. The compression bench there gave 1.526 V with 700 pH and 1.513 V
+with 1.5 nH, both over the 1.5 V limit, with the flat driver reference
+(``signoff sim signoff/vilvec.toml compression --corner fast_hot --at
+temp=-40 --at vdd=2.625``). The driver reference now has twice the PTAT
+share of a flat output and a quarter of its Vbe/R share, which keeps it at
+200 uA at 27 C and makes it rise about 0.15% a degree, so the tail is
+about 9% lower at -40 C and 9% higher at 85 C than before. At ff and
+-40 C that takes the saturated swing down more than the inductor raised
+it, and at slow_hot it adds 0.3 dB.
+
+The input-buffer sinks now copy a 400 uA reference (the bias's flat
+output made four times wider) through 250 ohm against 11.5 ohm. The
+reference runs at 0.6 of the sinks' current density, so the ratio is set
+by the degeneration and hardly moves with temperature, and the sinks' base
+current is about 10% of the reference. The sinks carry 6.43 mA at typ,
+5.87 mA at slow_cold and 5.35 mA at slow_hot, and 7.5 mA at ff and -40 C,
+where the old copy reached 10.2 mA.
+
+The same deck on the final circuit:
+
+===================  =========  =========  =========  =========
+stage (dB)           typ        slow_cold  slow_hot   fast_hot
+===================  =========  =========  =========  =========
+input match          -5.79      -5.47      -5.60      -6.16
+input buffer         -2.46      -2.53      -3.26      -2.35
+polyphase, I / Q     -10.01 /   -10.04 /   -10.30 /   -10.02 /
+                     -10.32     -10.57     -10.84     -10.16
+VGA                  7.39       5.35       5.04       9.08
+driver               16.07      15.48      14.47      16.70
+total, I / Q         11.22 /    8.81 /     6.37 /     13.27 /
+                     10.91      8.28       5.83       13.14
+===================  =========  =========  =========  =========
+
+===========================  =========  =========  =========  =========
+operating point              typ        slow_cold  slow_hot   fast_hot
+===========================  =========  =========  =========  =========
+ib_inbuf (uA)                399.7      363.6      364.9      442.0
+ib_vga_i, ib_vga_q (uA)      120.1      84.7       130.1      159.1
+ib_driver (uA)               201.6      164.8      199.7      243.0
+input follower (mA)          6.43       5.87       5.35       7.22
+driver pair (mA)             2 x 5.41   2 x 4.36   2 x 5.19   2 x 6.55
+vcc current (mA)             35.83      28.56      33.28      44.18
+===========================  =========  =========  =========  =========
+
+The start-up bench's operating point at full supply then failed at
+slow_hot: gmin stepping, true gmin stepping and source stepping all
+failed, the transient fallback ran past the bench's time-out, and the row
+gave no value. With any one of the three changed blocks back at its old
+version the same operating point converged in 8 s (a copy of the bench's
+deck with the control cut to the operating point, outside the project), so
+this is the search, not the circuit. The plain Newton attempt converges
+there, so the bench now runs it before gmin stepping (``optran 1 1 1 1n
+10n 0`` before its ``op``).
+
