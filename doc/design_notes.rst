@@ -873,7 +873,7 @@ is the ratio of its differential output to its input: the input match is
 the macro's input over the source voltage, the input buffer its output over
 the macro's input, the polyphase stage the I (or Q) output of the network
 over the buffer output, the VGA the summing node over that, and the driver
-the output over the summing node. The total is 20 log(2 |vout|), as in the
+the output over the summing node. The total is ``20 log(2 |vout|)``, as in the
 states bench. I and Q differ only in the polyphase stage, and the figures
 are for i_pos and q_pos.
 
@@ -934,8 +934,7 @@ and 1.5 nH across the driver bases                 4.04     13.85    4.75
 and 1 nH across the driver bases                   5.12     14.08    6.06
 and 700 pH across the driver bases                 6.26     14.40    7.52
 and 500 pH across the driver bases                 6.39     14.83    8.08
-1 nH, and the driver reference rising with T       5.04     14.47    6.37
-(kept)
+1 nH and a rising driver reference (kept)          5.04     14.47    6.37
 =================================================  =======  =======  ========
 
 A larger driver current buys gain at hot, but much of it goes again in
@@ -1003,3 +1002,61 @@ this is the search, not the circuit. The plain Newton attempt converges
 there, so the bench now runs it before gmin stepping (``optran 1 1 1 1n
 10n 0`` before its ``op``).
 
+Results
+~~~~~~~
+
+Figures of the final circuit, extracted core, each from one
+``signoff sim signoff/vilvec.toml BENCH --corner CORNER --samples 0``
+with the conditions named (``--at`` where the corner's own were moved).
+
+=================================================  =============  ===============
+figure, bench and condition                        before         after
+=================================================  =============  ===============
+full-scale gain, states, slow_hot (dB)             1.30           6.14
+phase / gain RMS, states, slow_hot (deg / dB)      0.79 / 0.12    0.81 / 0.12
+quadrature after trim, states, slow_hot (deg)      1.39           1.43
+phase trim reach, states, slow_hot (deg)           -11.1 / +12.9  -11.08 / +12.88
+gain trim reach, states, slow_hot (dB)                            -1.65 / +1.36
+output P1dB, compression, slow_cold (dBm)          -2.54          -0.89
+output P1dB, compression, slow_hot (dBm)                          -0.81
+largest Vce, compression, ff, -40 C, 2.625 V (V)   1.486          1.470
+largest Vce, compression, fast_hot, 85 C (V)       1.416          1.408
+largest Vce, compression, tt, -40 C, 2.625 V (V)                  1.387
+largest Vce, compression, ss, -40 C, 2.625 V (V)                  1.308
+largest Vce, compression, ss, 85 C, 2.625 V (V)                   1.397
+supply power, function, typ (mW)                   89.9           91.1
+states within half a step, function, typ           32             32
+settling, function, typ (ns)                       0.77           0.68
+transient against AC, function, typ (deg)          3.2            1.21
+residual, null, typ, 20 samples (dB)               -30.7          -30.71
+bias outputs against nominal, null, typ (%)        7.6            7.56
+bias loop phase margin, bias_loop, slow_hot (deg)  88.6           89.2
+start-up settling, startup, slow_hot (us)                         2.51
+=================================================  =============  ===============
+
+In the "before" column the slow_hot states figures are those of the
+states bench run that first showed the shortfall, the P1dB at slow_cold,
+the supply power, the function figures and the null figures are the
+README's clean-clone run, and the two Vce figures and the phase margin are
+runs of the previous circuit with the same commands. The start-up bench
+was not run at slow_hot on the previous circuit. It settled in 1.80 us at
+ss and 85 C on an earlier circuit (crossed corners above). The four times
+wider input-buffer output and the larger driver output add gate
+capacitance to the mirror, which the kick must pull down. The planted
+start-up fault is still caught at typ (``signoff sim`` of the startup
+bench on a copy with the fault's patch: ``startup_reached`` 0, with the
+faulted bias at 4.4 mA on each VGA output).
+
+At ff, -40 C and 2.625 V the driver's cascode still sets the largest Vce:
+0.820 V DC, 0.579 V fundamental and 0.075 V second harmonic, so the margin
+there is 30 mV. At fast_hot the driver gives 1.408 V (0.730 V DC, 0.559 V
+fundamental) and the input buffer 1.367 V. At slow_cold the driver now
+compresses first (0.61 of the 1 dB), and at slow_hot the input buffer does
+(0.48 dB, with the followers' least current at 1.23 mA against 5.26 mA in
+the sinks), so more P1dB at hot would come from the sinks.
+
+Not run on this circuit: the states bench at typ, slow_cold and fast_hot
+(the stage-gain deck gives their full-scale gain as 10.9 to 11.2, 8.3 to
+8.8 and 13.1 to 13.3 dB at the reset trim codes), the mismatch rows of
+the states bench, the function bench at the other corners, the model
+bench, and bias_loop and startup at typ, slow_cold and fast_hot.
