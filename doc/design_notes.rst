@@ -1022,6 +1022,7 @@ output P1dB, compression, slow_hot (dBm)                          -0.81
 largest Vce, compression, ff, -40 C, 2.625 V (V)   1.486          1.470
 largest Vce, compression, fast_hot, 85 C (V)       1.416          1.408
 largest Vce, compression, tt, -40 C, 2.625 V (V)                  1.387
+largest Vce, compression, tt, 85 C, 2.625 V (V)                   1.382
 largest Vce, compression, ss, -40 C, 2.625 V (V)                  1.308
 largest Vce, compression, ss, 85 C, 2.625 V (V)                   1.397
 supply power, function, typ (mW)                   89.9           91.1
