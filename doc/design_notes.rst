@@ -1056,8 +1056,14 @@ compresses first (0.61 of the 1 dB), and at slow_hot the input buffer does
 (0.48 dB, with the followers' least current at 1.23 mA against 5.26 mA in
 the sinks), so more P1dB at hot would come from the sinks.
 
+The start-up bench at slow_cold ran past its 4-minute time-out, on this
+circuit and on the previous one alike (4.2 CPU minutes each, run one after
+the other on the same machine), so it gave no value at that corner either
+way.
+
 Not run on this circuit: the states bench at typ, slow_cold and fast_hot
 (the stage-gain deck gives their full-scale gain as 10.9 to 11.2, 8.3 to
 8.8 and 13.1 to 13.3 dB at the reset trim codes), the mismatch rows of
 the states bench, the function bench at the other corners, the model
-bench, and bias_loop and startup at typ, slow_cold and fast_hot.
+bench, bias_loop at typ, slow_cold and fast_hot, and startup at typ and
+fast_hot.
