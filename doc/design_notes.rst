@@ -1032,12 +1032,13 @@ transient against AC, function, typ (deg)          3.2            1.21
 residual, null, typ, 20 samples (dB)               -30.7          -30.71
 bias outputs against nominal, null, typ (%)        7.6            7.56
 bias loop phase margin, bias_loop, slow_hot (deg)  88.6           89.2
+start-up settling, startup, typ (us)               0.84           1.44
 start-up settling, startup, slow_hot (us)                         2.51
 =================================================  =============  ===============
 
 In the "before" column the slow_hot states figures are those of the
 states bench run that first showed the shortfall, the P1dB at slow_cold,
-the supply power, the function figures and the null figures are the
+the supply power, the function, null and typ start-up figures are the
 README's clean-clone run, and the two Vce figures and the phase margin are
 runs of the previous circuit with the same commands. The start-up bench
 was not run at slow_hot on the previous circuit. It settled in 1.80 us at
@@ -1065,5 +1066,5 @@ Not run on this circuit: the states bench at typ, slow_cold and fast_hot
 (the stage-gain deck gives their full-scale gain as 10.9 to 11.2, 8.3 to
 8.8 and 13.1 to 13.3 dB at the reset trim codes), the mismatch rows of
 the states bench, the function bench at the other corners, the model
-bench, bias_loop at typ, slow_cold and fast_hot, and startup at typ and
+bench, bias_loop at typ, slow_cold and fast_hot, and startup at
 fast_hot.
