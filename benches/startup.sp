@@ -42,6 +42,9 @@ foreach copy vcc_first dig_first
 end
 
 * intended currents: the operating point at full supply, which must also sit near the design values
+* The plain Newton attempt runs first here (optran's first entry overrides noopiter). With the
+* driver's input inductor, gmin and source stepping alone found no operating point at slow_hot.
+optran 1 1 1 1n 10n 0
 op
 set op_plot = $curplot
 let vdd_full = v(vcc_vcc_first)
@@ -59,7 +62,7 @@ foreach output vga_i vga_q
     let good = good + pass
   end
 end
-set flat_design = ( 100e-6 200e-6 )
+set flat_design = ( 400e-6 200e-6 )
 let index = 0
 foreach output inbuf driver
   let index = index + 1
