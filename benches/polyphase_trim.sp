@@ -5,8 +5,8 @@ vsupply vcc 0 {vdd}
 vsense vcc inbuf_vcc 0
 vdigital vdig 0 {vdd_dig}
 
-* bias stand-ins: 100 uA flat for the input buffer, 120 uA PTAT for the VGAs
-bbias vcc ibias i = 100u
+* bias stand-ins: 400 uA flat for the input buffer, 120 uA PTAT for the VGAs
+bbias vcc ibias i = 400u
 
 * 100 ohm differential source, AC-coupled outside the macro
 vsourcep sourcep 0 dc 0 ac 0.5
