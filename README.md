@@ -19,7 +19,7 @@ match.
                                |    Q   +-------+              | low-pass match   |
                                +------->| vga_q |--+           +------------------+
                                         +-------+   3-bit gain trim on Q
- bias: regulated PTAT core with start-up; PTAT currents for the VGAs, flat ones for inbuf and driver
+ bias: regulated PTAT core with start-up; PTAT for the VGAs, flat for inbuf, slightly rising for the driver
  decoder (SystemVerilog, 1.2 V): phase, magnitude, mute, trims --> I and Q words (sign + 7-bit magnitude)
 ```
 
@@ -34,9 +34,11 @@ simulated gain against code, which removes the compression of the gain law.
 The bias holds its currents under the PDK's mismatch. Its PTAT core is eight
 Nx = 1 devices against eight Nx = 8 devices, sensed through PMOS followers
 that carry no core current, and every output is a PMOS copy: 120 uA PTAT for
-each VGA, 100 uA and 200 uA temperature-flat (PTAT plus Vbe/R) for the input
-buffer and the driver. Over 20 mismatch samples every output stays within
-7.6% of its nominal value.
+each VGA, 400 uA temperature-flat (PTAT plus Vbe/R) for the input buffer, and
+200 uA at 27 C for the driver, with twice the PTAT share of a flat output so
+that it rises about 0.15% a degree. The rise holds the driver's gain at 85 C
+while its cascode swing stays small at -40 C. A 1 nH inductor across the
+driver's bases tunes out most of its input capacitance on the summing load.
 
 ## Results
 
