@@ -42,62 +42,63 @@ driver's bases tunes out most of its input capacitance on the summing load.
 
 ## Results
 
-The extracted-core figures are from `signoff run signoff/vilvec.toml`, run by
-`bash .ci/run` on a clean clone on 2026-12-21 (commit "Pending:
-polyphase_load attempts as recorded"; the commits after it change only
-documents). In that run the core is the extracted drawn core and the input buffer, driver and bias
-are their schematics. The schematic column is from `signoff sim
-signoff/vilvec.toml function --corner slow_cold --schematic` on an earlier
-version of the same circuit (before the drivers were resized for the drawn
-core); no other row was run on the schematic core. Each figure is the worst
-over 24.00, 24.125 and 24.25 GHz. The corners are typ (tt, 2.5 V, 27 C),
-slow_cold (ss, 2.375 V, -40 C) and fast_hot (ff, 2.625 V, 85 C). The verdict
-of the run is SIGNOFF OPEN for the macro and SIGNOFF PASS for the core:
-every row that fails is on the pending list.
+The figures are from `signoff run signoff/vilvec.toml` and `signoff run
+signoff/core.toml`, run by `bash .ci/run` on a clean clone on 2026-12-21
+(commit "Polyphase trim bench: 400 uA input-buffer reference; start-up bench
+time-out 10 minutes"; the commits after it change only documents). In that
+run the core is the extracted drawn core, and the input buffer, driver and
+bias are their schematics. Each figure is the worst over 24.00, 24.125 and
+24.25 GHz. The corners are typ (tt, 2.5 V, 27 C), slow_cold (ss, 2.375 V,
+-40 C, wcs passives and HBT), slow_hot (ss, 2.375 V, 85 C, wcs) and fast_hot
+(ff, 2.625 V, 85 C, bcs). The verdict is SIGNOFF OPEN for the macro, with 25
+of 32 items passing and every failure on the pending list, and SIGNOFF PASS
+for the core.
 
-| row | limit | schematic | extracted core, typ | extracted core, worst corner |
-|---|---|---|---|---|
-| RMS phase error, 32 states, top 8 magnitudes, after trim | at most 4 deg | | 1.11 deg | 1.11 deg (typ) |
-| RMS gain error, same states | at most 0.7 dB | | 0.152 dB | 0.152 dB (typ) |
-| quadrature error after trim | at most 2 deg | | 1.53 deg | 1.53 deg (typ) |
-| full-scale transducer gain | at least 3 dB | | 7.17 dB | 5.17 dB (slow_cold) |
-| RMS phase error, 5 mismatch samples at typ | at most 4 deg | | | 1.77 deg |
-| RMS gain error, 5 mismatch samples at typ | at most 0.7 dB | | | 0.38 dB |
-| quadrature error, 5 mismatch samples at typ | at most 2 deg | | | 1.58 deg |
-| residual at zero magnitude, 20 mismatch samples, before trim | at most -25 dB | | | -30.7 dB |
-| output 1 dB compression at full scale | at least -3 dBm | | -0.22 dBm | -2.54 dBm (slow_cold) |
-| largest Vce of any npn13G2 at 2.625 V | at most 1.5 V | | | 1.42 V (fast_hot) |
-| supply power | at most 100 mW | | 89.9 mW | |
-| whole macro with the decoder: states within half a step | 32 | 32 (slow_cold) | 32 | 32 (every corner) |
-| bias loop phase margin | at least 45 deg | | | 87.9 deg (fast_hot) |
-| bias start-up settling | at most 5 us | | 0.84 us | 1.26 us (slow_cold) |
-| decoder mismatches against its reference model | 0 | | 0 (RTL) | |
-| decoder outputs unknown after reset | 0 | | 0 (RTL) | |
-| core alone: RMS phase error, 32 full-scale states (core configuration) | at most 4 deg | | 0.75 deg | 0.76 deg (fast_hot) |
-| RMS phase error, 64 states (stretch) | at most 2 deg | | 1.10 deg | 1.10 deg (typ) |
-| output 1 dB compression (stretch) | at least +2 dBm | | -0.22 dBm | -2.54 dBm (slow_cold) |
-| phase trim reach, code 0 / code 15 (our rows) | -10 / +10 deg | | | -11.08 deg (slow_cold) / +12.14 deg (fast_hot) |
-| gain trim reach, code 0 / code 7 against code 4 (our rows) | -1.2 / +1.2 dB | | | -1.47 / +1.31 dB (fast_hot) |
-| every bias output against its nominal value, 20 samples (our row) | within 10% | | | 7.6% |
-| settling after a word change (our row) | at most 0.4 ns | 0.65 ns (slow_cold) | **0.77 ns** | **0.96 ns (slow_cold)** |
-| transient against AC in the window (our row) | at most 0.5 deg | 1.78 deg (slow_cold) | **3.2 deg** | **99.9 deg (slow_cold)** |
-| wiring on a polyphase output / a summing node (our rows) | 42 / 29 fF | | **51.6** / 27.9 fF | |
+| row | limit | typ | worst corner |
+|---|---|---|---|
+| RMS phase error, 32 states, top 8 magnitudes, after trim | at most 4 deg | 0.55 deg | 1.12 deg (slow_cold) |
+| RMS gain error, same states | at most 0.7 dB | 0.076 dB | 0.147 dB (slow_cold) |
+| quadrature error after trim | at most 2 deg | 0.44 deg | 1.31 deg (slow_hot) |
+| full-scale transducer gain | at least 3 dB | 11.16 dB | 6.34 dB (slow_hot) |
+| RMS phase error, 5 mismatch samples at typ | at most 4 deg | | 1.59 deg |
+| RMS gain error, 5 mismatch samples at typ | at most 0.7 dB | | 0.37 dB |
+| quadrature error, 5 mismatch samples at typ | at most 2 deg | | 0.87 deg |
+| residual at zero magnitude, 20 mismatch samples, before trim | at most -25 dB | | -30.7 dB |
+| output 1 dB compression at full scale | at least -3 dBm | +1.44 dBm | -0.84 dBm (slow_cold) |
+| largest Vce of any npn13G2 at 2.625 V, at -40 C and 85 C | at most 1.5 V | 1.39 V | 1.47 V (ff, -40 C) |
+| supply power | at most 100 mW | 89.9 mW | |
+| whole macro with the decoder: states within half a step | 32 | 32 | 32 (every corner) |
+| bias loop phase margin | at least 45 deg | 88.9 deg | 88.6 deg (fast_hot) |
+| bias start-up settling | at most 5 us | 1.44 us | 2.51 us (slow_hot) |
+| decoder mismatches against its reference model | 0 | 0 (RTL) | |
+| decoder outputs unknown after reset | 0 | 0 (RTL) | |
+| core alone: RMS phase error, 32 full-scale states (core configuration) | at most 4 deg | 0.28 deg | 0.72 deg (slow_cold) |
+| RMS phase error, 64 states (stretch) | at most 2 deg | 0.53 deg | 1.10 deg (slow_cold) |
+| output 1 dB compression (stretch) | at least +2 dBm | **+1.44 dBm** | **-0.84 dBm (slow_cold)** |
+| phase trim reach, code 0 / code 15 (our rows) | -10 / +10 deg | -11.01 / +11.25 deg | -10.60 deg (slow_cold) / +11.03 deg (fast_hot) |
+| largest phase trim step (our row) | at most 1.8 deg | 1.60 deg | 1.67 deg (slow_cold) |
+| gain trim reach, code 0 / code 7 against code 4 (our rows) | -1.2 / +1.2 dB | -1.53 / +1.31 dB | -1.46 / +1.30 dB (fast_hot) |
+| every bias output against its nominal value, 20 samples (our row) | within 10% | | 7.6% |
+| settling after a word change (our row) | at most 0.4 ns | **0.68 ns** | **0.96 ns (slow_cold)** |
+| transient against AC in the window (our row) | at most 0.5 deg | **1.22 deg** | **58.8 deg (slow_cold)** |
+| wiring on a polyphase output / a summing node (our rows) | 42 / 29 fF | **44.2** / 27.9 fF | |
 
 Bold figures miss their limit. The core alone is judged by `signoff run
 signoff/core.toml` in the same CI run: DRC, LVS and extraction pass and the
 planted layout fault is caught by LVS. The model agreement row and the
-decoder's flow rows have no bench yet.
+decoder's flow rows have no bench in that run.
 
-The quadrature error after trim is 1.53 deg where it was 0.64 deg before the
-phase trim bank grew. A trim step is now about 1.5 deg, so trim can leave up
-to 0.75 deg of the mean quadrature error over the three frequencies it
-measures. At slow_cold the states are still moving when their measuring
-window opens, 0.5 ns after a word change, because the pin and the driver
-stages take 0.29 to 0.42 ns from the word to a switch gate there (an 8 ns
-copy of the function deck). Every state still lands within half a step,
-3.2 deg at worst (slow_cold). These misses, and every part not built yet,
-are listed in `signoff/pending` with their figures and reasons, and
-`doc/design_notes.rst` has the attempts so far.
+The full-scale gain at slow_hot comes from a 1 nH inductor that tunes out
+the driver's input capacitance, a driver reference that rises slightly with
+temperature, and input-buffer sinks whose copy ratio is set by degeneration.
+The phase trim bank was sized on the extracted core for even steps, so trim
+leaves at most about 0.8 deg of mean quadrature error. At slow_cold and
+slow_hot the states are still moving when their measuring window opens,
+0.5 ns after a word change, because the pin and the driver stages take 0.29
+to 0.42 ns from the word to a switch gate (an 8 ns copy of the function deck
+at slow_cold). Every state still lands within half a step. These misses, and
+every part not built yet, are listed in `signoff/pending` with their figures
+and reasons, and `doc/design_notes.rst` has the attempts so far.
 
 ## Drawn core
 
@@ -122,7 +123,7 @@ against the schematic. The raw extraction is in `build/magic/`.
 | `make test` | Python tests, then `signoff run` on every configuration in `signoff/` (this is the test command CI runs) |
 | `make typ` | the whole-macro benches at the typical corner, printing their figures |
 | `make corners` | every specification row at every corner |
-| `make trim CORNER=ss` | production trim alone at a process corner (tt, ss or ff) |
+| `make trim CORNER=ss` | production trim alone at a process corner (tt, ss or ff) or a corner name (slow_hot) |
 | `make rom` | the VGA code bench at typical, then the magnitude ROM from its curve |
 | `make layout` | the drawn core from `layout/core.py`, its picture, then DRC, LVS and extraction |
 | `make extract` | the drawn core and the extracted netlist the benches simulate |
@@ -143,32 +144,40 @@ The project needs, on the PATH or in the environment:
 | Python 3 with NumPy and pytest | benches, trim and tests |
 | KLayout's Python module (`$PYTHON_EXE`) | the core's layout script and its picture |
 
-`.ci/run` checks these and installs the Python packages. On a clean clone it
-took 31.7 minutes on 8 cores and 172 CPU minutes (user time, 2026-12-21, the
-run of the results above), against the 30 minutes and 150 CPU minutes it aims
-at. The two configurations run side by side. The table gives the wall minutes
-of each run in that CI run, with up to nine runs sharing the eight cores, so
-each is an upper bound on its CPU time.
+`.ci/run` checks these and installs the Python packages. On a clean clone with
+four corners it took 74.7 minutes on 8 cores and 398 CPU minutes (user time,
+2026-12-21, the run of the results above), against the 30 minutes it aims at.
+That run shared the machine with other simulations and a 2-thread router (up to
+four more processes), so every figure below is inflated by that load. The
+previous clean-clone run, alone on the machine with three corners, took 31.7
+minutes and 172 CPU minutes. The two configurations run side by side. The
+table gives the wall minutes of each run, which are upper bounds on its CPU
+time.
 
 | bench | runs | minutes a run |
 |---|---|---|
-| states | 3 corners, 5 samples | 12.3 (typ), 20.3 (slow_cold), 17.4 (fast_hot), 7.1 to 8.9 a sample |
-| function | 3 corners | 14.7 to 15.6 |
-| compression | 3 corners and 3 at 2.625 V | 2.2 to 2.8 |
-| core_states (core configuration) | 3 corners | 1.6 to 2.3 |
-| startup, and its planted fault | 3 corners each | 1.7 to 3.0 |
-| null | 20 samples | 0.2 to 0.4 |
-| bias_loop, decoder, core_load | 3, 1, 1 | up to 0.4 |
+| states | 4 corners, 5 samples | 21.1 (typ), 38.3 (slow_cold), 37.5 (slow_hot), 56.7 (fast_hot), 11.2 to 14.0 a sample |
+| function | 4 corners | 23.1 to 28.4 |
+| compression | 4 corners, and 8 at 2.625 V (-40 C and 85 C) | 4.7 to 8.3 |
+| core_states (core configuration) | 4 corners | 3.5 to 6.7 |
+| startup | 4 corners | 3.5 to 3.8 |
+| null | 20 samples | 0.2 to 0.5 |
+| bias_loop, decoder, core_load | 4, 1, 1 | up to 1.9 |
+| DRC, LVS, extraction (core configuration) | once each | 0.3 to 0.4 |
+| faults phase: start-up fault at 4 corners, layout fault | after every other check | 3.2 (macro), 0.3 (core) |
 
-Each AC point of the states bench still finds its operating point from zero
-through gmin stepping, about 600 Newton iterations at slow_cold, and states
-at slow_cold takes 15.4 CPU minutes when it runs alone. The function bench
-spends most of its time in the 37 ns transient, where loading the device
-models took three quarters of the time in a 4 ns copy of its deck. We found
-no way to reach 30 minutes and 150 CPU minutes without dropping a row, a
-corner or a state, and none was dropped. On a 2-core machine the 172 CPU
-minutes would take about 90 minutes, an estimate from the CPU time, not a
-run.
+Each AC point of the states bench finds its operating point from zero
+through gmin stepping. Every attempt to start it from a neighbouring point,
+and every other stepping schedule tried, is in the design notes (Operating
+points of the macro benches), and none was faster. The states bench at
+fast_hot took longer than the other corners in this run, and a 4-point copy
+of its deck run alone after CI shows why: its points took 750 to 2,300 Newton
+iterations each, against about 300 at typ (31.8 s against 9.2 s of CPU time),
+since the driver and input-buffer changes for the gain at slow_hot. The
+function bench spends most of its time in the 37 ns transient, where loading
+the device models took three quarters of the time in a 4 ns copy of its deck.
+We found no way to reach 30 minutes without dropping a row, a corner or a
+state, and none was dropped.
 
 ## Files
 
