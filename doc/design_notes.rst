@@ -974,13 +974,13 @@ The kit buffers on the control pins
 Slower operating points at fast_hot
    In the four-corner clean-clone CI run the states bench at fast_hot took
    56.7 minutes against 21.1 at typ. A copy of that run's deck cut to its
-   first four points, run alone afterwards, took 1,706, 2,325, 900 and 749
+   first four points, run afterwards, took 1,706, 2,325, 900 and 749
    Newton iterations a point and 31.8 s of CPU time at fast_hot, against
    about 300 iterations a point and 9.2 s at typ. The previous circuit took
    about 1.4 times the typ time at fast_hot, so the driver and input-buffer
    changes for the gain at slow_hot (the 1 nH base inductor, the rising
    driver reference and the 400 uA input-buffer reference) made gmin
-   stepping at fast_hot harder. The printed figures are not affected. Which
+   stepping at fast_hot harder. Which
    node holds the stepping back has not been found yet.
 
 Whole runs before and after

@@ -171,7 +171,7 @@ through gmin stepping. Every attempt to start it from a neighbouring point,
 and every other stepping schedule tried, is in the design notes (Operating
 points of the macro benches), and none was faster. The states bench at
 fast_hot took longer than the other corners in this run, and a 4-point copy
-of its deck run alone after CI shows why: its points took 750 to 2,300 Newton
+of its deck run after CI shows why: its points took 750 to 2,300 Newton
 iterations each, against about 300 at typ (31.8 s against 9.2 s of CPU time),
 since the driver and input-buffer changes for the gain at slow_hot. The
 function bench spends most of its time in the 37 ns transient, where loading
