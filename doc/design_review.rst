@@ -198,8 +198,8 @@ CI, except the bias spread, which is noted and not fixed yet.
      - A fourth corner, slow_hot, for every row. The driver's bases are
        tuned by a 1 nH differential inductor, the driver reference rises
        slightly with temperature, and the input-buffer sinks copy a 400 uA
-       reference through degeneration. The states bench gives 6.14 dB at
-       slow_hot.
+       reference through degeneration. The four-corner CI run gives 6.34 dB
+       at slow_hot.
      - every row at slow_hot, ``states`` (gain_fs)
    * - The phase trim's steps were uneven on the extracted core: 2.68 deg
        from code 7 to code 8 at typ against 1.17 to 2.10 deg for the
@@ -209,16 +209,17 @@ CI, except the bias spread, which is noted and not fixed yet.
      - serious
      - The bank's MIMs and switches sized on the extracted core. The
        largest step is 1.60 to 1.67 deg at the four corners and the gain
-       moves by at most 0.78 dB (ss, code 0). The quadrature after trim is
-       0.44 deg at typ.
+       moves by at most 0.78 dB (ss, code 0, trim bench). In the four-corner
+       CI run the largest step is 1.67 deg and the quadrature after trim is
+       0.44 deg at typ and 1.31 deg at worst (slow_hot).
      - ``states`` (phase_trim_step, quadrature, quadrature_mismatch)
    * - At ff, -40 C and 2.625 V the driver cascode reached 1.486 V against
        1.5 V, where the row at fast_hot saw 1.42 V. Vbe is highest at cold
        and no locked condition was fast and cold.
      - moderate
      - The Vce row runs at 2.625 V at both -40 C and 85 C at every corner,
-       and the gain at slow_hot was raised with that margin in view (1.470
-       V at ff and -40 C on the final circuit).
+       and the gain at slow_hot was raised with that margin in view (1.472
+       V at ff and -40 C in the four-corner CI run).
      - ``compression`` at 2.625 V, -40 C and 85 C
    * - Over 100 mismatch samples at typ one sample put a VGA reference 11.3%
        from its nominal value against our 10% row, which holds over CI's 20
