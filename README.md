@@ -121,7 +121,7 @@ against the schematic. The raw extraction is in `build/magic/`.
 | command | what it does |
 |---|---|
 | `make test` | Python tests, then `signoff run` on every configuration in `signoff/` (this is the test command CI runs) |
-| `make typ` | the whole-macro benches at the typical corner, printing their figures |
+| `make typ` | the whole-macro benches at the typical corner, side by side, ending with signoff's table of figures against limits, each miss marked |
 | `make corners` | every specification row at every corner |
 | `make trim CORNER=ss` | production trim alone at a process corner (tt, ss or ff) or a corner name (slow_hot) |
 | `make rom` | the VGA code bench at typical, then the magnitude ROM from its curve |
@@ -130,6 +130,12 @@ against the schematic. The raw extraction is in `build/magic/`.
 
 `make model` and `make datasheet` stop with an error until those parts are
 built.
+
+`make typ` fails only when a bench could not run or printed no figure. On
+the clean clone of the CI run above, with an empty HOME, it took 24.5 minutes
+and 63.5 CPU minutes (8 cores, with one other simulation beside it). The
+function bench's 37 ns transient sets its time, and it exited 0 with settle
+and transient_ac marked as misses.
 
 ## Tools
 
