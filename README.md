@@ -133,7 +133,7 @@ built.
 
 `make typ` fails only when a bench could not run or printed no figure. On
 the clean clone of the CI run above, with an empty HOME, it took 24.5 minutes
-and 63.5 CPU minutes (8 cores, with one other simulation beside it). The
+and 63.5 CPU minutes (8 cores, with up to three other simulations beside it). The
 function bench's 37 ns transient sets its time, and it exited 0 with settle
 and transient_ac marked as misses.
 
