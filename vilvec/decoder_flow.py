@@ -24,8 +24,7 @@ CORNERS = {
 }
 DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
-
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+MAX_SLACK_NS = 1000.0
 
 # OpenSTA takes one of -early and -late a command (STA-0110 otherwise), so the derate is two commands.
 TIMING_TCL = """\
@@ -108,10 +107,15 @@ def corner_slacks(text, corner):
     for line in text.splitlines():
         if re.match(r"\[ERROR|Error:", line):
             raise MeasurementError(f"{what}: {line.strip()}")
-    return {
+    slacks = {
         "setup": _one_line(text, "worst slack max", what),
         "hold": _one_line(text, "worst slack min", what),
     }
+    # OpenSTA gives a huge slack when no path is constrained
+    for check, value in slacks.items():
+        if abs(value) > MAX_SLACK_NS:
+            raise MeasurementError(f"{what}: {check} slack {value:g} ns, so no path was timed")
+    return slacks
 
 
 def worst_slacks(by_corner):
