@@ -7,6 +7,7 @@ export DESIGN_NICKNAME = decoder
 export PLATFORM = ihp-sg13g2
 
 export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA = 1
 export VERILOG_FILES = $(rtl_dir)/vilvec_mag_rom.sv $(rtl_dir)/vilvec_decoder.sv
 export SDC_FILE = $(flow_dir)/decoder.sdc
 
