@@ -140,6 +140,7 @@ The project needs, on the PATH or in the environment:
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models and standard cells |
 | Python 3 with NumPy and pytest | benches, trim and tests |
 | KLayout's Python module (`$PYTHON_EXE`) | the core's layout script and its picture |
+| OpenROAD, Yosys with `read_slang`, and OpenROAD-flow-scripts under `$FLOW_HOME` | the decoder's flow and its sign-off timing |
 
 `.ci/run` checks these and installs the Python packages. On a clean clone it
 took 31.7 minutes on 8 cores and 172 CPU minutes (user time, 2026-12-21, the
@@ -176,6 +177,7 @@ run.
 | `benches/` | ngspice decks of the block benches, and the decoder testbenches |
 | `vilvec/` | command benches (states, null, compression, function, trim, core_states, core_load), production trim, measurement code, the finger merge of the extracted core |
 | `rtl/` | decoder RTL, its generated magnitude ROM and the VGA curve it was made from |
+| `flow/` | the decoder's ORFS flow: `decoder.sh [FOLDER]` with its `config.mk`, SDC, routing tracks and global-routing reserve, run by the `decoder_flow` bench into its own folder (default `build/flow/decoder`) |
 | `layout/` | the script that draws the core |
 | `scripts/` | ROM generator |
 | `signoff/` | the macro's and the core's configurations, locked limits and the pending list |
