@@ -1446,3 +1446,29 @@ Not run on this circuit: the states bench at typ, slow_cold and fast_hot
 the states bench, the function bench at the other corners, the model
 bench, bias_loop at typ, slow_cold and fast_hot, and startup at
 fast_hot.
+
+Decoder flow
+------------
+
+The figures here come from the routed decoder of ``flow/decoder.sh``,
+timed by ``python3 -m vilvec.decoder_flow`` (with ``--reuse`` on a run
+folder of the script, or under ``signoff sim signoff/vilvec.toml
+decoder_flow``). The machine was shared with a CI run throughout, so the
+times are wall times under load with two router threads.
+
+Detailed routing took most of the flow
+   With the flow's default speed mapping, Yosys made 1274 cells
+   (14,326 um2) of the ROM and the output registers, with 50 cells of
+   buf_8 and buf_16. The detailed router started at 1001 violations,
+   mostly Metal2 spacing and shorts, reached zero after five passes, and
+   took 965 s of the 1031 s flow. Global routing used at most 32% of any
+   layer, so this was not congestion. With area mapping (``ABC_AREA = 1``)
+   the routed decoder has 878 cells and 8,243 um2, the router starts at
+   450 violations and takes 404 to 434 s, the whole flow 463 to 481 s, and
+   the setup slack at the slow corner grows from 0.508 to 0.649 ns.
+
+The gate-level run of the routed netlist is functional only: Icarus does
+not take the cell models' edge-sensitive ``ifnone`` paths and runs with
+zero delay, so the slack rows alone judge timing. One derate command with
+both ``-early`` and ``-late`` stops OpenROAD with STA-0110 and exit status
+1 on this netlist, which the bench reports as a failed timing run.
