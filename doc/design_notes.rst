@@ -1467,8 +1467,10 @@ Detailed routing took most of the flow
    450 violations and takes 404 to 434 s, the whole flow 463 to 481 s, and
    the setup slack at the slow corner grows from 0.508 to 0.649 ns.
 
-The gate-level run of the routed netlist is functional only: Icarus does
-not take the cell models' edge-sensitive ``ifnone`` paths and runs with
-zero delay, so the slack rows alone judge timing. One derate command with
+The gate-level run of the routed netlist is functional only. The kit's
+cell models give every path a delay of 0, and Icarus reads their
+``specify`` blocks without ``-gspecify`` (it warns that it cannot take
+their edge-sensitive ``ifnone`` paths), so the slack rows alone judge
+timing. One derate command with
 both ``-early`` and ``-late`` stops OpenROAD with STA-0110 and exit status
 1 on this netlist, which the bench reports as a failed timing run.
