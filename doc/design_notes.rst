@@ -1471,6 +1471,6 @@ The gate-level run of the routed netlist is functional only. The kit's
 cell models give every path a delay of 0, and Icarus reads their
 ``specify`` blocks without ``-gspecify`` (it warns that it cannot take
 their edge-sensitive ``ifnone`` paths), so the slack rows alone judge
-timing. One derate command with
-both ``-early`` and ``-late`` stops OpenROAD with STA-0110 and exit status
-1 on this netlist, which the bench reports as a failed timing run.
+timing. One derate command with both ``-early`` and ``-late`` stops
+OpenROAD with STA-0110 and exit status 1 on this netlist, which the bench
+reports as a failed timing run.
