@@ -243,3 +243,20 @@ def test_largest_vce_with_a_garbled_figure_fails():
         compression.largest_by_block({"vce_0_0": float("nan")}, ["xdut.xdriver.xq3"])
     with pytest.raises(MeasurementError):
         compression.largest_by_block({}, ["xdut.xdriver.xq3"])
+
+
+def test_sweep_csv_keeps_each_level_and_its_gain(tmp_path):
+    outputs = [level + 5.0 - (2.0 if level > -5 else 0.0) for level in compression.LEVELS_DBM]
+    compression.write_sweep(tmp_path / "compression.csv", {24e9: (outputs, -4.0, 0.0), 24.25e9: (outputs, -3.5, 0.5)})
+    lines = (tmp_path / "compression.csv").read_text().splitlines()
+    assert lines[0] == "frequency_hz,input_dbm,output_dbm,gain_db,input_p1db_dbm,output_p1db_dbm"
+    assert len(lines) == 1 + 2 * len(compression.LEVELS_DBM)
+    first = lines[1].split(",")
+    assert [float(field) for field in first] == [24e9, -30.0, -25.0, 5.0, -4.0, 0.0]
+    last = lines[-1].split(",")
+    assert [float(field) for field in last] == [24.25e9, -1.0, 2.0, 3.0, -3.5, 0.5]
+
+
+def test_sweep_csv_refuses_a_short_sweep(tmp_path):
+    with pytest.raises(MeasurementError):
+        compression.write_sweep(tmp_path / "compression.csv", {24e9: ([1.0, 2.0], -4.0, 0.0)})

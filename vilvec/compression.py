@@ -2,6 +2,7 @@
 
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -261,6 +262,17 @@ def measure_frequency(waves, f_index, frequency):
     return node_db, least_ma
 
 
+def write_sweep(path, sweeps):
+    """Output against input level at each frequency; sweeps maps frequency -> (outputs, input P1dB, output P1dB)."""
+    lines = ["frequency_hz,input_dbm,output_dbm,gain_db,input_p1db_dbm,output_p1db_dbm"]
+    for freq, (outputs, pin_1db, pout_1db) in sweeps.items():
+        if len(outputs) != len(LEVELS_DBM):
+            raise MeasurementError(f"compression: {len(outputs)} output levels for {len(LEVELS_DBM)} input levels")
+        for level, out in zip(LEVELS_DBM, outputs):
+            lines.append(f"{freq:.6g},{level:.3f},{out:.4f},{out - level:.4f},{pin_1db:.4f},{pout_1db:.4f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main():
     try:
         setup, work, table = macro.prepare()
@@ -284,19 +296,21 @@ def main():
         vce = read_values(log, [f"vce_{f}_{n}" for f in range(count) for n in range(len(npn))])
         vce_index = read_values(log, [f"vce_index_{block}_{f}" for block in BLOCKS for f in range(count)])
 
-        p1db, stages, least = {}, {}, {}
+        p1db, stages, least, sweeps = {}, {}, {}, {}
         for f_index, freq in enumerate(macro.FREQUENCIES):
             waves = read_waves(work / f"waves_{f_index}.txt")
             node_db, least_ma = measure_frequency(waves, f_index, freq)
             outputs = [output_dbm(10 ** (level / 20)) for level in node_db["driver"]]
             p1db[freq] = output_p1db(LEVELS_DBM, outputs)
             pin_1db = input_p1db(LEVELS_DBM, outputs)
+            sweeps[freq] = (outputs, pin_1db, p1db[freq])
             stages[freq] = stage_compression(LEVELS_DBM, node_db, pin_1db)
             least[freq] = {name: at_level(LEVELS_DBM, values_ma, pin_1db) for name, values_ma in least_ma.items()}
             shares = ", ".join(f"{name} {value:.2f} dB" for name, value in stages[freq].items())
             print(f"# {freq / 1e9:.3f} GHz: gain {outputs[0] - LEVELS_DBM[0]:.2f} dB, output P1dB "
                   f"{p1db[freq]:.2f} dBm at {pin_1db:.2f} dBm in; stages at that point: {shares}")
 
+        write_sweep(work / "compression.csv", sweeps)
         worst_freq = min(p1db, key=p1db.get)
         first, first_db = worst(stages[worst_freq])
 

@@ -2,15 +2,20 @@
 
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from vilvec import macro, trim
-from vilvec.measure import MeasurementError, iq_gain_db, iq_vectors, least, phase_gain_rms, quadrature_deg, worst
+from vilvec.measure import (MeasurementError, iq_gain_db, iq_vectors, least, phase_gain_rms, quadrature_deg,
+                            state_errors, worst)
 from vilvec.spice import SimulationError, header_at, nominal, read_complex_blocks, run, transient_op_points
 
 FULL_SCALE_STATES = {"i_pos": 0, "q_pos": 16, "i_neg": 32, "q_neg": 48}
 TOP_MAGS = range(8, 16)
+STATE_COLUMNS = ("state", "phase_code", "mag_code", "i_sign", "i_mag", "q_sign", "q_mag", "ptrim", "gtrim",
+                 "frequency_hz", "out_re", "out_im", "phase_error_deg", "gain_error_db",
+                 "phase_error_64_deg", "gain_error_64_db")
 
 
 def simulate(bench, points, work, name, vdd_dig, extra=()):
@@ -170,6 +175,38 @@ def figures(results, mags, phases, samples):
     return out
 
 
+def write_states(path, results, table, mags, phases, samples, ptrim, gtrim):
+    """Every simulated state with the phase and gain error its figures were taken from.
+
+    phase_code counts 64 steps, so the 32 states are the even codes. The 64-state
+    errors are left empty on mismatch samples, which simulate the even codes only.
+    """
+    errors = {}
+    for mag in mags:
+        for index in range(len(macro.FREQUENCIES)):
+            outputs = [results[f"s{phase}_{mag}"][index][1] for phase in phases]
+            five_bit = phases if samples else phases[::2]
+            for phase, phase_error, gain_error in zip(five_bit, *state_errors(outputs if samples else outputs[::2], 32)):
+                errors[phase, mag, index, 32] = (phase_error, gain_error)
+            if not samples:
+                for phase, phase_error, gain_error in zip(phases, *state_errors(outputs, 64)):
+                    errors[phase, mag, index, 64] = (phase_error, gain_error)
+
+    def cell(key, part):
+        return f"{errors[key][part]:.6f}" if key in errors else ""
+
+    lines = [",".join(STATE_COLUMNS)]
+    for mag in mags:
+        for phase in phases:
+            label = f"s{phase}_{mag}"
+            words = ",".join(str(word) for word in table[phase, mag])
+            for index, (freq, value) in enumerate(results[label]):
+                lines.append(f"{label},{phase},{mag},{words},{ptrim},{gtrim},{freq:.6g},{value.real:.10g},"
+                             f"{value.imag:.10g},{cell((phase, mag, index, 32), 0)},{cell((phase, mag, index, 32), 1)},"
+                             f"{cell((phase, mag, index, 64), 0)},{cell((phase, mag, index, 64), 1)}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main():
     try:
         setup, work, table = macro.prepare()
@@ -187,6 +224,7 @@ def main():
         results, log = simulate(bench, points, work, "states", setup["vdd_dig"],
                                 extra=[line for group in current for line in group])
         found = figures(results, TOP_MAGS, phases, samples)
+        write_states(work / "states.csv", results, table, TOP_MAGS, phases, samples, ptrim, gtrim)
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"states: {error}", file=sys.stderr)
         return 1
