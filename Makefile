@@ -7,11 +7,11 @@ PYTHON_EXE ?= python3
 
 corner_name = $(if $(filter ss slow_cold,$(1)),slow_cold,$(if $(filter slow_hot,$(1)),slow_hot,$(if $(filter ff fast_hot,$(1)),fast_hot,$(if $(filter tt typ,$(1)),typ,$(error CORNER must be tt, ss, ff or a corner name (typ, slow_cold, slow_hot, fast_hot))))))
 
-.PHONY: deps typ corners test rom trim layout layout-gds extract model datasheet
+.PHONY: deps typ corners test rom trim layout layout-gds extract model datasheet schematic-runs
 
 # Python packages the benches and tests import
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
 # The benches run side by side. signoff's table marks every miss; the target fails only
 # when a bench could not run or printed no figure.
@@ -63,6 +63,28 @@ layout: extract
 	$(PYTHON_EXE) layout/core.py build/layout/core.gds doc/core_layout.png
 	signoff run signoff/core.toml --only drc,lvs,pex
 
-model datasheet:
+model:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1
+
+# The datasheet reads the last whole signoff run of each configuration (refusing a PARTIAL one),
+# and the newest folder of make schematic-runs when there is one.
+MACRO_RUN ?= build/signoff/vilvec
+CORE_RUN ?= build/signoff/core
+SCHEMATIC_RUN ?=
+MODEL_RUN ?=
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py --macro $(MACRO_RUN) --core $(CORE_RUN) \
+	  $(if $(SCHEMATIC_RUN),--schematic $(SCHEMATIC_RUN)) $(if $(MODEL_RUN),--model $(MODEL_RUN))
+
+# The schematic column of the datasheet: the benches that simulate the core, on its schematic.
+# Outside CI, several CPU hours. The commit file is written last, so an interrupted run is never read.
+SCHEMATIC_BENCHES := states null compression function
+JOBS ?= $(shell nproc)
+schematic-runs: deps
+	@git diff --quiet HEAD || { echo "make schematic-runs: uncommitted changes, so the runs would match no commit" >&2; exit 1; }
+	@commit=$$(git rev-parse HEAD); out=build/signoff/schematic-$$(git rev-parse --short=12 HEAD); \
+	mkdir -p build; echo "make schematic-runs: into $$out (log build/schematic-runs.log)"; \
+	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic -j $(JOBS) --out $$out > build/schematic-runs.log 2>&1; \
+	[ -s $$out/spec/values.csv ] || { echo "make schematic-runs: no figures in $$out (build/schematic-runs.log)" >&2; exit 1; }; \
+	echo $$commit > $$out/commit; cat $$out/spec/table.md
