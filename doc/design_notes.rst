@@ -1446,3 +1446,18 @@ Not run on this circuit: the states bench at typ, slow_cold and fast_hot
 the states bench, the function bench at the other corners, the model
 bench, bias_loop at typ, slow_cold and fast_hot, and startup at
 fast_hot.
+
+Datasheet
+---------
+
+States lost from the run folder on a retry
+   The states bench wrote its complex outputs to ``results.txt`` with
+   ``wrdata`` and deleted that file before running the failed points
+   again, so after a retry the folder held only the retried points and the
+   datasheet had nothing to read per state. The bench now writes
+   ``states.csv`` from the merged results, one line a state and frequency
+   with its decoder words, trim codes, output and the phase and gain error
+   that its figures were taken from. A point run again from a fresh start
+   appears once, with the retry's output. The compression bench likewise
+   writes ``compression.csv``, its output against input level at each
+   frequency with the 1 dB point. Neither changes a printed figure.
