@@ -335,12 +335,20 @@ def bench_source(config, name, root):
     cells = entry.get("cell", [])
     cells = [cells] if isinstance(cells, str) else cells
     if "deck" in entry:
-        text = (root / entry["deck"]).read_text()
-        cells = [line.split()[-1] for line in text.splitlines()
-                 if line[:1].lower() == "x" and "=" not in line.split()[-1]]
+        cells = instances((root / entry["deck"]).read_text())
     if "core" in cells or "vilvec" in cells:
         return "extracted"
     return "schematic" if cells else "rtl"
+
+
+def instances(text):
+    """Subcircuit names of the X lines of a deck."""
+    names = []
+    for line in text.splitlines():
+        if line[:1].lower() == "x":
+            words = [word for word in line.split()[1:] if "=" not in word]
+            names += words[-1:]
+    return names
 
 
 # Cells of the tables
@@ -529,7 +537,8 @@ def plot_iq(path, corners, full_scale):
             axis.text(0.5, 0.5, "no per-state data", ha="center", va="center", transform=axis.transAxes, fontsize=7)
             axis.set_axis_off()
             continue
-        gains = [2 * states[phase, 15]["freqs"][middle][0] for phase in range(0, 64, 2)]
+        nearest = min(states[0, 15]["freqs"], key=lambda freq: abs(freq - middle))
+        gains = [2 * states[phase, 15]["freqs"][nearest][0] for phase in range(0, 64, 2)]
         nominal = [math.radians(phase * 360 / 64) for phase in range(0, 64, 2)]
         offset = sum(complex(math.cos(math.atan2(g.imag, g.real) - n), math.sin(math.atan2(g.imag, g.real) - n))
                      for g, n in zip(gains, nominal))
@@ -600,8 +609,15 @@ def plot_compression(path, sweeps):
 # Areas
 
 def device_count(text):
-    return sum(1 for line in text.splitlines() if line[:1].lower() in "xqmrc" and "inductor_q10" not in line
-               and not line.lower().startswith((".", "*")))
+    """Kit devices in a block's text, leaving out the inductors and the instances of its own subcircuits."""
+    own = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, flags=re.M | re.I)} | {"inductor_q10"}
+    count = 0
+    for line in text.splitlines():
+        if line[:1].lower() == "x":
+            count += instances(line)[-1:] != [] and instances(line)[-1].lower() not in own
+        elif line[:1].lower() in "qmrc":
+            count += 1
+    return count
 
 
 def macro_area(core_area, root):
