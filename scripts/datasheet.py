@@ -27,6 +27,9 @@ SOURCES = ("schematic", "extracted", "model")
 SOURCE_TITLES = {"schematic": "schematic", "extracted": "extracted core", "model": "model"}
 PLOTS = {"iq": "datasheet_iq.png", "errors": "datasheet_errors.png", "compression": "datasheet_compression.png"}
 
+# Benches that read the extracted wiring, which a schematic does not have
+EXTRACTED_ONLY = {"core_load": "wiring exists only after extraction"}
+
 # Footprint assumed for one lumped match inductor with its keep-out, since none is drawn yet
 INDUCTOR_UM2 = 150.0 * 150.0
 
@@ -438,7 +441,8 @@ def row_lines(rows, config, runs, run_of_config, root):
             cells = {}
             if source == "extracted":
                 cells["extracted"] = figure_cell(row, corner, main, "")
-                cells["schematic"] = figure_cell(row, corner, runs.schematic, runs.schematic_reason)
+                cells["schematic"] = (EXTRACTED_ONLY[row.bench], None) if row.bench in EXTRACTED_ONLY else \
+                    figure_cell(row, corner, runs.schematic, runs.schematic_reason)
             elif source in ("schematic", "rtl"):
                 text, chosen = figure_cell(row, corner, main, "")
                 if chosen is not None and source == "rtl":
@@ -670,6 +674,19 @@ def conditions_table(corners):
     return lines
 
 
+def by_reason(reasons, corners):
+    """'at every corner: reason' or 'at typ and slow_cold: reason; ...', corners grouped by their reason."""
+    grouped = {}
+    for corner in corners:
+        if corner in reasons:
+            grouped.setdefault(reasons[corner], []).append(corner)
+    parts = []
+    for reason, where in grouped.items():
+        named = "every corner" if len(where) == len(corners) else " and ".join(where)
+        parts.append(f"at {named}: {reason}")
+    return "; ".join(parts)
+
+
 def shown_path(path, root):
     path = Path(path).resolve()
     return str(path.relative_to(root.resolve())) if path.is_relative_to(root.resolve()) else str(path)
@@ -737,7 +754,7 @@ def collect_states(corners, sources):
                 continue
             path = run.folder / "spec/states" / corner / "states.csv"
             if not path.is_file():
-                reasons[corner, source] = f"run {run.label} has no per-state CSV (its states bench wrote none)"
+                reasons[corner, source] = f"no per-state CSV in run {run.label}"
                 continue
             found.setdefault(corner, {})[source] = (read_states(path), run.label)
     return found, reasons
@@ -751,7 +768,7 @@ def collect_sweeps(corners, run):
             continue
         path = run.folder / "spec/compression" / corner / "compression.csv"
         if not path.is_file():
-            reasons[corner] = f"run {run.label} has no compression CSV (its compression bench wrote none)"
+            reasons[corner] = f"no compression CSV in run {run.label}"
             continue
         found[corner] = read_sweep(path)
     return found, reasons
@@ -842,8 +859,8 @@ def render(arguments, root):
     full_scale = {corner: entry["extracted"][0] for corner, entry in state_runs.items()
                   if "extracted" in entry and any(key[1] == 15 for key in entry["extracted"][0])}
     written = set()
-    missing_states = "; ".join(f"{corner}: {reasons.get((corner, 'extracted'), 'no data')}"
-                               for corner in corners if corner not in full_scale)
+    missing_states = by_reason({corner: reasons.get((corner, "extracted"), "no data")
+                                for corner in corners if corner not in full_scale}, corners)
     if full_scale:
         plot_iq(plots / PLOTS["iq"], corners, full_scale)
         plot_errors(plots / PLOTS["errors"], corners, full_scale)
@@ -853,7 +870,7 @@ def render(arguments, root):
                 "Phase and gain error of each full-scale state, the largest over the three frequencies "
                 "(extracted core, run A):", "", f"![state errors]({PLOTS['errors']})", ""]
     if missing_states:
-        out += [f"I/Q plane and state errors left out at {missing_states}.", ""]
+        out += [f"The I/Q plane and the state errors are left out {missing_states}.", ""]
     sweeps, sweep_reasons = collect_sweeps(corners, sources.macro)
     if sweeps:
         plot_compression(plots / PLOTS["compression"], sweeps)
@@ -862,7 +879,7 @@ def render(arguments, root):
                 "1 dB point of each corner, with the 1 dB point marked and the small-signal gain dotted "
                 "(transient, extracted core, run A):", "", f"![compression]({PLOTS['compression']})", ""]
     if sweep_reasons:
-        out += ["Compression curve left out at " + "; ".join(f"{c}: {r}" for c, r in sweep_reasons.items()) + ".", ""]
+        out += [f"The compression curve is left out {by_reason(sweep_reasons, corners)}.", ""]
     out += ["The drawn core, from `make layout`:", "", "![core layout](core_layout.png)", ""]
     for name, filename in PLOTS.items():
         if name not in written:
