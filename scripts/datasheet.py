@@ -221,6 +221,20 @@ def is_current(root, commit, circuit):
     return known and git(root, "merge-base", "--is-ancestor", circuit, commit, check=False).returncode == 0
 
 
+def introduced(root, path, needle):
+    """The first commit whose file writes needle, or None."""
+    found = git(root, "log", "--format=%H", "--reverse", "-S", needle, "--", path, check=False).stdout.split()
+    return found[0] if found else None
+
+
+def lacking(root, run, path, needle, what):
+    """Why a run folder has no such file: its bench did not write one yet, or wrote none."""
+    first = introduced(root, path, needle)
+    if first and git(root, "merge-base", "--is-ancestor", first, run.commit, check=False).returncode:
+        return f"run {run.label} predates the {what} (first written at {short(first)})"
+    return f"no {what} in run {run.label}"
+
+
 def read_commit_file(folder):
     path = Path(folder) / "commit"
     if not path.is_file():
@@ -600,6 +614,8 @@ def plot_compression(path, sweeps):
         axis.plot([levels[0][0], levels[-1][0]], [levels[0][0] + gain, levels[-1][0] + gain], ":",
                   color=line.get_color(), linewidth=0.6)
         axis.plot([pin_1db], [pout_1db], "x", color=line.get_color(), markersize=7)
+        axis.annotate(f"{pout_1db:.2f} dBm", (pin_1db, pout_1db), textcoords="offset points", xytext=(6, -12),
+                      fontsize=7, color=line.get_color())
     axis.set_xlabel("available input power (dBm)", fontsize=8)
     axis.set_ylabel("output power (dBm)", fontsize=8)
     axis.grid(True, linewidth=0.3)
@@ -682,7 +698,7 @@ def by_reason(reasons, corners):
             grouped.setdefault(reasons[corner], []).append(corner)
     parts = []
     for reason, where in grouped.items():
-        named = "every corner" if len(where) == len(corners) else " and ".join(where)
+        named = "every corner" if len(where) == len(corners) else " and ".join([", ".join(where[:-1]), where[-1]] if len(where) > 1 else where)
         parts.append(f"at {named}: {reason}")
     return "; ".join(parts)
 
@@ -741,7 +757,7 @@ def open_runs(arguments, root):
     return runs, Sources(runs["A"], runs["B"], schematic, model, schematic_reason, model_reason), circuit
 
 
-def collect_states(corners, sources):
+def collect_states(corners, sources, root):
     """corner -> {source: (states, run label)}, and the reason for each (corner, source) without data."""
     found, reasons = {}, {}
     for source, run in (("extracted", sources.macro), ("schematic", sources.schematic), ("model", sources.model)):
@@ -754,13 +770,13 @@ def collect_states(corners, sources):
                 continue
             path = run.folder / "spec/states" / corner / "states.csv"
             if not path.is_file():
-                reasons[corner, source] = f"no per-state CSV in run {run.label}"
+                reasons[corner, source] = lacking(root, run, "vilvec/states.py", '"states.csv"', "per-state CSV")
                 continue
             found.setdefault(corner, {})[source] = (read_states(path), run.label)
     return found, reasons
 
 
-def collect_sweeps(corners, run):
+def collect_sweeps(corners, run, root):
     found, reasons = {}, {}
     for corner in corners:
         if not run.current:
@@ -768,7 +784,7 @@ def collect_sweeps(corners, run):
             continue
         path = run.folder / "spec/compression" / corner / "compression.csv"
         if not path.is_file():
-            reasons[corner] = f"no compression CSV in run {run.label}"
+            reasons[corner] = lacking(root, run, "vilvec/compression.py", '"compression.csv"', "compression CSV")
             continue
         found[corner] = read_sweep(path)
     return found, reasons
@@ -820,7 +836,7 @@ def render(arguments, root):
     about = [f"| {row.name} | {row.about} |" for row in rows_of(macro_config) + rows_of(core_config)]
     out += ["| row | what it measures |", "|---|---|"] + about + [""]
 
-    state_runs, reasons = collect_states(corners, sources)
+    state_runs, reasons = collect_states(corners, sources, root)
     out += ["## States", "",
             "Each state's phase error is taken after removing the mean phase offset over the 32 states, and its gain "
             "error about the mean gain, at the production trim codes. A cell shows the largest error over the three "
@@ -871,7 +887,7 @@ def render(arguments, root):
                 "(extracted core, run A):", "", f"![state errors]({PLOTS['errors']})", ""]
     if missing_states:
         out += [f"The I/Q plane and the state errors are left out {missing_states}.", ""]
-    sweeps, sweep_reasons = collect_sweeps(corners, sources.macro)
+    sweeps, sweep_reasons = collect_sweeps(corners, sources.macro, root)
     if sweeps:
         plot_compression(plots / PLOTS["compression"], sweeps)
         written.add("compression")
