@@ -753,7 +753,7 @@ def open_runs(arguments, root):
         values = Path(arguments.model) / "spec/values.csv"
         model = Run("M", "make model", Path(arguments.model), commit, None, is_current(root, commit, circuit),
                     read_values(values) if values.is_file() else [])
-        model_reason = f"no model figure in run M"
+        model_reason = "no model figure in run M"
     return runs, Sources(runs["A"], runs["B"], schematic, model, schematic_reason, model_reason), circuit
 
 
