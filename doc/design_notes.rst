@@ -1486,3 +1486,18 @@ their edge-sensitive ``ifnone`` paths), so the slack rows alone judge
 timing. One derate command with both ``-early`` and ``-late`` stops
 OpenROAD with STA-0110 and exit status 1 on this netlist, which the bench
 reports as a failed timing run.
+
+Datasheet
+---------
+
+States lost from the run folder on a retry
+   The states bench wrote its complex outputs to ``results.txt`` with
+   ``wrdata`` and deleted that file before running the failed points
+   again, so after a retry the folder held only the retried points and the
+   datasheet had nothing to read per state. The bench now writes
+   ``states.csv`` from the merged results, one line a state and frequency
+   with its decoder words, trim codes, output and the phase and gain error
+   that its figures were taken from. A point run again from a fresh start
+   appears once, with the retry's output. The compression bench likewise
+   writes ``compression.csv``, its output against input level at each
+   frequency with the 1 dB point. Neither changes a printed figure.
