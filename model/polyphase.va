@@ -1,0 +1,45 @@
+// vilvec polyphase network: I follows the input, Q leads it by 90 + e(k) degrees with gain r(k)
+`include "constants.vams"
+`include "disciplines.vams"
+
+module vilvec_polyphase(inp, inn, ip, in, qp, qn, ptrim0, ptrim1, ptrim2, ptrim3, vdd_dig, vss);
+    inout inp, inn, ip, in, qp, qn, ptrim0, ptrim1, ptrim2, ptrim3, vdd_dig, vss;
+    electrical inp, inn, ip, in, qp, qn, ptrim0, ptrim1, ptrim2, ptrim3, vdd_dig, vss;
+
+    parameter real freq = 24.125e9 from (0:inf);
+    parameter real r0 = 1 from (0:inf);
+    parameter real r1 = 0;
+    parameter real e0 = 0;
+    parameter real e1 = 0;
+    parameter real e2 = 0;
+    parameter real vsharp = 0.01 from (0:inf);
+    parameter real rin = 1e4 from (0:inf);
+    parameter real rout = 1 from (0:inf);
+
+    real x, x90, half, k, r, e, q;
+
+    analog begin
+        x = V(inp, inn);
+        x90 = ddt(x) / (2 * `M_PI * freq);
+
+        // trim code from the pins, each a bit at half the digital supply
+        half = V(vdd_dig, vss) / 2;
+        k = 0.5 * (1 + tanh((V(ptrim0, vss) - half) / vsharp))
+          + 1.0 * (1 + tanh((V(ptrim1, vss) - half) / vsharp))
+          + 2.0 * (1 + tanh((V(ptrim2, vss) - half) / vsharp))
+          + 4.0 * (1 + tanh((V(ptrim3, vss) - half) / vsharp));
+
+        r = r0 + r1 * (k - 7.5);
+        e = (e0 + e1 * (k - 7.5) + e2 * (k - 7.5) * (k - 7.5)) * `M_PI / 180;
+        q = r * (cos(e) * x90 + sin(e) * x);
+
+        I(inp, inn) <+ V(inp, inn) / rin;
+        I(inp, vss) <+ 1e-9 * V(inp, vss);
+        I(inn, vss) <+ 1e-9 * V(inn, vss);
+
+        I(ip, vss) <+ (V(ip, vss) - x / 2) / rout;
+        I(in, vss) <+ (V(in, vss) + x / 2) / rout;
+        I(qp, vss) <+ (V(qp, vss) - q / 2) / rout;
+        I(qn, vss) <+ (V(qn, vss) + q / 2) / rout;
+    end
+endmodule

@@ -1,0 +1,68 @@
+// vilvec VGA: signed, compressed DAC gain whose phase moves with the code, plus the null leak
+`include "constants.vams"
+`include "disciplines.vams"
+
+module vilvec_vga(inp, inn, outp, outn, sign, mag0, mag1, mag2, mag3, mag4, mag5, mag6,
+                  gtrim0, gtrim1, gtrim2, vdd_dig, vss);
+    inout inp, inn, outp, outn, sign, mag0, mag1, mag2, mag3, mag4, mag5, mag6, gtrim0, gtrim1, gtrim2, vdd_dig, vss;
+    electrical inp, inn, outp, outn, sign, mag0, mag1, mag2, mag3, mag4, mag5, mag6, gtrim0, gtrim1, gtrim2, vdd_dig, vss;
+
+    parameter real freq = 24.125e9 from (0:inf);
+    parameter real g = 1e-4;
+    parameter real k = 0.8;
+    parameter real w0 = 1;
+    parameter real w1 = 2;
+    parameter real w2 = 4;
+    parameter real w3 = 8;
+    parameter real w4 = 16;
+    parameter real w5 = 32;
+    parameter real w6 = 64;
+    parameter real f0 = 0;
+    parameter real f1 = 0;
+    parameter real f2 = 0;
+    parameter real gstep = 0;
+    parameter real gbow = 0;
+    parameter real gphase = 0;
+    parameter real greset = 4;
+    parameter real leak_a = 0;
+    parameter real leak_b = 0;
+    parameter real vsharp = 0.01 from (0:inf);
+    parameter real rin = 1e4 from (0:inf);
+
+    real x, x90, half, s, c, code, dg, trim, gain, f, i_out;
+
+    analog begin
+        x = V(inp, inn);
+        x90 = ddt(x) / (2 * `M_PI * freq);
+
+        // pins as bits at half the digital supply
+        half = V(vdd_dig, vss) / 2;
+        s = -tanh((V(sign, vss) - half) / vsharp);
+        c = 0.5 * (w0 * (1 + tanh((V(mag0, vss) - half) / vsharp))
+                 + w1 * (1 + tanh((V(mag1, vss) - half) / vsharp))
+                 + w2 * (1 + tanh((V(mag2, vss) - half) / vsharp))
+                 + w3 * (1 + tanh((V(mag3, vss) - half) / vsharp))
+                 + w4 * (1 + tanh((V(mag4, vss) - half) / vsharp))
+                 + w5 * (1 + tanh((V(mag5, vss) - half) / vsharp))
+                 + w6 * (1 + tanh((V(mag6, vss) - half) / vsharp)));
+        code = 0.5 * ((1 + tanh((V(gtrim0, vss) - half) / vsharp))
+                    + 2 * (1 + tanh((V(gtrim1, vss) - half) / vsharp))
+                    + 4 * (1 + tanh((V(gtrim2, vss) - half) / vsharp)));
+
+        // gain trim in dB about its reset code
+        dg = code - greset;
+        trim = pow(10, (gstep * dg + gbow * dg * dg) / 20);
+
+        gain = s * g * trim * c / (1 + k * c / 127);
+        f = (f0 + f1 * c / 127 + f2 * (c / 127) * (c / 127) + gphase * dg) * `M_PI / 180;
+        i_out = gain * (cos(f) * x + sin(f) * x90) + g * (leak_a * x + leak_b * x90);
+
+        I(inp, inn) <+ V(inp, inn) / rin;
+        I(inp, vss) <+ 1e-9 * V(inp, vss);
+        I(inn, vss) <+ 1e-9 * V(inn, vss);
+
+        // output current into the summing load
+        I(outp, vss) <+ -i_out / 2;
+        I(outn, vss) <+ i_out / 2;
+    end
+endmodule
