@@ -7,7 +7,17 @@ PYTHON_EXE ?= python3
 
 corner_name = $(if $(filter ss slow_cold,$(1)),slow_cold,$(if $(filter slow_hot,$(1)),slow_hot,$(if $(filter ff fast_hot,$(1)),fast_hot,$(if $(filter tt typ,$(1)),typ,$(error CORNER must be tt, ss, ff or a corner name (typ, slow_cold, slow_hot, fast_hot))))))
 
-.PHONY: deps typ corners test rom trim layout layout-gds extract model datasheet
+.PHONY: deps typ corners test rom trim layout layout-gds extract osdi model datasheet
+
+# Verilog-A model of the macro, loaded into every run by [spice] osdi
+MODEL_MODULES := inbuf polyphase vga driver
+MODEL_OSDI := $(MODEL_MODULES:%=build/model/%.osdi)
+
+osdi: $(MODEL_OSDI)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Python packages the benches and tests import
 deps:
@@ -26,7 +36,7 @@ corners: deps extract
 	signoff run $(CONFIG) --only spec
 
 # Both configurations run side by side; the core's needs few cores, so the macro takes the rest.
-test: deps extract
+test: deps extract osdi
 	$(PYTHON) -m pytest -q tests
 	@cores=$$(nproc); macro=$$((cores > 2 ? cores - 1 : cores)); status=0; \
 	for config in signoff/*.toml; do \
