@@ -31,7 +31,7 @@ module vilvec_polyphase(inp, inn, ip, in, qp, qn, ptrim0, ptrim1, ptrim2, ptrim3
 
         r = r0 + r1 * (k - 7.5);
         e = (e0 + e1 * (k - 7.5) + e2 * (k - 7.5) * (k - 7.5)) * `M_PI / 180;
-        q = r * (cos(e) * x90 + sin(e) * x);
+        q = r * (cos(e) * x90 - sin(e) * x);
 
         I(inp, inn) <+ V(inp, inn) / rin;
         I(inp, vss) <+ 1e-9 * V(inp, vss);
