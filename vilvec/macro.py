@@ -50,28 +50,30 @@ def pin_levels(words, ptrim, gtrim):
     return levels
 
 
-def testbench(header, netlist, drive="dc", source="", blocks=()):
+def testbench(header, netlist, drive="dc", source="", blocks=(), top=None, parameters=""):
     """The macro between a 100 ohm differential source and load, its pins driven by kit buffers.
 
     drive="dc" puts a DC source at each buffer input, drive="bridge" leaves the
     buffer inputs a_<pin> to the caller. Either way the circuit text up to the
     buffers is the same, so a mismatch sample draws the same devices. blocks
     names schematic files to include beside the netlist, for a netlist that
-    holds only some of the blocks.
+    holds only some of the blocks. top replaces spice/vilvec.sp (model/vilvec.sp
+    places the model), with parameters on its instance line, and netlist may
+    then be None.
     """
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    lines = [
-        "* vilvec macro testbench",
-        header.rstrip(),
-        f".include {netlist}",
-    ]
+    lines = ["* vilvec macro testbench", header.rstrip()]
+    if netlist is not None:
+        lines.append(f".include {netlist}")
     lines += [f".include {ROOT / block}" for block in blocks]
-    if not re.search(r"^\.subckt\s+sg13g2_buf_1\b", Path(netlist).read_text(), flags=re.M | re.I):
+    if netlist is None or not re.search(r"^\.subckt\s+sg13g2_buf_1\b", Path(netlist).read_text(),
+                                        flags=re.M | re.I):
         lines.append(f".include {kit / STDCELLS}")
     lines += [
-        f".include {ROOT / 'spice/vilvec.sp'}",
+        f".include {top or ROOT / 'spice/vilvec.sp'}",
         "",
-        "xdut rf_inp rf_inn rf_outp rf_outn " + " ".join(PINS) + " vcc vdd_dig 0 vilvec",
+        "xdut rf_inp rf_inn rf_outp rf_outn " + " ".join(PINS) + " vcc vdd_dig 0 vilvec"
+        + (f" {parameters}" if parameters else ""),
         "vcc vcc 0 {vdd}",
         "vdig vdd_dig 0 {vdd_dig}",
         "vbuf vdd_buf 0 {vdd_dig}",

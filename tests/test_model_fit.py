@@ -1,0 +1,181 @@
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from vilvec.measure import MeasurementError
+from vilvec.model_fit import (FULL_CODE, agreement, block_gain, fit_core, fit_gain_trim, fit_polyphase, fit_vga, law,
+                              model_parameters)
+
+WEIGHTS_I = [1.05, 1.96, 4.1, 7.8, 16.3, 31.5]
+WEIGHTS_Q = [0.97, 2.08, 3.9, 8.25, 15.7, 32.6]
+CODES = [1 << bit for bit in range(7)] + [52, 73, 111, 127]
+
+
+def full(weights):
+    return weights + [FULL_CODE - sum(weights)]
+
+
+def vga_gains(scale, f0, k, f1, f2, weights):
+    head = scale * cmath.exp(1j * math.radians(f0))
+    return {code: head * law(code, full(weights), k, f1, f2) for code in CODES}
+
+
+def test_vga_law_is_recovered():
+    gains = vga_gains(0.031, -152.0, 0.72, 3.5, -1.2, WEIGHTS_I)
+    fitted = fit_vga(gains)
+    assert fitted["scale"] == pytest.approx(0.031, rel=1e-5)
+    assert fitted["f0"] == pytest.approx(-152.0, abs=1e-4)
+    assert fitted["k"] == pytest.approx(0.72, abs=1e-4)
+    assert fitted["f1"] == pytest.approx(3.5, abs=1e-3)
+    assert fitted["f2"] == pytest.approx(-1.2, abs=1e-3)
+    assert fitted["weights"] == pytest.approx(full(WEIGHTS_I), abs=1e-3)
+
+
+@pytest.mark.parametrize("k", [0.3, 0.9])
+def test_vga_fit_tells_a_weaker_compression_from_a_stronger_one(k):
+    assert fit_vga(vga_gains(0.02, 10.0, k, 0.0, 0.0, WEIGHTS_I))["k"] == pytest.approx(k, abs=1e-4)
+
+
+def test_vga_fit_needs_every_bit_and_the_full_code():
+    gains = vga_gains(0.02, 10.0, 0.8, 0.0, 0.0, WEIGHTS_I)
+    del gains[8]
+    with pytest.raises(MeasurementError, match="bits"):
+        fit_vga(gains)
+    gains = vga_gains(0.02, 10.0, 0.8, 0.0, 0.0, WEIGHTS_I)
+    del gains[127]
+    with pytest.raises(MeasurementError, match="full code"):
+        fit_vga(gains)
+
+
+def test_vga_fit_refuses_a_garbled_gain():
+    gains = vga_gains(0.02, 10.0, 0.8, 0.0, 0.0, WEIGHTS_I)
+    gains[73] = complex("nan")
+    with pytest.raises(MeasurementError, match="not finite"):
+        fit_vga(gains)
+
+
+def polyphase_ratios(r0, r1, e0, e1, e2):
+    ratios = {}
+    for code in range(16):
+        k = code - 7.5
+        ratios[code] = (r0 + r1 * k) * cmath.exp(1j * math.radians(90 + e0 + e1 * k + e2 * k * k))
+    return ratios
+
+
+@pytest.mark.parametrize("e0, e1", [(3.2, -1.5), (-3.2, 1.5)])
+def test_polyphase_is_recovered_with_either_sign(e0, e1):
+    fitted = fit_polyphase(polyphase_ratios(0.92, 0.006, e0, e1, 0.015))
+    assert fitted["r0"] == pytest.approx(0.92, abs=1e-9)
+    assert fitted["r1"] == pytest.approx(0.006, abs=1e-9)
+    assert fitted["e0"] == pytest.approx(e0, abs=1e-9)
+    assert fitted["e1"] == pytest.approx(e1, abs=1e-9)
+    assert fitted["e2"] == pytest.approx(0.015, abs=1e-9)
+    assert max(abs(value) for value in fitted["phase_residual_deg"].values()) < 1e-9
+
+
+def test_polyphase_fit_needs_every_code():
+    ratios = polyphase_ratios(1, 0, 0, -1.5, 0)
+    del ratios[9]
+    with pytest.raises(MeasurementError, match="codes 0 to 15"):
+        fit_polyphase(ratios)
+
+
+def test_gain_trim_is_recovered():
+    gains = {code: 0.5j * 10 ** ((0.38 * (code - 4) - 0.012 * (code - 4) ** 2) / 20)
+             * cmath.exp(1j * math.radians(0.15 * (code - 4))) for code in range(8)}
+    fitted = fit_gain_trim(gains)
+    assert fitted["gstep"] == pytest.approx(0.38, abs=1e-9)
+    assert fitted["gbow"] == pytest.approx(-0.012, abs=1e-9)
+    assert fitted["gphase"] == pytest.approx(0.15, abs=1e-9)
+
+
+def test_block_gain_and_its_disagreeing_points():
+    inputs = [0.5, 0.4j, -0.3]
+    gain, angle = block_gain([2.2 * cmath.exp(-0.7j) * x for x in inputs], inputs)
+    assert gain == pytest.approx(2.2)
+    assert angle == pytest.approx(math.degrees(-0.7))
+    with pytest.raises(MeasurementError, match="differs"):
+        block_gain([1.0, 1.1], [1.0, 1.0])
+    with pytest.raises(MeasurementError, match="zero"):
+        block_gain([1.0, 0.0], [1.0, 1.0])
+
+
+def core_data():
+    """Synthetic core gains with unequal I and Q laws, a polyphase imbalance, a gain trim and a leak."""
+    head = 0.03 * cmath.exp(1j * math.radians(-150))
+    i_law = (0.75, 2.0, -1.0, WEIGHTS_I)
+    q_law = (0.85, 1.0, 0.5, WEIGHTS_Q)
+    poly = (0.9, 0.005, 2.5, -1.45, 0.01)
+    ratios = polyphase_ratios(*poly)
+    i_gains = {code: head * law(code, full(i_law[3]), *i_law[:3]) for code in CODES}
+    q_gains = {code: head * ratios[8] * law(code, full(q_law[3]), *q_law[:3]) for code in CODES}
+    q_full = {code: head * ratios[code] * law(127, full(q_law[3]), *q_law[:3]) for code in range(16)}
+    i_full = {code: head * law(127, full(i_law[3]), *i_law[:3]) for code in range(16)}
+    q_ratios = {code: q_full[code] / i_full[code] for code in range(16)}
+    trim = {code: q_gains[127] * 10 ** (0.4 * (code - 4) / 20) for code in range(8)}
+    null = 0.0021 * cmath.exp(0.3j)
+    return i_gains, q_gains, q_ratios, trim, null, head, i_law, q_law, poly
+
+
+def test_core_parameters_keep_the_two_paths_apart():
+    i_gains, q_gains, q_ratios, trim, null, head, i_law, q_law, poly = core_data()
+    fitted = fit_core(i_gains, q_gains, q_ratios, trim, null)
+    assert fitted["vga_i"]["k"] == pytest.approx(i_law[0], abs=1e-4)
+    assert fitted["vga_q"]["k"] == pytest.approx(q_law[0], abs=1e-4)
+    assert fitted["vga_q"]["weights"] == pytest.approx(full(WEIGHTS_Q), abs=1e-3)
+    assert fitted["polyphase"]["e0"] == pytest.approx(poly[2], abs=1e-4)
+    assert fitted["polyphase"]["e1"] == pytest.approx(poly[3], abs=1e-4)
+    assert fitted["polyphase"]["r0"] == pytest.approx(poly[0], rel=1e-5)
+    assert fitted["gain_trim"]["gstep"] == pytest.approx(0.4, abs=1e-9)
+    assert fitted["leak"] == pytest.approx(null / 0.03, rel=1e-5)
+    values = model_parameters(fitted, (0.9, -20.0), (6.0, 40.0))
+    assert values["i_g"] == pytest.approx(0.03 / 90, rel=1e-5)
+    assert values["q_g"] == values["i_g"] and values["q_f0"] == values["i_f0"]
+    assert values["i_f0"] == pytest.approx(-150, abs=1e-3)
+    assert values["g_d"] == 6.0 and values["t_in"] == -20.0
+
+
+def test_core_fit_sees_the_paths_swapped():
+    i_gains, q_gains, q_ratios, trim, null, *_ = core_data()
+    swapped = fit_core(q_gains, i_gains, q_ratios, trim, null)
+    assert swapped["vga_i"]["k"] == pytest.approx(0.85, abs=1e-4)
+    assert swapped["vga_q"]["k"] == pytest.approx(0.75, abs=1e-4)
+
+
+def states(quadrature_deg=0.0, q_gain=1.0):
+    angles = np.radians(np.arange(32) * 11.25)
+    q = q_gain * np.exp(1j * np.radians(90 + quadrature_deg))
+    return 0.7 * np.exp(0.4j) * (np.cos(angles) + q * np.sin(angles))
+
+
+def test_agreement_of_identical_states_is_zero_whatever_their_scale():
+    phase, _, gain, _ = agreement(states(), 3.1 * np.exp(-1.2j) * states())
+    assert phase == pytest.approx(0, abs=1e-9) and gain == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 3.0), (3.0, 0.0)])
+def test_agreement_takes_the_largest_difference_in_either_order(first, second):
+    phase, state, _, _ = agreement(states(first), states(second))
+    assert phase == pytest.approx(3.0, abs=1e-6)
+    assert state == 8
+
+
+def test_agreement_sees_a_gain_and_a_sign():
+    _, _, gain, state = agreement(states(), states(q_gain=10 ** (0.5 / 20)))
+    assert gain == pytest.approx(0.5, abs=1e-6)
+    assert state == 8
+    flipped = states()
+    flipped[16:] = -flipped[16:]
+    phase, _, _, _ = agreement(states(), flipped)
+    assert phase == pytest.approx(180, abs=1e-6)
+
+
+def test_agreement_refuses_missing_states():
+    with pytest.raises(MeasurementError, match="states"):
+        agreement(states(), states()[:31])
+    garbled = states()
+    garbled[3] = complex("inf")
+    with pytest.raises(MeasurementError, match="not finite"):
+        agreement(states(), garbled)

@@ -1,0 +1,251 @@
+"""Block parameters of the macro's Verilog-A model, fitted to complex gains of the transistors."""
+
+import math
+
+import numpy as np
+
+from vilvec.measure import MeasurementError, wrap_deg
+
+FULL_CODE = 127
+BITS = 7
+PTRIM_MIDDLE = 7.5
+SUM_LOAD = 90.0
+
+
+def _finite(values, what):
+    values = np.asarray(values, dtype=complex)
+    if values.size == 0:
+        raise MeasurementError(f"{what}: no values")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{what}: value that is not finite")
+    if np.any(values == 0):
+        raise MeasurementError(f"{what}: zero gain")
+    return values
+
+
+def gain_angle(ratio):
+    """(gain, angle in degrees) of one complex gain."""
+    ratio = complex(_finite([ratio], "gain")[0])
+    return abs(ratio), math.degrees(math.atan2(ratio.imag, ratio.real))
+
+
+def block_gain(outputs, inputs):
+    """Complex gain of a block from its output and input at several points, which must agree.
+
+    A block in front of or behind the VGAs sees the same small signal at every
+    control state, so points that disagree by more than 1% mean a probe is
+    on the wrong node or a point did not converge.
+    """
+    ratios = _finite(outputs, "block outputs") / _finite(inputs, "block inputs")
+    if len(ratios) < 1:
+        raise MeasurementError("block gain: no points")
+    mean = complex(np.mean(ratios))
+    spread = float(np.max(np.abs(ratios / mean - 1)))
+    if spread > 0.01:
+        raise MeasurementError(f"block gain differs by {100 * spread:.2f}% between points")
+    return gain_angle(mean)
+
+
+def code_weight(code, weights):
+    return sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
+
+
+def law(code, weights, k, f1, f2):
+    """VGA gain against code without its scale and constant angle: c / (1 + K c / 127) at f(c)."""
+    c = code_weight(code, weights)
+    u = c / FULL_CODE
+    return c / (1 + k * u) * np.exp(1j * math.radians(f1 * u + f2 * u * u))
+
+
+def _vga_model(vector, codes):
+    scale, angle, k, f1, f2 = vector[:5]
+    weights = list(vector[5:]) + [FULL_CODE - sum(vector[5:])]
+    return np.array([scale * np.exp(1j * math.radians(angle)) * law(code, weights, k, f1, f2) for code in codes])
+
+
+def _least_squares(residual, start, iterations=60):
+    """Levenberg-Marquardt with a numerical Jacobian; returns the parameters and the last residual."""
+    vector = np.array(start, dtype=float)
+    current = residual(vector)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((current.size, vector.size))
+        for column in range(vector.size):
+            step = 1e-6 * max(abs(vector[column]), 1e-3)
+            moved = vector.copy()
+            moved[column] += step
+            jacobian[:, column] = (residual(moved) - current) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ current
+        while True:
+            try:
+                delta = -np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), gradient)
+            except np.linalg.LinAlgError:
+                damping *= 10
+                continue
+            trial = residual(vector + delta)
+            if np.all(np.isfinite(trial)) and trial @ trial < current @ current:
+                vector, current = vector + delta, trial
+                damping = max(damping / 10, 1e-9)
+                break
+            damping *= 10
+            if damping > 1e9:
+                return vector, current
+        if np.max(np.abs(delta)) < 1e-10 * (1 + np.max(np.abs(vector))):
+            break
+    return vector, current
+
+
+def fit_vga(gains):
+    """VGA law from code -> complex gain, less the null: each bit alone and some full codes.
+
+    The weights are scaled to add up to 127, so the scale and K are those of the
+    full code. Residuals are taken in log form, so a small bit counts as much as
+    the full code. Returns the scale (complex gain a code unit at small codes),
+    its angle, K, f1, f2 and the seven weights.
+    """
+    codes = sorted(gains)
+    missing = [1 << bit for bit in range(BITS) if (1 << bit) not in gains]
+    if missing:
+        raise MeasurementError(f"VGA fit: no point for the bits of codes {missing}")
+    if FULL_CODE not in gains:
+        raise MeasurementError("VGA fit: no point at the full code")
+    measured = _finite([gains[code] for code in codes], "VGA gains")
+    if len(codes) < BITS + 2:
+        raise MeasurementError(f"VGA fit: {len(codes)} codes, at least {BITS + 2} needed")
+
+    def residual(vector):
+        ratio = np.log(_vga_model(vector, codes) / measured)
+        ratio.imag = (ratio.imag + math.pi) % (2 * math.pi) - math.pi
+        return np.concatenate([ratio.real, ratio.imag])
+
+    k_start = 0.8
+    full = measured[codes.index(FULL_CODE)]
+    scale = abs(full) * (1 + k_start) / FULL_CODE
+    angle = math.degrees(np.angle(measured[codes.index(1)]))
+    start = [scale, angle, k_start, 0.0, 0.0] + [float(1 << bit) for bit in range(BITS - 1)]
+    vector, left = _least_squares(residual, start)
+    weights = list(vector[5:]) + [FULL_CODE - sum(vector[5:])]
+    if vector[0] <= 0 or min(weights) <= 0 or vector[2] <= -1:
+        raise MeasurementError(f"VGA fit gave no usable law (scale {vector[0]:.3g}, K {vector[2]:.3g}, "
+                               f"weights {[round(w, 2) for w in weights]})")
+    fitted = _vga_model(vector, codes)
+    return {
+        "scale": float(vector[0]),
+        "f0": float(vector[1]),
+        "k": float(vector[2]),
+        "f1": float(vector[3]),
+        "f2": float(vector[4]),
+        "weights": [float(weight) for weight in weights],
+        "gain_residual_db": float(np.max(np.abs(20 * np.log10(np.abs(fitted / measured))))),
+        "phase_residual_deg": float(np.max(np.abs(wrap_deg(np.degrees(np.angle(fitted / measured)))))),
+    }
+
+
+def fit_polyphase(ratios):
+    """r(k) and e(k) from code -> complex Q/I ratio of the polyphase outputs.
+
+    r(k) = r0 + r1 (k - 7.5) and e(k) = e0 + e1 (k - 7.5) + e2 (k - 7.5)^2, where
+    Q leads I by 90 + e(k) degrees.
+    """
+    codes = sorted(ratios)
+    if codes != list(range(16)):
+        raise MeasurementError(f"polyphase fit needs codes 0 to 15 once each, got {codes}")
+    values = _finite([ratios[code] for code in codes], "polyphase ratios")
+    k = np.array(codes, dtype=float) - PTRIM_MIDDLE
+    gain = np.abs(values)
+    error = wrap_deg(np.degrees(np.angle(values)) - 90)
+    r1, r0 = np.polyfit(k, gain, 1)
+    e2, e1, e0 = np.polyfit(k, error, 2)
+    gain_left = gain - (r0 + r1 * k)
+    error_left = error - (e0 + e1 * k + e2 * k * k)
+    return {
+        "r0": float(r0), "r1": float(r1), "e0": float(e0), "e1": float(e1), "e2": float(e2),
+        "gain_residual_db": {code: float(20 * math.log10(gain[n] / (gain[n] - gain_left[n])))
+                             for n, code in enumerate(codes)},
+        "phase_residual_deg": {code: float(error_left[n]) for n, code in enumerate(codes)},
+    }
+
+
+def fit_gain_trim(gains, reset=4):
+    """Gain-trim step, bow and phase step from code -> complex Q gain at full scale."""
+    codes = sorted(gains)
+    if codes != list(range(8)):
+        raise MeasurementError(f"gain trim fit needs codes 0 to 7 once each, got {codes}")
+    values = _finite([gains[code] for code in codes], "gain trim gains")
+    relative = values / values[reset]
+    offset = np.array(codes, dtype=float) - reset
+    gain_db = 20 * np.log10(np.abs(relative))
+    phase = wrap_deg(np.degrees(np.angle(relative)))
+    design = np.stack([offset, offset * offset], axis=1)
+    (step, bow), *_ = np.linalg.lstsq(design, gain_db, rcond=None)
+    (phase_step,), *_ = np.linalg.lstsq(offset[:, None], phase, rcond=None)
+    return {
+        "gstep": float(step), "gbow": float(bow), "gphase": float(phase_step),
+        "gain_residual_db": float(np.max(np.abs(gain_db - step * offset - bow * offset * offset))),
+        "phase_residual_deg": float(np.max(np.abs(phase - phase_step * offset))),
+    }
+
+
+def fit_core(i_gains, q_gains, q_ratios, trim_gains, null):
+    """Every core parameter from the I and Q paths apart, each less the null.
+
+    i_gains and q_gains: code -> complex gain from the core's input to its
+    summing node, for the bits and some codes at the reset trims. q_ratios:
+    phase-trim code -> Q/I ratio of the full-scale gains. trim_gains: gain-trim
+    code -> full-scale Q gain. null: the null state's gain. The Q VGA keeps the
+    I VGA's scale and angle, so the polyphase parameters carry every I/Q
+    difference at the full code and the two VGAs differ only in the shape of
+    their laws.
+    """
+    vga_i = fit_vga(i_gains)
+    vga_q = fit_vga(q_gains)
+    shape_i = law(FULL_CODE, vga_i["weights"], vga_i["k"], vga_i["f1"], vga_i["f2"])
+    shape_q = law(FULL_CODE, vga_q["weights"], vga_q["k"], vga_q["f1"], vga_q["f2"])
+    polyphase = fit_polyphase({code: complex(ratio) * shape_i / shape_q for code, ratio in q_ratios.items()})
+    trim = fit_gain_trim(trim_gains)
+    null = complex(_finite([null], "null")[0])
+    # the leak term of the module has no angle of its own, so it is referred to the scale alone
+    leak = null / vga_i["scale"]
+    return {"vga_i": vga_i, "vga_q": vga_q, "polyphase": polyphase, "gain_trim": trim,
+            "leak": complex(leak)}
+
+
+def model_parameters(core, inbuf, driver):
+    """Subcircuit parameters of the model's top netlist from the fitted blocks.
+
+    inbuf and driver are (gain, angle). The VGA modules give a current into the
+    90 ohm a side summing load, so their scale in siemens is the fitted core
+    gain over 90 ohm.
+    """
+    values = {"g_in": inbuf[0], "t_in": inbuf[1], "g_d": driver[0], "t_d": driver[1]}
+    values.update({name: core["polyphase"][name] for name in ("r0", "r1", "e0", "e1", "e2")})
+    for side in ("i", "q"):
+        vga = core[f"vga_{side}"]
+        values[f"{side}_g"] = core["vga_i"]["scale"] / SUM_LOAD
+        values[f"{side}_f0"] = core["vga_i"]["f0"]
+        values[f"{side}_k"] = vga["k"]
+        values[f"{side}_f1"] = vga["f1"]
+        values[f"{side}_f2"] = vga["f2"]
+        for bit, weight in enumerate(vga["weights"]):
+            values[f"{side}_w{bit}"] = weight
+    values["i_leak_a"] = core["leak"].real
+    values["i_leak_b"] = core["leak"].imag
+    values.update({name: core["gain_trim"][name] for name in ("gstep", "gbow", "gphase")})
+    return values
+
+
+def agreement(transistors, model):
+    """Largest phase and gain difference of any state relative to state 0, model against transistors.
+
+    Both are lists of complex outputs in the same state order. Returns
+    (phase_deg, its state, gain_db, its state).
+    """
+    transistors = _finite(transistors, "transistor states")
+    model = _finite(model, "model states")
+    if transistors.size != model.size or transistors.size < 2:
+        raise MeasurementError(f"agreement: {transistors.size} transistor states and {model.size} model states")
+    difference = (model / model[0]) / (transistors / transistors[0])
+    phase = np.abs(wrap_deg(np.degrees(np.angle(difference))))
+    gain = np.abs(20 * np.log10(np.abs(difference)))
+    return float(phase.max()), int(phase.argmax()), float(gain.max()), int(gain.argmax())
