@@ -15,9 +15,10 @@ MODEL_OSDI := $(MODEL_MODULES:%=build/model/%.osdi)
 
 osdi: $(MODEL_OSDI)
 
+# A new module replaces the old file whole, so a run that has the old one loaded keeps it intact.
 build/model/%.osdi: model/%.va
 	@mkdir -p build/model
-	openvaf $< -o $@
+	openvaf $< -o $@.new && mv $@.new $@
 
 # Python packages the benches and tests import
 deps:

@@ -5,15 +5,17 @@
 module vilvec_driver(inp, inn, outp, outn, vss);
     inout inp, inn, outp, outn, vss;
     electrical inp, inn, outp, outn, vss;
+    electrical dq;
 
     parameter real freq = 24.125e9 from (0:inf);
+    parameter real rp = 0.1 from [0:1);
     parameter real g_d = 1 from [0:inf);
     parameter real t_d = 0;
     parameter real a_sat = 1 from (0:inf);
     parameter integer n = 2 from [1:8];
     parameter real alpha = 0;
     parameter real beta = 0 from [0:inf);
-    parameter real rin = 1e4 from (0:inf);
+    parameter real rin = 1e9 from (0:inf);
     parameter real rout = 50 from (0:inf);
 
     real y, y90, y2, u, un, d, p, z;
@@ -21,7 +23,11 @@ module vilvec_driver(inp, inn, outp, outn, vss);
 
     analog begin
         y = V(inp, inn);
-        y90 = ddt(y) / (2 * `M_PI * freq);
+        // The quadrature signal passes a pole at freq / rp and is corrected to lead y by exactly
+        // 90 deg at freq. A bare ddt in every block would turn a source's corner into an impulse
+        // a few blocks on, and the transient would stop.
+        I(dq) <+ V(dq) + rp * ddt(V(dq)) / (2 * `M_PI * freq) - ddt(y) / (2 * `M_PI * freq);
+        y90 = (1 + rp * rp) * V(dq) - rp * y;
 
         // compression in the squared envelope; the envelope itself has no derivative at zero
         y2 = y * y + y90 * y90;

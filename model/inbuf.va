@@ -5,8 +5,10 @@
 module vilvec_inbuf(inp, inn, outp, outn, vss);
     inout inp, inn, outp, outn, vss;
     electrical inp, inn, outp, outn, vss;
+    electrical dq;
 
     parameter real freq = 24.125e9 from (0:inf);
+    parameter real rp = 0.1 from [0:1);
     parameter real g_in = 1 from [0:inf);
     parameter real t_in = 0;
     parameter real a_sat = 1 from (0:inf);
@@ -21,7 +23,11 @@ module vilvec_inbuf(inp, inn, outp, outn, vss);
 
     analog begin
         x = V(inp, inn);
-        x90 = ddt(x) / (2 * `M_PI * freq);
+        // The quadrature signal passes a pole at freq / rp and is corrected to lead x by exactly
+        // 90 deg at freq. A bare ddt in every block would turn a source's corner into an impulse
+        // a few blocks on, and the transient would stop.
+        I(dq) <+ V(dq) + rp * ddt(V(dq)) / (2 * `M_PI * freq) - ddt(x) / (2 * `M_PI * freq);
+        x90 = (1 + rp * rp) * V(dq) - rp * x;
 
         x2 = x * x + x90 * x90;
         u = x2 / (a_sat * a_sat);

@@ -5,22 +5,28 @@
 module vilvec_polyphase(inp, inn, ip, in, qp, qn, ptrim0, ptrim1, ptrim2, ptrim3, vdd_dig, vss);
     inout inp, inn, ip, in, qp, qn, ptrim0, ptrim1, ptrim2, ptrim3, vdd_dig, vss;
     electrical inp, inn, ip, in, qp, qn, ptrim0, ptrim1, ptrim2, ptrim3, vdd_dig, vss;
+    electrical dq;
 
     parameter real freq = 24.125e9 from (0:inf);
+    parameter real rp = 0.1 from [0:1);
     parameter real r0 = 1 from (0:inf);
     parameter real r1 = 0;
     parameter real e0 = 0;
     parameter real e1 = 0;
     parameter real e2 = 0;
     parameter real vsharp = 0.01 from (0:inf);
-    parameter real rin = 1e4 from (0:inf);
+    parameter real rin = 1e9 from (0:inf);
     parameter real rout = 1 from (0:inf);
 
     real x, x90, half, k, r, e, q;
 
     analog begin
         x = V(inp, inn);
-        x90 = ddt(x) / (2 * `M_PI * freq);
+        // The quadrature signal passes a pole at freq / rp and is corrected to lead x by exactly
+        // 90 deg at freq. A bare ddt in every block would turn a source's corner into an impulse
+        // a few blocks on, and the transient would stop.
+        I(dq) <+ V(dq) + rp * ddt(V(dq)) / (2 * `M_PI * freq) - ddt(x) / (2 * `M_PI * freq);
+        x90 = (1 + rp * rp) * V(dq) - rp * x;
 
         // trim code from the pins, each a bit at half the digital supply
         half = V(vdd_dig, vss) / 2;

@@ -6,8 +6,10 @@ module vilvec_vga(inp, inn, outp, outn, sign, mag0, mag1, mag2, mag3, mag4, mag5
                   gtrim0, gtrim1, gtrim2, vdd_dig, vss);
     inout inp, inn, outp, outn, sign, mag0, mag1, mag2, mag3, mag4, mag5, mag6, gtrim0, gtrim1, gtrim2, vdd_dig, vss;
     electrical inp, inn, outp, outn, sign, mag0, mag1, mag2, mag3, mag4, mag5, mag6, gtrim0, gtrim1, gtrim2, vdd_dig, vss;
+    electrical dq;
 
     parameter real freq = 24.125e9 from (0:inf);
+    parameter real rp = 0.1 from [0:1);
     parameter real g = 1e-4;
     parameter real k = 0.8;
     parameter real w0 = 1;
@@ -27,13 +29,17 @@ module vilvec_vga(inp, inn, outp, outn, sign, mag0, mag1, mag2, mag3, mag4, mag5
     parameter real leak_a = 0;
     parameter real leak_b = 0;
     parameter real vsharp = 0.01 from (0:inf);
-    parameter real rin = 1e4 from (0:inf);
+    parameter real rin = 1e9 from (0:inf);
 
     real x, x90, half, s, c, code, dg, trim, gain, f, i_out;
 
     analog begin
         x = V(inp, inn);
-        x90 = ddt(x) / (2 * `M_PI * freq);
+        // The quadrature signal passes a pole at freq / rp and is corrected to lead x by exactly
+        // 90 deg at freq. A bare ddt in every block would turn a source's corner into an impulse
+        // a few blocks on, and the transient would stop.
+        I(dq) <+ V(dq) + rp * ddt(V(dq)) / (2 * `M_PI * freq) - ddt(x) / (2 * `M_PI * freq);
+        x90 = (1 + rp * rp) * V(dq) - rp * x;
 
         // pins as bits at half the digital supply
         half = V(vdd_dig, vss) / 2;

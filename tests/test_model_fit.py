@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from vilvec.measure import MeasurementError
-from vilvec.model_fit import (FULL_CODE, agreement, block_gain, fit_core, fit_gain_trim, fit_polyphase, fit_vga, law,
-                              model_parameters)
+from vilvec.model_fit import (FULL_CODE, agreement, block_gain, fit_compression, fit_core, fit_gain_trim, fit_polyphase,
+                              fit_vga, law, model_parameters)
 
 WEIGHTS_I = [1.05, 1.96, 4.1, 7.8, 16.3, 31.5]
 WEIGHTS_Q = [0.97, 2.08, 3.9, 8.25, 15.7, 32.6]
@@ -179,3 +179,47 @@ def test_agreement_refuses_missing_states():
     garbled[3] = complex("inf")
     with pytest.raises(MeasurementError, match="not finite"):
         agreement(states(), garbled)
+
+
+AMPLITUDES = np.array([0.01, 0.1, 0.15, 0.2, 0.3])
+
+
+def compressed(a_sat, power, alpha, beta, gain=3.0, angle=20.0):
+    square = AMPLITUDES ** 2
+    d = (1 + (square / a_sat ** 2) ** power) ** (1 / (2 * power))
+    return gain * np.exp(1j * np.radians(angle + alpha * square / (1 + beta * square))) / d
+
+
+@pytest.mark.parametrize("power", [1, 2, 3])
+def test_compression_law_and_its_power_are_recovered(power):
+    fitted = fit_compression(AMPLITUDES, compressed(0.25, power, 40.0, 5.0))
+    assert fitted["n"] == power
+    assert fitted["a_sat"] == pytest.approx(0.25, rel=1e-4)
+    assert fitted["alpha"] == pytest.approx(40.0, rel=0.01)
+    assert fitted["beta"] == pytest.approx(5.0, rel=0.03)
+
+
+@pytest.mark.parametrize("a_sat", [0.15, 0.3])
+def test_compression_tells_an_early_knee_from_a_late_one(a_sat):
+    assert fit_compression(AMPLITUDES, compressed(a_sat, 2, 0.0, 0.0))["a_sat"] == pytest.approx(a_sat, rel=1e-4)
+
+
+def test_compression_sees_the_sign_of_the_phase_shift():
+    assert fit_compression(AMPLITUDES, compressed(0.25, 2, -30.0, 0.0))["alpha"] == pytest.approx(-30.0, rel=1e-3)
+
+
+def test_a_linear_block_gets_a_knee_well_above_its_levels():
+    fitted = fit_compression(AMPLITUDES, 2.0 * np.ones(AMPLITUDES.size))
+    assert fitted["a_sat"] == pytest.approx(3.0)
+    assert fitted["alpha"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_compression_refuses_levels_out_of_order_or_garbled():
+    with pytest.raises(MeasurementError, match="rise"):
+        fit_compression(AMPLITUDES[::-1], compressed(0.25, 2, 0.0, 0.0))
+    gains = compressed(0.25, 2, 0.0, 0.0)
+    gains[2] = complex("nan")
+    with pytest.raises(MeasurementError, match="not finite"):
+        fit_compression(AMPLITUDES, gains)
+    with pytest.raises(MeasurementError, match="three levels"):
+        fit_compression(AMPLITUDES[:2], gains[:2])

@@ -40,11 +40,13 @@ def ac(compiled, folder, body, vectors):
     return data[:, 0], {name: data[:, 1 + 2 * n] + 1j * data[:, 2 + 2 * n] for n, name in enumerate(vectors)}
 
 
-def expected(gain, angle_deg, freqs):
-    """a x + b x90 with x90 = ddt(x) / w0: the b part scales with frequency."""
+def expected(gain, angle_deg, freqs, rp=0.1):
+    """a x + b x90, where x90 is ddt(x) / w0 through a pole at f0 / rp, corrected to j x at f0."""
     a = gain * math.cos(math.radians(angle_deg))
     b = gain * math.sin(math.radians(angle_deg))
-    return a + 1j * b * freqs / F0
+    ratio = freqs / F0
+    x90 = (1 + rp * rp) * 1j * ratio / (1 + 1j * rp * ratio) - rp
+    return a + b * x90
 
 
 SOURCE = "vin_p inp 0 dc 0 ac 0.5\nvin_n inn 0 dc 0 ac 0.5 180\n"
@@ -152,3 +154,39 @@ wrdata tran.txt out
     late = data[:, 0] > 0.5e-9
     peak = np.max(np.abs(data[late, 1]))
     assert peak == pytest.approx(2 * 0.2 / 2 ** 0.25, rel=0.01)
+
+
+def test_the_chained_blocks_run_a_transient_from_a_sine_that_starts_at_zero(compiled, tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n"
+                                         + "".join(f"osdi {compiled / name}.osdi\n" for name in MODULES))
+    deck = """* chained modules in transient
+vin inp 0 sin(0 0.01 24.125e9)
+rret inn 0 1m
+vdig vdd_dig 0 1.2
+vhigh high 0 1.2
+.model buf vilvec_inbuf g_in=0.8 t_in=-12
+.model pp vilvec_polyphase r0=1 e0=0
+.model amp vilvec_vga g=1e-4 k=0.8 f0=100
+.model drv vilvec_driver g_d=5 t_d=120
+nbuf inp inn bp bn 0 buf
+npp bp bn ip in qp qn 0 0 0 high vdd_dig 0 pp
+namp ip in sp sn 0 high high high high high high high 0 0 high vdd_dig 0 amp
+rsp sp 0 90
+rsn sn 0 90
+ndrv sp sn outp outn 0 drv
+rload outp outn 100
+.control
+tran 0.5p 1n
+linearize
+let out = v(outp) - v(outn)
+wrdata tran.txt out
+.endc
+.end
+"""
+    (tmp_path / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0 and "too small" not in run.stdout, run.stdout + run.stderr
+    data = np.loadtxt(tmp_path / "tran.txt")
+    late = data[:, 0] > 0.5e-9
+    peak = np.max(np.abs(data[late, 1]))
+    assert peak == pytest.approx(0.01 * 0.8 * 90 * 1e-4 * 127 / 1.8 * 5, rel=0.01)

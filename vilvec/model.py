@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from vilvec import macro, model_fit, trim
-from vilvec.measure import MeasurementError
+from vilvec.compression import LEVEL_PERIODS, envelope, window
+from vilvec.function import read_waves
+from vilvec.measure import MeasurementError, tone
 from vilvec.spice import (SimulationError, corner, read_complex_blocks, run, transient_op_points,
                           write_spiceinit)
 from vilvec.states import simulate, trim_tables
@@ -19,6 +21,9 @@ PROBES = {"in": "v(rf_inp) - v(rf_inn)", "buf": "v(xdut.buf_p) - v(xdut.buf_n)",
           "sum": "v(xdut.sum_p) - v(xdut.sum_n)"}
 LAW_CODES = (52, 73, 111)
 STATES = range(0, 64, 2)
+
+# a linear level, then the input levels around the macro's 1 dB point at every corner
+LEVELS_DBM = (-25.0, -12.0, -9.0, -6.0, -3.0)
 
 
 def osdi_files():
@@ -146,6 +151,56 @@ def production_trim(results):
     return trim.solve(measurement, ptrim_table, gtrim_table)
 
 
+def transient_deck(bench, levels, vdd_dig, name):
+    """The full-scale I state at rising input levels in one transient at the centre frequency."""
+    frequency = macro.FREQUENCIES[CENTRE]
+    steps = ", ".join(f"{time}, {value:.6g}" for time, value in envelope(LEVELS_DBM))
+    for side in ("p", "n"):
+        old = f"rsrc_{side} src_{side} in_{side} 50"
+        if bench.count(old) != 1:
+            raise SimulationError(f"testbench source line '{old}' not found once")
+        bench = bench.replace(old, f"rsrc_{side} drive_{side} in_{side} 50")
+    bench += "\n".join([
+        "* stepped-level source",
+        f"bdrive_p drive_p 0 v = pwl(time * {frequency:.6g}, {steps}) * sin(2 * pi * {frequency:.6g} * time)",
+        "bdrive_n drive_n 0 v = -v(drive_p)",
+    ]) + "\n"
+    stop = (len(LEVELS_DBM) * LEVEL_PERIODS + 0.25) / frequency
+    control = [".options method=gear reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames"]
+    control += macro.alter_lines(levels, vdd_dig)
+    control += [f"tran 0.5p {stop:.12g} 0 1p", "let level_out = v(rf_outp) - v(rf_outn)"]
+    control += [f"let level_{probe} = {expression}" for probe, expression in PROBES.items()]
+    control += [f"wrdata {name}.txt level_in level_buf level_sum level_out", ".endc", ".end"]
+    return bench + "\n".join(control) + "\n"
+
+
+def level_tones(path):
+    """Complex fundamental at the input and at each block's output, for each level."""
+    waves = read_waves(path)
+    missing = [name for name in ("in", "buf", "sum", "out") if f"level_{name}" not in waves]
+    if missing:
+        raise MeasurementError(f"{path}: no waveform for {', '.join(missing)}")
+    frequency = macro.FREQUENCIES[CENTRE]
+    tones = []
+    for index in range(len(LEVELS_DBM)):
+        start, periods = window(index, frequency)
+        tones.append({name: tone(waves["time"], waves[f"level_{name}"], frequency, start, periods)
+                      for name in ("in", "buf", "sum", "out")})
+    return tones
+
+
+def compression(bench, levels, work, name, vdd_dig):
+    """AM-AM and AM-PM of the input buffer and the driver at the levels they see in the macro."""
+    (work / f"{name}.txt").unlink(missing_ok=True)
+    run(transient_deck(bench, levels, vdd_dig, name), work, name, timeout=1800)
+    tones = level_tones(work / f"{name}.txt")
+    inbuf = model_fit.fit_compression([abs(level["in"]) for level in tones],
+                                      [level["buf"] / level["in"] for level in tones])
+    driver = model_fit.fit_compression([abs(level["sum"]) for level in tones],
+                                       [level["out"] / level["sum"] for level in tones])
+    return inbuf, driver, tones
+
+
 def parameter_text(values):
     return " ".join(f"{name}={value:.9g}" for name, value in values.items())
 
@@ -163,6 +218,12 @@ def main():
         solved = production_trim(results)
         fitted, inbuf, driver = fit(results)
         values = model_fit.model_parameters(fitted, inbuf, driver)
+        full_scale = macro.pin_levels(table[0, 15], macro.PTRIM_RESET, macro.GTRIM_RESET)
+        inbuf_law, driver_law, tones_t = compression(transistors, full_scale, work, "transistor_levels",
+                                                     setup["vdd_dig"])
+        for prefix, law in (("in", inbuf_law), ("d", driver_law)):
+            values.update({f"{prefix}_sat": law["a_sat"], f"{prefix}_n": law["n"], f"{prefix}_alpha": law["alpha"],
+                           f"{prefix}_beta": law["beta"]})
         (work / "model_parameters.txt").write_text("".join(f"{name} = {value:.9g}\n"
                                                            for name, value in values.items()))
 
@@ -171,6 +232,8 @@ def main():
         model = macro.testbench(header, None, top=TOP, parameters=parameter_text(values))
         on_model, _ = simulate(model, points, work, "model_states", setup["vdd_dig"])
         keep(work, "model_states")
+        run(transient_deck(model, full_scale, setup["vdd_dig"], "model_levels"), work, "model_levels", timeout=600)
+        tones_m = level_tones(work / "model_levels.txt")
         current = macro.alter_lines(points[0][1], setup["vdd_dig"]) + ["op", "let icc = -i(vcc) * 1000",
                                                                         'echo "icc_ma = $&icc"']
         on_transistors, log = simulate(transistors, points, work, "transistor_states", setup["vdd_dig"],
@@ -208,6 +271,21 @@ def main():
           f"{max(abs(v) for v in polyphase['phase_residual_deg'].values()):.3f} deg")
     trim_fit = fitted["gain_trim"]
     print(f"# gain trim fit: worst {trim_fit['gain_residual_db']:.3f} dB, {trim_fit['phase_residual_deg']:.3f} deg")
+
+    for name, law in (("inbuf", inbuf_law), ("driver", driver_law)):
+        print(f"# {name} at the top level: {law['top_compression_db']:.3f} dB, {law['top_phase_deg']:+.2f} deg; "
+              f"law fit worst {law['am_residual_db']:.3f} dB, {law['pm_residual_deg']:.3f} deg")
+    print("# level dBm: transistors compression dB, phase deg; model compression dB, phase deg (input to output)")
+    level_am, level_pm = [], []
+    for level, t_level, m_level in zip(LEVELS_DBM, tones_t, tones_m):
+        t_gain = (t_level["out"] / t_level["in"]) / (tones_t[0]["out"] / tones_t[0]["in"])
+        m_gain = (m_level["out"] / m_level["in"]) / (tones_m[0]["out"] / tones_m[0]["in"])
+        level_am.append(abs(20 * math.log10(abs(m_gain / t_gain))))
+        level_pm.append(abs(math.degrees(np.angle(m_gain / t_gain))))
+        print(f"# {level:+.0f}: {-20 * math.log10(abs(t_gain)):.3f} {math.degrees(np.angle(t_gain)):+.2f}; "
+              f"{-20 * math.log10(abs(m_gain)):.3f} {math.degrees(np.angle(m_gain)):+.2f}")
+    print(f"am_agreement_db = {max(level_am):.3f}")
+    print(f"pm_agreement_deg = {max(level_pm):.3f}")
 
     print("# state: transistors phase deg, gain dB; model phase deg, gain dB (24.125 GHz, against state 0)")
     reference_t, reference_m = on_transistors["s0"][CENTRE][1], on_model["s0"][CENTRE][1]

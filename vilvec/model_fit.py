@@ -249,3 +249,58 @@ def agreement(transistors, model):
     phase = np.abs(wrap_deg(np.degrees(np.angle(difference))))
     gain = np.abs(20 * np.log10(np.abs(difference)))
     return float(phase.max()), int(phase.argmax()), float(gain.max()), int(gain.argmax())
+
+
+def fit_compression(amplitudes, gains, powers=(1, 2, 3, 4)):
+    """AM-AM and AM-PM of one block from its peak input amplitude and complex gain at each level.
+
+    The AM-AM law is 1 / D with D = (1 + (A^2 / A_sat^2)^n)^(1 / (2 n)), fitted for
+    each whole n and the best kept, and the AM-PM law p = alpha A^2 / (1 + beta A^2)
+    in degrees. Both are taken against the lowest level, which may be slightly
+    compressed itself. A block that compresses less than 0.02 dB at the top level
+    gets an A_sat ten times above it.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    gains = _finite(gains, "compression gains")
+    if amplitudes.size != gains.size or amplitudes.size < 3:
+        raise MeasurementError("compression fit: at least three levels, with one amplitude a gain")
+    if not np.all(np.isfinite(amplitudes)) or np.any(amplitudes <= 0) or np.any(np.diff(amplitudes) <= 0):
+        raise MeasurementError("compression fit: amplitudes must be positive and rise")
+    relative = gains / gains[0]
+    measured_db = -20 * np.log10(np.abs(relative))
+    phase = wrap_deg(np.degrees(np.angle(relative)))
+    square = amplitudes ** 2
+
+    def compression_db(a_sat, power):
+        d = (1 + (square / a_sat ** 2) ** power) ** (1 / (2 * power))
+        return 20 * np.log10(d / d[0])
+
+    if measured_db[-1] < 0.02:
+        a_sat, power, left = 10 * amplitudes[-1], 1, float(np.max(np.abs(measured_db)))
+    else:
+        best = None
+        for power in powers:
+            guess = amplitudes[-1] / max(10 ** (measured_db[-1] * power / 10) - 1, 1e-6) ** (1 / (2 * power))
+            vector, residual = _least_squares(lambda v: compression_db(math.exp(v[0]), power) - measured_db,
+                                              [math.log(guess)])
+            error = float(np.max(np.abs(residual)))
+            if best is None or error < best[2]:
+                best = (math.exp(vector[0]), power, error)
+        a_sat, power, left = best
+
+    def phase_shape(beta):
+        shape = square / (1 + beta * square)
+        return shape - shape[0]
+
+    def phase_fit(beta):
+        shape = phase_shape(beta)
+        alpha = float(shape @ phase / (shape @ shape))
+        return alpha, float(np.sum((phase - alpha * shape) ** 2))
+
+    betas = [0.0] + list(np.logspace(-3, 3, 601) / square[-1])
+    beta = min(betas, key=lambda value: phase_fit(value)[1])
+    alpha, _ = phase_fit(beta)
+    pm_left = float(np.max(np.abs(phase - alpha * phase_shape(beta))))
+    return {"a_sat": float(a_sat), "n": int(power), "alpha": alpha, "beta": float(beta),
+            "top_compression_db": float(measured_db[-1]), "top_phase_deg": float(phase[-1]),
+            "am_residual_db": left, "pm_residual_deg": pm_left}
