@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from vilvec import macro, model_fit, trim
-from vilvec.compression import LEVEL_PERIODS, envelope, window
+from vilvec.compression import source_peak
 from vilvec.function import read_waves
 from vilvec.measure import MeasurementError, tone
 from vilvec.spice import (SimulationError, corner, read_complex_blocks, run, transient_op_points,
@@ -24,6 +24,9 @@ STATES = range(0, 64, 2)
 
 # a linear level, then the input levels around the macro's 1 dB point at every corner
 LEVELS_DBM = (-25.0, -12.0, -9.0, -6.0, -3.0)
+SETTLE_PERIODS = 2
+MEASURED_PERIODS = 2
+LEVEL_PERIODS = SETTLE_PERIODS + MEASURED_PERIODS
 
 
 def osdi_files():
@@ -151,10 +154,26 @@ def production_trim(results):
     return trim.solve(measurement, ptrim_table, gtrim_table)
 
 
+def envelope():
+    """Half of the source's peak voltage at each level, against time in periods, as PWL pairs.
+
+    Each level starts at a whole period, where the carrier crosses zero.
+    """
+    pairs = []
+    for index, level in enumerate(LEVELS_DBM):
+        half = source_peak(level) / 2
+        pairs += [(index * LEVEL_PERIODS, half), ((index + 1) * LEVEL_PERIODS, half)]
+    return pairs
+
+
+def window(index, frequency):
+    return (index * LEVEL_PERIODS + SETTLE_PERIODS) / frequency, MEASURED_PERIODS
+
+
 def transient_deck(bench, levels, vdd_dig, name):
     """The full-scale I state at rising input levels in one transient at the centre frequency."""
     frequency = macro.FREQUENCIES[CENTRE]
-    steps = ", ".join(f"{time}, {value:.6g}" for time, value in envelope(LEVELS_DBM))
+    steps = ", ".join(f"{time}, {value:.6g}" for time, value in envelope())
     for side in ("p", "n"):
         old = f"rsrc_{side} src_{side} in_{side} 50"
         if bench.count(old) != 1:
@@ -301,7 +320,7 @@ def main():
     print(f"phase_agreement_deg = {figures[phase_freq][0]:.4f}")
     print(f"# gain agreement worst at state s{list(STATES)[figures[gain_freq][3]]}, {gain_freq / 1e9:.3f} GHz")
     print(f"gain_agreement_db = {figures[gain_freq][2]:.4f}")
-    print(f"# state 0, model against transistors, at 24.125 GHz")
+    print("# state 0, model against transistors, at 24.125 GHz")
     print(f"gain_offset_db = {20 * math.log10(abs(offset[macro.FREQUENCIES[CENTRE]])):.3f}")
     print(f"phase_offset_deg = {math.degrees(np.angle(offset[macro.FREQUENCIES[CENTRE]])):.3f}")
     return 0
