@@ -22,16 +22,19 @@ module vilvec_vga(inp, inn, outp, outn, sign, mag0, mag1, mag2, mag3, mag4, mag5
     parameter real f0 = 0;
     parameter real f1 = 0;
     parameter real f2 = 0;
-    parameter real gstep = 0;
-    parameter real gbow = 0;
-    parameter real gphase = 0;
-    parameter real greset = 4;
+    parameter real gbit0 = 0;
+    parameter real gbit1 = 0;
+    parameter real gbit2 = 0;
+    parameter real pbit0 = 0;
+    parameter real pbit1 = 0;
+    parameter real pbit2 = 0;
+    parameter integer greset = 4 from [0:7];
     parameter real leak_a = 0;
     parameter real leak_b = 0;
     parameter real vsharp = 0.01 from (0:inf);
     parameter real rin = 1e9 from (0:inf);
 
-    real x, x90, half, s, c, code, dg, trim, gain, f, i_out;
+    real x, x90, half, s, c, d0, d1, d2, trim_db, trim_deg, trim, gain, f, i_out;
 
     analog begin
         x = V(inp, inn);
@@ -51,16 +54,17 @@ module vilvec_vga(inp, inn, outp, outn, sign, mag0, mag1, mag2, mag3, mag4, mag5
                  + w4 * (1 + tanh((V(mag4, vss) - half) / vsharp))
                  + w5 * (1 + tanh((V(mag5, vss) - half) / vsharp))
                  + w6 * (1 + tanh((V(mag6, vss) - half) / vsharp)));
-        code = 0.5 * ((1 + tanh((V(gtrim0, vss) - half) / vsharp))
-                    + 2 * (1 + tanh((V(gtrim1, vss) - half) / vsharp))
-                    + 4 * (1 + tanh((V(gtrim2, vss) - half) / vsharp)));
 
-        // gain trim in dB about its reset code
-        dg = code - greset;
-        trim = pow(10, (gstep * dg + gbow * dg * dg) / 20);
+        // gain trim bit by bit, in dB and degrees about the reset code
+        d0 = 0.5 * (1 + tanh((V(gtrim0, vss) - half) / vsharp)) - (greset % 2);
+        d1 = 0.5 * (1 + tanh((V(gtrim1, vss) - half) / vsharp)) - ((greset / 2) % 2);
+        d2 = 0.5 * (1 + tanh((V(gtrim2, vss) - half) / vsharp)) - ((greset / 4) % 2);
+        trim_db = gbit0 * d0 + gbit1 * d1 + gbit2 * d2;
+        trim_deg = pbit0 * d0 + pbit1 * d1 + pbit2 * d2;
+        trim = pow(10, trim_db / 20);
 
         gain = s * g * trim * c / (1 + k * c / 127);
-        f = (f0 + f1 * c / 127 + f2 * (c / 127) * (c / 127) + gphase * dg) * `M_PI / 180;
+        f = (f0 + f1 * c / 127 + f2 * (c / 127) * (c / 127) + trim_deg) * `M_PI / 180;
         i_out = gain * (cos(f) * x + sin(f) * x90) + g * (leak_a * x + leak_b * x90);
 
         I(inp, inn) <+ V(inp, inn) / rin;

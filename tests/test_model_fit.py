@@ -56,39 +56,67 @@ def test_vga_fit_refuses_a_garbled_gain():
         fit_vga(gains)
 
 
-def polyphase_ratios(r0, r1, e0, e1, e2):
+RBITS = (0.003, 0.0055, 0.012, 0.021)
+
+
+def polyphase_ratios(r0, rbits, r2, e0, e1, e2):
     ratios = {}
     for code in range(16):
         k = code - 7.5
-        ratios[code] = (r0 + r1 * k) * cmath.exp(1j * math.radians(90 + e0 + e1 * k + e2 * k * k))
+        r = r0 + sum(weight * (((code >> bit) & 1) - 0.5) for bit, weight in enumerate(rbits)) + r2 * k * k
+        ratios[code] = r * cmath.exp(1j * math.radians(90 + e0 + e1 * k + e2 * k * k))
     return ratios
 
 
 @pytest.mark.parametrize("e0, e1", [(3.2, -1.5), (-3.2, 1.5)])
 def test_polyphase_is_recovered_with_either_sign(e0, e1):
-    fitted = fit_polyphase(polyphase_ratios(0.92, 0.006, e0, e1, 0.015))
+    fitted = fit_polyphase(polyphase_ratios(0.92, RBITS, 0.0004, e0, e1, 0.015))
     assert fitted["r0"] == pytest.approx(0.92, abs=1e-9)
-    assert fitted["r1"] == pytest.approx(0.006, abs=1e-9)
+    assert [fitted[f"rbit{bit}"] for bit in range(4)] == pytest.approx(RBITS, abs=1e-9)
+    assert fitted["r2"] == pytest.approx(0.0004, abs=1e-9)
     assert fitted["e0"] == pytest.approx(e0, abs=1e-9)
     assert fitted["e1"] == pytest.approx(e1, abs=1e-9)
     assert fitted["e2"] == pytest.approx(0.015, abs=1e-9)
     assert max(abs(value) for value in fitted["phase_residual_deg"].values()) < 1e-9
 
 
+def test_polyphase_bits_are_told_apart_in_either_order():
+    fitted = fit_polyphase(polyphase_ratios(1.0, RBITS[::-1], 0.0, 0.0, -1.5, 0.0))
+    assert [fitted[f"rbit{bit}"] for bit in range(4)] == pytest.approx(RBITS[::-1], abs=1e-9)
+
+
 def test_polyphase_fit_needs_every_code():
-    ratios = polyphase_ratios(1, 0, 0, -1.5, 0)
+    ratios = polyphase_ratios(1, RBITS, 0, 0, -1.5, 0)
     del ratios[9]
     with pytest.raises(MeasurementError, match="codes 0 to 15"):
         fit_polyphase(ratios)
 
 
-def test_gain_trim_is_recovered():
-    gains = {code: 0.5j * 10 ** ((0.38 * (code - 4) - 0.012 * (code - 4) ** 2) / 20)
-             * cmath.exp(1j * math.radians(0.15 * (code - 4))) for code in range(8)}
-    fitted = fit_gain_trim(gains)
-    assert fitted["gstep"] == pytest.approx(0.38, abs=1e-9)
-    assert fitted["gbow"] == pytest.approx(-0.012, abs=1e-9)
-    assert fitted["gphase"] == pytest.approx(0.15, abs=1e-9)
+GBITS = (0.44, 0.84, 1.56)
+PBITS = (0.41, -0.2, 1.7)
+
+
+def trim_gains(gbits=GBITS, pbits=PBITS):
+    gains = {}
+    for code in range(8):
+        offsets = [((code >> bit) & 1) - ((4 >> bit) & 1) for bit in range(3)]
+        gain_db = sum(weight * offset for weight, offset in zip(gbits, offsets))
+        phase = sum(weight * offset for weight, offset in zip(pbits, offsets))
+        gains[code] = 0.5j * 10 ** (gain_db / 20) * cmath.exp(1j * math.radians(phase))
+    return gains
+
+
+def test_gain_trim_bits_are_recovered():
+    fitted = fit_gain_trim(trim_gains())
+    assert [fitted[f"gbit{bit}"] for bit in range(3)] == pytest.approx(GBITS, abs=1e-9)
+    assert [fitted[f"pbit{bit}"] for bit in range(3)] == pytest.approx(PBITS, abs=1e-9)
+
+
+def test_gain_trim_fit_needs_every_code():
+    gains = trim_gains()
+    del gains[4]
+    with pytest.raises(MeasurementError, match="codes 0 to 7"):
+        fit_gain_trim(gains)
 
 
 def test_block_gain_and_its_disagreeing_points():
@@ -107,14 +135,14 @@ def core_data():
     head = 0.03 * cmath.exp(1j * math.radians(-150))
     i_law = (0.75, 2.0, -1.0, WEIGHTS_I)
     q_law = (0.85, 1.0, 0.5, WEIGHTS_Q)
-    poly = (0.9, 0.005, 2.5, -1.45, 0.01)
+    poly = (0.9, RBITS, 0.0002, 2.5, -1.45, 0.01)
     ratios = polyphase_ratios(*poly)
     i_gains = {code: head * law(code, full(i_law[3]), *i_law[:3]) for code in CODES}
     q_gains = {code: head * ratios[8] * law(code, full(q_law[3]), *q_law[:3]) for code in CODES}
     q_full = {code: head * ratios[code] * law(127, full(q_law[3]), *q_law[:3]) for code in range(16)}
     i_full = {code: head * law(127, full(i_law[3]), *i_law[:3]) for code in range(16)}
     q_ratios = {code: q_full[code] / i_full[code] for code in range(16)}
-    trim = {code: q_gains[127] * 10 ** (0.4 * (code - 4) / 20) for code in range(8)}
+    trim = {code: q_gains[127] * gain / trim_gains()[4] for code, gain in trim_gains().items()}
     null = 0.0021 * cmath.exp(0.3j)
     return i_gains, q_gains, q_ratios, trim, null, head, i_law, q_law, poly
 
@@ -125,10 +153,11 @@ def test_core_parameters_keep_the_two_paths_apart():
     assert fitted["vga_i"]["k"] == pytest.approx(i_law[0], abs=1e-4)
     assert fitted["vga_q"]["k"] == pytest.approx(q_law[0], abs=1e-4)
     assert fitted["vga_q"]["weights"] == pytest.approx(full(WEIGHTS_Q), abs=1e-3)
-    assert fitted["polyphase"]["e0"] == pytest.approx(poly[2], abs=1e-4)
-    assert fitted["polyphase"]["e1"] == pytest.approx(poly[3], abs=1e-4)
+    assert fitted["polyphase"]["e0"] == pytest.approx(poly[3], abs=1e-4)
+    assert fitted["polyphase"]["e1"] == pytest.approx(poly[4], abs=1e-4)
     assert fitted["polyphase"]["r0"] == pytest.approx(poly[0], rel=1e-5)
-    assert fitted["gain_trim"]["gstep"] == pytest.approx(0.4, abs=1e-9)
+    assert fitted["polyphase"]["rbit3"] == pytest.approx(RBITS[3], abs=1e-6)
+    assert fitted["gain_trim"]["gbit2"] == pytest.approx(GBITS[2], abs=1e-9)
     assert fitted["leak"] == pytest.approx(null / 0.03, rel=1e-5)
     values = model_parameters(fitted, (0.9, -20.0), (6.0, 40.0))
     assert values["i_g"] == pytest.approx(0.03 / 90, rel=1e-5)

@@ -86,15 +86,17 @@ def pins(values, vdd_dig=1.2):
 
 @pytest.mark.parametrize("code", [0, 5, 10, 15])
 def test_polyphase_quadrature_follows_its_trim_code(compiled, tmp_path, code):
-    r0, r1, e0, e1, e2 = 0.95, 0.004, 1.5, -1.4, 0.02
+    r0, rbits, r2, e0, e1, e2 = 0.95, (0.003, 0.007, 0.011, 0.026), 0.0003, 1.5, -1.4, 0.02
     bits = {f"ptrim{bit}": (code >> bit) & 1 for bit in range(4)}
-    body = SOURCE + "vdig vdd_dig 0 1.2\n" + pins(bits) + f""".model pp vilvec_polyphase r0={r0} r1={r1} e0={e0} e1={e1} e2={e2}
+    body = SOURCE + "vdig vdd_dig 0 1.2\n" + pins(bits) + f""".model pp vilvec_polyphase r0={r0} rbit0={rbits[0]}
++ rbit1={rbits[1]} rbit2={rbits[2]} rbit3={rbits[3]} r2={r2} e0={e0} e1={e1} e2={e2}
 npp inp inn ip in qp qn ptrim0 ptrim1 ptrim2 ptrim3 vdd_dig 0 pp"""
     _, out = ac(compiled, tmp_path, body, {"in_phase": "v(ip) - v(in)", "quadrature": "v(qp) - v(qn)"})
     assert out["in_phase"] == pytest.approx(np.ones(3), rel=1e-6)
     k = code - 7.5
     ratio = out["quadrature"][1] / out["in_phase"][1]
-    assert abs(ratio) == pytest.approx(r0 + r1 * k, rel=1e-6)
+    r = r0 + sum(weight * (((code >> bit) & 1) - 0.5) for bit, weight in enumerate(rbits)) + r2 * k * k
+    assert abs(ratio) == pytest.approx(r, rel=1e-6)
     assert math.degrees(cmath.phase(ratio)) == pytest.approx(90 + e0 + e1 * k + e2 * k * k, abs=1e-5)
 
 
@@ -105,7 +107,7 @@ def vga_deck(sign, code, gtrim, vdd_dig=1.2):
     return SOURCE + f"vdig vdd_dig 0 {vdd_dig}\n" + pins(bits, vdd_dig) + """rsum_p outp 0 90
 rsum_n outn 0 90
 .model amp vilvec_vga g=2e-4 k=0.7 w0=1.1 w1=2.3 w2=3.9 w3=8.2 w4=15.6 w5=32.4 w6=63.5
-+ f0=-20 f1=4 f2=-1.5 gstep=0.4 gbow=0.01 gphase=0.2 leak_a=0.03 leak_b=-0.02
++ f0=-20 f1=4 f2=-1.5 gbit0=0.45 gbit1=0.8 gbit2=1.5 pbit0=0.2 pbit1=-0.3 pbit2=0.6 leak_a=0.03 leak_b=-0.02
 namp inp inn outp outn sign mag0 mag1 mag2 mag3 mag4 mag5 mag6 gtrim0 gtrim1 gtrim2 vdd_dig 0 amp"""
 
 
@@ -114,9 +116,11 @@ WEIGHTS = (1.1, 2.3, 3.9, 8.2, 15.6, 32.4, 63.5)
 
 def vga_expected(sign, code, gtrim):
     c = sum(weight for bit, weight in enumerate(WEIGHTS) if (code >> bit) & 1)
-    dg = gtrim - 4
-    gain = (-1 if sign else 1) * 2e-4 * 10 ** ((0.4 * dg + 0.01 * dg * dg) / 20) * c / (1 + 0.7 * c / 127)
-    angle = math.radians(-20 + 4 * c / 127 - 1.5 * (c / 127) ** 2 + 0.2 * dg)
+    offsets = [((gtrim >> bit) & 1) - ((4 >> bit) & 1) for bit in range(3)]
+    trim_db = sum(weight * offset for weight, offset in zip((0.45, 0.8, 1.5), offsets))
+    trim_deg = sum(weight * offset for weight, offset in zip((0.2, -0.3, 0.6), offsets))
+    gain = (-1 if sign else 1) * 2e-4 * 10 ** (trim_db / 20) * c / (1 + 0.7 * c / 127)
+    angle = math.radians(-20 + 4 * c / 127 - 1.5 * (c / 127) ** 2 + trim_deg)
     return 90 * (gain * cmath.exp(1j * angle) + 2e-4 * (0.03 - 0.02j))
 
 

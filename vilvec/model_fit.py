@@ -142,11 +142,16 @@ def fit_vga(gains):
     }
 
 
+def trim_bits(code, count):
+    return np.array([(code >> bit) & 1 for bit in range(count)], dtype=float)
+
+
 def fit_polyphase(ratios):
     """r(k) and e(k) from code -> complex Q/I ratio of the polyphase outputs.
 
-    r(k) = r0 + r1 (k - 7.5) and e(k) = e0 + e1 (k - 7.5) + e2 (k - 7.5)^2, where
-    Q leads I by 90 + e(k) degrees.
+    Q leads I by 90 + e(k) degrees, with e(k) = e0 + e1 (k - 7.5) + e2 (k - 7.5)^2.
+    The gain follows the bits, r(k) = r0 + sum of rbit_b (bit_b - 1/2) + r2 (k - 7.5)^2,
+    because the bank's bits are binary in phase but not in gain.
     """
     codes = sorted(ratios)
     if codes != list(range(16)):
@@ -155,36 +160,37 @@ def fit_polyphase(ratios):
     k = np.array(codes, dtype=float) - PTRIM_MIDDLE
     gain = np.abs(values)
     error = wrap_deg(np.degrees(np.angle(values)) - 90)
-    r1, r0 = np.polyfit(k, gain, 1)
+    bits = np.array([trim_bits(code, 4) - 0.5 for code in codes])
+    design = np.column_stack([np.ones(16), bits, k * k])
+    gain_fit, *_ = np.linalg.lstsq(design, gain, rcond=None)
     e2, e1, e0 = np.polyfit(k, error, 2)
-    gain_left = gain - (r0 + r1 * k)
+    gain_left = gain - design @ gain_fit
     error_left = error - (e0 + e1 * k + e2 * k * k)
-    return {
-        "r0": float(r0), "r1": float(r1), "e0": float(e0), "e1": float(e1), "e2": float(e2),
-        "gain_residual_db": {code: float(20 * math.log10(gain[n] / (gain[n] - gain_left[n])))
-                             for n, code in enumerate(codes)},
-        "phase_residual_deg": {code: float(error_left[n]) for n, code in enumerate(codes)},
-    }
+    fitted = {"r0": float(gain_fit[0]), "r2": float(gain_fit[5]), "e0": float(e0), "e1": float(e1), "e2": float(e2)}
+    fitted.update({f"rbit{bit}": float(gain_fit[1 + bit]) for bit in range(4)})
+    fitted["gain_residual_db"] = {code: float(20 * math.log10(gain[n] / (gain[n] - gain_left[n])))
+                                  for n, code in enumerate(codes)}
+    fitted["phase_residual_deg"] = {code: float(error_left[n]) for n, code in enumerate(codes)}
+    return fitted
 
 
 def fit_gain_trim(gains, reset=4):
-    """Gain-trim step, bow and phase step from code -> complex Q gain at full scale."""
+    """Gain and phase of each gain-trim bit, about the reset code, from code -> complex Q gain at full scale."""
     codes = sorted(gains)
     if codes != list(range(8)):
         raise MeasurementError(f"gain trim fit needs codes 0 to 7 once each, got {codes}")
     values = _finite([gains[code] for code in codes], "gain trim gains")
     relative = values / values[reset]
-    offset = np.array(codes, dtype=float) - reset
     gain_db = 20 * np.log10(np.abs(relative))
     phase = wrap_deg(np.degrees(np.angle(relative)))
-    design = np.stack([offset, offset * offset], axis=1)
-    (step, bow), *_ = np.linalg.lstsq(design, gain_db, rcond=None)
-    (phase_step,), *_ = np.linalg.lstsq(offset[:, None], phase, rcond=None)
-    return {
-        "gstep": float(step), "gbow": float(bow), "gphase": float(phase_step),
-        "gain_residual_db": float(np.max(np.abs(gain_db - step * offset - bow * offset * offset))),
-        "phase_residual_deg": float(np.max(np.abs(phase - phase_step * offset))),
-    }
+    design = np.array([trim_bits(code, 3) - trim_bits(reset, 3) for code in codes])
+    gain_bits, *_ = np.linalg.lstsq(design, gain_db, rcond=None)
+    phase_bits, *_ = np.linalg.lstsq(design, phase, rcond=None)
+    fitted = {f"gbit{bit}": float(gain_bits[bit]) for bit in range(3)}
+    fitted.update({f"pbit{bit}": float(phase_bits[bit]) for bit in range(3)})
+    fitted["gain_residual_db"] = float(np.max(np.abs(gain_db - design @ gain_bits)))
+    fitted["phase_residual_deg"] = float(np.max(np.abs(phase - design @ phase_bits)))
+    return fitted
 
 
 def fit_core(i_gains, q_gains, q_ratios, trim_gains, null):
@@ -219,7 +225,8 @@ def model_parameters(core, inbuf, driver):
     gain over 90 ohm.
     """
     values = {"g_in": inbuf[0], "t_in": inbuf[1], "g_d": driver[0], "t_d": driver[1]}
-    values.update({name: core["polyphase"][name] for name in ("r0", "r1", "e0", "e1", "e2")})
+    values.update({name: core["polyphase"][name]
+                   for name in ("r0", "rbit0", "rbit1", "rbit2", "rbit3", "r2", "e0", "e1", "e2")})
     for side in ("i", "q"):
         vga = core[f"vga_{side}"]
         values[f"{side}_g"] = core["vga_i"]["scale"] / SUM_LOAD
@@ -231,7 +238,7 @@ def model_parameters(core, inbuf, driver):
             values[f"{side}_w{bit}"] = weight
     values["i_leak_a"] = core["leak"].real
     values["i_leak_b"] = core["leak"].imag
-    values.update({name: core["gain_trim"][name] for name in ("gstep", "gbow", "gphase")})
+    values.update({name: core["gain_trim"][name] for name in ("gbit0", "gbit1", "gbit2", "pbit0", "pbit1", "pbit2")})
     return values
 
 
