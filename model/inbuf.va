@@ -16,6 +16,7 @@ module vilvec_inbuf(inp, inn, outp, outn, vss);
     parameter real alpha = 0;
     parameter real beta = 0 from [0:inf);
     parameter real rterm = 100 from (0:inf);
+    parameter real cterm = 0 from [0:inf);
     parameter real rout = 1 from (0:inf);
 
     real x, x90, x2, u, un, d, p, y;
@@ -40,7 +41,7 @@ module vilvec_inbuf(inp, inn, outp, outn, vss);
         y = g_in * (cos((t_in + p) * `M_PI / 180) * x + sin((t_in + p) * `M_PI / 180) * x90) / d;
 
         // differential termination, with a weak path for the common mode
-        I(inp, inn) <+ V(inp, inn) / rterm;
+        I(inp, inn) <+ V(inp, inn) / rterm + cterm * ddt(V(inp, inn));
         I(inp, vss) <+ 1e-6 * V(inp, vss);
         I(inn, vss) <+ 1e-6 * V(inn, vss);
 

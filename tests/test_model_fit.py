@@ -6,7 +6,7 @@ import pytest
 
 from vilvec.measure import MeasurementError
 from vilvec.model_fit import (FULL_CODE, agreement, block_gain, fit_compression, fit_core, fit_gain_trim, fit_polyphase,
-                              fit_vga, law, model_parameters)
+                              fit_vga, law, model_parameters, termination)
 
 WEIGHTS_I = [1.05, 1.96, 4.1, 7.8, 16.3, 31.5]
 WEIGHTS_Q = [0.97, 2.08, 3.9, 8.25, 15.7, 32.6]
@@ -252,3 +252,20 @@ def test_compression_refuses_levels_out_of_order_or_garbled():
         fit_compression(AMPLITUDES, gains)
     with pytest.raises(MeasurementError, match="three levels"):
         fit_compression(AMPLITUDES[:2], gains[:2])
+
+
+def test_termination_of_a_resistor_with_a_capacitor():
+    frequency = 24.125e9
+    admittance = 1 / 107.7 + 2j * math.pi * frequency * 18e-15
+    voltages = [0.5, 0.4 - 0.1j]
+    resistance, capacitance = termination(voltages, [v * admittance for v in voltages], frequency)
+    assert resistance == pytest.approx(107.7)
+    assert capacitance == pytest.approx(18e-15)
+
+
+def test_termination_refuses_an_inductive_or_missing_input():
+    frequency = 24.125e9
+    with pytest.raises(MeasurementError, match="no resistor"):
+        termination([0.5], [0.5 * (0.01 - 0.002j)], frequency)
+    with pytest.raises(MeasurementError, match="zero"):
+        termination([0.5], [0.0], frequency)

@@ -19,6 +19,7 @@ TOP = macro.ROOT / "model/vilvec.sp"
 CENTRE = 1
 PROBES = {"in": "v(rf_inp) - v(rf_inn)", "buf": "v(xdut.buf_p) - v(xdut.buf_n)",
           "sum": "v(xdut.sum_p) - v(xdut.sum_n)"}
+INPUT_CURRENT = "-i(vsrc_p)"
 LAW_CODES = (52, 73, 111)
 STATES = range(0, 64, 2)
 
@@ -61,7 +62,7 @@ def simulate_probed(bench, points, work, name, vdd_dig):
     The points run in one ngspice process, as in the states bench: repeats run
     once and a point whose operating point fails runs again after a reset.
     """
-    probes = {"out": "v(rf_outp) - v(rf_outn)", **PROBES}
+    probes = {"out": "v(rf_outp) - v(rf_outn)", "current": INPUT_CURRENT, **PROBES}
 
     def control(chosen, fresh):
         lines = [".control", "optran 0 1 1 1n 10n 0", "set wr_singlescale", "set wr_vecnames", "set appendwrite"]
@@ -139,7 +140,9 @@ def fit(results):
     inbuf = model_fit.block_gain([value(label, "buf") for label in labels], [value(label, "in") for label in labels])
     driver = model_fit.block_gain([value(label, "out") for label in full_scale],
                                   [value(label, "sum") for label in full_scale])
-    return fitted, inbuf, driver
+    input_rc = model_fit.termination([value(label, "in") for label in labels],
+                                     [value(label, "current") for label in labels], macro.FREQUENCIES[CENTRE])
+    return fitted, inbuf, driver, input_rc
 
 
 def production_trim(results):
@@ -235,8 +238,8 @@ def main():
 
         results = simulate_probed(transistors, parameter_points(table), work, "model_blocks", setup["vdd_dig"])
         solved = production_trim(results)
-        fitted, inbuf, driver = fit(results)
-        values = model_fit.model_parameters(fitted, inbuf, driver)
+        fitted, inbuf, driver, input_rc = fit(results)
+        values = model_fit.model_parameters(fitted, inbuf, driver, input_rc)
         full_scale = macro.pin_levels(table[0, 15], macro.PTRIM_RESET, macro.GTRIM_RESET)
         inbuf_law, driver_law, tones_t = compression(transistors, full_scale, work, "transistor_levels",
                                                      setup["vdd_dig"])

@@ -37,13 +37,21 @@ def block_gain(outputs, inputs):
     on the wrong node or a point did not converge.
     """
     ratios = _finite(outputs, "block outputs") / _finite(inputs, "block inputs")
-    if len(ratios) < 1:
-        raise MeasurementError("block gain: no points")
     mean = complex(np.mean(ratios))
     spread = float(np.max(np.abs(ratios / mean - 1)))
     if spread > 0.01:
         raise MeasurementError(f"block gain differs by {100 * spread:.2f}% between points")
     return gain_angle(mean)
+
+
+def termination(voltages, currents, frequency):
+    """Parallel resistance and capacitance of the macro's input from its differential voltage and current."""
+    admittance = complex(np.mean(_finite(currents, "input currents") / _finite(voltages, "input voltages")))
+    resistance = 1 / admittance.real if admittance.real > 0 else math.inf
+    capacitance = admittance.imag / (2 * math.pi * frequency)
+    if not 10 < resistance < 1e4 or capacitance < 0:
+        raise MeasurementError(f"input admittance {admittance:.4g} S is no resistor with a capacitor")
+    return resistance, capacitance
 
 
 def code_weight(code, weights):
@@ -202,7 +210,8 @@ def fit_core(i_gains, q_gains, q_ratios, trim_gains, null):
     code -> full-scale Q gain. null: the null state's gain. The Q VGA keeps the
     I VGA's scale and angle, so the polyphase parameters carry every I/Q
     difference at the full code and the two VGAs differ only in the shape of
-    their laws.
+    their laws. The whole null goes into the I VGA's leak, since the null
+    state cannot tell the two VGAs' leaks apart.
     """
     vga_i = fit_vga(i_gains)
     vga_q = fit_vga(q_gains)
@@ -217,14 +226,16 @@ def fit_core(i_gains, q_gains, q_ratios, trim_gains, null):
             "leak": complex(leak)}
 
 
-def model_parameters(core, inbuf, driver):
+def model_parameters(core, inbuf, driver, input_rc=(100.0, 0.0)):
     """Subcircuit parameters of the model's top netlist from the fitted blocks.
 
-    inbuf and driver are (gain, angle). The VGA modules give a current into the
-    90 ohm a side summing load, so their scale in siemens is the fitted core
-    gain over 90 ohm.
+    inbuf and driver are (gain, angle), input_rc the input's parallel
+    resistance and capacitance. The VGA modules give a current into the 90 ohm
+    a side summing load, so their scale in siemens is the fitted core gain over
+    90 ohm.
     """
-    values = {"g_in": inbuf[0], "t_in": inbuf[1], "g_d": driver[0], "t_d": driver[1]}
+    values = {"rterm": input_rc[0], "cterm": input_rc[1], "g_in": inbuf[0], "t_in": inbuf[1], "g_d": driver[0],
+              "t_d": driver[1]}
     values.update({name: core["polyphase"][name]
                    for name in ("r0", "rbit0", "rbit1", "rbit2", "rbit3", "r2", "e0", "e1", "e2")})
     for side in ("i", "q"):
