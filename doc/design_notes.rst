@@ -1446,3 +1446,132 @@ Not run on this circuit: the states bench at typ, slow_cold and fast_hot
 the states bench, the function bench at the other corners, the model
 bench, bias_loop at typ, slow_cold and fast_hot, and startup at
 fast_hot.
+
+Verilog-A model
+---------------
+
+The model is four Verilog-A modules in ``model/`` (input buffer, polyphase
+network, VGA and driver), compiled by ``make osdi`` into ``build/model/``
+and wired by ``model/vilvec.sp``, which has the ports of the macro. Each
+block writes its output as a x + b x90, where x90 leads the block's input
+x by 90 deg at 24.125 GHz. The ``model`` bench fits every parameter at the
+corner on the macro with the extracted core (the input buffer, driver and
+bias are their schematics), runs the production trim from the same points,
+and then runs the 32 full-scale states with the trimmed codes on the model
+and on the transistors. The agreement figures take each state relative to
+state 0 and keep the worst of the three frequencies.
+
+The parameters come from 62 AC points and one transient at the corner,
+with probes on the buffer output and the summing node:
+
+=========================================  ==================================================
+parameters                                 taken from
+=========================================  ==================================================
+rterm, cterm                               input admittance, every point
+g_in, t_in                                 buffer output over the macro input
+weights, K, f0, f1, f2 of each VGA         summing node over buffer output, each DAC bit
+                                           alone and codes 52, 73, 111 and 127, less the null
+r0, rbit0 to rbit3, r2, e0, e1, e2         q_pos over i_pos at each phase trim code, each
+                                           less the null, over the two laws' ratio at 127
+gbit0 to gbit2, pbit0 to pbit2             q_pos at each gain trim code against code 4
+i_leak_a, i_leak_b                         the null state
+g_d, t_d                                   output over summing node, full-scale points
+A_sat, n, alpha, beta of buffer and driver i_pos at -25, -12, -9, -6 and -3 dBm in
+                                           one transient, 2 periods settling and 2 measured
+=========================================  ==================================================
+
+The Q VGA keeps the I VGA's scale and angle, so r(k) and e(k) carry every
+I/Q difference at full scale and the two VGAs differ only in the shape of
+their laws. The negative states are used by the trim only. A parameter
+taken from them would share a sign-pin slip at the top level, which is what
+the planted fault ``tests/faults/model_sign_pins.patch`` must show.
+
+Results, each from ``signoff sim signoff/vilvec.toml model --corner CORNER
+--samples 0 --out build/signoff/model_CORNER`` at commit "Model: input
+termination fitted from the macro's input admittance", extracted core. The
+minutes are wall time on a machine shared with another CI run and two
+other benches.
+
+===========================  =======  =========  ========  ========
+figure                       typ      slow_cold  slow_hot  fast_hot
+===========================  =======  =========  ========  ========
+phase agreement (deg)        0.62     1.11       1.06      0.74
+gain agreement (dB)          0.134    0.163      0.138     0.141
+trim codes (ptrim, gtrim)    7, 4     8, 5       7, 5      8, 4
+state 0, model against       +0.07 /  -0.02 /    +0.08 /   -0.04 /
+transistors (dB / deg)       -0.71    -0.05      -0.65     -0.01
+K of the I VGA               0.788    0.849      0.814     0.704
+e1 (deg a code)              1.468    1.449      1.429     1.466
+input to output AM-AM,       0.21 /   0.54 /     0.16 /    0.37 /
+AM-PM against (dB / deg)     3.3      3.8        1.5       3.9
+minutes                      3.6      6.5        6.8       7.0
+===========================  =======  =========  ========  ========
+
+The worst phase is at 24.00 GHz in state 36 (p = 36, both words negative)
+at three corners, and at 24.25 GHz in state 20 at fast_hot.
+
+Chained blocks stopped the transient
+   With x90 = ddt(x) / w0 in every block, a sine that starts at t = 0 has a
+   corner in its slope, and three blocks on it is an impulse: the model's
+   first transient stopped at 5 fs with "Timestep too small". Each module
+   now takes x90 from an inner node through a pole at 10 w0 and corrects it
+   to lead x by exactly 90 deg at 24.125 GHz. The AC at 24.00 and 24.25 GHz
+   moves by about 0.03 deg a block, and the modules' tests hold the exact
+   response.
+
+Model gain 0.15 dB low
+   The driver module's 10 kohm input sat across the 90 ohm a side summing
+   resistors, so the model's gain was 1.8% below its fitted value (found by
+   the chained-module test). The module inputs are now 1 Gohm.
+
+Absolute phase 7.3 deg off
+   With a 100 ohm termination the model's state 0 stood 7.34 deg and
+   0.32 dB from the transistors' at typ, because the macro's input is
+   107.7 ohm in parallel with 18 fF. The termination is now fitted from the
+   input admittance, which leaves +0.07 dB and -0.71 deg at typ. The rows
+   take the states relative to state 0, so neither offset reaches them.
+
+Trim banks not binary in gain
+   With r(k) = r0 + r1 (k - 7.5) the polyphase fit missed by up to 0.12 dB
+   (-0.115 dB at code 8, the trim code at slow_cold), and one gain trim
+   step of 0.39 dB a code missed by 0.14 dB, since the step from code 3 to
+   code 4 is 0.28 dB where the others are 0.38 to 0.43 dB. The gain now
+   follows the bits (rbit0 to rbit3 with a square term, and a gain and a
+   phase per gain trim bit), with the phase e(k) still a quadratic. A refit
+   of the same points gave 0.01 dB at worst for the polyphase and 0.03 dB
+   for the gain trim, and the agreement went from 0.75 / 0.92 / 1.19 deg
+   and 0.181 / 0.141 / 0.194 dB to 0.62 / 1.11 / 1.06 deg and 0.134 /
+   0.163 / 0.138 dB at typ, slow_cold and slow_hot.
+
+A module edit the bench did not see
+   The first typ figure (0.93 deg) came from a polyphase module compiled
+   before the sign of e(k) was fixed, because signoff loads what is in
+   ``build/model``. Run ``make osdi`` after every change in ``model/``. The
+   rule writes a new file and moves it into place, so a run that has the
+   old module loaded keeps it intact.
+
+What the model leaves out
+   Each VGA has a part of its output that does not follow the sign pin. At
+   typ (i_pos + i_neg) / 2 lies (-0.0042 - 0.0021j) of the full-scale vector
+   from the null, alike in both VGAs, so each negative state moves by up to
+   0.3 deg and 0.08 dB against its positive partner. The model cannot take
+   this from the positive states, and it is the largest part of the phase
+   figure. The core also has AM-PM of its own, +3.4 deg at -3 dBm at typ
+   (buffer -1.7 deg, driver -4.2 deg), and the driver's AM-PM changes sign
+   (+0.27 deg at -12 dBm, -4.16 deg at -3 dBm), which alpha Y2 / (1 + beta
+   Y2) cannot follow. The input-to-output AM-PM of the model is therefore
+   up to 3.9 deg from the transistors', while the AM-AM is within 0.54 dB.
+
+The planted fault was checked by hand at typ: a copy of the project and
+its build under ``build/``, the patch applied with ``patch -p1``, and the
+same ``signoff sim`` command in the copy. The phase agreement was
+179.94 deg (state 48 at 24.25 GHz), with the trim out of range (raw
+quadrature 112.5 deg, codes 0 and 0), and the bench still printed every
+figure. The fault was not run at the other three corners.
+
+Not built or run: ``make model`` and its long records (every state at each
+corner, AM-AM and AM-PM of the full-scale states, the trim over a few
+hundred parts), the model bench on mismatch samples, and ``signoff run``
+with the model bench and its fault in CI, so the CI minutes of the bench
+(about 24 minutes at four corners on this machine, and as much again for
+the fault's four reruns) are not measured on a clean clone.
