@@ -74,6 +74,21 @@ layout: extract
 	$(PYTHON_EXE) layout/core.py build/layout/core.gds doc/core_layout.png
 	signoff run signoff/core.toml --only drc,lvs,pex
 
-model datasheet:
+# The model bench at every corner, then the long records on the model, in a folder named with the
+# commit. signoff sim returns non-zero when a row misses, so a corner counts as run when it left
+# its fitted parameters.
+MODEL_CORNERS := typ slow_cold slow_hot fast_hot
+
+model: deps extract osdi
+	@for corner in $(MODEL_CORNERS); do \
+	  rm -rf build/signoff/model_$$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/signoff/model_$$corner; \
+	  [ -s build/signoff/model_$$corner/spec/model/$$corner/model_parameters.txt ] || \
+	    { echo "make model: the model bench gave no parameters at $$corner" >&2; exit 1; }; \
+	done
+	$(PYTHON) -m vilvec.model_records build/model_records/$$(git rev-parse --short HEAD) \
+	  $(foreach corner,$(MODEL_CORNERS),build/signoff/model_$(corner)/spec/model/$(corner))
+
+datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1
