@@ -107,13 +107,14 @@ def main(argv=None):
                 for mag in range(16):
                     values = [outputs[phase, mag][index][1] for phase in range(64)]
                     phase_error, gain_error = state_errors(values, 64)
-                    worst.append(float(np.sqrt(np.mean(phase_error[::2] ** 2))))
+                    five_bit, _ = state_errors(values[::2], 32)
+                    worst.append(float(np.sqrt(np.mean(five_bit ** 2))))
                     for phase in range(64):
                         gain_db = 20 * math.log10(2 * abs(values[phase]))
                         state_rows.append([corner, f"{freq:.6g}", phase, mag, f"{gain_db:.4f}",
                                            f"{phase_error[phase]:.4f}", f"{gain_error[phase]:.4f}"])
-                print(f"# {corner} {freq / 1e9:.3f} GHz: 32-state phase RMS {min(worst):.2f} to {max(worst):.2f} deg "
-                      f"over the magnitude codes")
+                print(f"# {corner} {freq / 1e9:.3f} GHz: 32-state phase RMS {worst[15]:.2f} deg at full scale, "
+                      f"{max(worst):.2f} deg at worst (code {int(np.argmax(worst))})")
             for name, tones in full_scale_levels(deck, table, vdd_dig, work).items():
                 reference = tones[0]["out"] / tones[0]["in"]
                 for level, tone in zip(model.LEVELS_DBM, tones):
@@ -126,6 +127,7 @@ def main(argv=None):
         return 1
     with open(output / "states.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
+        # errors about the mean of the 64 states of one magnitude code
         writer.writerow(["corner", "freq_hz", "phase_code", "mag_code", "gain_db", "phase_error_deg", "gain_error_db"])
         writer.writerows(state_rows)
     with open(output / "full_scale_levels.csv", "w", newline="") as handle:
