@@ -7,7 +7,18 @@ PYTHON_EXE ?= python3
 
 corner_name = $(if $(filter ss slow_cold,$(1)),slow_cold,$(if $(filter slow_hot,$(1)),slow_hot,$(if $(filter ff fast_hot,$(1)),fast_hot,$(if $(filter tt typ,$(1)),typ,$(error CORNER must be tt, ss, ff or a corner name (typ, slow_cold, slow_hot, fast_hot))))))
 
-.PHONY: deps typ corners test rom trim layout layout-gds extract model datasheet schematic-runs
+.PHONY: deps typ corners test rom trim layout layout-gds extract osdi model datasheet schematic-runs
+
+# Verilog-A model of the macro, loaded into every run by [spice] osdi
+MODEL_MODULES := inbuf polyphase vga driver
+MODEL_OSDI := $(MODEL_MODULES:%=build/model/%.osdi)
+
+osdi: $(MODEL_OSDI)
+
+# A new module replaces the old file whole, so a run that has the old one loaded keeps it intact.
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@.new && mv $@.new $@
 
 # Python packages the benches and tests import
 deps:
@@ -26,7 +37,7 @@ corners: deps extract
 	signoff run $(CONFIG) --only spec
 
 # Both configurations run side by side; the core's needs few cores, so the macro takes the rest.
-test: deps extract
+test: deps extract osdi
 	$(PYTHON) -m pytest -q tests
 	@cores=$$(nproc); macro=$$((cores > 2 ? cores - 1 : cores)); status=0; \
 	for config in signoff/*.toml; do \
@@ -63,9 +74,20 @@ layout: extract
 	$(PYTHON_EXE) layout/core.py build/layout/core.gds doc/core_layout.png
 	signoff run signoff/core.toml --only drc,lvs,pex
 
-model:
-	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
-	@exit 1
+# The model bench at every corner, then the long records on the model, in a folder named with the
+# commit. signoff sim returns non-zero when a row misses, so a corner counts as run when it left
+# its fitted parameters.
+MODEL_CORNERS := typ slow_cold slow_hot fast_hot
+
+model: deps extract osdi
+	@for corner in $(MODEL_CORNERS); do \
+	  rm -rf build/signoff/model_$$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/signoff/model_$$corner; \
+	  [ -s build/signoff/model_$$corner/spec/model/$$corner/model_parameters.txt ] || \
+	    { echo "make model: the model bench gave no parameters at $$corner" >&2; exit 1; }; \
+	done
+	$(PYTHON) -m vilvec.model_records build/model_records/$$(git rev-parse --short HEAD) \
+	  $(foreach corner,$(MODEL_CORNERS),build/signoff/model_$(corner)/spec/model/$(corner))
 
 # The datasheet reads the last whole signoff run of each configuration (refusing a PARTIAL one),
 # and the newest folder of make schematic-runs when there is one.
