@@ -132,8 +132,6 @@ against the schematic. The raw extraction is in `build/magic/`.
 | `make layout` | the drawn core from `layout/core.py`, its picture, then DRC, LVS and extraction |
 | `make extract` | the drawn core and the extracted netlist the benches simulate |
 
-`make model` and `make datasheet` stop with an error until those parts are
-built.
 
 `make typ` fails only when a bench could not run or printed no figure. On
 the clean clone of the CI run above, with an empty HOME, it took 24.5 minutes
