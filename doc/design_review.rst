@@ -237,3 +237,74 @@ CI, except the bias spread, which is noted and not fixed yet.
        limits is printed with every miss marked, and the target fails only
        when a bench could not run or printed no figure.
      - ``make typ`` on a clean clone, timed in the README
+
+The model, the decoder flow and the datasheet
+---------------------------------------------
+
+The plan's sections on the model, the decoder's flow and the datasheet
+were reviewed before they were built, with the circuit as landed, its
+configurations and benches, the sign-off manual and the kit's flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A driver model whose envelope is sqrt(y^2 + y90^2) has 0/0 in its
+       first Newton matrix at zero signal, the operating point of every AC
+       run, so no model operating point converges.
+     - serious
+     - The compression laws of the input buffer and the driver are written
+       in the squared envelope, with the power taken by multiplication.
+     - module tests (gain and angle at zero input, compression law of the
+       squared envelope), ``model`` at every corner
+   * - ``set_timing_derate -early 0.95 -late 1.05`` stops the installed
+       OpenSTA with STA-0110, so no slack report is written.
+     - serious
+     - Two commands for each Liberty corner.
+     - ``decoder_flow``
+   * - A decoder comparison made inclusive changes no output, so a fault of
+       that kind is never caught.
+     - serious
+     - The decoder fault makes the Q phase offset of 16 into 48.
+     - faults (decoder_bench)
+   * - The model bench as first listed needs about 172 macro AC points a
+       corner, and the model fault's reruns form a phase of their own.
+     - serious
+     - Parameters from i_pos and q_pos less the null at each trim code,
+       which are also the trim's tables (62 AC points and one transient a
+       corner).
+     - CI time per bench and per phase in the README
+   * - The planted model fault would be shared by parameters taken from
+       i_pos less i_neg, and an out-of-range trim that stops the bench is
+       no catch.
+     - moderate
+     - Parameters from the positive states less the null, and the
+       agreement printed even when the trim is out of range.
+     - faults (model_agreement)
+   * - The model's compression sat in the driver alone, while at slow_cold
+       the input followers compress first.
+     - moderate
+     - The input buffer's module compresses too, and each block's AM-AM and
+       AM-PM are taken at the levels it sees in the macro.
+     - ``model``, ``make model`` records
+   * - The OSDI files were built by no target on CI's path, and a run
+       folder's ``.spiceinit`` is not read under signoff.
+     - moderate
+     - ``make osdi``, which ``make test`` depends on, and ``[spice] osdi``.
+     - CI on a clean clone
+   * - The gate-level check was planned on the synthesised netlist, while
+       the routed one has been resized, buffered and repaired for hold.
+     - moderate
+     - The routed ``6_final.v`` is simulated against the reference model.
+     - ``decoder_flow`` (gate_failures)
+   * - The datasheet had no per-state data, ``signoff run`` has no
+       ``--schematic``, and ``make layout`` leaves a PARTIAL core report.
+     - moderate
+     - The states bench writes every state to a CSV with retries merged,
+       ``make schematic-runs`` runs ``signoff sim --schematic`` into its
+       own folder, and the generator refuses a PARTIAL report.
+     - ``make datasheet`` on a clean clone
