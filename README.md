@@ -131,6 +131,10 @@ against the schematic. The raw extraction is in `build/magic/`.
 | `make rom` | the VGA code bench at typical, then the magnitude ROM from its curve |
 | `make layout` | the drawn core from `layout/core.py`, its picture, then DRC, LVS and extraction |
 | `make extract` | the drawn core and the extracted netlist the benches simulate |
+| `make osdi` | the Verilog-A modules of `model/` compiled with OpenVAF into `build/model/` |
+| `make model` | the model bench at every corner, then every state and the full-scale AM-AM and AM-PM on the model, into `build/model_records/` |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last whole `signoff run` of both configurations |
+| `make schematic-runs` | the rows' benches on the schematics (`signoff sim --schematic`), outside CI, for the datasheet's schematic column |
 
 
 `make typ` fails only when a bench could not run or printed no figure. On
