@@ -1573,17 +1573,17 @@ figure. The fault was not run at the other three corners.
 ``vilvec.model_records``, which writes every state (64 phase codes, 16
 magnitude codes, three frequencies) and the four full-scale states at the
 five levels of the compression transient, on the model with each corner's
-fit and trim codes, into ``build/model_records/COMMIT``. The records step
-alone was run on the four folders above (``python3 -m
-vilvec.model_records build/model_records/ca41670`` with the four run
-folders, 25 s). On the model the 32-state phase RMS after trim lies
-between 0.31 and 0.65 deg at full scale and reaches 1.59 deg at the lowest
-magnitude codes (slow_hot, 24.25 GHz). These figures are the model's and
-have not been held against the transistors below the full-scale states.
+fit and trim codes, into ``build/model_records/COMMIT``. ``make model``
+was run end to end at commit "Model records: the 32-state figure from the
+32 states alone" (24.7 minutes, the bench's figures identical to the table
+above, the records step 25 s). On the model the 32-state phase RMS after
+trim lies between 0.31 and 0.65 deg at full scale and reaches 1.59 deg at
+the lowest magnitude codes (slow_hot, 24.25 GHz). These figures are the
+model's and have not been held against the transistors below the
+full-scale states.
 
-Not built or run: the trim over a few hundred parts in ``make model``,
-``make model`` itself from end to end, the model bench on mismatch
-samples, and ``signoff run`` with the model bench and its fault in CI, so
-the CI minutes of the bench (about 24 minutes at four corners on this
-machine, and as much again for the fault's four reruns) are not measured
-on a clean clone.
+Not built or run: the trim over a few hundred parts in ``make model``, the
+model bench on mismatch samples, and ``signoff run`` with the model bench
+and its fault in CI, so the CI minutes of the bench (about 24 minutes at
+four corners on this machine, and as much again for the fault's four
+reruns) are not measured on a clean clone.
