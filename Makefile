@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 
 corner_name = $(if $(filter ss slow_cold,$(1)),slow_cold,$(if $(filter slow_hot,$(1)),slow_hot,$(if $(filter ff fast_hot,$(1)),fast_hot,$(if $(filter tt typ,$(1)),typ,$(error CORNER must be tt, ss, ff or a corner name (typ, slow_cold, slow_hot, fast_hot))))))
 
-.PHONY: deps typ corners test rom trim layout layout-gds extract osdi model datasheet schematic-runs
+.PHONY: deps typ corners test rom trim layout layout-gds extract osdi spread-run model datasheet schematic-runs
 
 # Verilog-A model of the macro, loaded into every run by [spice] osdi
 MODEL_MODULES := inbuf polyphase vga driver
@@ -76,10 +76,17 @@ layout: extract
 
 # The model bench at every corner, then the long records on the model, in a folder named with the
 # commit. signoff sim returns non-zero when a row misses, so a corner counts as run when it left
-# its fitted parameters.
+# its fitted parameters. The trim over parts takes its spread from the mismatch samples of the
+# states bench in SPREAD_RUN, which is read first, so a missing or garbled run costs no simulation.
 MODEL_CORNERS := typ slow_cold slow_hot fast_hot
+SPREAD_RUN ?= build/signoff/vilvec
 
-model: deps extract osdi
+spread-run: deps
+	@[ -d $(SPREAD_RUN)/spec/states ] || \
+	  { echo "make model: no states bench in SPREAD_RUN=$(SPREAD_RUN) (a whole signoff run, or set SPREAD_RUN)" >&2; exit 1; }
+	$(PYTHON) -m vilvec.model_parts $(SPREAD_RUN)
+
+model: spread-run deps extract osdi
 	@for corner in $(MODEL_CORNERS); do \
 	  rm -rf build/signoff/model_$$corner; \
 	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/signoff/model_$$corner; \
@@ -87,7 +94,7 @@ model: deps extract osdi
 	    { echo "make model: the model bench gave no parameters at $$corner" >&2; exit 1; }; \
 	done
 	$(PYTHON) -m vilvec.model_records build/model_records/$$(git rev-parse --short HEAD) \
-	  $(foreach corner,$(MODEL_CORNERS),build/signoff/model_$(corner)/spec/model/$(corner))
+	  $(foreach corner,$(MODEL_CORNERS),build/signoff/model_$(corner)/spec/model/$(corner)) --spread $(SPREAD_RUN)
 
 # The datasheet reads the last whole signoff run of each configuration (refusing a PARTIAL one),
 # and the newest folder of make schematic-runs when there is one.

@@ -1,7 +1,9 @@
 """Production trim over drawn parts on the model, from the mismatch spread of a states bench run."""
 
+import argparse
 import math
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -246,3 +248,79 @@ def trim_parts(corner, parameters, conditions, vdd_dig, table, offsets, deck, wo
                      **figures})
     return rows, nominal
 
+
+
+def spread_lines(spread, seed, count):
+    quadrature, gain = spread.quadrature, spread.gain
+    return [f"# {count} parts drawn with seed {seed} from the states bench of the run {spread.run}",
+            f"# {len(spread.samples)} mismatch samples ({', '.join(spread.samples)}), each less its nominal part",
+            f"# quadrature offset mean {quadrature[0]:+.3f} deg, sigma {quadrature[1]:.3f} deg",
+            f"# I/Q gain offset mean {gain[0]:+.3f} dB, sigma {gain[1]:.3f} dB"]
+
+
+def summary(spread, seed, rows, nominal_trims):
+    """Lines of the summary: the spread, then parts in range and the trimmed figures at each corner."""
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    if not corners:
+        raise MeasurementError("no parts to sum up")
+    count = sum(1 for row in rows if row["corner"] == corners[0])
+    lines = spread_lines(spread, seed, count)
+    lines += ["", f"{'corner':<10}{'in range':>9}{'phase RMS (deg)':>18}{'gain RMS (dB)':>18}{'quadrature (deg)':>18}"
+              f"{'over a limit':>14}",
+              f"{'':<19}" + f"{'worst':>9}{'p99':>9}" * 3,
+              f"{'limit':<19}{LIMITS['phase_rms_deg']:>9.2f}{'':>9}{LIMITS['gain_rms_db']:>9.3f}{'':>9}"
+              f"{LIMITS['quadrature_deg']:>9.2f}"]
+    notes = []
+    for corner in corners:
+        chosen = [row for row in rows if row["corner"] == corner]
+        if len(chosen) != count:
+            raise MeasurementError(f"{corner}: {len(chosen)} parts, {count} at {corners[0]}")
+        line = f"{corner:<10}{sum(row['in_range'] for row in chosen):>9}"
+        for name, digits in (("phase_rms_deg", 2), ("gain_rms_db", 3), ("quadrature_deg", 2)):
+            highest, percentile = worst_and_percentile([row[name] for row in chosen])
+            line += f"{highest:>9.{digits}f}{percentile:>9.{digits}f}"
+        over = sum(1 for row in chosen if any(row[name] > limit for name, limit in LIMITS.items()))
+        lines.append(line + f"{over:>14}")
+
+        nominal, ptrim, gtrim = nominal_trims[corner]
+        follow_quadrature = max(abs(row["quadrature_raw_deg"] - nominal["quadrature_raw_deg"]
+                                    - row["quadrature_offset_deg"]) for row in chosen)
+        follow_gain = max(abs(row["iq_gain_raw_db"] - nominal["iq_gain_raw_db"] - row["gain_offset_db"])
+                          for row in chosen)
+        notes += [f"# {corner}: nominal part raw {nominal['quadrature_raw_deg']:+.3f} deg and "
+                  f"{nominal['iq_gain_raw_db']:+.3f} dB on the model, codes {nominal['ptrim']} / {nominal['gtrim']} "
+                  f"(the bench's trim on the transistors {ptrim} / {gtrim})",
+                  f"# {corner}: every part's raw figures lie within {follow_quadrature:.1e} deg and "
+                  f"{follow_gain:.1e} dB of the nominal part's plus its offsets"]
+    return lines + [""] + notes
+
+
+def write_csv(path, spread, seed, rows):
+    """Every part at every corner, after a comment line that names the spread's run."""
+    count = len({row["part"] for row in rows})
+    formats = {"quadrature_offset_deg": ".4f", "gain_offset_db": ".4f", "quadrature_raw_deg": ".4f",
+               "iq_gain_raw_db": ".4f", "phase_rms_deg": ".4f", "gain_rms_db": ".4f", "quadrature_deg": ".4f"}
+    lines = [f"# spread from the states bench of the run {spread.run} ({', '.join(spread.samples)}, each less its "
+             f"nominal part), {count} parts drawn with seed {seed}", ",".join(CSV_COLUMNS)]
+    for row in rows:
+        lines.append(",".join(format(row[name], formats.get(name, "")) for name in CSV_COLUMNS))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Mismatch spread of a signoff run's states bench.")
+    parser.add_argument("run", help="signoff run folder holding spec/states")
+    parser.add_argument("--parts", type=int, default=PARTS, help="parts to be drawn (default %(default)s)")
+    parser.add_argument("--seed", type=int, default=SEED, help="seed of the draw (default %(default)s)")
+    arguments = parser.parse_args(argv)
+    try:
+        spread = read_spread(arguments.run)
+    except MeasurementError as error:
+        print(f"model_parts: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(spread_lines(spread, arguments.seed, arguments.parts)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vilvec import macro, model
+from vilvec import macro, model, model_parts
 from vilvec.measure import MeasurementError, state_errors
 from vilvec.spice import SimulationError, read_complex_blocks, run, write_spiceinit
 
@@ -88,19 +88,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Long records on the model from fitted model bench runs.")
     parser.add_argument("output", help="folder for the records")
     parser.add_argument("runs", nargs="+", help="model bench run folders (spec/model/CORNER)")
+    parser.add_argument("--spread", help="signoff run whose states bench mismatch samples give the parts' spread")
+    parser.add_argument("--parts", type=int, default=model_parts.PARTS, help="parts drawn (default %(default)s)")
+    parser.add_argument("--seed", type=int, default=model_parts.SEED, help="seed of the draw (default %(default)s)")
     arguments = parser.parse_args(argv)
     output = Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
     work = output / "work"
     work.mkdir(exist_ok=True)
     try:
+        spread = offsets = None
+        if arguments.spread:
+            spread = model_parts.read_spread(arguments.spread)
+            offsets = model_parts.draw(spread, arguments.parts, arguments.seed)
         write_spiceinit(work, extra_osdi=model.osdi_files())
         table = macro.decoder_table(work)
-        state_rows, level_rows = [], []
+        state_rows, level_rows, part_rows, nominal_trims = [], [], [], {}
         for folder in arguments.runs:
             corner = Path(folder).name
             parameters, ptrim, gtrim, conditions, vdd_dig = fitted_run(folder)
             deck = bench(parameters, conditions)
+            if spread is not None:
+                rows, nominal = model_parts.trim_parts(corner, parameters, conditions, vdd_dig, table, offsets, deck,
+                                                       work)
+                part_rows += rows
+                nominal_trims[corner] = (nominal, ptrim, gtrim)
             outputs = every_state(deck, table, ptrim, gtrim, vdd_dig, work)
             for index, freq in enumerate(macro.FREQUENCIES):
                 worst = []
@@ -135,6 +147,16 @@ def main(argv=None):
         writer.writerow(["corner", "state", "input_dbm", "output_dbm", "compression_db", "am_pm_deg"])
         writer.writerows(level_rows)
     print(f"# {len(state_rows)} states and {len(level_rows)} levels in {output}")
+    if spread is not None:
+        try:
+            summary = model_parts.summary(spread, arguments.seed, part_rows, nominal_trims)
+        except MeasurementError as error:
+            print(f"model_records: {error}", file=sys.stderr)
+            return 1
+        model_parts.write_csv(output / "parts.csv", spread, arguments.seed, part_rows)
+        (output / "parts_summary.txt").write_text("\n".join(summary) + "\n")
+        print("\n".join(summary))
+        print(f"# {len(part_rows)} parts in {output / 'parts.csv'}")
     return 0
 
 
