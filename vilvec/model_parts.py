@@ -91,10 +91,16 @@ def read_spread(run_folder):
 
 
 def draw(spread, count=PARTS, seed=SEED):
-    """count parts as rows of (quadrature offset deg, I/Q gain offset dB), each drawn normal and apart."""
-    if count < 1:
-        raise MeasurementError(f"{count} parts asked for")
+    """count parts as rows of (quadrature offset deg, I/Q gain offset dB), each drawn normal and apart.
+
+    Each column is scaled to the spread's mean and sigma exactly, so the draw
+    adds no error of its own to an estimate from a few samples (at 300 parts a
+    plain draw misses by about 6% of sigma).
+    """
+    if count < 3:
+        raise MeasurementError(f"{count} parts asked for, at least 3 needed")
     normal = np.random.default_rng(seed).standard_normal((count, 2))
+    normal = (normal - normal.mean(axis=0)) / normal.std(axis=0, ddof=1)
     return np.column_stack([spread.quadrature[0] + spread.quadrature[1] * normal[:, 0],
                             spread.gain[0] + spread.gain[1] * normal[:, 1]])
 
