@@ -132,7 +132,7 @@ against the schematic. The raw extraction is in `build/magic/`.
 | `make layout` | the drawn core from `layout/core.py`, its picture, then DRC, LVS and extraction |
 | `make extract` | the drawn core and the extracted netlist the benches simulate |
 | `make osdi` | the Verilog-A modules of `model/` compiled with OpenVAF into `build/model/` |
-| `make model` | the model bench at every corner, then every state and the full-scale AM-AM and AM-PM on the model, into `build/model_records/` |
+| `make model` | the model bench at every corner, then every state, the full-scale AM-AM and AM-PM, and the trim over 300 parts drawn from the mismatch samples of the states bench in `SPREAD_RUN` (default `build/signoff/vilvec`, the last whole `signoff run`), all on the model, into `build/model_records/` |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last whole `signoff run` of both configurations |
 | `make schematic-runs` | the rows' benches on the schematics (`signoff sim --schematic`), outside CI, for the datasheet's schematic column |
 
