@@ -1642,3 +1642,85 @@ model bench on mismatch samples, and ``signoff run`` with the model bench
 and its fault in CI, so the CI minutes of the bench (about 24 minutes at
 four corners on this machine, and as much again for the fault's four
 reruns) are not measured on a clean clone.
+
+Trim over parts on the model
+----------------------------
+
+``make model`` ends with the production trim over 300 parts on the model,
+written by ``vilvec.model_records`` (with ``vilvec.model_parts``) as
+``parts.csv`` and ``parts_summary.txt`` beside the other records. The
+spread comes from the states bench of a whole signoff run, given as
+``SPREAD_RUN`` (default ``build/signoff/vilvec``). Each mismatch sample
+``CORNER_sample_N`` prints ``quadrature_raw_deg`` and ``iq_gain_raw_db``,
+and we take it less the nominal part of the same corner, then the mean and
+the sample standard deviation (n - 1) of the five offsets. A run without
+samples, or a sample log with the line missing or garbled, stops the target
+before any simulation.
+
+The parts are drawn with seed 1, normal and independent in quadrature and
+gain, and each column is scaled to the estimated mean and sigma exactly, so
+the draw adds no error of its own to an estimate from five samples. At every
+fitted corner a part moves e0 of the polyphase module by its quadrature
+offset and scales r0, rbit0 to rbit3 and r2 by its gain offset, so no
+module changes. The trim tables on the model then do not depend on the
+part, and they are taken once a corner from the nominal model over the
+states bench's 41 points, as production takes them from the nominal
+circuit. Each part is measured on its five states at the reset trims, the
+codes come from ``trim.solve``, and the 32 full-scale states are simulated
+with them. All parts sit side by side in one deck, each with its own source,
+load and trim pins, so a corner takes three ngspice runs (the nominal tables,
+five states, 32 states). On the model the trim is taken at the corner
+itself, as in the model bench, and not at 27 C and 2.5 V. The spread of the
+typical samples is applied at every corner.
+
+Control section slower than the analyses
+   The first 300-part deck took 300 s of CPU at one corner, where its 37 AC
+   analyses took about 37 s. Every ``let`` searches the plot's 11,137
+   vectors, and 300 of them a state cost about 6 s. The deck now saves only
+   the parts' outputs, which brought a corner to 47 s of CPU.
+
+Results from the model, fitted on the extracted core by ``signoff sim
+signoff/vilvec.toml model --corner CORNER --samples 0 --out
+build/signoff/model_CORNER`` at typ and slow_hot, then ``python3 -m
+vilvec.model_records`` on those two folders with ``--spread`` on the whole
+signoff run of the README's results (commit "Polyphase trim bench: 400 uA
+input-buffer reference; start-up bench time-out 10 minutes"). Its five
+samples at typ give a quadrature offset of -0.258 deg mean and 1.231 deg
+sigma, and an I/Q gain offset of -0.109 dB mean and 0.299 dB sigma. Each
+figure is the worst of the three frequencies for a part.
+
+========================================  ==============  ==============
+300 parts, after trim                     typ             slow_hot
+========================================  ==============  ==============
+in trim range                             300             299
+phase RMS, worst / 99th percentile        0.74 / 0.72     0.78 / 0.71
+gain RMS (dB), worst / 99th percentile    0.120 / 0.116   0.136 / 0.125
+quadrature, worst / 99th percentile       1.59 / 1.48     1.65 / 1.43
+parts over a limit of the specification   0               0
+CPU of the records step (s)               53              104 (both)
+========================================  ==============  ==============
+
+Phases are in degrees. The part out of range at slow_hot has a raw I/Q
+gain of -1.38 dB, a part 2.9 sigma low on gain, beyond the +1.30 dB the gain
+trim reaches there. Its trimmed figures still pass (0.56 deg, 0.10 dB,
+0.42 deg). Every part's raw figures on the model lie within 7.2e-05 deg
+and 3.6e-06 dB of the nominal part's plus its drawn offsets.
+
+Gain trim moves the quadrature
+   The quadrature after trim reaches 1.59 deg at typ, where the phase trim
+   alone leaves at most 0.8 deg. Its worst parts sit two gain trim codes
+   from reset. On the extracted core each gain trim code also turns the Q
+   path by about 0.4 deg (+0.45, +0.83 and +1.14 deg at codes 5 to 7 at
+   typ, from the model bench's transistor points), and the production trim
+   does not see it, since the states bench's gain trim table carries no
+   phase. 29 parts at typ and 78 at slow_hot need two codes or more. A trim
+   that picks both codes together with the gain trim's phase would leave at
+   most 0.94 deg (typ) and 0.92 deg (slow_hot) of quadrature averaged over
+   the band, against 1.52 and 1.59 deg now. That estimate comes from the
+   model's tables and was not simulated. Not changed here, because the
+   production trim and its tables are shared with the states and function
+   benches and their rows.
+
+Not run: the model bench at slow_cold and fast_hot, so the trim over parts
+has no figures there, and ``make model`` end to end. The spread rests on
+five samples, and the draw takes quadrature and gain as independent.
