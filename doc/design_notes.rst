@@ -1701,8 +1701,8 @@ CPU of the records step (s)               53              104 (both)
 ========================================  ==============  ==============
 
 Phases are in degrees. The part out of range at slow_hot has a raw I/Q
-gain of -1.38 dB, a part 2.9 sigma low on gain, beyond the +1.30 dB the gain
-trim reaches there. Its trimmed figures still pass (0.56 deg, 0.10 dB,
+gain of -1.38 dB, a part 2.9 sigma low on gain, beyond the +1.23 dB that
+the gain trim reaches on the model at slow_hot. Its trimmed figures still pass (0.56 deg, 0.10 dB,
 0.42 deg). Every part's raw figures on the model lie within 7.2e-05 deg
 and 3.6e-06 dB of the nominal part's plus its drawn offsets.
 
