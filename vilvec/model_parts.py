@@ -20,6 +20,8 @@ PARTS = 300
 SEED = 1
 STATES = range(0, 64, 2)
 RESIDUAL_STATES = tuple(FULL_SCALE_STATES.values())
+WORD_PINS = [pin for pin in macro.PINS if not pin.startswith(("ptrim", "gtrim"))]
+TRIM_PINS = [pin for pin in macro.PINS if pin.startswith(("ptrim", "gtrim"))]
 
 # the specification's limits on the trimmed part
 LIMITS = {"phase_rms_deg": 4.0, "gain_rms_db": 0.7, "quadrature_deg": 2.0}
@@ -123,10 +125,6 @@ def trim_levels(ptrim, gtrim, vdd_dig):
     return levels
 
 
-WORD_PINS = [pin for pin in macro.PINS if not pin.startswith(("ptrim", "gtrim"))]
-TRIM_PINS = [pin for pin in macro.PINS if pin.startswith(("ptrim", "gtrim"))]
-
-
 def parts_deck(parameters, conditions, parts, codes, vdd_dig):
     """Every part in one deck, each with its own source, load and trim pins, the word pins shared.
 
@@ -149,8 +147,8 @@ def parts_deck(parameters, conditions, parts, codes, vdd_dig):
         lines.append(f"xpart{number} {' '.join(WORD_PINS)} vcc vdd_dig out{number}_p out{number}_n part "
                      + model.parameter_text(values))
 
-    # Only the outputs are kept, since every let searches the plot's vectors and the parts' inner nodes
-    # made the deck's control section 25 times slower than its AC analyses.
+    # Only the outputs are kept. Every let searches the plot's vectors, and with the parts' inner nodes
+    # saved the control section took about six times as long as the AC analyses.
     lines += [f".save v(out{number}_p) v(out{number}_n)" for number in range(len(parts))]
     return "\n".join(lines) + "\n"
 
@@ -253,7 +251,6 @@ def trim_parts(corner, parameters, conditions, vdd_dig, table, offsets, deck, wo
                      "ptrim": result["ptrim"], "gtrim": result["gtrim"], "in_range": int(result["in_range"]),
                      **figures})
     return rows, nominal
-
 
 
 def spread_lines(spread, seed, count):
