@@ -124,3 +124,21 @@ def test_states_csv_errors_are_those_of_the_figures(tmp_path):
     assert gain_10 == pytest.approx(20 * math.log10(2) * 31 / 32, abs=1e-4)
     rms = states.phase_gain_rms([results[f"s{phase}_15"][1][1] for phase in range(0, 64, 2)], 32)
     assert math.sqrt(sum(value ** 2 for value in five) / 32) == pytest.approx(rms[0], abs=1e-5)
+
+
+@pytest.mark.parametrize("turn", [0.5, -0.5])
+def test_gain_trim_rows_carry_the_turn_of_q(turn):
+    null = 0.01 + 0.02j
+    i_vector, q_vector = 1.0 + 0.0j, 1.0j
+    results = {"null": [(freq, null) for freq in macro.FREQUENCIES]}
+    for code in range(16):
+        results[f"pi{code}"] = [(freq, null + i_vector) for freq in macro.FREQUENCIES]
+        results[f"pq{code}"] = [(freq, null + q_vector) for freq in macro.FREQUENCIES]
+    for code in range(8):
+        step = 10 ** (0.3 * (code - macro.GTRIM_RESET) / 20) * complex(math.cos(math.radians(turn * (code - 4))),
+                                                                        math.sin(math.radians(turn * (code - 4))))
+        results[f"gq{code}"] = [(freq, null + q_vector * step) for freq in macro.FREQUENCIES]
+    rows = {(kind, code): (dphase, dgain) for kind, code, dphase, dgain in states.trim_tables(results)}
+    assert rows["gtrim", 7] == pytest.approx((3 * turn, 0.9), abs=1e-9)
+    assert rows["gtrim", 0] == pytest.approx((-4 * turn, -1.2), abs=1e-9)
+    assert rows["gtrim", macro.GTRIM_RESET] == pytest.approx((0.0, 0.0), abs=1e-12)

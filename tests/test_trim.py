@@ -65,6 +65,32 @@ def test_gain_of_the_phase_trim_is_applied_before_the_gain_trim(tmp_path):
     assert result["iq_gain_left_db"] == pytest.approx(-0.1, abs=1e-6)
 
 
+@pytest.mark.parametrize("turn, ptrim", [(0.6, 7), (-0.6, 9)])
+def test_the_gain_trims_turn_of_q_is_cancelled_by_the_phase_trim(tmp_path, turn, ptrim):
+    # gain trim code 6 cancels the -0.8 dB but turns Q by 1.2 deg, which code 8 of the phase trim leaves
+    table = tmp_path / "t.csv"
+    lines = ["trim,code,dphase_deg,dgain_db"]
+    lines += [f"ptrim,{code},{(code - 8) * 4 / 3:.6f},{0.1 * (code - 8):.6f}" for code in range(16)]
+    lines += [f"gtrim,{code},{turn * (code - 4):.6f},{0.4 * (code - 4):.6f}" for code in range(8)]
+    table.write_text("\n".join(lines) + "\n")
+    result = solve(read_measurement(measurement(tmp_path / "m.csv", 0.0, -0.8)), *read_table(table))
+    assert (result["ptrim"], result["gtrim"]) == (ptrim, 6)
+    assert result["quadrature_left_deg"] == pytest.approx(math.copysign(4 / 3 - 1.2, -turn), abs=1e-6)
+    assert result["iq_gain_left_db"] == pytest.approx(math.copysign(0.1, -turn), abs=1e-6)
+    assert result["in_range"]
+
+
+def test_a_turn_beyond_the_phase_reach_is_out_of_range(tmp_path):
+    table = tmp_path / "t.csv"
+    lines = ["trim,code,dphase_deg,dgain_db"]
+    lines += [f"ptrim,{code},{(code - 8) * 4 / 3:.6f},0" for code in range(16)]
+    lines += [f"gtrim,{code},{4.0 * (code - 4):.6f},{0.4 * (code - 4):.6f}" for code in range(8)]
+    table.write_text("\n".join(lines) + "\n")
+    result = solve(read_measurement(measurement(tmp_path / "m.csv", 0.0, -1.2)), *read_table(table))
+    assert result["gtrim"] == 7
+    assert not result["in_range"]
+
+
 def test_out_of_range_is_flagged(tmp_path):
     result = solve(read_measurement(measurement(tmp_path / "m.csv", 15.0, 0.0)),
                    *read_table(nominal_table(tmp_path / "t.csv")))

@@ -91,13 +91,15 @@ def trim_tables(results):
             dphase.append(quadrature_deg(i_vector, q_vector) - quadrature_deg(*reference[n]))
             dgain.append(iq_gain_db(i_vector, q_vector) - iq_gain_db(*reference[n]))
         rows.append(("ptrim", code, np.mean(dphase), np.mean(dgain)))
+    # the gain trim loads Q alone, so its turn of Q is its quadrature change
     for code in range(8):
-        dgain = []
+        dphase, dgain = [], []
         for n in range(count):
             null = results["null"][n][1]
-            dgain.append(20 * math.log10(abs(results[f"gq{code}"][n][1] - null)
-                                         / abs(results[f"gq{macro.GTRIM_RESET}"][n][1] - null)))
-        rows.append(("gtrim", code, 0.0, np.mean(dgain)))
+            ratio = (results[f"gq{code}"][n][1] - null) / (results[f"gq{macro.GTRIM_RESET}"][n][1] - null)
+            dphase.append(math.degrees(np.angle(ratio)))
+            dgain.append(20 * math.log10(abs(ratio)))
+        rows.append(("gtrim", code, np.mean(dphase), np.mean(dgain)))
     return rows
 
 

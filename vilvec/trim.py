@@ -2,9 +2,10 @@
 
 The four full-scale states (p = 0, 16, 32 and 48 at m = 15) and the null
 state are measured with the trims at their reset codes. I and Q are solved in
-closed form, the phase trim code that best cancels the quadrature error is
-taken from the phase trim table, the gain that code adds is applied, and then
-the gain trim code is taken from the gain trim table.
+closed form, and the two codes are chosen together: the pair whose table
+entries leave the smallest Q error against I, |g exp(j q) - 1|, is taken.
+Each trim moves both the phase and the gain of Q (the gain trim turns Q by
+a few tenths of a degree a code), so neither code can be chosen alone.
 """
 
 import argparse
@@ -121,16 +122,26 @@ def imbalance(measurement):
 
 def solve(measurement, ptrim_table, gtrim_table):
     quadrature, gain, residual = imbalance(measurement)
-    ptrim = min(ptrim_table, key=lambda code: (abs(quadrature + ptrim_table[code][0]), code))
-    quadrature_left = quadrature + ptrim_table[ptrim][0]
-    gain_after_ptrim = gain + ptrim_table[ptrim][1]
-    gtrim = min(gtrim_table, key=lambda code: (abs(gain_after_ptrim + gtrim_table[code][1]), code))
-    gain_left = gain_after_ptrim + gtrim_table[gtrim][1]
+
+    def left(codes):
+        ptrim, gtrim = codes
+        return (quadrature + ptrim_table[ptrim][0] + gtrim_table[gtrim][0],
+                gain + ptrim_table[ptrim][1] + gtrim_table[gtrim][1])
+
+    def q_error(codes):
+        quadrature_left, gain_left = left(codes)
+        return abs(10 ** (gain_left / 20) * np.exp(1j * math.radians(quadrature_left)) - 1)
+
+    pairs = [(ptrim, gtrim) for ptrim in sorted(ptrim_table) for gtrim in sorted(gtrim_table)]
+    ptrim, gtrim = min(pairs, key=lambda codes: (q_error(codes), codes))
+    quadrature_left, gain_left = left((ptrim, gtrim))
+
+    # in range: each trim's own reach covers what the other leaves
     phase_steps = sorted(value[0] for value in ptrim_table.values())
     gain_steps = sorted(value[1] for value in gtrim_table.values())
     in_range = (
-        phase_steps[0] <= -quadrature <= phase_steps[-1]
-        and gain_steps[0] <= -gain_after_ptrim <= gain_steps[-1]
+        phase_steps[0] <= -(quadrature + gtrim_table[gtrim][0]) <= phase_steps[-1]
+        and gain_steps[0] <= -(gain + ptrim_table[ptrim][1]) <= gain_steps[-1]
     )
     return {
         "ptrim": ptrim,
