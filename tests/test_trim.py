@@ -81,14 +81,29 @@ def test_the_gain_trims_turn_of_q_is_cancelled_by_the_phase_trim(tmp_path, turn,
 
 
 def test_a_turn_beyond_the_phase_reach_is_out_of_range(tmp_path):
+    # the gain trim's turn adds to a quadrature error near the end of the phase trim's reach
     table = tmp_path / "t.csv"
     lines = ["trim,code,dphase_deg,dgain_db"]
     lines += [f"ptrim,{code},{(code - 8) * 4 / 3:.6f},0" for code in range(16)]
-    lines += [f"gtrim,{code},{4.0 * (code - 4):.6f},{0.4 * (code - 4):.6f}" for code in range(8)]
+    lines += [f"gtrim,{code},{1.0 * (code - 4):.6f},{0.4 * (code - 4):.6f}" for code in range(8)]
     table.write_text("\n".join(lines) + "\n")
-    result = solve(read_measurement(measurement(tmp_path / "m.csv", 0.0, -1.2)), *read_table(table))
-    assert result["gtrim"] == 7
+    result = solve(read_measurement(measurement(tmp_path / "m.csv", 10.0, -1.2)), *read_table(table))
+    assert (result["ptrim"], result["gtrim"]) == (0, 5)
+    assert result["quadrature_left_deg"] == pytest.approx(10.0 + 1.0 - 32 / 3, abs=1e-6)
     assert not result["in_range"]
+
+
+def test_the_quadrature_weighs_more_than_the_gain(tmp_path):
+    # 0.35 dB of I/Q gain left spends less than the 0.6 deg of quadrature the gain trim code would add
+    table = tmp_path / "t.csv"
+    lines = ["trim,code,dphase_deg,dgain_db"]
+    lines += [f"ptrim,{code},{(code - 8) * 1.2:.6f},0" for code in range(16)]
+    lines += [f"gtrim,{code},{0.6 * (code - 4):.6f},{0.6 * (code - 4):.6f}" for code in range(8)]
+    table.write_text("\n".join(lines) + "\n")
+    result = solve(read_measurement(measurement(tmp_path / "m.csv", 0.0, -0.35)), *read_table(table))
+    assert (result["ptrim"], result["gtrim"]) == (8, 4)
+    result = solve(read_measurement(measurement(tmp_path / "m.csv", 0.0, 0.35)), *read_table(table))
+    assert (result["ptrim"], result["gtrim"]) == (8, 4)
 
 
 def test_out_of_range_is_flagged(tmp_path):

@@ -2,10 +2,13 @@
 
 The four full-scale states (p = 0, 16, 32 and 48 at m = 15) and the null
 state are measured with the trims at their reset codes. I and Q are solved in
-closed form, and the two codes are chosen together: the pair whose table
-entries leave the smallest Q error against I, |g exp(j q) - 1|, is taken.
-Each trim moves both the phase and the gain of Q (the gain trim turns Q by
-a few tenths of a degree a code), so neither code can be chosen alone.
+closed form, and the two codes are chosen together from the tables, since the
+phase trim also moves the gain of Q and the gain trim turns Q by a few tenths
+of a degree a code. The pair taken leaves the least of the two rows the I/Q
+error spends: the quadrature error against its 2 deg limit, and the error of
+the Q vector, which gives a phase RMS of |error| / (2 sqrt 2) over the
+states, against the 4 deg phase RMS limit. Trimming each code alone on its
+own quantity can cycle between two pairs.
 """
 
 import argparse
@@ -25,6 +28,8 @@ PTRIM_CODES = 16
 GTRIM_CODES = 8
 PTRIM_RESET = 8
 GTRIM_RESET = 4
+QUADRATURE_LIMIT_DEG = 2.0
+PHASE_RMS_LIMIT_DEG = 4.0
 
 
 def _number(text, where):
@@ -128,12 +133,14 @@ def solve(measurement, ptrim_table, gtrim_table):
         return (quadrature + ptrim_table[ptrim][0] + gtrim_table[gtrim][0],
                 gain + ptrim_table[ptrim][1] + gtrim_table[gtrim][1])
 
-    def q_error(codes):
+    def spent(codes):
         quadrature_left, gain_left = left(codes)
-        return abs(10 ** (gain_left / 20) * np.exp(1j * math.radians(quadrature_left)) - 1)
+        error = abs(10 ** (gain_left / 20) * np.exp(1j * math.radians(quadrature_left)) - 1)
+        phase_rms = math.degrees(error / (2 * math.sqrt(2)))
+        return (quadrature_left / QUADRATURE_LIMIT_DEG) ** 2 + (phase_rms / PHASE_RMS_LIMIT_DEG) ** 2
 
     pairs = [(ptrim, gtrim) for ptrim in sorted(ptrim_table) for gtrim in sorted(gtrim_table)]
-    ptrim, gtrim = min(pairs, key=lambda codes: (q_error(codes), codes))
+    ptrim, gtrim = min(pairs, key=lambda codes: (spent(codes), codes))
     quadrature_left, gain_left = left((ptrim, gtrim))
 
     # in range: each trim's own reach covers what the other leaves
