@@ -6,7 +6,7 @@ from vilvec.decoder_model import decode, linear_curve, rom
 from pathlib import Path
 
 from vilvec.function import (FIRST_SLOT, FREQUENCY, SLOT, measure_states, read_waves, settling, settling_figures,
-                             sliding_ratio, word_change)
+                             sliding_ratio, transient_bench, word_change)
 from vilvec.measure import MeasurementError, tone, worst
 
 CASES = Path(__file__).parent / "cases"
@@ -194,3 +194,16 @@ def test_window_shorter_than_a_period_fails():
     window = {0: (1.5e-9, 1.51e-9, 50.0)}
     with pytest.raises(MeasurementError):
         settling_figures(waves, window, {0: 50.0}, VDD_DIG)
+
+
+def test_transient_keeps_its_step_with_the_xspice_devices(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n.param vdd=2.5\n.param vdd_dig=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sg13g2_buf_1 A X VDD VSS\n.ends\n")
+    lines = transient_bench({"header": header, "netlist": netlist, "vdd": 2.5, "vdd_dig": 1.2}, 7, 4).splitlines()
+    tran = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(tran) == 1
+    assert "set xtrtol=7" in lines[:tran[0]]
+    assert float(lines[tran[0]].split()[4]) == pytest.approx(1e-12)
+    assert ".options method=trap reltol=1e-4" in lines
