@@ -1642,3 +1642,147 @@ model bench on mismatch samples, and ``signoff run`` with the model bench
 and its fault in CI, so the CI minutes of the bench (about 24 minutes at
 four corners on this machine, and as much again for the fault's four
 reruns) are not measured on a clean clone.
+
+Time step of the function transient
+-----------------------------------
+
+The function bench's 37 ns transient is the longest single ngspice run of a
+corner. In the last clean-clone CI run (commit "Polyphase trim bench: 400 uA
+input-buffer reference; start-up bench time-out 10 minutes") it kept 52026
+time points at typ. The first word reaches the pins at 4.52 ns, and up to
+then the step sits at its 1.5 ps limit (about 680 points a ns). From then on
+it falls to a median of 0.68 ps, about 60 points a carrier period, and
+stays there through the measuring windows as much as around the word
+changes. The step length swings at twice the carrier frequency, so the
+truncation error on the 24 GHz carrier sets it. Nearly all of the 355 steps
+below 0.2 ps fall at the clock edges and the word change, and steps of 0.2 to
+0.3 ps come 0.25 to 0.4 ns after a change, while the DAC switch gates move.
+Neither edge costs much against the carrier.
+
+The carrier costs so many points because ngspice reduces trtol from 7 to 1
+for the whole circuit as soon as it holds an XSPICE device, and the bench
+holds the decoder's bridges and its d_cosim instance. The log says so in one
+line ("Reducing trtol to 1 for xspice 'A' devices"). A ``trtol`` option in
+the deck is then ignored (``trtol=1000`` gave the same points as the
+default), and only the control variable ``xtrtol`` sets it. Note that the
+trim and AC runs hold no XSPICE device, so they run with trtol 7.
+
+Trials on a cut deck
+~~~~~~~~~~~~~~~~~~~~
+
+Every trial ran the bench's own transient deck (``transient_bench`` in
+``vilvec.function``) at typ on the extracted core with the trim codes 7 and
+4, with only the settings in the table changed. The decoder bench was
+started at its eleventh state, so the deck holds the six states p = 20 to
+30 (p = 24 and p = 26 are among the slowest and furthest from AC in the CI
+run) and stops at 11 ns. The windows, settling and AC differences were taken
+by the bench's own code, against the AC of the same states from the CI run
+above (same circuit text and trim codes). Each figure below is the largest
+difference over the six states from a converged run, after the common
+phase and gain shift of the whole run is removed, as every figure of the
+bench removes it. Two converged runs, gear and trap at a fixed 0.25 ps step,
+agree within 0.0024 deg, 0.0002 dB and 0.0006 ns, so the trap run at
+0.25 ps is the reference. CPU seconds are from ``/usr/bin/time`` on a
+machine shared with other runs, so the Newton iterations are the better
+measure of cost.
+
+===============================================  ========  ========  ==========  =====  =========  =========  =======  ========
+settings (reltol 1e-4 unless given)              accepted  rejected  iterations  CPU s  phase      gain       settle   from AC
+                                                                                        (deg)      (dB)       (ns)     (deg)
+===============================================  ========  ========  ==========  =====  =========  =========  =======  ========
+present: gear, 1.5 ps limit, trtol 1             12958     3488      49304       306    0.209      0.0097     0.204    0.648
+gear, reltol 1e-3                                7902      706       25507       174    0.070      0.0077     0.077    0.318
+trap, 1.5 ps, trtol 1                            10264     2341      37936       246    0.130      0.0038     0.058    0.337
+trap, 1.0 ps, trtol 1                            12273     1440      41181       256    0.062      0.0018     0.036    0.201
+gear, 1.5 ps, ``xtrtol=7``                       8309      1046      28483       200    0.155      0.0126     0.157    0.817
+trap, 2.07 ps (a twentieth of a period), xtrtol  6044      833       21118       159    0.309      0.0090     0.261    1.025
+trap, 1.5 ps, xtrtol                             7612      185       23722       161    0.069      0.0024     0.057    0.324
+kept: trap, 1.0 ps, xtrtol                       11176     21        33762       251    0.008      0.0011     0.0013   0.020
+gear, fixed 0.25 ps                              44165     1         131781      836    0.0024     0.0002     0.0006   0.006
+===============================================  ========  ========  ==========  =====  =========  =========  =======  ========
+
+The present setting is not converged. It sits 0.21 deg and 0.20 ns from
+the converged run, as large as the agreement it was meant to show. At p = 26
+it settles in 0.625 ns against 0.421 ns converged, and p = 24 lies 1.14 deg
+from AC against 0.59 deg. The error is not a common shift. The LTE-driven
+step differs from state to state and within a state, and the gear rule's
+frequency warp at 24 GHz (about a third of (omega h) squared) moves each
+state by its own amount. A step held at one length gives every state nearly
+the same warp, which the common offset then removes. The trapezoidal rule
+warps four times less than gear at the same step and does not damp.
+
+With ``xtrtol=7`` the step stays at its limit nearly everywhere, and only
+21 steps were rejected. Trap at 1 ps agrees with the converged run within
+0.008 deg, 0.0011 dB and 0.0013 ns, with 32% fewer Newton iterations than
+the present setting. Trap at 1.5 ps costs half the iterations but is
+0.069 deg and 0.057 ns away, and at 2.07 ps the rejected steps return and
+it is further away than the present setting. The bench now runs
+``.options method=trap reltol=1e-4``, ``set xtrtol=7`` and a 1 ps step
+limit. The reltol of 1e-3 gave fewer iterations, but it also loosens every
+Newton solution, and gear with trtol restored is worse than trap at every
+step tried. Against the present setting instead of the converged run, no
+trial agrees within 0.05 deg and 0.01 ns, because the present setting itself
+is 0.2 deg and 0.2 ns off. The rise time of the word edges and the length of
+the windows were left as they are, because neither edge costs many points
+and settling at slow_cold already reaches the end of its window (0.959 ns).
+Steps between 1.0 and 1.5 ps were not tried.
+
+The same check was made at slow_cold (trim codes 8 and 5, the CI run's AC
+at slow_cold), with the decoder bench started at its third state, so the
+deck holds p = 4 to 14 and p = 8, the state furthest from AC at that corner.
+Against trap at a fixed 0.25 ps, the old setting lies 0.42 deg, 0.030 dB and
+0.149 ns away (15364 steps tried, 3195 of them rejected, 45517 iterations).
+The new one lies 0.037 deg, 0.0031 dB and 0.018 ns away (11172 steps, 1
+rejected, 33671 iterations). Its settling differs by more than 0.01 ns at
+p = 4 (+0.016 ns) and p = 6 (-0.018 ns), where the state is still moving
+through the tolerance when the window ends, and p = 8 and p = 12 settle at
+the end of the window (0.959 ns) in every run.
+
+Whole runs with the new setting
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/vilvec.toml function --corner CORNER --samples 0`` was
+run at typ and slow_cold on the extracted core with the schematic input
+buffer, driver and bias, and is compared below with the CI run above.
+
+=========================  ==============  ==============  ==============  ==============
+figure                     typ, CI run     typ, now        slow_cold, CI   slow_cold, now
+=========================  ==============  ==============  ==============  ==============
+supply power (mW)          89.938          89.938          68.8969         68.8969
+trim codes                 7, 4            7, 4            8, 5            8, 5
+states within half a step  32              32              32              32
+transient phase RMS (deg)  0.437           0.381           1.609           1.619
+AC phase RMS (deg)         0.281           0.281           0.702           0.702
+settle_ns                  0.680 (p = 42)  0.535 (p = 24)  0.959 (p = 6)   0.959 (p = 16)
+transient_ac_deg           1.223 (p = 40)  0.622 (p = 40)  58.783 (p = 8)  59.000 (p = 8)
+transient time points      52026           37577           48895           37559
+=========================  ==============  ==============  ==============  ==============
+
+At typ the states that moved most are p = 10, 26, 42 and 58, whose settling
+fell from 0.62 to 0.68 ns to 0.41 to 0.43 ns (p = 26 by 0.27 deg of phase
+error and 0.75 deg against AC). The cut deck showed the same state at
+0.625 ns with the old setting against 0.421 ns converged, so the old figures
+of these states were numerical. Every gain error moved by at most 0.02 dB.
+At slow_cold the states are still moving in their windows, as before, and
+settle_ns stays at the end of the window. There the largest changes are
+0.43 deg of phase error (p = 10), 0.23 ns of settling (p = 52) and 1.17 deg
+against AC (p = 4). The settle and transient_ac rows stay missed at both
+corners.
+
+To compare the cost on equal terms, the CI run's transient deck and the new
+one were run side by side on this machine (same netlist, typ, trim codes 7
+and 4, ``rusage all`` added):
+
+======  =======================  ========  ========  ==========  =====
+deck    settings                 accepted  rejected  iterations  CPU s
+======  =======================  ========  ========  ==========  =====
+CI run  gear, 1.5 ps, trtol 1    52026     17369     206739      1203
+now     trap, 1 ps, trtol 7      37577     53        113470      670
+======  =======================  ========  ========  ==========  =====
+
+The transient takes 45% fewer Newton iterations and 44% less CPU time. The
+whole bench at typ took 15.8 minutes and 939 CPU seconds (``/usr/bin/time``,
+with up to nine other simulations on the 8 cores), of which the trim took
+1.7 minutes, the transient 12.7 and the AC 1.1. slow_cold took 16.6 minutes
+and 987 CPU seconds. The bench was not run at slow_hot or fast_hot, nor on
+mismatch samples, with the new setting.
