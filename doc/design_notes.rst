@@ -1734,9 +1734,9 @@ Against trap at a fixed 0.25 ps, the old setting lies 0.42 deg, 0.030 dB and
 0.149 ns away (15364 steps tried, 3195 of them rejected, 45517 iterations).
 The new one lies 0.037 deg, 0.0031 dB and 0.018 ns away (11172 steps, 1
 rejected, 33671 iterations). Its settling differs by more than 0.01 ns at
-p = 4 (+0.016 ns) and p = 6 (-0.018 ns), where the state is still moving
-through the tolerance when the window ends, and p = 8 and p = 12 settle at
-the end of the window (0.959 ns) in every run.
+p = 4 (+0.016 ns) and p = 6 (-0.018 ns). Both enter the tolerance late and
+slowly, so a small phase difference moves the crossing. p = 8 and p = 12
+settle at the end of the window (0.959 ns) in every run.
 
 Whole runs with the new setting
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1763,6 +1763,8 @@ fell from 0.62 to 0.68 ns to 0.41 to 0.43 ns (p = 26 by 0.27 deg of phase
 error and 0.75 deg against AC). The cut deck showed the same state at
 0.625 ns with the old setting against 0.421 ns converged, so the old figures
 of these states were numerical. Every gain error moved by at most 0.02 dB.
+The mean transient-to-AC offset, which the bench removes, went from
+-1.27 deg and -0.030 dB to -0.48 deg and +0.004 dB.
 At slow_cold the states are still moving in their windows, as before, and
 settle_ns stays at the end of the window. There the largest changes are
 0.43 deg of phase error (p = 10), 0.23 ns of settling (p = 52) and 1.17 deg
