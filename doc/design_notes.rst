@@ -1691,7 +1691,7 @@ settings (reltol 1e-4 unless given)              accepted  rejected  iterations 
                                                                                         (deg)      (dB)       (ns)     (deg)
 ===============================================  ========  ========  ==========  =====  =========  =========  =======  ========
 present: gear, 1.5 ps limit, trtol 1             12958     3488      49304       306    0.209      0.0097     0.204    0.648
-gear, reltol 1e-3                                7902      706       25507       174    0.070      0.0077     0.077    0.318
+gear, 1.5 ps, trtol 1, reltol 1e-3               7902      706       25507       174    0.070      0.0077     0.077    0.318
 trap, 1.5 ps, trtol 1                            10264     2341      37936       246    0.130      0.0038     0.058    0.337
 trap, 1.0 ps, trtol 1                            12273     1440      41181       256    0.062      0.0018     0.036    0.201
 gear, 1.5 ps, ``xtrtol=7``                       8309      1046      28483       200    0.155      0.0126     0.157    0.817
@@ -1701,15 +1701,16 @@ kept: trap, 1.0 ps, xtrtol                       11176     21        33762      
 gear, fixed 0.25 ps                              44165     1         131781      836    0.0024     0.0002     0.0006   0.006
 ===============================================  ========  ========  ==========  =====  =========  =========  =======  ========
 
-The present setting is not converged. It sits 0.21 deg and 0.20 ns from
-the converged run, as large as the agreement it was meant to show. At p = 26
-it settles in 0.625 ns against 0.421 ns converged, and p = 24 lies 1.14 deg
-from AC against 0.59 deg. The error is not a common shift. The LTE-driven
-step differs from state to state and within a state, and the gear rule's
-frequency warp at 24 GHz (about a third of (omega h) squared) moves each
-state by its own amount. A step held at one length gives every state nearly
-the same warp, which the common offset then removes. The trapezoidal rule
-warps four times less than gear at the same step and does not damp.
+The present setting is not converged. It sits 0.21 deg, 0.0097 dB and
+0.20 ns from the converged run. At p = 26 it settles in 0.625 ns against
+0.421 ns converged, and p = 24 lies 1.14 deg from AC against 0.59 deg. The
+error is not a common shift. We read it as follows. The step set by the
+truncation error differs from state to state and within a state, and the
+gear rule's frequency warp at 24 GHz (about a third of (omega h) squared)
+follows the step, so each state moves by its own amount. A step held at one
+length gives every state nearly the same warp, which the common offset then
+removes. The trapezoidal rule warps four times less than gear at the same
+step and does not damp.
 
 With ``xtrtol=7`` the step stays at its limit nearly everywhere, and only
 21 steps were rejected. Trap at 1 ps agrees with the converged run within
@@ -1786,5 +1787,5 @@ The transient takes 45% fewer Newton iterations and 44% less CPU time. The
 whole bench at typ took 15.8 minutes and 939 CPU seconds (``/usr/bin/time``,
 with up to nine other simulations on the 8 cores), of which the trim took
 1.7 minutes, the transient 12.7 and the AC 1.1. slow_cold took 16.6 minutes
-and 987 CPU seconds. The bench was not run at slow_hot or fast_hot, nor on
-mismatch samples, with the new setting.
+and 987 CPU seconds. The bench was not run at slow_hot or fast_hot with the
+new setting.
