@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from vilvec.spice import SimulationError, corner, write_spiceinit
+from vilvec.spice import SimulationError, corner, run, write_spiceinit
 
 BITS = {"i_mag": 7, "q_mag": 7, "ptrim": 4, "gtrim": 3}
 PINS = (["i_sign"] + [f"i_mag{bit}" for bit in range(7)] + ["q_sign"] + [f"q_mag{bit}" for bit in range(7)]
@@ -110,3 +110,61 @@ def ac_lines(label):
         f"let {label} = v(rf_outp) - v(rf_outn)",
         f"wrdata results.txt {label}",
     ]
+
+
+def bias_nets():
+    """Every net named in the bias subcircuits, device terminals and ports alike."""
+    nets = set()
+    for line in (ROOT / "spice/bias.sp").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0][0].lower() == "x":
+            nets.update(field.lower() for field in fields[1:] if "=" not in field)
+    return nets
+
+
+def read_operating_point(path):
+    """Node name -> value from an ASCII raw file holding one operating point."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise SimulationError(f"{path}: not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[start:start + count]]
+    numbers = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+    if len(numbers) != count:
+        raise SimulationError(f"{path}: {len(numbers)} values for {count} variables")
+    try:
+        return dict(zip(names, (float(number) for number in numbers)))
+    except ValueError:
+        raise SimulationError(f"{path}: unreadable value") from None
+
+
+def bias_nodesets(bench, levels, vdd_dig, work, name="bias_probe"):
+    """A .nodeset line holding every bias net at its value in one operating point of the bench.
+
+    Gmin stepping from zero loads the bias mirror gate harder than its amplifier can drive, so
+    at the hot corners the first steps fail with the bias core running away. Starting the bias
+    at its own solution avoids most of them. The bias does not depend on the control word, so
+    one operating point serves every state, and the solution itself does not move.
+    """
+    raw = Path(work) / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    control = [".control", "optran 0 1 1 1n 10n 0", "set filetype=ascii", *alter_lines(levels, vdd_dig),
+               "op", f"write {raw.name}", ".endc", ".end"]
+    log = run(bench + "\n".join(control) + "\n", work, name, tolerate=True)
+    if re.search(r"Transient op|operating point could not|aborted", log):
+        raise SimulationError(f"{name}: no DC operating point for the bias nodesets")
+    nets = bias_nets()
+    chosen = {}
+    for vector, value in read_operating_point(raw).items():
+        match = re.fullmatch(r"v\(xdut\.xbias\.(?:xcore\.)?([^.()]+)\)", vector, flags=re.I)
+        if match and match.group(1).lower() in nets:
+            chosen[vector] = value
+    if not chosen:
+        raise SimulationError(f"{raw}: no bias net in the operating point")
+    return ".nodeset " + " ".join(f"{vector}={value:.6g}" for vector, value in chosen.items()) + "\n"

@@ -219,6 +219,7 @@ def main():
         points = [(f"s{phase}_{mag}", macro.pin_levels(table[phase, mag], ptrim, gtrim))
                   for mag in TOP_MAGS for phase in phases]
         bench = macro.testbench(setup["header"].read_text(), setup["netlist"])
+        bench += macro.bias_nodesets(bench, points[0][1], setup["vdd_dig"], work)
         current = [macro.alter_lines(points[-1][1], setup["vdd_dig"]), ["op", "let icc = -i(vcc) * 1000",
                                                                         'echo "icc_ma = $&icc"']]
         results, log = simulate(bench, points, work, "states", setup["vdd_dig"],
