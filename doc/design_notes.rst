@@ -1642,3 +1642,180 @@ model bench on mismatch samples, and ``signoff run`` with the model bench
 and its fault in CI, so the CI minutes of the bench (about 24 minutes at
 four corners on this machine, and as much again for the fault's four
 reruns) are not measured on a clean clone.
+
+Operating points at the hot corners
+-----------------------------------
+
+In the four-corner clean-clone CI run the states bench took 56.7 minutes
+at fast_hot against 21.1 at typ. The trials below ran in decks under
+``build/`` that copy that run's states deck (extracted core, schematic
+input buffer, driver and bias) cut to a few points, with ``rusage`` after
+each point. ``set ngdebug`` in the control block makes ngspice print every
+dynamic gmin step, which is how the failed steps were counted. Seconds are
+the user time of one ngspice process on a shared machine.
+
+Where the iterations go
+   The first four points of the deck (s0_8 to s3_8) took 392, 300, 301 and
+   306 iterations at typ (7.5 s), 622, 627, 622 and 623 at slow_hot
+   (14.9 s), and 853, 2,325, 900 and 749 at fast_hot (21.2 s). A step that
+   fails costs the full 50 iterations of ``itl2`` and cuts the step factor
+   to its fourth root, so the next steps are small. In s1_8 typ took 28
+   steps with one failure, slow_hot 34 with four, and fast_hot about 60
+   with 19.
+
+   =====================  ==================================================
+   gmin at the failure    what happened at fast_hot, s1_8
+   =====================  ==================================================
+   3.3e-3, 7.6e-3         first step: NaN on ``xbias.xcore.node_a`` from the
+                          HBT model's temperature limiting, then one more
+                          failure, and the factor is down to 1.07
+   3.4e-4 to 3.0e-5       three failures while the macro turns on
+   2.7e-7, 3.5e-10        two failures while it leaves the hot state below
+   5.2e-14 to 5.68e-14    12 failures, the factor falls to 1.00005 and the
+                          stepping stops ("Last gmin step failed"); the
+                          final solve without gmin converges
+   =====================  ==================================================
+
+   The last group is the sparse solver's pivot order, which is chosen at
+   the first step and kept. With ``pivrel=0.1`` the same point took 752
+   iterations and reached 1e-14, and with KLU it stalled at 3.8e-9 instead
+   (2,061 iterations). ``pivtol`` at 1e-15 or 1e-11 changed nothing. Only
+   some points have this tail (4 of 12 points spread over the states). The
+   first group is the one that every point at fast_hot and slow_hot pays.
+   At typ the NaN on node_a also appears, but late (at 1.7e-7), where it
+   costs one step.
+
+The gmin path goes through a hot, high-current state
+   The solution along the stepping was followed with ``rshunt`` set to 1/g
+   in a copy of the deck, for g from 1e-2 to 1e-8. The bias mirror gate
+   (``xbias.gate``) has no DC path of its own. Its only pull-up is the
+   error amplifier's output, 5 uA a side, so once the stepping conductance
+   draws more than that (g above about 3e-6) the gate falls, every PMOS
+   copy runs fully on, and the blocks they feed run far above their
+   current. Figures for s1_8:
+
+   ======  ===========  ==========  ==========  ===========  ==========  ==========
+   g (S)   gate (V),    vcc (mA),   cascode     gate (V),    vcc (mA),   cascode
+           fast_hot     fast_hot    rise (K),   typ          typ         rise (K),
+                                    fast_hot                             typ
+   ======  ===========  ==========  ==========  ===========  ==========  ==========
+   1e-5    0.912        183         78.3        0.827        148         67.8
+   3e-6    1.176        185         92.1        1.093        148         76.9
+   1e-6    1.466        166         73.0        1.186        145         76.3
+   1e-7    1.793        56          19.7        1.596        48          18.9
+   1e-8    1.837        45          16.3        1.645        37          14.8
+   ======  ===========  ==========  ==========  ===========  ==========  ==========
+
+   The driver's 1:50 tail then carries about 38 mA a side, and its cascode
+   (xq3, xq4) sits 92 K above the 85 C ambient, about 177 C, beyond the
+   125 C the kit's HBT model is stated for. At typ the same state is at
+   about 104 C. The vcc current at high g includes the stepping
+   conductances themselves (about 1.5 mA at 1e-6).
+
+What moves the count
+   Iterations of the four points at fast_hot in copies of the deck with
+   one change each. The HBT temperature was moved with the kit's
+   ``dtemp`` instance parameter (-58 K, so 27 C) and self-heating was
+   switched off with ``selft=0``.
+
+   ======================================================  =============================  ========
+   copy                                                    iterations a point             seconds
+   ======================================================  =============================  ========
+   none                                                    853, 2,325, 900, 749           27.1
+   bias HBTs at 27 C                                       503, 507, 505, 506             12.9
+   every HBT at 27 C                                       504, 501, 501, 500             12.6
+   core HBTs at 27 C                                       615, 615, 614, 614             12.6
+   input-buffer HBTs at 27 C                               753, 753, 753, 752             15.9
+   driver HBTs at 27 C                                     853, 854, 854, 862             20.6
+   no self-heating in the bias                             512, 403, 513, 514             11.8
+   no self-heating in the bias, buffer and driver          500, 499, 497, 497             11.8
+   mirror gate held at its solution through 1 kohm         617, 727, 727, 718             12.1
+   1 nH base inductor removed                              852, 853, 853, 861             14.4
+   driver reference flat, as before                        747, 748, 748, 973             20.5
+   input-buffer reference 100 uA, as before                506, 734, 734, 734             12.1
+   nodesets of the 15 bias nets                            512, 395, 512, 512             13.0
+   nodesets of 81 bias, buffer and driver nets             853, 2,327, 853, 748           33.2
+   ======================================================  =============================  ========
+
+   The "none" row here includes ``rusage`` after each point, which the
+   21.2 s above does not. With the gate held, typ took 268, 262, 261 and
+   158. No one of the three changes for the gain at slow_hot holds the
+   stepping back alone; each moves which steps fail. What every corner
+   shares is the hot state above, and what the hot corners add is the bias
+   core at 85 C failing the first step. Held copies and cooled devices
+   change the circuit, so only the nodesets can be kept.
+
+Simulator settings at fast_hot
+   These act on every bench through the ``[spice]`` options of the macro's
+   configuration, which was not changed. Four points at fast_hot:
+
+   ======================================  ===============================  ========
+   setting                                 iterations a point               seconds
+   ======================================  ===============================  ========
+   ``itl2=100``                            621, 615, 616, 618               14.5
+   ``itl2=200``                            1,021, 1,015, 1,016, 1,018       22.8
+   ``pivrel=1e-2``                         853, 854, 854, 749               19.3
+   ``pivrel=0.1``                          751, 752, 752, 869               19.0
+   ``pivrel=0.1`` and the bias nodesets    510, 394, 510, 511               13.3
+   ``gmin=1e-13`` (s1_8 only)              850                              7.1
+   ======================================  ===============================  ========
+
+   ``itl2=100`` had changed nothing at typ on an earlier circuit (Operating
+   points of the macro benches, above), and at fast_hot it halves the
+   count, because the failed steps there would converge in 51 to 100
+   iterations. It was not run at typ or slow_hot on this circuit, nor on
+   any other bench. ``pivrel=0.1`` gave 391, 299, 300 and 305 at typ.
+
+Nodesets of the bias nets
+   The states bench now runs one operating point of its first state
+   (s0_8) with the deck it is about to use, and adds a ``.nodeset`` of
+   every bias net at that solution (15 nets: node_a, node_b, the mirror
+   gate, the amplifier and the Vbe/R loop) to the deck of its 512 points.
+   ngspice holds nodesets only through the first gmin step, so the solution
+   of each point does not move, but that step starts with the bias
+   running and the mirror gate at 1.84 V instead of 0 V. At fast_hot the
+   first-step failures go, and the NaN on node_a comes later (at 4e-5),
+   where the steps are already small. The bias does not depend on the
+   control word, so one probe serves every state. The trim's 45 points at
+   27 C and the other benches that share the point runner are unchanged.
+
+   Over 12 points spread over the states (every 43rd in the deck's order):
+
+   ==========  ====================  ==================  ===========================
+   corner      mean iterations,      seconds, before /   largest change of an output
+               before / after        after               (relative)
+   ==========  ====================  ==================  ===========================
+   fast_hot    1,243 / 539           78.8 / 38.0         1.8e-8
+   typ         328 / 328             25.3 / 25.5
+   slow_hot    631 / 637             41.0 / 47.0
+   ==========  ====================  ==================  ===========================
+
+   At slow_hot the first step still fails with the nodesets, and three
+   more steps fail entering and leaving the hot state (3.0e-5, 9.7e-6 and
+   1.4e-7). Adding the four bias outputs (``ib_*``) to the nodesets gave
+   624 iterations a point there. Slow_hot stays near twice typ.
+
+Results
+   Each ``/usr/bin/time signoff sim signoff/vilvec.toml states --corner
+   CORNER --samples 0 --out build/signoff/NAME`` on this commit, extracted
+   core, one core each, two runs side by side on a machine shared with
+   other simulations.
+
+   ==========  ===========================  ====================  ==============================
+   corner      every printed figure         wall / CPU minutes    outputs against the CI run
+               against the CI run's                               (largest relative change)
+   ==========  ===========================  ====================  ==============================
+   fast_hot    identical                    29.9 / 29.4           2.3e-8
+   typ         identical                    20.7 / 20.2           2.8e-8
+   ==========  ===========================  ====================  ==============================
+
+   At fast_hot these are icc 44.1844 mA, trim codes 8 and 4, raw quadrature
+   0.638 deg, raw I/Q gain -0.001 dB, null at trim -48.68 dB, gain trim
+   -1.464 / +1.299 dB, phase trim -11.418 / +11.031 deg, largest and least
+   phase trim steps 1.620 and 1.375 deg, gain coupling 0.423 dB, phase RMS
+   0.5637 deg, gain RMS 0.1070 dB, quadrature 0.5927 deg, full-scale gain
+   13.1677 dB and 64-state phase RMS 0.5523 deg. The CI run's CPU time
+   was not recorded, and the bench without the nodesets was not rerun
+   whole in this round. The 12-point copy above puts it at about twice the
+   time with them. Every point took its operating point from gmin
+   stepping, with no transient fallback and no retry.
