@@ -1710,7 +1710,7 @@ The gmin path goes through a hot, high-current state
    (xq3, xq4) sits 92 K above the 85 C ambient, about 177 C, beyond the
    125 C the kit's HBT model is stated for. At typ the same state is at
    about 104 C. The vcc current at high g includes the stepping
-   conductances themselves (about 1.5 mA at 1e-6).
+   conductances themselves (about 1.4 mA at 1e-6).
 
 What moves the count
    Iterations of the four points at fast_hot in copies of the deck with
