@@ -147,10 +147,11 @@ def read_operating_point(path):
 def bias_nodesets(bench, levels, vdd_dig, work, name="bias_probe"):
     """A .nodeset line holding every bias net at its value in one operating point of the bench.
 
-    Gmin stepping from zero loads the bias mirror gate harder than its amplifier can drive, so
-    at the hot corners the first steps fail with the bias core running away. Starting the bias
-    at its own solution avoids most of them. The bias does not depend on the control word, so
-    one operating point serves every state, and the solution itself does not move.
+    From zero the mirror gate starts at 0 V with every copy fully on, and at fast_hot the first
+    gmin step then fails on the bias core (NaN on node_a in the HBT model's temperature
+    limiting). ngspice holds a nodeset only through that first step, so it starts the bias at
+    its own solution without moving the solution. The bias does not depend on the control
+    word, so one operating point serves every state.
     """
     raw = Path(work) / f"{name}.raw"
     raw.unlink(missing_ok=True)
