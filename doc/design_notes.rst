@@ -1660,8 +1660,8 @@ Where the iterations go
    (14.9 s), and 853, 2,325, 900 and 749 at fast_hot (21.2 s). A step that
    fails costs the full 50 iterations of ``itl2`` and cuts the step factor
    to its fourth root, so the next steps are small. In s1_8 typ took 28
-   steps with one failure, slow_hot 34 with four, and fast_hot about 60
-   with 19.
+   successful steps with one failure, slow_hot 34 with four, and fast_hot
+   53 with 20.
 
    =====================  ==================================================
    gmin at the failure    what happened at fast_hot, s1_8
@@ -1671,7 +1671,7 @@ Where the iterations go
                           failure, and the factor is down to 1.07
    3.4e-4 to 3.0e-5       three failures while the macro turns on
    2.7e-7, 3.5e-10        two failures while it leaves the hot state below
-   5.2e-14 to 5.68e-14    12 failures, the factor falls to 1.00005 and the
+   4.2e-14 to 5.7e-14     13 failures, the factor falls to 1.00005 and the
                           stepping stops ("Last gmin step failed"); the
                           final solve without gmin converges
    =====================  ==================================================
