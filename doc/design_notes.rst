@@ -1737,8 +1737,9 @@ What moves the count
    nodesets of 81 bias, buffer and driver nets             853, 2,327, 853, 748           33.2
    ======================================================  =============================  ========
 
-   The "none" row here includes ``rusage`` after each point, which the
-   21.2 s above does not. With the gate held, typ took 268, 262, 261 and
+   The "none" row is the deck of the previous entry, run again two at a
+   time with the others (27.1 s against 21.2 s), so the seconds compare
+   within this table only. With the gate held, typ took 268, 262, 261 and
    158. No one of the three changes for the gain at slow_hot holds the
    stepping back alone; each moves which steps fail. What every corner
    shares is the hot state above, and what the hot corners add is the bias
