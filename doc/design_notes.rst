@@ -1798,9 +1798,10 @@ Nodesets of the bias nets
 
 Results
    Each ``/usr/bin/time signoff sim signoff/vilvec.toml states --corner
-   CORNER --samples 0 --out build/signoff/NAME`` on this commit, extracted
-   core, one core each, two runs side by side on a machine shared with
-   other simulations.
+   CORNER --samples 0 --out build/signoff/NAME`` with the nodesets,
+   extracted core, one core each, two runs side by side on a machine shared
+   with other simulations. The CI run took 56.7, 21.1, 37.5 and 38.3 wall
+   minutes at these corners on a more heavily loaded machine.
 
    ==========  ===========================  ====================  ==============================
    corner      every printed figure         wall / CPU minutes    outputs against the CI run
@@ -1808,6 +1809,8 @@ Results
    ==========  ===========================  ====================  ==============================
    fast_hot    identical                    29.9 / 29.4           2.3e-8
    typ         identical                    20.7 / 20.2           2.8e-8
+   slow_hot    identical                    31.6 / 31.2           1.8e-8
+   slow_cold   identical                    33.5 / 33.1           1.4e-8
    ==========  ===========================  ====================  ==============================
 
    At fast_hot these are icc 44.1844 mA, trim codes 8 and 4, raw quadrature
@@ -1819,4 +1822,15 @@ Results
    was not recorded, and the bench without the nodesets was not rerun
    whole in this round. The 12-point copy above puts it at about twice the
    time with them. Every point took its operating point from gmin
-   stepping, with no transient fallback and no retry.
+   stepping, with no transient fallback and no retry. At slow_hot and
+   slow_cold, where the 12-point copies showed no gain, the runs only show
+   that nothing moved.
+
+Not run
+   The mismatch samples of the states bench (at typ, where the nodesets
+   gave no gain), the whole bench without the nodesets on this machine,
+   and the bench with ``itl2=100``. The hot state on the gmin path remains
+   at every corner. A mirror gate that the stepping cannot pull down (a
+   stronger amplifier output, or a diode-connected master) would remove
+   it, as the held-gate copy shows, but it changes the bias loop and was
+   not tried.
