@@ -1676,10 +1676,10 @@ Where the iterations go
                           final solve without gmin converges
    =====================  ==================================================
 
-   The last group is the sparse solver's pivot order, which is chosen at
-   the first step and kept. With ``pivrel=0.1`` the same point took 752
-   iterations and reached 1e-14, and with KLU it stalled at 3.8e-9 instead
-   (2,061 iterations). ``pivtol`` at 1e-15 or 1e-11 changed nothing. Only
+   We take the last group to be the sparse solver's pivot order, which is
+   chosen at the first step and kept, because with ``pivrel=0.1`` the same
+   point took 752 iterations and reached 1e-14, and with KLU it stalled at
+   3.8e-9 instead (2,061 iterations). ``pivtol`` at 1e-15 or 1e-11 changed nothing. Only
    some points have this tail (4 of 12 points spread over the states). The
    first group is the one that every point at fast_hot and slow_hot pays.
    At typ the NaN on node_a also appears, but late (at 1.7e-7), where it
