@@ -1531,7 +1531,7 @@ r0, rbit0 to rbit3, r2, e0, e1, e2         q_pos over i_pos at each phase trim c
 gbit0 to gbit2, pbit0 to pbit2             q_pos at each gain trim code against code 4
 i_leak_a, i_leak_b                         the null state
 g_d, t_d                                   output over summing node, full-scale points
-A_sat, n, alpha, beta of buffer and driver i_pos at -25, -12, -9, -6 and -3 dBm in
+A_sat, n, alpha, beta of buffer, driver    i_pos at -25, -12, -9, -6 and -3 dBm in
                                            one transient, 2 periods settling and 2 measured
 =========================================  ==================================================
 
