@@ -1717,9 +1717,9 @@ Gain trim moves the quadrature
    that picks both codes together with the gain trim's phase would leave at
    most 0.94 deg (typ) and 0.92 deg (slow_hot) of quadrature averaged over
    the band, against 1.52 and 1.59 deg now. That estimate comes from the
-   model's tables and was not simulated. Not changed here, because the
-   production trim and its tables are shared with the states and function
-   benches and their rows.
+   model's tables and was not simulated. The production trim now carries the
+   gain trim's turn and picks both codes together (Production trim with
+   the gain trim's turn, below).
 
 Not run: the model bench at slow_cold and fast_hot, so the trim over parts
 has no figures there, and ``make model`` end to end. The spread rests on
@@ -2063,3 +2063,68 @@ Not run
    stronger amplifier output, or a diode-connected master) would remove
    it, as the held-gate copy shows, but it changes the bias loop and was
    not tried.
+
+Production trim with the gain trim's turn
+-----------------------------------------
+
+Each gain trim code turns Q by 0.3 to 0.8 deg as well as scaling it (the
+model bench's transistor points at slow_hot: -1.71 deg at code 0, +0.33
+at code 5, +0.66 at code 7, against code 4). The states bench's gain trim
+table now carries that turn, taken from the same q_pos points as its gain,
+and ``trim.solve`` picks the two codes together.
+
+Trimming each code on its own quantity in turn, with what the other adds,
+was tried first. On the model bench's points at slow_cold it cycles between
+codes 8 / 5 (1.08 deg and +0.11 dB left) and 7 / 4 (-1.20 deg and
+-0.22 dB), because a gain trim code turns Q by about half a phase trim
+step. The solver now takes the pair that spends the least of the two rows
+an I/Q error feeds. Its quadrature error counts against the 2 deg limit,
+and the Q vector's error e counts as the phase RMS it gives over the
+states, |e| / (2 sqrt 2), against the 4 deg limit. The same error gives
+the same figure in gain RMS, whose limit is looser.
+
+The weighting was chosen from the trim over 300 parts on the model
+(``make model`` records step, seed 1, spread of the five typ samples of the
+clean-clone run at commit "Polyphase trim bench: 400 uA input-buffer
+reference; start-up bench time-out 10 minutes"). Each figure is the worst
+part, model fitted on the extracted core.
+
+========================================  ===============  ===============
+solver                                    typ              slow_cold
+========================================  ===============  ===============
+turn left out, codes one after another    0.74 / 1.59      0.97 / **2.70**
+least Q vector error                      0.69 / 1.43      0.75 / 1.61
+least share of the two rows (kept)        1.35 / 0.64      1.55 / 0.72
+========================================  ===============  ===============
+
+Each cell is phase RMS / quadrature in degrees. The first row is the
+solver as it was, which leaves parts over the quadrature limit at
+slow_cold. The least vector error gives the best phase RMS but leaves
+80% of the quadrature limit, the row with the least margin on the
+transistors (1.31 deg at slow_hot in the clean-clone run). The kept rule
+leaves under 40% of both limits. With it, ``signoff sim signoff/vilvec.toml
+trim --corner slow_cold`` (the same at slow_hot, both taken at 27 C and
+2.5 V) picks codes 8 / 4 in place of 8 / 5, leaving 0.18 deg and
+-0.39 dB, where the old codes left about 0.6 deg that the solver did not
+see.
+
+The trim over parts of ``make model`` at commit "Production trim: the pair
+of codes that spends least of the quadrature and phase RMS rows" (four
+model bench runs, 26 CPU minutes with the records, 300 parts a corner):
+
+=====================================  ======  =========  ========  ========
+300 parts, after trim, worst / p99     typ     slow_cold  slow_hot  fast_hot
+=====================================  ======  =========  ========  ========
+in trim range                          300     300        299       300
+phase RMS (deg)                        1.35    1.55       1.39      1.31
+                                       / 1.25  / 1.40     / 1.30    / 1.30
+gain RMS (dB)                          0.209   0.238      0.220     0.202
+                                       / 0.195 / 0.216    / 0.207   / 0.200
+quadrature (deg)                       0.64    0.72       0.72      0.79
+                                       / 0.59  / 0.64     / 0.66    / 0.74
+=====================================  ======  =========  ========  ========
+
+The model bench's own trim at each corner, taken at the corner's
+conditions, gives 7 / 4, 7 / 5, 7 / 5 and 8 / 4, and its agreement rows
+are 0.625, 1.062, 1.063 and 0.744 deg and 0.135, 0.161, 0.138 and
+0.141 dB (typ, slow_cold, slow_hot, fast_hot).
