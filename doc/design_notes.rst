@@ -2080,7 +2080,7 @@ codes 8 / 5 (1.08 deg and +0.11 dB left) and 7 / 4 (-1.20 deg and
 step. The solver now takes the pair that spends the least of the two rows
 an I/Q error feeds. Its quadrature error counts against the 2 deg limit,
 and the Q vector's error e counts as the phase RMS it gives over the
-states, |e| / (2 sqrt 2), against the 4 deg limit. The same error gives
+states, ``|e| / (2 sqrt 2)``, against the 4 deg limit. The same error gives
 the same figure in gain RMS, whose limit is looser.
 
 The weighting was chosen from the trim over 300 parts on the model
@@ -2112,17 +2112,17 @@ The trim over parts of ``make model`` at commit "Production trim: the pair
 of codes that spends least of the quadrature and phase RMS rows" (four
 model bench runs, 26 CPU minutes with the records, 300 parts a corner):
 
-=====================================  ======  =========  ========  ========
-300 parts, after trim, worst / p99     typ     slow_cold  slow_hot  fast_hot
-=====================================  ======  =========  ========  ========
-in trim range                          300     300        299       300
-phase RMS (deg)                        1.35    1.55       1.39      1.31
-                                       / 1.25  / 1.40     / 1.30    / 1.30
-gain RMS (dB)                          0.209   0.238      0.220     0.202
-                                       / 0.195 / 0.216    / 0.207   / 0.200
-quadrature (deg)                       0.64    0.72       0.72      0.79
-                                       / 0.59  / 0.64     / 0.66    / 0.74
-=====================================  ======  =========  ========  ========
+=====================================  =======  =========  ========  ========
+300 parts, after trim, worst / p99     typ      slow_cold  slow_hot  fast_hot
+=====================================  =======  =========  ========  ========
+in trim range                          300      300        299       300
+phase RMS (deg)                        1.35     1.55       1.39      1.31
+                                       / 1.25   / 1.40     / 1.30    / 1.30
+gain RMS (dB)                          0.209    0.238      0.220     0.202
+                                       / 0.195  / 0.216    / 0.207   / 0.200
+quadrature (deg)                       0.64     0.72       0.72      0.79
+                                       / 0.59   / 0.64     / 0.66    / 0.74
+=====================================  =======  =========  ========  ========
 
 The model bench's own trim at each corner, taken at the corner's
 conditions, gives 7 / 4, 7 / 5, 7 / 5 and 8 / 4, and its agreement rows
