@@ -95,6 +95,7 @@ model: spread-run deps extract osdi
 	done
 	$(PYTHON) -m vilvec.model_records build/model_records/$$(git rev-parse --short HEAD) \
 	  $(foreach corner,$(MODEL_CORNERS),build/signoff/model_$(corner)/spec/model/$(corner)) --spread $(SPREAD_RUN)
+	git rev-parse HEAD > build/model_records/$$(git rev-parse --short HEAD)/commit
 
 # The datasheet reads the last whole signoff run of each configuration (refusing a PARTIAL one),
 # and the newest folder of make schematic-runs when there is one.

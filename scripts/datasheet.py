@@ -22,6 +22,7 @@ from vilvec.states import STATE_COLUMNS, TOP_MAGS  # noqa: E402
 GENERATOR = "scripts/datasheet.py"
 CIRCUIT_PATHS = ("spice", "layout", "rtl")
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+MODEL_FIGURE_COLUMNS = ["figure", "corner", "value"]
 SWEEP_COLUMNS = ["frequency_hz", "input_dbm", "output_dbm", "gain_db", "input_p1db_dbm", "output_p1db_dbm"]
 SOURCES = ("schematic", "extracted", "model")
 SOURCE_TITLES = {"schematic": "schematic", "extracted": "extracted core", "model": "model"}
@@ -131,6 +132,32 @@ def read_values(path):
         except DatasheetError as error:
             raise DatasheetError(f"{path}, line {number}: {error}") from None
         values.append(Value(row, corner, conditions, sample, value, unit))
+    return values
+
+
+def read_model_figures(path, rows):
+    """Values of the corner rows whose figures the model's records give (figure, corner, value)."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing, so the model's records are incomplete")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != MODEL_FIGURE_COLUMNS:
+        raise DatasheetError(f"{path}: the header is not {','.join(MODEL_FIGURE_COLUMNS)}")
+    values = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(MODEL_FIGURE_COLUMNS):
+            raise DatasheetError(f"{path}, line {number}: {len(fields)} fields")
+        figure, corner, text = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}, line {number}: '{text}' is not a number") from None
+        if not math.isfinite(value) or not corner:
+            raise DatasheetError(f"{path}, line {number}: no finite value at a named corner")
+        # mismatch rows share the figure, but the model has no samples
+        values += [Value(row.name, corner, "", None, value, row.unit) for row in rows
+                   if f"{row.bench}.{row.quantity}" == figure and not row.samples]
     return values
 
 
@@ -750,9 +777,9 @@ def open_runs(arguments, root):
     model, model_reason = None, "model not built yet"
     if arguments.model:
         commit = read_commit_file(arguments.model)
-        values = Path(arguments.model) / "spec/values.csv"
+        rows = rows_of(load_config(root / "signoff/vilvec.toml", root))
         model = Run("M", "make model", Path(arguments.model), commit, None, is_current(root, commit, circuit),
-                    read_values(values) if values.is_file() else [])
+                    read_model_figures(Path(arguments.model) / "figures.csv", rows))
         model_reason = "no model figure in run M"
     return runs, Sources(runs["A"], runs["B"], schematic, model, schematic_reason, model_reason), circuit
 

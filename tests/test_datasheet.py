@@ -246,3 +246,20 @@ def test_generator_reads_the_newest_schematic_run(tmp_path):
     status, out = generate(root, tmp_path)
     assert status == 0
     assert "| gain_fs | at least 3 dB | slow_hot | 3.9 (S) | 3.4 (A) | model not built yet | +0.4 dB |" in out.read_text()
+
+
+def test_the_model_column_holds_the_models_figures_at_each_corner():
+    rows = macro_rows()
+    values = datasheet.read_model_figures(CASES / "model_figures.csv", list(rows.values()))
+    run = datasheet.Run("M", "make model", CASES, "0" * 40, None, True, values)
+    assert datasheet.figure_cell(rows["phase_rms"], "slow_cold", run, "")[0] == "0.88 (M)"
+    assert datasheet.figure_cell(rows["phase_rms"], "typ", run, "")[0] == "0.31 (M)"
+    assert datasheet.figure_cell(rows["quadrature"], "typ", run, "")[0] == "no figure in run M"
+    # the mismatch rows take the same figure from their samples, which the model has not
+    assert not [value for value in values if rows[value.row].samples]
+
+
+@pytest.mark.parametrize("name", ["model_figures_garbled.csv", "model_figures_header.csv", "absent.csv"])
+def test_a_garbled_or_missing_model_figure_file_fails(name):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_model_figures(CASES / name, list(macro_rows().values()))

@@ -9,11 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-from vilvec import macro, model, model_parts
+from vilvec import macro, model, model_parts, states
 from vilvec.measure import MeasurementError, state_errors
 from vilvec.spice import SimulationError, read_complex_blocks, run, write_spiceinit
 
 FULL_SCALE = {"i_pos": 0, "q_pos": 16, "i_neg": 32, "q_neg": 48}
+FIGURE_COLUMNS = ["figure", "corner", "value"]
 
 
 def fitted_run(folder):
@@ -103,7 +104,7 @@ def main(argv=None):
             offsets = model_parts.draw(spread, arguments.parts, arguments.seed)
         write_spiceinit(work, extra_osdi=model.osdi_files())
         table = macro.decoder_table(work)
-        state_rows, level_rows, part_rows, nominal_trims = [], [], [], {}
+        state_rows, level_rows, part_rows, figure_rows, nominal_trims = [], [], [], [], {}
         for folder in arguments.runs:
             corner = Path(folder).name
             parameters, ptrim, gtrim, conditions, vdd_dig = fitted_run(folder)
@@ -114,6 +115,15 @@ def main(argv=None):
                 part_rows += rows
                 nominal_trims[corner] = (nominal, ptrim, gtrim)
             outputs = every_state(deck, table, ptrim, gtrim, vdd_dig, work)
+
+            # the states bench's file and figures, for the datasheet's model column
+            results = {f"s{phase}_{mag}": found for (phase, mag), found in outputs.items()}
+            folder_out = output / "spec/states" / corner
+            folder_out.mkdir(parents=True, exist_ok=True)
+            states.write_states(folder_out / "states.csv", results, table, range(16), list(range(64)), False,
+                                ptrim, gtrim)
+            for name, (_, value) in states.figures(results, states.TOP_MAGS, list(range(64)), False).items():
+                figure_rows.append([f"states.{name}", corner, f"{value:.6g}"])
             for index, freq in enumerate(macro.FREQUENCIES):
                 worst = []
                 for mag in range(16):
@@ -146,6 +156,10 @@ def main(argv=None):
         writer = csv.writer(handle)
         writer.writerow(["corner", "state", "input_dbm", "output_dbm", "compression_db", "am_pm_deg"])
         writer.writerows(level_rows)
+    with open(output / "figures.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(FIGURE_COLUMNS)
+        writer.writerows(figure_rows)
     print(f"# {len(state_rows)} states and {len(level_rows)} levels in {output}")
     if spread is not None:
         try:
