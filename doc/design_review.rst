@@ -308,3 +308,52 @@ configurations and benches, the sign-off manual and the kit's flow.
        ``make schematic-runs`` runs ``signoff sim --schematic`` into its
        own folder, and the generator refuses a PARTIAL report.
      - ``make datasheet`` on a clean clone
+
+Production trim and CI time
+---------------------------
+
+These findings came from the model's trim over parts and from timing the
+benches that set CI's length. The figures of each are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Each gain trim code also turns Q by 0.3 to 0.8 deg, and the gain trim
+       table carried no phase, so the trim left quadrature it did not see.
+       On 300 parts of the model at slow_cold the worst part kept 2.70 deg
+       against the 2 deg limit.
+     - serious
+     - The gain trim table carries the turn and both codes are chosen
+       together, as the pair that spends the least of the quadrature and
+       phase RMS limits (at most 0.79 deg and 1.55 deg on 300 parts at
+       every corner).
+     - ``states`` (quadrature, quadrature_mismatch), trim tests, ``make
+       model`` records
+   * - Choosing each trim code in turn with what the other adds can cycle
+       between two pairs (8 / 5 and 7 / 4 on the model bench's points at
+       slow_cold).
+     - moderate
+     - The pair is chosen in one search over all codes.
+     - trim tests
+   * - ngspice sets trtol to 1 whenever a deck holds XSPICE devices, so the
+       function transient took about 60 points a carrier period and was
+       still 0.2 deg and 0.2 ns from a converged run.
+     - moderate
+     - ``set xtrtol=7``, trapezoidal integration and a 1 ps step limit in
+       the function deck, within 0.04 deg and 0.02 ns of a 0.25 ps run.
+     - ``function`` at every corner
+   * - On the gmin path at the hot corners the bias mirror gate falls, every
+       copy turns on and the driver cascode passes 177 C, beyond the HBT
+       model's range, so gmin steps fail and shrink. The states bench took
+       1,243 Newton iterations a point at fast_hot against 328 at typ.
+     - moderate
+     - The states bench sets nodesets of the bias nets from one operating
+       point, which halved the iterations at fast_hot with the same figures
+       to the printed digit at all four corners. The bias itself is not
+       changed.
+     - ``states`` at every corner, CI time in the README

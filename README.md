@@ -92,7 +92,12 @@ The full-scale gain at slow_hot comes from a 1 nH inductor that tunes out
 the driver's input capacitance, a driver reference that rises slightly with
 temperature, and input-buffer sinks whose copy ratio is set by degeneration.
 The phase trim bank was sized on the extracted core for even steps, so trim
-leaves at most about 0.8 deg of mean quadrature error. At slow_cold and
+leaves at most about 0.8 deg of mean quadrature error. Each gain trim code
+also turns Q by a few tenths of a degree, so the production trim picks both
+codes together, as the pair that spends the least of the quadrature limit
+and of the phase RMS limit. On 300 parts of the model it leaves at most
+0.79 deg of quadrature and 1.55 deg of phase RMS at any corner
+(`doc/design_notes.rst`, Production trim with the gain trim's turn). At slow_cold and
 slow_hot the states are still moving when their measuring window opens,
 0.5 ns after a word change, because the pin and the driver stages take 0.29
 to 0.42 ns from the word to a switch gate (an 8 ns copy of the function deck
