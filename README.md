@@ -43,50 +43,56 @@ driver's bases tunes out most of its input capacitance on the summing load.
 ## Results
 
 The figures are from `signoff run signoff/vilvec.toml` and `signoff run
-signoff/core.toml`, run by `bash .ci/run` on a clean clone on 2026-12-21
-(commit "Polyphase trim bench: 400 uA input-buffer reference; start-up bench
-time-out 10 minutes"; the commits after it change only documents). In that
-run the core is the extracted drawn core, and the input buffer, driver and
-bias are their schematics. Each figure is the worst over 24.00, 24.125 and
-24.25 GHz. The corners are typ (tt, 2.5 V, 27 C), slow_cold (ss, 2.375 V,
--40 C, wcs passives and HBT), slow_hot (ss, 2.375 V, 85 C, wcs) and fast_hot
-(ff, 2.625 V, 85 C, bcs). The verdict is SIGNOFF OPEN for the macro, with 25
-of 32 items passing and every failure on the pending list, and SIGNOFF PASS
+signoff/core.toml`, run by `bash .ci/run` on a clean clone on 2026-12-22
+(commit "Bias loop bench: time-out 6 minutes, since it takes 2 CPU minutes
+at slow_cold"; the commits after it change only documents). In that run the
+core is the extracted drawn core, and the input buffer, driver and bias are
+their schematics. Each figure is the worst over 24.00, 24.125 and 24.25 GHz.
+The corners are typ (tt, 2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C, wcs
+passives and HBT), slow_hot (ss, 2.375 V, 85 C, wcs) and fast_hot (ff,
+2.625 V, 85 C, bcs). The verdict is SIGNOFF OPEN for the macro, with 31 of
+34 items passing and every failure on the pending list, and SIGNOFF PASS
 for the core.
 
 | row | limit | typ | worst corner |
 |---|---|---|---|
-| RMS phase error, 32 states, top 8 magnitudes, after trim | at most 4 deg | 0.55 deg | 1.12 deg (slow_cold) |
-| RMS gain error, same states | at most 0.7 dB | 0.076 dB | 0.147 dB (slow_cold) |
-| quadrature error after trim | at most 2 deg | 0.44 deg | 1.31 deg (slow_hot) |
-| full-scale transducer gain | at least 3 dB | 11.16 dB | 6.34 dB (slow_hot) |
+| RMS phase error, 32 states, top 8 magnitudes, after trim | at most 4 deg | 0.55 deg | 1.17 deg (slow_hot) |
+| RMS gain error, same states | at most 0.7 dB | 0.076 dB | 0.172 dB (slow_hot) |
+| quadrature error after trim | at most 2 deg | 0.44 deg | 0.92 deg (slow_hot) |
+| full-scale transducer gain | at least 3 dB | 11.16 dB | 6.08 dB (slow_hot) |
 | RMS phase error, 5 mismatch samples at typ | at most 4 deg | | 1.59 deg |
 | RMS gain error, 5 mismatch samples at typ | at most 0.7 dB | | 0.37 dB |
-| quadrature error, 5 mismatch samples at typ | at most 2 deg | | 0.87 deg |
+| quadrature error, 5 mismatch samples at typ | at most 2 deg | | 0.53 deg |
 | residual at zero magnitude, 20 mismatch samples, before trim | at most -25 dB | | -30.7 dB |
 | output 1 dB compression at full scale | at least -3 dBm | +1.44 dBm | -0.84 dBm (slow_cold) |
 | largest Vce of any npn13G2 at 2.625 V, at -40 C and 85 C | at most 1.5 V | 1.39 V | 1.47 V (ff, -40 C) |
 | supply power | at most 100 mW | 89.9 mW | |
 | whole macro with the decoder: states within half a step | 32 | 32 | 32 (every corner) |
-| bias loop phase margin | at least 45 deg | 88.9 deg | 88.6 deg (fast_hot) |
+| bias loop phase margin | at least 45 deg | see below | |
 | bias start-up settling | at most 5 us | 1.44 us | 2.51 us (slow_hot) |
+| model against the extracted transistors: phase of the 32 states | at most 2 deg | 0.62 deg | 1.06 deg (slow_hot) |
+| model against the extracted transistors: gain of the 32 states (our row) | at most 0.2 dB | 0.134 dB | 0.161 dB (slow_cold) |
 | decoder mismatches against its reference model | 0 | 0 (RTL) | |
 | decoder outputs unknown after reset | 0 | 0 (RTL) | |
-| core alone: RMS phase error, 32 full-scale states (core configuration) | at most 4 deg | 0.28 deg | 0.72 deg (slow_cold) |
-| RMS phase error, 64 states (stretch) | at most 2 deg | 0.53 deg | 1.10 deg (slow_cold) |
+| routed decoder at 200 MHz: setup / hold slack, slow and fast Liberty corners | at least 0 ns | | 0.649 / 0.181 ns |
+| routed decoder: detailed-route violations | 0 | | 0 |
+| routed netlist against the reference model, every input code (our row) | 0 | | 0 |
+| core alone: RMS phase error, 32 full-scale states (core configuration) | at most 4 deg | 0.28 deg | 1.04 deg (slow_hot) |
+| RMS phase error, 64 states (stretch) | at most 2 deg | 0.53 deg | 1.16 deg (slow_hot) |
 | output 1 dB compression (stretch) | at least +2 dBm | **+1.44 dBm** | **-0.84 dBm (slow_cold)** |
 | phase trim reach, code 0 / code 15 (our rows) | -10 / +10 deg | -11.01 / +11.25 deg | -10.60 deg (slow_cold) / +11.03 deg (fast_hot) |
 | largest phase trim step (our row) | at most 1.8 deg | 1.60 deg | 1.67 deg (slow_cold) |
 | gain trim reach, code 0 / code 7 against code 4 (our rows) | -1.2 / +1.2 dB | -1.53 / +1.31 dB | -1.46 / +1.30 dB (fast_hot) |
 | every bias output against its nominal value, 20 samples (our row) | within 10% | | 7.6% |
-| settling after a word change (our row) | at most 0.4 ns | **0.68 ns** | **0.96 ns (slow_cold)** |
-| transient against AC in the window (our row) | at most 0.5 deg | **1.22 deg** | **58.8 deg (slow_cold)** |
+| settling after a word change (our row) | at most 0.4 ns | **0.54 ns** | **0.96 ns (slow_cold)** |
+| transient against AC in the window (our row) | at most 0.5 deg | **0.62 deg** | **57.4 deg (slow_cold)** |
 | wiring on a polyphase output / a summing node (our rows) | 42 / 29 fF | **44.2** / 27.9 fF | |
 
 Bold figures miss their limit. The core alone is judged by `signoff run
 signoff/core.toml` in the same CI run: DRC, LVS and extraction pass and the
-planted layout fault is caught by LVS. The model agreement row and the
-decoder's flow rows have no bench in that run.
+planted layout fault is caught by LVS. The three planted faults of the
+macro (the start-up gate, the decoder's Q phase offset and the model's sign
+pins) are each caught by the row they target.
 
 The full-scale gain at slow_hot comes from a 1 nH inductor that tunes out
 the driver's input capacitance, a driver reference that rises slightly with
@@ -158,7 +164,8 @@ The project needs, on the PATH or in the environment:
 | ngspice 45 with XSPICE `d_cosim` (ivlng) | every simulation |
 | Icarus Verilog 13 | decoder bench and decoder co-simulation |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models and standard cells |
-| Python 3 with NumPy and pytest | benches, trim and tests |
+| Python 3 with NumPy, pytest and matplotlib (`make deps` installs them) | benches, trim, tests and the datasheet's plots |
+| OpenVAF | compiles the Verilog-A model for ngspice (`make osdi`) |
 | KLayout's Python module (`$PYTHON_EXE`) | the core's layout script and its picture |
 | OpenROAD, Yosys with `read_slang`, and OpenROAD-flow-scripts under `$FLOW_HOME` | the decoder's flow and its sign-off timing |
 
@@ -203,11 +210,12 @@ state, and none was dropped.
 |---|---|
 | `spice/` | one hand-written subcircuit a block: inbuf, polyphase, vga, core, driver, inductor_q10, bias, vilvec |
 | `benches/` | ngspice decks of the block benches, and the decoder testbenches |
-| `vilvec/` | command benches (states, null, compression, function, trim, core_states, core_load), production trim, measurement code, the finger merge of the extracted core |
+| `vilvec/` | command benches (states, null, compression, function, trim, core_states, core_load, model, decoder_flow), production trim, measurement code, the model's fit, records and trim over parts, the finger merge of the extracted core |
 | `rtl/` | decoder RTL, its generated magnitude ROM and the VGA curve it was made from |
 | `flow/` | the decoder's ORFS flow: `decoder.sh [FOLDER]` with its `config.mk`, SDC, routing tracks and global-routing reserve, run by the `decoder_flow` bench into its own folder (default `build/flow/decoder`) |
 | `layout/` | the script that draws the core |
-| `scripts/` | ROM generator |
+| `model/` | Verilog-A modules of the input buffer, polyphase network, VGA and driver, and the model's top netlist |
+| `scripts/` | ROM generator, datasheet generator |
 | `signoff/` | the macro's and the core's configurations, locked limits and the pending list |
-| `doc/` | design review table, design notes, the drawn core |
+| `doc/` | design review table, design notes, the drawn core, the generated datasheet and its plots |
 | `tests/` | Python tests; `tests/cases/` holds the inputs written for them, `tests/faults/` the planted faults |
