@@ -68,7 +68,7 @@ for the core.
 | largest Vce of any npn13G2 at 2.625 V, at -40 C and 85 C | at most 1.5 V | 1.39 V | 1.47 V (ff, -40 C) |
 | supply power | at most 100 mW | 89.9 mW | |
 | whole macro with the decoder: states within half a step | 32 | 32 | 32 (every corner) |
-| bias loop phase margin | at least 45 deg | see below | |
+| bias loop phase margin | at least 45 deg | 88.9 deg | 88.6 deg (fast_hot) |
 | bias start-up settling | at most 5 us | 1.44 us | 2.51 us (slow_hot) |
 | model against the extracted transistors: phase of the 32 states | at most 2 deg | 0.62 deg | 1.06 deg (slow_hot) |
 | model against the extracted transistors: gain of the 32 states (our row) | at most 0.2 dB | 0.134 dB | 0.161 dB (slow_cold) |
@@ -149,10 +149,25 @@ against the schematic. The raw extraction is in `build/magic/`.
 
 
 `make typ` fails only when a bench could not run or printed no figure. On
-the clean clone of the CI run above, with an empty HOME, it took 24.5 minutes
-and 63.5 CPU minutes (8 cores, with up to three other simulations beside it). The
-function bench's 37 ns transient sets its time, and it exited 0 with settle
-and transient_ac marked as misses.
+the clean clone of the previous CI run (2026-12-21, before the nodesets and
+the function transient's new step), with an empty HOME, it took 24.5 minutes
+and 63.5 CPU minutes (8 cores, with up to three other simulations beside it),
+and it exited 0 with settle and transient_ac marked as misses. It was not
+run again since.
+
+The datasheet in `doc/` was made from the CI run above (runs A and B), from
+`make schematic-runs` at commit "Own row gain_agreement: the model's gains
+within 0.2 dB of the transistors' at every corner" (run S), and from the
+model's records (run M). Run S predates the trim that picks both codes
+together and the function transient's new step, and its states bench at
+slow_cold ran past its 60-minute time-out on a loaded machine, so the
+schematic column has no states rows. Run M is the records step of `make
+model` on model bench runs made by `make model` at commit "Production trim:
+the pair of codes that spends least of the quadrature and phase RMS rows",
+with its spread from the states samples of a clean-clone run of the same
+circuit. The model bench trims at the corner's own conditions, so its
+states use other codes than the states bench at slow_cold, slow_hot and
+fast_hot.
 
 ## Tools
 
@@ -169,40 +184,40 @@ The project needs, on the PATH or in the environment:
 | KLayout's Python module (`$PYTHON_EXE`) | the core's layout script and its picture |
 | OpenROAD, Yosys with `read_slang`, and OpenROAD-flow-scripts under `$FLOW_HOME` | the decoder's flow and its sign-off timing |
 
-`.ci/run` checks these and installs the Python packages. On a clean clone with
-four corners it took 74.7 minutes on 8 cores and 398 CPU minutes (user time,
-2026-12-21, the run of the results above), against the 30 minutes it aims at.
-That run shared the machine with other simulations and a 2-thread router (up to
-four more processes), so every figure below is inflated by that load. The
-previous clean-clone run, alone on the machine with three corners, took 31.7
-minutes and 172 CPU minutes. The two configurations run side by side. The
-table gives the wall minutes of each run, which are upper bounds on its CPU
-time.
+`.ci/run` checks these and installs the Python packages. On a clean clone
+with four corners, alone on the machine, it took 61.5 minutes on 8 cores and
+353 CPU minutes (user time, 2026-12-22, the run of the results above),
+against the 30 minutes it aims at. The two configurations run side by side.
+The macro's rows took 47.9 minutes and its faults phase 13.2 minutes after
+them. The table gives the wall minutes of each run, read from its files'
+times.
 
 | bench | runs | minutes a run |
 |---|---|---|
-| states | 4 corners, 5 samples | 21.1 (typ), 38.3 (slow_cold), 37.5 (slow_hot), 56.7 (fast_hot), 11.2 to 14.0 a sample |
-| function | 4 corners | 23.1 to 28.4 |
-| compression | 4 corners, and 8 at 2.625 V (-40 C and 85 C) | 4.7 to 8.3 |
-| core_states (core configuration) | 4 corners | 3.5 to 6.7 |
-| startup | 4 corners | 3.5 to 3.8 |
-| null | 20 samples | 0.2 to 0.5 |
+| states | 4 corners, 5 samples | 15.9 (typ), 30.3 (slow_cold), 28.4 (slow_hot), 23.8 (fast_hot), 8.2 to 10.7 a sample |
+| function | 4 corners | 12.3 to 15.4 |
+| compression | 4 corners, and 8 at 2.625 V (-40 C and 85 C) | 3.7 to 6.3 |
+| model | 4 corners | 3.4 to 7.5 |
+| decoder_flow | once | 7.8 |
+| core_states (core configuration) | 4 corners | 3.1 to 4.9 |
+| startup | 4 corners | 3.2 to 3.6 |
+| null | 20 samples | 0.3 to 0.5 |
 | bias_loop, decoder, core_load | 4, 1, 1 | up to 1.9 |
-| DRC, LVS, extraction (core configuration) | once each | 0.3 to 0.4 |
-| faults phase: start-up fault at 4 corners, layout fault | after every other check | 3.2 (macro), 0.3 (core) |
+| DRC, LVS, extraction (core configuration) | once each | 0.3 to 0.5 |
+| faults phase: model fault at 4 corners, start-up fault at 4 corners, decoder fault; layout fault | after every other check | 13.2 (macro), 0.2 (core) |
 
 Each AC point of the states bench finds its operating point from zero
-through gmin stepping. Every attempt to start it from a neighbouring point,
-and every other stepping schedule tried, is in the design notes (Operating
-points of the macro benches), and none was faster. The states bench at
-fast_hot took longer than the other corners in this run, and a 4-point copy
-of its deck run after CI shows why: its points took 750 to 2,300 Newton
-iterations each, against about 300 at typ (31.8 s against 9.2 s of CPU time),
-since the driver and input-buffer changes for the gain at slow_hot. The
-function bench spends most of its time in the 37 ns transient, where loading
-the device models took three quarters of the time in a 4 ns copy of its deck.
-We found no way to reach 30 minutes without dropping a row, a corner or a
-state, and none was dropped.
+through gmin stepping. On that path at the hot corners the bias mirror gate
+falls and every copy turns on, so the steps fail and shrink. The bench now
+sets nodesets of the bias nets from one operating point, which halved the
+iterations a point at fast_hot with every figure unchanged. The function
+bench's transient was held to a small step because ngspice sets trtol to 1
+in a deck with XSPICE devices. It now restores it and integrates with the
+trapezoidal rule at a 1 ps step, which cut its CPU time by 44% and brought
+it closer to a converged run. The design notes have both (Operating points
+at the hot corners, and the function transient entries). States at
+slow_cold is the longest run and sets the total. No row, corner or state was
+dropped.
 
 ## Files
 

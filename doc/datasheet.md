@@ -35,10 +35,12 @@ Every RF figure is the worst over 24.00, 24.125 and 24.25 GHz, from a 100 ohm di
 
 | run | command | folder | commit | verdict | figures shown |
 |---|---|---|---|---|---|
-| A | `signoff run signoff/vilvec.toml` | `/tmp/clean/build/signoff/vilvec` | 7981553 | SIGNOFF OPEN | yes |
-| B | `signoff run signoff/core.toml` | `/tmp/clean/build/signoff/core` | 7981553 | SIGNOFF PASS | yes |
+| A | `signoff run signoff/vilvec.toml` | `/tmp/clean2/build/signoff/vilvec` | 64b00a2 | SIGNOFF OPEN | yes |
+| B | `signoff run signoff/core.toml` | `/tmp/clean2/build/signoff/core` | 64b00a2 | SIGNOFF PASS | yes |
+| S | `signoff sim signoff/vilvec.toml BENCH --schematic (make schematic-runs)` | `/work/wt/schem/build/signoff/schematic-cad17695a5b9` | cad1769 |  | yes |
+| M | `make model` | `/work/wt/mrun/build/model_records/01f7fb3` | 01f7fb3 |  | yes |
 
-The last commit to the circuit (spice/, layout/, rtl/) is 197f8fb. A run made before it describes an older circuit, so its figures are left out. No schematic run was found, so the schematic column is empty for every bench that simulates the core (`make schematic-runs` makes one). The model is not built yet.
+The last commit to the circuit (spice/, layout/, rtl/) is 197f8fb. A run made before it describes an older circuit, so its figures are left out. The schematic column comes from run S. The model column comes from run M.
 
 ## Specification rows
 
@@ -46,104 +48,109 @@ Each row is shown at every corner it is judged at. A figure is the worst at that
 
 | row | limit | corner | schematic | extracted core | model | margin |
 |---|---|---|---|---|---|---|
-| phase_rms | at most 4 deg | typ | no schematic run | 0.5484 (A) | model not built yet | +3.45 deg |
-| phase_rms | at most 4 deg | slow_cold | no schematic run | 1.12 (A) | model not built yet | +2.88 deg |
-| phase_rms | at most 4 deg | slow_hot | no schematic run | 0.9516 (A) | model not built yet | +3.05 deg |
-| phase_rms | at most 4 deg | fast_hot | no schematic run | 0.5637 (A) | model not built yet | +3.44 deg |
-| gain_rms | at most 0.7 dB | typ | no schematic run | 0.0757 (A) | model not built yet | +0.624 dB |
-| gain_rms | at most 0.7 dB | slow_cold | no schematic run | 0.1467 (A) | model not built yet | +0.553 dB |
-| gain_rms | at most 0.7 dB | slow_hot | no schematic run | 0.1311 (A) | model not built yet | +0.569 dB |
-| gain_rms | at most 0.7 dB | fast_hot | no schematic run | 0.107 (A) | model not built yet | +0.593 dB |
-| quadrature | at most 2 deg | typ | no schematic run | 0.4353 (A) | model not built yet | +1.56 deg |
-| quadrature | at most 2 deg | slow_cold | no schematic run | 1.125 (A) | model not built yet | +0.875 deg |
-| quadrature | at most 2 deg | slow_hot | no schematic run | 1.315 (A) | model not built yet | +0.685 deg |
-| quadrature | at most 2 deg | fast_hot | no schematic run | 0.5927 (A) | model not built yet | +1.41 deg |
-| gain_fs | at least 3 dB | typ | no schematic run | 11.16 (A) | model not built yet | +8.16 dB |
-| gain_fs | at least 3 dB | slow_cold | no schematic run | 8.906 (A) | model not built yet | +5.91 dB |
-| gain_fs | at least 3 dB | slow_hot | no schematic run | 6.337 (A) | model not built yet | +3.34 dB |
-| gain_fs | at least 3 dB | fast_hot | no schematic run | 13.17 (A) | model not built yet | +10.2 dB |
-| residual | at most -25 dB | typ | no schematic run | -30.69, worst of 20 samples (A) | model not built yet | +5.69 dB |
-| op1db | at least -3 dBm | typ | no schematic run | 1.443 (A) | model not built yet | +4.44 dBm |
-| op1db | at least -3 dBm | slow_cold | no schematic run | -0.838 (A) | model not built yet | +2.16 dBm |
-| op1db | at least -3 dBm | slow_hot | no schematic run | -0.739 (A) | model not built yet | +2.26 dBm |
-| op1db | at least -3 dBm | fast_hot | no schematic run | 3.048 (A) | model not built yet | +6.05 dBm |
-| vce_max | at most 1.5 V | typ | no schematic run | 1.389 at temp=-40 vdd=2.625 (A) | model not built yet | +0.111 V |
-| vce_max | at most 1.5 V | slow_cold | no schematic run | 1.397 at temp=85 vdd=2.625 (A) | model not built yet | +0.103 V |
-| vce_max | at most 1.5 V | slow_hot | no schematic run | 1.397 at temp=85 vdd=2.625 (A) | model not built yet | +0.103 V |
-| vce_max | at most 1.5 V | fast_hot | no schematic run | 1.472 at temp=-40 vdd=2.625 (A) | model not built yet | +0.0281 V |
-| supply_power | at most 100 mW | typ | no schematic run | 89.94 (A) | model not built yet | +10.1 mW |
-| phase_rms_mismatch | at most 4 deg | typ | no schematic run | 1.589, worst of 5 samples (A) | model not built yet | +2.41 deg |
-| gain_rms_mismatch | at most 0.7 dB | typ | no schematic run | 0.3733, worst of 5 samples (A) | model not built yet | +0.327 dB |
-| quadrature_mismatch | at most 2 deg | typ | no schematic run | 0.8732, worst of 5 samples (A) | model not built yet | +1.13 deg |
-| function_typ | at least 32 states | typ | no schematic run | 32 (A) | model not built yet | +0 states |
-| function | at least 32 states | typ | no schematic run | 32 (A) | model not built yet | +0 states |
-| function | at least 32 states | slow_cold | no schematic run | 32 (A) | model not built yet | +0 states |
-| function | at least 32 states | slow_hot | no schematic run | 32 (A) | model not built yet | +0 states |
-| function | at least 32 states | fast_hot | no schematic run | 32 (A) | model not built yet | +0 states |
-| bias_stability | at least 45 deg | typ | 88.85 (A) | not drawn | model not built yet | +43.9 deg |
-| bias_stability | at least 45 deg | slow_cold | 89.13 (A) | not drawn | model not built yet | +44.1 deg |
-| bias_stability | at least 45 deg | slow_hot | 89.16 (A) | not drawn | model not built yet | +44.2 deg |
-| bias_stability | at least 45 deg | fast_hot | 88.56 (A) | not drawn | model not built yet | +43.6 deg |
-| startup | at most 5 us | typ | 1.438 (A) | not drawn | model not built yet | +3.56 us |
-| startup | at most 5 us | slow_cold | 1.215 (A) | not drawn | model not built yet | +3.79 us |
-| startup | at most 5 us | slow_hot | 2.511 (A) | not drawn | model not built yet | +2.49 us |
-| startup | at most 5 us | fast_hot | 1.451 (A) | not drawn | model not built yet | +3.55 us |
-| model_agreement (pending) | at most 2 deg | typ | no bench model in the configuration | no bench model in the configuration | model not built yet |  |
-| model_agreement (pending) | at most 2 deg | slow_cold | no bench model in the configuration | no bench model in the configuration | model not built yet |  |
-| model_agreement (pending) | at most 2 deg | slow_hot | no bench model in the configuration | no bench model in the configuration | model not built yet |  |
-| model_agreement (pending) | at most 2 deg | fast_hot | no bench model in the configuration | no bench model in the configuration | model not built yet |  |
-| decoder_bench | at most 0 failures | typ | 0 (RTL, A) | not drawn | model not built yet | +0 failures |
-| decoder_reset | at most 0 outputs | typ | 0 (RTL, A) | not drawn | model not built yet | +0 outputs |
-| decoder_setup (pending) | at least 0 ns | typ | no bench decoder_flow in the configuration | no bench decoder_flow in the configuration | model not built yet |  |
-| decoder_hold (pending) | at least 0 ns | typ | no bench decoder_flow in the configuration | no bench decoder_flow in the configuration | model not built yet |  |
-| decoder_route (pending) | at most 0 violations | typ | no bench decoder_flow in the configuration | no bench decoder_flow in the configuration | model not built yet |  |
-| phase_rms_6bit (stretch) | at most 2 deg | typ | no schematic run | 0.5309 (A) | model not built yet | +1.47 deg |
-| phase_rms_6bit (stretch) | at most 2 deg | slow_cold | no schematic run | 1.102 (A) | model not built yet | +0.898 deg |
-| phase_rms_6bit (stretch) | at most 2 deg | slow_hot | no schematic run | 0.9325 (A) | model not built yet | +1.07 deg |
-| phase_rms_6bit (stretch) | at most 2 deg | fast_hot | no schematic run | 0.5523 (A) | model not built yet | +1.45 deg |
-| op1db_stretch (stretch) | at least 2 dBm | typ | no schematic run | 1.443 (A) | model not built yet | **-0.557 dBm** |
-| op1db_stretch (stretch) | at least 2 dBm | slow_cold | no schematic run | -0.838 (A) | model not built yet | **-2.84 dBm** |
-| op1db_stretch (stretch) | at least 2 dBm | slow_hot | no schematic run | -0.739 (A) | model not built yet | **-2.74 dBm** |
-| op1db_stretch (stretch) | at least 2 dBm | fast_hot | no schematic run | 3.048 (A) | model not built yet | +1.05 dBm |
-| phase_trim_low | at most -10 deg | typ | no schematic run | -11.01 (A) | model not built yet | +1.01 deg |
-| phase_trim_low | at most -10 deg | slow_cold | no schematic run | -10.6 (A) | model not built yet | +0.602 deg |
-| phase_trim_low | at most -10 deg | slow_hot | no schematic run | -10.6 (A) | model not built yet | +0.602 deg |
-| phase_trim_low | at most -10 deg | fast_hot | no schematic run | -11.42 (A) | model not built yet | +1.42 deg |
-| phase_trim_high | at least 10 deg | typ | no schematic run | 11.25 (A) | model not built yet | +1.25 deg |
-| phase_trim_high | at least 10 deg | slow_cold | no schematic run | 11.53 (A) | model not built yet | +1.53 deg |
-| phase_trim_high | at least 10 deg | slow_hot | no schematic run | 11.53 (A) | model not built yet | +1.53 deg |
-| phase_trim_high | at least 10 deg | fast_hot | no schematic run | 11.03 (A) | model not built yet | +1.03 deg |
-| phase_trim_step | at most 1.8 deg | typ | no schematic run | 1.601 (A) | model not built yet | +0.199 deg |
-| phase_trim_step | at most 1.8 deg | slow_cold | no schematic run | 1.671 (A) | model not built yet | +0.129 deg |
-| phase_trim_step | at most 1.8 deg | slow_hot | no schematic run | 1.671 (A) | model not built yet | +0.129 deg |
-| phase_trim_step | at most 1.8 deg | fast_hot | no schematic run | 1.62 (A) | model not built yet | +0.18 deg |
-| gain_trim_low | at most -1.2 dB | typ | no schematic run | -1.529 (A) | model not built yet | +0.329 dB |
-| gain_trim_low | at most -1.2 dB | slow_cold | no schematic run | -1.645 (A) | model not built yet | +0.445 dB |
-| gain_trim_low | at most -1.2 dB | slow_hot | no schematic run | -1.645 (A) | model not built yet | +0.445 dB |
-| gain_trim_low | at most -1.2 dB | fast_hot | no schematic run | -1.464 (A) | model not built yet | +0.264 dB |
-| gain_trim_high | at least 1.2 dB | typ | no schematic run | 1.306 (A) | model not built yet | +0.106 dB |
-| gain_trim_high | at least 1.2 dB | slow_cold | no schematic run | 1.351 (A) | model not built yet | +0.151 dB |
-| gain_trim_high | at least 1.2 dB | slow_hot | no schematic run | 1.351 (A) | model not built yet | +0.151 dB |
-| gain_trim_high | at least 1.2 dB | fast_hot | no schematic run | 1.299 (A) | model not built yet | +0.099 dB |
-| bias_mismatch | at most 10 % | typ | no schematic run | 7.564, worst of 20 samples (A) | model not built yet | +2.44 % |
-| startup_reached | at least 1 flag | typ | 1 (A) | not drawn | model not built yet | +0 flag |
-| startup_reached | at least 1 flag | slow_cold | 1 (A) | not drawn | model not built yet | +0 flag |
-| startup_reached | at least 1 flag | slow_hot | 1 (A) | not drawn | model not built yet | +0 flag |
-| startup_reached | at least 1 flag | fast_hot | 1 (A) | not drawn | model not built yet | +0 flag |
-| settle (pending) | at most 0.4 ns | typ | no schematic run | 0.68 (A) | model not built yet | **-0.28 ns** |
-| settle (pending) | at most 0.4 ns | slow_cold | no schematic run | 0.959 (A) | model not built yet | **-0.559 ns** |
-| settle (pending) | at most 0.4 ns | slow_hot | no schematic run | 0.959 (A) | model not built yet | **-0.559 ns** |
-| settle (pending) | at most 0.4 ns | fast_hot | no schematic run | 0.673 (A) | model not built yet | **-0.273 ns** |
-| transient_ac (pending) | at most 0.5 deg | typ | no schematic run | 1.223 (A) | model not built yet | **-0.723 deg** |
-| transient_ac (pending) | at most 0.5 deg | slow_cold | no schematic run | 58.78 (A) | model not built yet | **-58.3 deg** |
-| transient_ac (pending) | at most 0.5 deg | slow_hot | no schematic run | 25.18 (A) | model not built yet | **-24.7 deg** |
-| transient_ac (pending) | at most 0.5 deg | fast_hot | no schematic run | 0.838 (A) | model not built yet | **-0.338 deg** |
-| polyphase_load (pending) | at most 42 fF | typ | wiring exists only after extraction | 44.19 (A) | model not built yet | **-2.19 fF** |
-| summing_load | at most 29 fF | typ | wiring exists only after extraction | 27.88 (A) | model not built yet | +1.12 fF |
-| core_phase_rms | at most 4 deg | typ | no schematic run | 0.2824 (B) | model not built yet | +3.72 deg |
-| core_phase_rms | at most 4 deg | slow_cold | no schematic run | 0.7212 (B) | model not built yet | +3.28 deg |
-| core_phase_rms | at most 4 deg | slow_hot | no schematic run | 0.5908 (B) | model not built yet | +3.41 deg |
-| core_phase_rms | at most 4 deg | fast_hot | no schematic run | 0.5637 (B) | model not built yet | +3.44 deg |
+| phase_rms | at most 4 deg | typ | no figure in run S | 0.5484 (A) | 0.6166 (M) | +3.45 deg |
+| phase_rms | at most 4 deg | slow_cold | no figure in run S | 1.147 (A) | 1.055 (M) | +2.85 deg |
+| phase_rms | at most 4 deg | slow_hot | no figure in run S | 1.171 (A) | 0.8617 (M) | +2.83 deg |
+| phase_rms | at most 4 deg | fast_hot | no figure in run S | 1.034 (A) | 0.6108 (M) | +2.97 deg |
+| gain_rms | at most 0.7 dB | typ | no figure in run S | 0.0757 (A) | 0.09006 (M) | +0.624 dB |
+| gain_rms | at most 0.7 dB | slow_cold | no figure in run S | 0.1673 (A) | 0.1522 (M) | +0.533 dB |
+| gain_rms | at most 0.7 dB | slow_hot | no figure in run S | 0.1715 (A) | 0.1275 (M) | +0.528 dB |
+| gain_rms | at most 0.7 dB | fast_hot | no figure in run S | 0.1432 (A) | 0.1081 (M) | +0.557 dB |
+| quadrature | at most 2 deg | typ | no figure in run S | 0.4353 (A) | 0.4721 (M) | +1.56 deg |
+| quadrature | at most 2 deg | slow_cold | no figure in run S | 0.3659 (A) | 0.454 (M) | +1.63 deg |
+| quadrature | at most 2 deg | slow_hot | no figure in run S | 0.9236 (A) | 0.4018 (M) | +1.08 deg |
+| quadrature | at most 2 deg | fast_hot | no figure in run S | 0.528 (A) | 0.5338 (M) | +1.47 deg |
+| gain_fs | at least 3 dB | typ | no figure in run S | 11.16 (A) | 11.18 (M) | +8.16 dB |
+| gain_fs | at least 3 dB | slow_cold | no figure in run S | 8.524 (A) | 8.869 (M) | +5.52 dB |
+| gain_fs | at least 3 dB | slow_hot | no figure in run S | 6.077 (A) | 6.343 (M) | +3.08 dB |
+| gain_fs | at least 3 dB | fast_hot | no figure in run S | 13.07 (A) | 13.14 (M) | +10.1 dB |
+| residual | at most -25 dB | typ | -35.07, worst of 20 samples (S) | -30.69, worst of 20 samples (A) | no figure in run M | +5.69 dB |
+| op1db | at least -3 dBm | typ | 1.931 (S) | 1.443 (A) | no figure in run M | +4.44 dBm |
+| op1db | at least -3 dBm | slow_cold | 0.078 (S) | -0.838 (A) | no figure in run M | +2.16 dBm |
+| op1db | at least -3 dBm | slow_hot | 1.14 (S) | -0.739 (A) | no figure in run M | +2.26 dBm |
+| op1db | at least -3 dBm | fast_hot | 3.398 (S) | 3.048 (A) | no figure in run M | +6.05 dBm |
+| vce_max | at most 1.5 V | typ | 1.419 at temp=-40 vdd=2.625 (S) | 1.389 at temp=-40 vdd=2.625 (A) | no figure in run M | +0.111 V |
+| vce_max | at most 1.5 V | slow_cold | 1.395 at temp=85 vdd=2.625 (S) | 1.397 at temp=85 vdd=2.625 (A) | no figure in run M | +0.103 V |
+| vce_max | at most 1.5 V | slow_hot | 1.395 at temp=85 vdd=2.625 (S) | 1.397 at temp=85 vdd=2.625 (A) | no figure in run M | +0.103 V |
+| vce_max | at most 1.5 V | fast_hot | 1.487 at temp=-40 vdd=2.625 (S) | 1.472 at temp=-40 vdd=2.625 (A) | no figure in run M | +0.0281 V |
+| supply_power | at most 100 mW | typ | 89.84 (S) | 89.94 (A) | no figure in run M | +10.1 mW |
+| phase_rms_mismatch | at most 4 deg | typ | 1.779, worst of 5 samples (S) | 1.589, worst of 5 samples (A) | no figure in run M | +2.41 deg |
+| gain_rms_mismatch | at most 0.7 dB | typ | 0.2477, worst of 5 samples (S) | 0.3733, worst of 5 samples (A) | no figure in run M | +0.327 dB |
+| quadrature_mismatch | at most 2 deg | typ | 1.247, worst of 5 samples (S) | 0.528, worst of 5 samples (A) | no figure in run M | +1.47 deg |
+| function_typ | at least 32 states | typ | 32 (S) | 32 (A) | no figure in run M | +0 states |
+| function | at least 32 states | typ | 32 (S) | 32 (A) | no figure in run M | +0 states |
+| function | at least 32 states | slow_cold | 32 (S) | 32 (A) | no figure in run M | +0 states |
+| function | at least 32 states | slow_hot | 32 (S) | 32 (A) | no figure in run M | +0 states |
+| function | at least 32 states | fast_hot | 32 (S) | 32 (A) | no figure in run M | +0 states |
+| bias_stability | at least 45 deg | typ | 88.85 (A) | not drawn | no figure in run M | +43.9 deg |
+| bias_stability | at least 45 deg | slow_cold | 89.13 (A) | not drawn | no figure in run M | +44.1 deg |
+| bias_stability | at least 45 deg | slow_hot | 89.16 (A) | not drawn | no figure in run M | +44.2 deg |
+| bias_stability | at least 45 deg | fast_hot | 88.56 (A) | not drawn | no figure in run M | +43.6 deg |
+| startup | at most 5 us | typ | 1.438 (A) | not drawn | no figure in run M | +3.56 us |
+| startup | at most 5 us | slow_cold | 1.215 (A) | not drawn | no figure in run M | +3.79 us |
+| startup | at most 5 us | slow_hot | 2.511 (A) | not drawn | no figure in run M | +2.49 us |
+| startup | at most 5 us | fast_hot | 1.451 (A) | not drawn | no figure in run M | +3.55 us |
+| model_agreement | at most 2 deg | typ | no figure in run S | 0.6247 (A) | no figure in run M | +1.38 deg |
+| model_agreement | at most 2 deg | slow_cold | no figure in run S | 1.062 (A) | no figure in run M | +0.938 deg |
+| model_agreement | at most 2 deg | slow_hot | no figure in run S | 1.063 (A) | no figure in run M | +0.937 deg |
+| model_agreement | at most 2 deg | fast_hot | no figure in run S | 0.7439 (A) | no figure in run M | +1.26 deg |
+| decoder_bench | at most 0 failures | typ | 0 (RTL, A) | not drawn | no figure in run M | +0 failures |
+| decoder_reset | at most 0 outputs | typ | 0 (RTL, A) | not drawn | no figure in run M | +0 outputs |
+| decoder_setup | at least 0 ns | typ | 0.6491 (RTL, A) | not drawn | no figure in run M | +0.649 ns |
+| decoder_hold | at least 0 ns | typ | 0.1812 (RTL, A) | not drawn | no figure in run M | +0.181 ns |
+| decoder_route | at most 0 violations | typ | 0 (RTL, A) | not drawn | no figure in run M | +0 violations |
+| phase_rms_6bit (stretch) | at most 2 deg | typ | no figure in run S | 0.5309 (A) | 0.6171 (M) | +1.47 deg |
+| phase_rms_6bit (stretch) | at most 2 deg | slow_cold | no figure in run S | 1.127 (A) | 1.036 (M) | +0.873 deg |
+| phase_rms_6bit (stretch) | at most 2 deg | slow_hot | no figure in run S | 1.156 (A) | 0.8527 (M) | +0.844 deg |
+| phase_rms_6bit (stretch) | at most 2 deg | fast_hot | no figure in run S | 1.03 (A) | 0.6292 (M) | +0.97 deg |
+| op1db_stretch (stretch) | at least 2 dBm | typ | 1.931 (S) | 1.443 (A) | no figure in run M | **-0.557 dBm** |
+| op1db_stretch (stretch) | at least 2 dBm | slow_cold | 0.078 (S) | -0.838 (A) | no figure in run M | **-2.84 dBm** |
+| op1db_stretch (stretch) | at least 2 dBm | slow_hot | 1.14 (S) | -0.739 (A) | no figure in run M | **-2.74 dBm** |
+| op1db_stretch (stretch) | at least 2 dBm | fast_hot | 3.398 (S) | 3.048 (A) | no figure in run M | +1.05 dBm |
+| phase_trim_low | at most -10 deg | typ | no figure in run S | -11.01 (A) | no figure in run M | +1.01 deg |
+| phase_trim_low | at most -10 deg | slow_cold | no figure in run S | -10.6 (A) | no figure in run M | +0.602 deg |
+| phase_trim_low | at most -10 deg | slow_hot | no figure in run S | -10.6 (A) | no figure in run M | +0.602 deg |
+| phase_trim_low | at most -10 deg | fast_hot | no figure in run S | -11.42 (A) | no figure in run M | +1.42 deg |
+| phase_trim_high | at least 10 deg | typ | no figure in run S | 11.25 (A) | no figure in run M | +1.25 deg |
+| phase_trim_high | at least 10 deg | slow_cold | no figure in run S | 11.53 (A) | no figure in run M | +1.53 deg |
+| phase_trim_high | at least 10 deg | slow_hot | no figure in run S | 11.53 (A) | no figure in run M | +1.53 deg |
+| phase_trim_high | at least 10 deg | fast_hot | no figure in run S | 11.03 (A) | no figure in run M | +1.03 deg |
+| phase_trim_step | at most 1.8 deg | typ | no figure in run S | 1.601 (A) | no figure in run M | +0.199 deg |
+| phase_trim_step | at most 1.8 deg | slow_cold | no figure in run S | 1.671 (A) | no figure in run M | +0.129 deg |
+| phase_trim_step | at most 1.8 deg | slow_hot | no figure in run S | 1.671 (A) | no figure in run M | +0.129 deg |
+| phase_trim_step | at most 1.8 deg | fast_hot | no figure in run S | 1.62 (A) | no figure in run M | +0.18 deg |
+| gain_trim_low | at most -1.2 dB | typ | no figure in run S | -1.529 (A) | no figure in run M | +0.329 dB |
+| gain_trim_low | at most -1.2 dB | slow_cold | no figure in run S | -1.645 (A) | no figure in run M | +0.445 dB |
+| gain_trim_low | at most -1.2 dB | slow_hot | no figure in run S | -1.645 (A) | no figure in run M | +0.445 dB |
+| gain_trim_low | at most -1.2 dB | fast_hot | no figure in run S | -1.464 (A) | no figure in run M | +0.264 dB |
+| gain_trim_high | at least 1.2 dB | typ | no figure in run S | 1.306 (A) | no figure in run M | +0.106 dB |
+| gain_trim_high | at least 1.2 dB | slow_cold | no figure in run S | 1.351 (A) | no figure in run M | +0.151 dB |
+| gain_trim_high | at least 1.2 dB | slow_hot | no figure in run S | 1.351 (A) | no figure in run M | +0.151 dB |
+| gain_trim_high | at least 1.2 dB | fast_hot | no figure in run S | 1.299 (A) | no figure in run M | +0.099 dB |
+| bias_mismatch | at most 10 % | typ | 7.564, worst of 20 samples (S) | 7.564, worst of 20 samples (A) | no figure in run M | +2.44 % |
+| startup_reached | at least 1 flag | typ | 1 (A) | not drawn | no figure in run M | +0 flag |
+| startup_reached | at least 1 flag | slow_cold | 1 (A) | not drawn | no figure in run M | +0 flag |
+| startup_reached | at least 1 flag | slow_hot | 1 (A) | not drawn | no figure in run M | +0 flag |
+| startup_reached | at least 1 flag | fast_hot | 1 (A) | not drawn | no figure in run M | +0 flag |
+| settle (pending) | at most 0.4 ns | typ | 0.583 (S) | 0.535 (A) | no figure in run M | **-0.135 ns** |
+| settle (pending) | at most 0.4 ns | slow_cold | 0.633 (S) | 0.959 (A) | no figure in run M | **-0.559 ns** |
+| settle (pending) | at most 0.4 ns | slow_hot | 0.602 (S) | 0.959 (A) | no figure in run M | **-0.559 ns** |
+| settle (pending) | at most 0.4 ns | fast_hot | 0.608 (S) | 0.434 (A) | no figure in run M | **-0.034 ns** |
+| transient_ac (pending) | at most 0.5 deg | typ | 0.627 (S) | 0.622 (A) | no figure in run M | **-0.122 deg** |
+| transient_ac (pending) | at most 0.5 deg | slow_cold | 3.694 (S) | 57.36 (A) | no figure in run M | **-56.9 deg** |
+| transient_ac (pending) | at most 0.5 deg | slow_hot | 3.616 (S) | 29.55 (A) | no figure in run M | **-29.1 deg** |
+| transient_ac (pending) | at most 0.5 deg | fast_hot | 0.686 (S) | 0.251 (A) | no figure in run M | +0.249 deg |
+| polyphase_load (pending) | at most 42 fF | typ | wiring exists only after extraction | 44.19 (A) | no figure in run M | **-2.19 fF** |
+| summing_load | at most 29 fF | typ | wiring exists only after extraction | 27.88 (A) | no figure in run M | +1.12 fF |
+| gain_agreement | at most 0.2 dB | typ | no figure in run S | 0.1345 (A) | no figure in run M | +0.0655 dB |
+| gain_agreement | at most 0.2 dB | slow_cold | no figure in run S | 0.1607 (A) | no figure in run M | +0.0393 dB |
+| gain_agreement | at most 0.2 dB | slow_hot | no figure in run S | 0.1383 (A) | no figure in run M | +0.0617 dB |
+| gain_agreement | at most 0.2 dB | fast_hot | no figure in run S | 0.1405 (A) | no figure in run M | +0.0595 dB |
+| gate_failures | at most 0 failures | typ | 0 (RTL, A) | not drawn | no figure in run M | +0 failures |
+| core_phase_rms | at most 4 deg | typ | no figure in run S | 0.2824 (B) | no figure in run M | +3.72 deg |
+| core_phase_rms | at most 4 deg | slow_cold | no figure in run S | 1.021 (B) | no figure in run M | +2.98 deg |
+| core_phase_rms | at most 4 deg | slow_hot | no figure in run S | 1.043 (B) | no figure in run M | +2.96 deg |
+| core_phase_rms | at most 4 deg | fast_hot | no figure in run S | 0.9415 (B) | no figure in run M | +3.06 deg |
 
 | row | what it measures |
 |---|---|
@@ -181,6 +188,8 @@ Each row is shown at every corner it is judged at. A figure is the worst at that
 | transient_ac | largest phase difference between the transient and the AC of a state in its measuring window, one-period windows, after removing the mean offset |
 | polyphase_load | largest wiring capacitance on a polyphase output (ip, in, qp, qn) of the extracted core |
 | summing_load | largest wiring capacitance on a summing node (outp, outn) of the extracted core |
+| gain_agreement | largest difference between the model's and the extracted transistors' gain of any of the 32 full-scale states, relative to state 0 |
+| gate_failures | mismatches of the routed netlist (6_final.v) against the reference model over every input code, in Icarus with the kit's cell models |
 | core_phase_rms | RMS phase error over the 32 full-scale states of the core alone, extracted, after a trim on the core at 27 C and 2.5 V, worst of 24.00, 24.125 and 24.25 GHz |
 
 ## States
@@ -189,8 +198,1712 @@ Each state's phase error is taken after removing the mean phase offset over the 
 
 | magnitude codes | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| 8 to 15 | run A predates the per-state CSV (first written at 5f36afb) | run A predates the per-state CSV (first written at 5f36afb) | run A predates the per-state CSV (first written at 5f36afb) | run A predates the per-state CSV (first written at 5f36afb) |
-| 0 to 7 | model not built yet | model not built yet | model not built yet | model not built yet |
+| 8 to 15 | extracted core, run A | extracted core, run A | extracted core, run A | extracted core, run A |
+| 0 to 7 | model, run M | model, run M | model, run M | model, run M |
+
+Production trim codes of run A: typ ptrim 7, gtrim 4; slow_cold ptrim 8, gtrim 4; slow_hot ptrim 8, gtrim 4; fast_hot ptrim 8, gtrim 3.
+
+### 32 states
+
+Magnitude code 15 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.06, +0.008 | -0.25, +0.162 | -0.63, +0.201 | -0.52, +0.224 |
+| 1 | 2 | -0.13, -0.045 | -0.79, +0.114 | -1.20, +0.089 | -1.47, +0.109 |
+| 2 | 4 | -0.26, -0.080 | -1.19, +0.062 | -1.51, -0.024 | -1.96, -0.044 |
+| 3 | 6 | +0.05, -0.087 | -1.30, -0.006 | -1.35, -0.101 | -1.46, -0.169 |
+| 4 | 8 | +0.10, -0.003 | -1.45, +0.012 | -1.24, -0.078 | -0.87, -0.160 |
+| 5 | 10 | -0.02, +0.010 | -1.47, -0.099 | -1.09, -0.132 | -0.32, -0.152 |
+| 6 | 12 | -0.09, +0.071 | -1.18, -0.144 | -0.78, -0.126 | +0.13, -0.054 |
+| 7 | 14 | -0.45, +0.079 | -0.76, -0.208 | -0.48, -0.151 | -0.11, +0.012 |
+| 8 | 16 | -0.68, +0.018 | -0.21, -0.264 | -0.07, -0.211 | -0.34, -0.033 |
+| 9 | 18 | -0.46, -0.036 | +0.68, -0.242 | +0.73, -0.225 | -0.10, -0.082 |
+| 10 | 20 | -0.51, -0.098 | +1.11, -0.193 | +1.14, -0.205 | -0.04, -0.157 |
+| 11 | 22 | -0.08, -0.125 | +1.54, -0.104 | +1.64, -0.118 | +0.78, -0.181 |
+| 12 | 24 | +0.19, -0.049 | +1.52, +0.075 | +1.63, +0.075 | +1.29, -0.071 |
+| 13 | 26 | +0.30, -0.036 | +1.20, +0.122 | +1.25, +0.160 | +1.50, +0.032 |
+| 14 | 28 | +0.40, +0.039 | +0.82, +0.201 | +0.72, +0.267 | +1.38, +0.194 |
+| 15 | 30 | +0.16, +0.068 | +0.30, +0.220 | -0.05, +0.294 | +0.48, +0.286 |
+| 16 | 32 | -0.02, +0.035 | -0.28, +0.189 | -0.74, +0.227 | -0.59, +0.250 |
+| 17 | 34 | +0.21, +0.015 | -0.47, +0.171 | -0.93, +0.142 | -1.12, +0.160 |
+| 18 | 36 | +0.09, -0.026 | -0.88, +0.119 | -1.24, +0.036 | -1.61, +0.008 |
+| 19 | 38 | +0.39, -0.033 | -1.00, +0.060 | -1.08, -0.049 | -1.11, -0.118 |
+| 20 | 40 | +0.43, +0.053 | -1.14, +0.069 | -0.97, -0.025 | -0.52, -0.109 |
+| 21 | 42 | +0.35, +0.065 | -1.16, -0.042 | -0.83, -0.079 | +0.05, -0.101 |
+| 22 | 44 | +0.28, +0.125 | -0.87, -0.088 | -0.51, -0.073 | +0.49, +0.004 |
+| 23 | 46 | -0.12, +0.133 | -0.45, -0.151 | -0.21, -0.098 | +0.27, +0.062 |
+| 24 | 48 | -0.14, +0.043 | +0.37, -0.237 | +0.52, -0.187 | +0.24, -0.010 |
+| 25 | 50 | -0.34, -0.031 | +0.83, -0.235 | +0.88, -0.220 | +0.05, -0.077 |
+| 26 | 52 | -0.41, -0.085 | +1.23, -0.177 | +1.26, -0.190 | +0.10, -0.147 |
+| 27 | 54 | -0.02, -0.107 | +1.61, -0.082 | +1.71, -0.098 | +0.83, -0.167 |
+| 28 | 56 | +0.20, -0.029 | +1.53, +0.099 | +1.65, +0.098 | +1.30, -0.055 |
+| 29 | 58 | +0.26, -0.018 | +1.15, +0.145 | +1.21, +0.181 | +1.46, +0.047 |
+| 30 | 60 | +0.32, +0.054 | +0.72, +0.220 | +0.63, +0.285 | +1.31, +0.206 |
+| 31 | 62 | +0.05, +0.077 | +0.16, +0.232 | -0.18, +0.306 | +0.39, +0.293 |
+
+Magnitude code 14 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | -0.08, -0.024 | -0.39, +0.157 | -0.81, +0.173 | -0.64, +0.186 |
+| 1 | 2 | -0.29, -0.061 | -1.01, +0.114 | -1.40, +0.076 | -1.55, +0.086 |
+| 2 | 4 | -0.22, -0.078 | -1.30, +0.063 | -1.53, -0.018 | -1.80, -0.034 |
+| 3 | 6 | +0.23, -0.046 | -1.19, +0.034 | -1.17, -0.058 | -1.24, -0.113 |
+| 4 | 8 | +0.16, -0.020 | -1.37, -0.048 | -1.14, -0.106 | -0.86, -0.148 |
+| 5 | 10 | -0.09, +0.047 | -1.46, -0.071 | -1.11, -0.095 | -0.53, -0.107 |
+| 6 | 12 | -0.05, +0.068 | -0.98, -0.147 | -0.65, -0.127 | -0.02, -0.063 |
+| 7 | 14 | -0.41, +0.062 | -0.66, -0.207 | -0.46, -0.165 | -0.14, -0.037 |
+| 8 | 16 | -0.83, -0.015 | -0.37, -0.270 | -0.26, -0.240 | -0.47, -0.088 |
+| 9 | 18 | -0.60, -0.053 | +0.46, -0.244 | +0.56, -0.241 | -0.12, -0.121 |
+| 10 | 20 | -0.46, -0.096 | +1.00, -0.193 | +1.13, -0.199 | +0.24, -0.159 |
+| 11 | 22 | +0.15, -0.084 | +1.67, -0.073 | +1.83, -0.074 | +1.08, -0.131 |
+| 12 | 24 | +0.26, -0.066 | +1.60, +0.022 | +1.73, +0.046 | +1.39, -0.059 |
+| 13 | 26 | +0.22, +0.003 | +1.22, +0.150 | +1.23, +0.195 | +1.36, +0.081 |
+| 14 | 28 | +0.43, +0.037 | +1.00, +0.200 | +0.82, +0.267 | +1.28, +0.196 |
+| 15 | 30 | +0.18, +0.052 | +0.37, +0.223 | -0.06, +0.281 | +0.45, +0.259 |
+| 16 | 32 | -0.20, +0.008 | -0.45, +0.184 | -0.96, +0.200 | -0.75, +0.212 |
+| 17 | 34 | +0.05, -0.006 | -0.70, +0.171 | -1.12, +0.129 | -1.20, +0.137 |
+| 18 | 36 | +0.13, -0.023 | -0.99, +0.120 | -1.26, +0.043 | -1.45, +0.017 |
+| 19 | 38 | +0.57, +0.011 | -0.88, +0.091 | -0.90, -0.006 | -0.89, -0.062 |
+| 20 | 40 | +0.50, +0.036 | -1.07, +0.016 | -0.87, -0.054 | -0.51, -0.097 |
+| 21 | 42 | +0.28, +0.101 | -1.15, -0.014 | -0.85, -0.042 | -0.18, -0.056 |
+| 22 | 44 | +0.32, +0.122 | -0.67, -0.091 | -0.39, -0.075 | +0.34, -0.012 |
+| 23 | 46 | -0.08, +0.116 | -0.35, -0.150 | -0.19, -0.113 | +0.24, +0.020 |
+| 24 | 48 | -0.25, +0.015 | +0.25, -0.243 | +0.37, -0.217 | +0.16, -0.065 |
+| 25 | 50 | -0.48, -0.047 | +0.61, -0.236 | +0.71, -0.235 | +0.02, -0.117 |
+| 26 | 52 | -0.36, -0.083 | +1.12, -0.177 | +1.25, -0.185 | +0.32, -0.149 |
+| 27 | 54 | +0.21, -0.066 | +1.74, -0.050 | +1.90, -0.053 | +1.13, -0.117 |
+| 28 | 56 | +0.27, -0.047 | +1.61, +0.046 | +1.75, +0.069 | +1.40, -0.044 |
+| 29 | 58 | +0.18, +0.021 | +1.17, +0.173 | +1.19, +0.217 | +1.32, +0.096 |
+| 30 | 60 | +0.35, +0.052 | +0.90, +0.218 | +0.73, +0.285 | +1.21, +0.208 |
+| 31 | 62 | +0.07, +0.061 | +0.23, +0.234 | -0.19, +0.292 | +0.36, +0.266 |
+
+Magnitude code 13 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | -0.07, -0.028 | -0.38, +0.160 | -0.80, +0.168 | -0.62, +0.180 |
+| 1 | 2 | +0.24, -0.083 | -0.54, +0.096 | -0.89, +0.054 | -0.99, +0.060 |
+| 2 | 4 | +0.24, -0.067 | -0.94, +0.071 | -1.11, -0.008 | -1.31, -0.020 |
+| 3 | 6 | +0.28, -0.027 | -1.20, +0.047 | -1.16, -0.038 | -1.16, -0.083 |
+| 4 | 8 | +0.16, -0.011 | -1.38, -0.050 | -1.15, -0.099 | -0.92, -0.125 |
+| 5 | 10 | -0.15, +0.061 | -1.45, -0.062 | -1.15, -0.083 | -0.70, -0.089 |
+| 6 | 12 | -0.49, +0.070 | -1.37, -0.143 | -1.09, -0.127 | -0.58, -0.067 |
+| 7 | 14 | -0.92, +0.035 | -1.16, -0.226 | -0.98, -0.192 | -0.72, -0.080 |
+| 8 | 16 | -0.85, -0.020 | -0.39, -0.268 | -0.28, -0.246 | -0.49, -0.108 |
+| 9 | 18 | -0.06, -0.077 | +0.98, -0.259 | +1.12, -0.258 | +0.54, -0.158 |
+| 10 | 20 | +0.02, -0.086 | +1.39, -0.181 | +1.58, -0.184 | +0.81, -0.152 |
+| 11 | 22 | +0.20, -0.065 | +1.66, -0.060 | +1.84, -0.054 | +1.23, -0.106 |
+| 12 | 24 | +0.25, -0.057 | +1.59, +0.020 | +1.72, +0.053 | +1.42, -0.038 |
+| 13 | 26 | +0.15, +0.017 | +1.22, +0.159 | +1.19, +0.207 | +1.26, +0.105 |
+| 14 | 28 | -0.05, +0.038 | +0.64, +0.202 | +0.42, +0.266 | +0.79, +0.201 |
+| 15 | 30 | -0.35, +0.024 | -0.14, +0.202 | -0.55, +0.254 | -0.11, +0.229 |
+| 16 | 32 | -0.23, +0.003 | -0.48, +0.187 | -0.98, +0.195 | -0.77, +0.207 |
+| 17 | 34 | +0.58, -0.029 | -0.23, +0.153 | -0.61, +0.107 | -0.64, +0.111 |
+| 18 | 36 | +0.58, -0.012 | -0.63, +0.128 | -0.85, +0.053 | -0.96, +0.032 |
+| 19 | 38 | +0.62, +0.030 | -0.89, +0.104 | -0.89, +0.022 | -0.81, -0.032 |
+| 20 | 40 | +0.50, +0.045 | -1.07, +0.014 | -0.89, -0.047 | -0.56, -0.075 |
+| 21 | 42 | +0.22, +0.115 | -1.15, -0.005 | -0.88, -0.030 | -0.35, -0.038 |
+| 22 | 44 | -0.16, +0.124 | -1.06, -0.086 | -0.82, -0.074 | -0.22, -0.016 |
+| 23 | 46 | -0.58, +0.089 | -0.85, -0.169 | -0.71, -0.139 | -0.37, -0.029 |
+| 24 | 48 | -0.23, +0.011 | +0.27, -0.241 | +0.40, -0.222 | +0.18, -0.085 |
+| 25 | 50 | +0.07, -0.071 | +1.13, -0.251 | +1.27, -0.252 | +0.64, -0.153 |
+| 26 | 52 | +0.12, -0.073 | +1.52, -0.165 | +1.70, -0.169 | +0.89, -0.141 |
+| 27 | 54 | +0.26, -0.047 | +1.73, -0.037 | +1.91, -0.033 | +1.28, -0.092 |
+| 28 | 56 | +0.26, -0.038 | +1.60, +0.044 | +1.73, +0.076 | +1.42, -0.022 |
+| 29 | 58 | +0.12, +0.035 | +1.17, +0.182 | +1.15, +0.229 | +1.23, +0.119 |
+| 30 | 60 | -0.13, +0.053 | +0.54, +0.220 | +0.33, +0.284 | +0.73, +0.212 |
+| 31 | 62 | -0.46, +0.033 | -0.28, +0.214 | -0.67, +0.266 | -0.20, +0.236 |
+
+Magnitude code 12 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | -0.03, -0.024 | -0.35, +0.179 | -0.75, +0.179 | -0.58, +0.178 |
+| 1 | 2 | -0.36, -0.063 | -1.15, +0.125 | -1.47, +0.081 | -1.52, +0.083 |
+| 2 | 4 | +0.33, -0.040 | -0.91, +0.103 | -1.05, +0.032 | -1.15, +0.009 |
+| 3 | 6 | +0.07, -0.106 | -1.35, -0.055 | -1.32, -0.119 | -1.42, -0.143 |
+| 4 | 8 | +0.14, +0.072 | -1.39, +0.029 | -1.19, -0.022 | -0.98, -0.030 |
+| 5 | 10 | +0.10, -0.024 | -1.30, -0.162 | -0.97, -0.174 | -0.50, -0.164 |
+| 6 | 12 | -0.59, +0.088 | -1.40, -0.117 | -1.16, -0.108 | -0.79, -0.060 |
+| 7 | 14 | -0.32, +0.044 | -0.49, -0.209 | -0.33, -0.184 | -0.18, -0.086 |
+| 8 | 16 | -0.86, -0.015 | -0.39, -0.250 | -0.28, -0.235 | -0.50, -0.125 |
+| 9 | 18 | -0.65, -0.055 | +0.32, -0.234 | +0.49, -0.237 | -0.04, -0.152 |
+| 10 | 20 | +0.12, -0.059 | +1.42, -0.149 | +1.64, -0.151 | +1.02, -0.133 |
+| 11 | 22 | -0.05, -0.143 | +1.50, -0.155 | +1.68, -0.137 | +1.04, -0.176 |
+| 12 | 24 | +0.23, +0.026 | +1.57, +0.092 | +1.68, +0.131 | +1.42, +0.063 |
+| 13 | 26 | +0.37, -0.068 | +1.37, +0.062 | +1.36, +0.118 | +1.52, +0.037 |
+| 14 | 28 | -0.15, +0.056 | +0.61, +0.227 | +0.35, +0.285 | +0.64, +0.217 |
+| 15 | 30 | +0.26, +0.035 | +0.52, +0.223 | +0.08, +0.264 | +0.44, +0.238 |
+| 16 | 32 | -0.24, +0.008 | -0.49, +0.205 | -0.98, +0.206 | -0.78, +0.204 |
+| 17 | 34 | -0.03, -0.008 | -0.84, +0.182 | -1.20, +0.134 | -1.17, +0.134 |
+| 18 | 36 | +0.67, +0.019 | -0.60, +0.160 | -0.78, +0.085 | -0.80, +0.060 |
+| 19 | 38 | +0.41, -0.051 | -1.04, +0.011 | -1.06, -0.066 | -1.07, -0.092 |
+| 20 | 40 | +0.47, +0.127 | -1.09, +0.086 | -0.92, +0.036 | -0.63, +0.026 |
+| 21 | 42 | +0.43, +0.032 | -0.99, -0.105 | -0.71, -0.122 | -0.15, -0.114 |
+| 22 | 44 | -0.25, +0.142 | -1.09, -0.060 | -0.89, -0.055 | -0.44, -0.009 |
+| 23 | 46 | +0.03, +0.098 | -0.18, -0.152 | -0.07, -0.131 | +0.19, -0.035 |
+| 24 | 48 | -0.19, +0.015 | +0.30, -0.222 | +0.46, -0.211 | +0.23, -0.102 |
+| 25 | 50 | -0.53, -0.050 | +0.47, -0.227 | +0.64, -0.231 | +0.10, -0.147 |
+| 26 | 52 | +0.22, -0.047 | +1.54, -0.133 | +1.76, -0.136 | +1.10, -0.123 |
+| 27 | 54 | +0.05, -0.126 | +1.58, -0.133 | +1.75, -0.116 | +1.09, -0.162 |
+| 28 | 56 | +0.24, +0.045 | +1.58, +0.116 | +1.70, +0.153 | +1.43, +0.078 |
+| 29 | 58 | +0.34, -0.050 | +1.32, +0.084 | +1.31, +0.140 | +1.49, +0.052 |
+| 30 | 60 | -0.23, +0.071 | +0.51, +0.246 | +0.26, +0.303 | +0.57, +0.229 |
+| 31 | 62 | +0.15, +0.044 | +0.38, +0.234 | -0.09, +0.275 | +0.35, +0.245 |
+
+Magnitude code 11 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.03, -0.058 | -0.30, +0.143 | -0.68, +0.142 | -0.52, +0.147 |
+| 1 | 2 | -0.18, -0.021 | -0.98, +0.163 | -1.28, +0.121 | -1.33, +0.130 |
+| 2 | 4 | +0.05, -0.028 | -1.16, +0.110 | -1.31, +0.046 | -1.43, +0.034 |
+| 3 | 6 | +0.07, -0.082 | -1.47, -0.028 | -1.41, -0.092 | -1.36, -0.115 |
+| 4 | 8 | +0.14, -0.028 | -1.40, -0.067 | -1.19, -0.115 | -1.02, -0.135 |
+| 5 | 10 | +0.07, -0.006 | -1.19, -0.140 | -0.93, -0.156 | -0.67, -0.149 |
+| 6 | 12 | -0.32, +0.091 | -1.14, -0.119 | -0.89, -0.110 | -0.56, -0.059 |
+| 7 | 14 | -0.49, +0.079 | -0.67, -0.175 | -0.51, -0.152 | -0.39, -0.058 |
+| 8 | 16 | -0.86, -0.049 | -0.40, -0.286 | -0.27, -0.272 | -0.50, -0.170 |
+| 9 | 18 | -0.47, -0.014 | +0.51, -0.195 | +0.70, -0.195 | +0.22, -0.116 |
+| 10 | 20 | -0.19, -0.047 | +1.16, -0.145 | +1.37, -0.141 | +0.77, -0.122 |
+| 11 | 22 | -0.05, -0.119 | +1.38, -0.130 | +1.59, -0.110 | +1.16, -0.153 |
+| 12 | 24 | +0.23, -0.075 | +1.57, +0.004 | +1.68, +0.037 | +1.46, -0.049 |
+| 13 | 26 | +0.35, -0.051 | +1.46, +0.084 | +1.39, +0.138 | +1.43, +0.056 |
+| 14 | 28 | +0.15, +0.059 | +0.85, +0.227 | +0.59, +0.286 | +0.90, +0.229 |
+| 15 | 30 | +0.09, +0.069 | +0.36, +0.256 | -0.12, +0.296 | +0.28, +0.278 |
+| 16 | 32 | -0.25, -0.032 | -0.49, +0.170 | -0.97, +0.169 | -0.77, +0.174 |
+| 17 | 34 | +0.16, +0.039 | -0.66, +0.220 | -1.01, +0.174 | -0.98, +0.181 |
+| 18 | 36 | +0.39, +0.031 | -0.85, +0.167 | -1.04, +0.098 | -1.08, +0.084 |
+| 19 | 38 | +0.41, -0.027 | -1.16, +0.038 | -1.14, -0.039 | -1.01, -0.064 |
+| 20 | 40 | +0.48, +0.028 | -1.09, -0.010 | -0.93, -0.062 | -0.66, -0.084 |
+| 21 | 42 | +0.41, +0.050 | -0.89, -0.084 | -0.67, -0.103 | -0.32, -0.098 |
+| 22 | 44 | +0.05, +0.145 | -0.83, -0.063 | -0.62, -0.057 | -0.20, -0.008 |
+| 23 | 46 | -0.16, +0.133 | -0.36, -0.118 | -0.24, -0.099 | -0.03, -0.008 |
+| 24 | 48 | -0.14, -0.025 | +0.35, -0.257 | +0.52, -0.248 | +0.29, -0.147 |
+| 25 | 50 | -0.35, -0.008 | +0.66, -0.188 | +0.84, -0.188 | +0.32, -0.111 |
+| 26 | 52 | -0.09, -0.034 | +1.28, -0.129 | +1.49, -0.126 | +0.85, -0.111 |
+| 27 | 54 | +0.05, -0.102 | +1.45, -0.108 | +1.66, -0.090 | +1.21, -0.139 |
+| 28 | 56 | +0.25, -0.055 | +1.58, +0.028 | +1.69, +0.060 | +1.47, -0.033 |
+| 29 | 58 | +0.31, -0.032 | +1.41, +0.107 | +1.35, +0.159 | +1.40, +0.071 |
+| 30 | 60 | +0.07, +0.074 | +0.75, +0.246 | +0.50, +0.303 | +0.84, +0.241 |
+| 31 | 62 | -0.04, +0.078 | +0.22, +0.267 | -0.25, +0.307 | +0.19, +0.285 |
+
+Magnitude code 10 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.08, -0.093 | -0.26, +0.112 | -0.62, +0.108 | -0.46, +0.111 |
+| 1 | 2 | -0.07, -0.071 | -0.89, +0.116 | -1.17, +0.075 | -1.20, +0.081 |
+| 2 | 4 | +0.41, -0.040 | -0.83, +0.095 | -0.96, +0.033 | -1.06, +0.023 |
+| 3 | 6 | +0.37, +0.008 | -1.15, +0.056 | -1.09, -0.012 | -1.06, -0.017 |
+| 4 | 8 | +0.12, -0.017 | -1.41, -0.055 | -1.22, -0.102 | -1.07, -0.120 |
+| 5 | 10 | -0.32, +0.075 | -1.56, -0.066 | -1.32, -0.081 | -1.09, -0.061 |
+| 6 | 12 | -0.66, +0.069 | -1.48, -0.137 | -1.25, -0.131 | -0.98, -0.087 |
+| 7 | 14 | -0.56, +0.022 | -0.74, -0.226 | -0.58, -0.208 | -0.50, -0.128 |
+| 8 | 16 | -0.87, -0.085 | -0.42, -0.317 | -0.28, -0.306 | -0.51, -0.218 |
+| 9 | 18 | -0.36, -0.064 | +0.60, -0.241 | +0.82, -0.240 | +0.38, -0.177 |
+| 10 | 20 | +0.19, -0.060 | +1.50, -0.156 | +1.73, -0.148 | +1.20, -0.138 |
+| 11 | 22 | +0.30, -0.033 | +1.70, -0.050 | +1.90, -0.026 | +1.51, -0.057 |
+| 12 | 24 | +0.21, -0.064 | +1.56, +0.015 | +1.65, +0.051 | +1.46, -0.035 |
+| 13 | 26 | -0.05, +0.031 | +1.12, +0.155 | +1.03, +0.209 | +1.08, +0.145 |
+| 14 | 28 | -0.23, +0.037 | +0.53, +0.206 | +0.26, +0.262 | +0.55, +0.207 |
+| 15 | 30 | +0.02, +0.012 | +0.30, +0.204 | -0.18, +0.241 | +0.20, +0.220 |
+| 16 | 32 | -0.25, -0.067 | -0.50, +0.138 | -0.97, +0.135 | -0.77, +0.138 |
+| 17 | 34 | +0.27, -0.016 | -0.57, +0.173 | -0.89, +0.127 | -0.84, +0.132 |
+| 18 | 36 | +0.75, +0.018 | -0.52, +0.152 | -0.70, +0.086 | -0.70, +0.073 |
+| 19 | 38 | +0.71, +0.063 | -0.84, +0.113 | -0.82, +0.048 | -0.71, +0.037 |
+| 20 | 40 | +0.46, +0.038 | -1.10, +0.008 | -0.96, -0.049 | -0.72, -0.069 |
+| 21 | 42 | +0.06, +0.130 | -1.25, -0.009 | -1.06, -0.028 | -0.73, -0.010 |
+| 22 | 44 | -0.33, +0.123 | -1.17, -0.081 | -0.98, -0.079 | -0.62, -0.036 |
+| 23 | 46 | -0.23, +0.076 | -0.43, -0.169 | -0.31, -0.155 | -0.14, -0.078 |
+| 24 | 48 | -0.09, -0.060 | +0.39, -0.288 | +0.59, -0.282 | +0.35, -0.194 |
+| 25 | 50 | -0.24, -0.058 | +0.75, -0.233 | +0.96, -0.234 | +0.48, -0.172 |
+| 26 | 52 | +0.29, -0.048 | +1.62, -0.139 | +1.85, -0.134 | +1.27, -0.127 |
+| 27 | 54 | +0.36, -0.015 | +1.77, -0.028 | +1.98, -0.005 | +1.55, -0.043 |
+| 28 | 56 | +0.22, -0.045 | +1.57, +0.039 | +1.66, +0.073 | +1.47, -0.019 |
+| 29 | 58 | -0.08, +0.049 | +1.07, +0.178 | +0.99, +0.231 | +1.05, +0.160 |
+| 30 | 60 | -0.31, +0.052 | +0.43, +0.225 | +0.17, +0.280 | +0.48, +0.219 |
+| 31 | 62 | -0.11, +0.021 | +0.16, +0.216 | -0.31, +0.252 | +0.11, +0.227 |
+
+Magnitude code 9 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.11, +0.032 | -0.23, +0.237 | -0.59, +0.230 | -0.42, +0.232 |
+| 1 | 2 | -0.09, -0.119 | -0.98, +0.073 | -1.23, +0.031 | -1.16, +0.032 |
+| 2 | 4 | +0.48, -0.038 | -0.85, +0.094 | -0.95, +0.034 | -0.92, +0.030 |
+| 3 | 6 | -0.25, -0.049 | -1.77, +0.012 | -1.71, -0.056 | -1.65, -0.066 |
+| 4 | 8 | +0.09, +0.085 | -1.43, +0.028 | -1.26, -0.015 | -1.14, +0.010 |
+| 5 | 10 | +0.29, +0.018 | -0.93, -0.120 | -0.71, -0.137 | -0.56, -0.126 |
+| 6 | 12 | -0.73, +0.061 | -1.46, -0.145 | -1.26, -0.143 | -1.16, -0.099 |
+| 7 | 14 | -0.50, -0.039 | -0.61, -0.276 | -0.45, -0.263 | -0.50, -0.198 |
+| 8 | 16 | -0.90, +0.041 | -0.44, -0.192 | -0.31, -0.185 | -0.55, -0.108 |
+| 9 | 18 | -0.38, -0.112 | +0.50, -0.285 | +0.74, -0.284 | +0.43, -0.237 |
+| 10 | 20 | +0.27, -0.059 | +1.48, -0.157 | +1.74, -0.147 | +1.37, -0.138 |
+| 11 | 22 | -0.34, -0.086 | +1.07, -0.103 | +1.28, -0.078 | +0.97, -0.118 |
+| 12 | 24 | +0.18, +0.039 | +1.54, +0.091 | +1.61, +0.138 | +1.45, +0.094 |
+| 13 | 26 | +0.57, -0.028 | +1.72, +0.108 | +1.60, +0.160 | +1.64, +0.089 |
+| 14 | 28 | -0.30, +0.029 | +0.55, +0.199 | +0.26, +0.251 | +0.43, +0.203 |
+| 15 | 30 | +0.09, -0.049 | +0.42, +0.155 | -0.06, +0.186 | +0.23, +0.161 |
+| 16 | 32 | -0.28, +0.058 | -0.53, +0.263 | -1.00, +0.257 | -0.79, +0.258 |
+| 17 | 34 | +0.25, -0.064 | -0.66, +0.130 | -0.96, +0.084 | -0.80, +0.083 |
+| 18 | 36 | +0.82, +0.021 | -0.54, +0.151 | -0.69, +0.087 | -0.57, +0.081 |
+| 19 | 38 | +0.12, +0.009 | -1.46, +0.069 | -1.44, +0.005 | -1.30, -0.015 |
+| 20 | 40 | +0.42, +0.140 | -1.12, +0.085 | -0.99, +0.043 | -0.79, +0.060 |
+| 21 | 42 | +0.63, +0.072 | -0.62, -0.064 | -0.44, -0.085 | -0.21, -0.075 |
+| 22 | 44 | -0.40, +0.115 | -1.15, -0.088 | -0.99, -0.090 | -0.80, -0.048 |
+| 23 | 46 | -0.16, +0.020 | -0.30, -0.219 | -0.18, -0.210 | -0.14, -0.147 |
+| 24 | 48 | -0.05, +0.066 | +0.42, -0.163 | +0.62, -0.160 | +0.38, -0.084 |
+| 25 | 50 | -0.26, -0.106 | +0.66, -0.277 | +0.89, -0.278 | +0.53, -0.232 |
+| 26 | 52 | +0.37, -0.046 | +1.61, -0.140 | +1.85, -0.132 | +1.45, -0.128 |
+| 27 | 54 | -0.27, -0.069 | +1.14, -0.081 | +1.35, -0.058 | +1.01, -0.104 |
+| 28 | 56 | +0.19, +0.058 | +1.55, +0.115 | +1.62, +0.160 | +1.45, +0.109 |
+| 29 | 58 | +0.54, -0.010 | +1.67, +0.131 | +1.56, +0.181 | +1.60, +0.104 |
+| 30 | 60 | -0.37, +0.044 | +0.45, +0.217 | +0.17, +0.269 | +0.36, +0.215 |
+| 31 | 62 | -0.04, -0.040 | +0.28, +0.166 | -0.19, +0.198 | +0.14, +0.168 |
+
+Magnitude code 8 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.19, -0.086 | -0.17, +0.131 | -0.50, +0.120 | -0.33, +0.114 |
+| 1 | 2 | -0.39, -0.121 | -1.27, +0.076 | -1.51, +0.033 | -1.42, +0.031 |
+| 2 | 4 | -0.08, +0.042 | -1.38, +0.178 | -1.48, +0.119 | -1.44, +0.113 |
+| 3 | 6 | +1.01, -0.035 | -0.46, -0.012 | -0.41, -0.061 | -0.48, -0.045 |
+| 4 | 8 | +0.07, +0.049 | -1.44, -0.012 | -1.28, -0.047 | -1.18, -0.032 |
+| 5 | 10 | -0.98, +0.020 | -2.29, -0.125 | -2.06, -0.140 | -1.83, -0.108 |
+| 6 | 12 | -0.23, +0.131 | -0.92, -0.072 | -0.74, -0.072 | -0.69, -0.037 |
+| 7 | 14 | -0.18, -0.050 | -0.28, -0.280 | -0.12, -0.272 | -0.20, -0.220 |
+| 8 | 16 | -0.91, -0.078 | -0.46, -0.298 | -0.31, -0.295 | -0.55, -0.237 |
+| 9 | 18 | -0.68, -0.114 | +0.18, -0.283 | +0.44, -0.284 | +0.15, -0.249 |
+| 10 | 20 | -0.30, +0.024 | +0.92, -0.078 | +1.18, -0.068 | +0.85, -0.068 |
+| 11 | 22 | +0.94, -0.074 | +2.41, -0.099 | +2.58, -0.064 | +2.20, -0.088 |
+| 12 | 24 | +0.17, +0.002 | +1.53, +0.058 | +1.59, +0.106 | +1.46, +0.057 |
+| 13 | 26 | -0.72, -0.026 | +0.42, +0.087 | +0.33, +0.143 | +0.47, +0.099 |
+| 14 | 28 | +0.24, +0.099 | +1.06, +0.278 | +0.74, +0.326 | +0.90, +0.275 |
+| 15 | 30 | +0.41, -0.059 | +0.72, +0.153 | +0.28, +0.178 | +0.52, +0.150 |
+| 16 | 32 | -0.29, -0.061 | -0.54, +0.157 | -1.00, +0.147 | -0.78, +0.140 |
+| 17 | 34 | -0.06, -0.067 | -0.95, +0.133 | -1.23, +0.086 | -1.07, +0.082 |
+| 18 | 36 | +0.28, +0.097 | -1.07, +0.235 | -1.21, +0.172 | -1.08, +0.163 |
+| 19 | 38 | +1.35, +0.023 | -0.15, +0.054 | -0.14, -0.008 | -0.12, +0.009 |
+| 20 | 40 | +0.41, +0.104 | -1.13, +0.052 | -1.01, +0.011 | -0.83, +0.024 |
+| 21 | 42 | -0.65, +0.075 | -1.98, -0.068 | -1.80, -0.087 | -1.48, -0.057 |
+| 22 | 44 | +0.14, +0.185 | -0.61, -0.015 | -0.47, -0.019 | -0.33, +0.021 |
+| 23 | 46 | +0.18, +0.009 | +0.10, -0.223 | +0.20, -0.219 | +0.18, -0.169 |
+| 24 | 48 | +0.03, -0.053 | +0.49, -0.269 | +0.71, -0.269 | +0.47, -0.213 |
+| 25 | 50 | -0.56, -0.108 | +0.33, -0.276 | +0.59, -0.278 | +0.25, -0.244 |
+| 26 | 52 | -0.20, +0.037 | +1.04, -0.062 | +1.30, -0.054 | +0.93, -0.058 |
+| 27 | 54 | +1.00, -0.056 | +2.48, -0.077 | +2.65, -0.043 | +2.24, -0.073 |
+| 28 | 56 | +0.18, +0.022 | +1.54, +0.082 | +1.60, +0.129 | +1.46, +0.073 |
+| 29 | 58 | -0.75, -0.007 | +0.37, +0.110 | +0.29, +0.165 | +0.44, +0.114 |
+| 30 | 60 | +0.16, +0.114 | +0.95, +0.296 | +0.64, +0.344 | +0.84, +0.287 |
+| 31 | 62 | +0.29, -0.050 | +0.58, +0.164 | +0.15, +0.189 | +0.43, +0.157 |
+
+Magnitude code 7 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.43, +0.076 | +0.42, -0.099 | +0.35, -0.057 | -0.09, +0.070 |
+| 1 | 2 | +1.17, +0.042 | +1.49, -0.101 | +1.36, -0.085 | +0.74, -0.042 |
+| 2 | 4 | -0.61, +0.070 | +0.34, -0.098 | -0.17, -0.046 | -1.08, +0.049 |
+| 3 | 6 | +0.39, +0.031 | +1.38, -0.044 | +1.05, -0.020 | -0.23, -0.043 |
+| 4 | 8 | +0.36, +0.269 | +1.29, +0.247 | +1.02, +0.266 | +0.37, +0.206 |
+| 5 | 10 | +0.25, +0.094 | +0.98, +0.125 | +0.80, +0.137 | +0.59, +0.039 |
+| 6 | 12 | +0.63, +0.161 | +1.28, +0.212 | +1.04, +0.228 | +1.05, +0.151 |
+| 7 | 14 | -1.33, +0.118 | -0.78, +0.267 | -1.07, +0.216 | -0.95, +0.077 |
+| 8 | 16 | -0.81, +0.090 | -0.70, +0.260 | -0.84, +0.189 | -0.43, +0.076 |
+| 9 | 18 | -0.17, -0.033 | -0.55, +0.179 | -0.46, +0.093 | +0.36, -0.033 |
+| 10 | 20 | -1.71, -0.033 | -2.27, +0.079 | -2.11, +0.050 | -1.52, +0.059 |
+| 11 | 22 | -0.80, -0.097 | -1.56, -0.038 | -1.29, -0.058 | -0.76, -0.042 |
+| 12 | 24 | -0.56, +0.125 | -1.56, +0.113 | -1.17, +0.129 | -0.52, +0.193 |
+| 13 | 26 | -0.36, -0.092 | -1.42, -0.163 | -1.00, -0.115 | -0.32, -0.025 |
+| 14 | 28 | +0.57, -0.039 | -0.27, -0.194 | -0.08, -0.106 | +0.38, +0.082 |
+| 15 | 30 | -1.14, -0.078 | -1.39, -0.193 | -1.47, -0.152 | -1.56, -0.061 |
+| 16 | 32 | -0.40, -0.086 | -0.29, -0.207 | -0.51, -0.182 | -0.91, -0.095 |
+| 17 | 34 | +0.58, -0.136 | +1.00, -0.229 | +0.75, -0.233 | +0.10, -0.187 |
+| 18 | 36 | -1.04, -0.110 | -0.24, -0.237 | -0.60, -0.208 | -1.55, -0.137 |
+| 19 | 38 | +0.18, -0.142 | +1.25, -0.190 | +0.87, -0.191 | -0.47, -0.214 |
+| 20 | 40 | +0.37, +0.108 | +1.35, +0.105 | +1.06, +0.099 | +0.37, +0.036 |
+| 21 | 42 | +0.47, -0.093 | +1.22, -0.040 | +1.05, -0.055 | +0.81, -0.158 |
+| 22 | 44 | +1.06, -0.028 | +1.69, +0.085 | +1.51, +0.075 | +1.50, -0.045 |
+| 23 | 46 | -0.73, -0.065 | -0.23, +0.152 | -0.44, +0.077 | -0.32, -0.113 |
+| 24 | 48 | -0.05, -0.072 | +0.04, +0.163 | -0.05, +0.071 | +0.44, -0.091 |
+| 25 | 50 | +0.92, -0.124 | +0.42, +0.105 | +0.66, -0.037 | +1.33, -0.128 |
+| 26 | 52 | -0.70, -0.098 | -1.39, +0.026 | -1.07, -0.045 | -0.48, -0.036 |
+| 27 | 54 | +0.58, -0.128 | -0.62, -0.063 | -0.18, -0.091 | +0.66, -0.075 |
+| 28 | 56 | +0.81, +0.127 | -0.62, +0.117 | +0.24, +0.131 | +0.89, +0.194 |
+| 29 | 58 | +0.96, -0.059 | -0.47, -0.131 | +0.37, -0.080 | +1.03, +0.034 |
+| 30 | 60 | +1.58, +0.066 | +0.77, -0.132 | +1.12, -0.036 | +1.42, +0.150 |
+| 31 | 62 | -0.23, +0.057 | -0.59, -0.108 | -0.52, -0.056 | -0.60, +0.075 |
+
+Magnitude code 6 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.48, +0.159 | +0.47, -0.060 | +0.41, +0.060 | -0.04, +0.187 |
+| 1 | 2 | +0.41, +0.071 | +0.78, -0.118 | +0.59, -0.066 | -0.26, +0.061 |
+| 2 | 4 | +0.21, +0.050 | +0.91, -0.085 | +0.66, -0.054 | -0.47, -0.023 |
+| 3 | 6 | -0.24, +0.078 | +0.81, +0.020 | +0.60, +0.037 | -0.41, -0.005 |
+| 4 | 8 | +0.35, +0.161 | +1.28, +0.176 | +1.01, +0.171 | +0.37, +0.070 |
+| 5 | 10 | +0.55, +0.136 | +1.49, +0.183 | +1.19, +0.182 | +0.72, +0.071 |
+| 6 | 12 | -0.09, +0.132 | +0.74, +0.214 | +0.49, +0.205 | +0.47, +0.095 |
+| 7 | 14 | -0.56, +0.139 | -0.11, +0.247 | -0.33, +0.228 | -0.12, +0.134 |
+| 8 | 16 | -0.84, +0.173 | -0.73, +0.299 | -0.87, +0.263 | -0.46, +0.194 |
+| 9 | 18 | -1.02, +0.036 | -1.28, +0.166 | -1.28, +0.116 | -0.72, +0.069 |
+| 10 | 20 | -1.20, -0.059 | -1.78, +0.080 | -1.61, +0.030 | -0.99, -0.019 |
+| 11 | 22 | -1.22, -0.057 | -2.19, +0.028 | -1.82, -0.015 | -1.01, -0.012 |
+| 12 | 24 | -0.64, +0.006 | -1.63, +0.033 | -1.25, +0.023 | -0.59, +0.045 |
+| 13 | 26 | +0.14, -0.061 | -0.92, -0.121 | -0.64, -0.085 | -0.24, +0.020 |
+| 14 | 28 | -0.19, -0.080 | -0.88, -0.199 | -0.71, -0.139 | -0.39, -0.023 |
+| 15 | 30 | -0.37, -0.070 | -0.67, -0.228 | -0.70, -0.158 | -0.74, +0.022 |
+| 16 | 32 | -0.43, +0.027 | -0.32, -0.181 | -0.54, -0.123 | -0.94, +0.052 |
+| 17 | 34 | -0.43, -0.121 | +0.22, -0.260 | -0.26, -0.230 | -0.98, -0.136 |
+| 18 | 36 | -0.50, -0.148 | +0.55, -0.241 | +0.21, -0.236 | -0.97, -0.202 |
+| 19 | 38 | -0.48, -0.114 | +0.66, -0.151 | +0.39, -0.163 | -0.67, -0.196 |
+| 20 | 40 | +0.37, -0.031 | +1.34, +0.017 | +1.06, -0.028 | +0.37, -0.133 |
+| 21 | 42 | +0.80, -0.069 | +1.77, +0.029 | +1.48, -0.028 | +0.98, -0.145 |
+| 22 | 44 | +0.55, -0.075 | +1.20, +0.071 | +1.00, +0.033 | +0.97, -0.121 |
+| 23 | 46 | +0.18, -0.057 | +0.57, +0.120 | +0.44, +0.074 | +0.64, -0.070 |
+| 24 | 48 | +0.07, +0.044 | +0.09, +0.192 | +0.07, +0.132 | +0.49, +0.059 |
+| 25 | 50 | +0.16, -0.106 | -0.39, +0.082 | -0.23, -0.027 | +0.51, -0.076 |
+| 26 | 52 | +0.19, -0.131 | -0.80, +0.022 | -0.44, -0.069 | +0.43, -0.094 |
+| 27 | 54 | +0.28, -0.093 | -1.14, -0.012 | -0.58, -0.053 | +0.53, -0.050 |
+| 28 | 56 | +0.88, +0.009 | -0.57, +0.038 | +0.31, +0.026 | +0.96, +0.047 |
+| 29 | 58 | +1.35, -0.023 | +0.39, -0.083 | +0.85, -0.044 | +1.24, +0.060 |
+| 30 | 60 | +1.09, +0.031 | +0.27, -0.131 | +0.63, -0.062 | +0.93, +0.089 |
+| 31 | 62 | +0.69, +0.078 | +0.27, -0.131 | +0.41, -0.048 | +0.36, +0.128 |
+
+Magnitude code 5 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.55, +0.167 | +0.53, -0.050 | +0.49, +0.069 | +0.10, +0.191 |
+| 1 | 2 | -0.61, -0.026 | -0.28, -0.178 | -0.43, -0.123 | -1.10, -0.036 |
+| 2 | 4 | +0.26, +0.243 | +0.93, +0.134 | +0.69, +0.169 | -0.39, +0.197 |
+| 3 | 6 | -0.58, +0.089 | +0.50, +0.020 | +0.28, +0.043 | -0.76, +0.025 |
+| 4 | 8 | +0.35, -0.042 | +1.27, -0.028 | +1.01, -0.033 | +0.37, -0.135 |
+| 5 | 10 | +0.85, +0.143 | +1.77, +0.182 | +1.45, +0.184 | +1.04, +0.085 |
+| 6 | 12 | -0.18, +0.318 | +0.69, +0.403 | +0.42, +0.394 | +0.36, +0.280 |
+| 7 | 14 | +0.40, +0.071 | +0.81, +0.184 | +0.59, +0.162 | +0.82, +0.063 |
+| 8 | 16 | -0.87, +0.180 | -0.76, +0.308 | -0.90, +0.271 | -0.49, +0.198 |
+| 9 | 18 | -2.00, -0.061 | -2.23, +0.110 | -2.22, +0.061 | -1.67, -0.032 |
+| 10 | 20 | -1.23, +0.154 | -1.84, +0.269 | -1.67, +0.222 | -1.01, +0.194 |
+| 11 | 22 | -1.66, -0.055 | -2.57, +0.022 | -2.23, -0.016 | -1.46, +0.008 |
+| 12 | 24 | -0.73, -0.212 | -1.71, -0.183 | -1.35, -0.196 | -0.69, -0.175 |
+| 13 | 26 | +0.40, -0.069 | -0.67, -0.138 | -0.42, -0.100 | +0.25, +0.018 |
+| 14 | 28 | -0.31, +0.129 | -0.96, -0.022 | -0.81, +0.073 | -0.55, +0.185 |
+| 15 | 30 | +0.57, -0.155 | +0.31, -0.309 | +0.26, -0.244 | +0.17, -0.113 |
+| 16 | 32 | -0.46, -0.026 | -0.35, -0.186 | -0.56, -0.132 | -0.97, +0.039 |
+| 17 | 34 | -1.40, -0.201 | -0.94, -0.338 | -1.24, -0.307 | -1.93, -0.217 |
+| 18 | 36 | -0.50, +0.052 | +0.53, -0.063 | +0.18, -0.057 | -0.95, -0.028 |
+| 19 | 38 | -0.85, -0.126 | +0.32, -0.173 | -0.26, -0.182 | -1.07, -0.201 |
+| 20 | 40 | +0.37, -0.256 | +1.35, -0.215 | +1.06, -0.254 | +0.37, -0.361 |
+| 21 | 42 | +1.15, -0.086 | +2.09, -0.018 | +1.80, -0.050 | +1.34, -0.156 |
+| 22 | 44 | +0.52, +0.132 | +1.20, +0.245 | +0.99, +0.204 | +0.90, +0.084 |
+| 23 | 46 | +1.18, -0.145 | +1.53, +0.041 | +1.42, -0.056 | +1.64, -0.161 |
+| 24 | 48 | +0.15, +0.035 | +0.16, +0.187 | +0.16, +0.124 | +0.58, +0.046 |
+| 25 | 50 | -0.86, -0.181 | -1.22, -0.027 | -1.05, -0.099 | -0.49, -0.157 |
+| 26 | 52 | +0.27, +0.075 | -0.75, +0.204 | -0.38, +0.141 | +0.55, +0.111 |
+| 27 | 54 | -0.30, -0.096 | -1.39, -0.022 | -0.83, -0.059 | +0.24, -0.046 |
+| 28 | 56 | +0.97, -0.211 | -0.48, -0.179 | +0.41, -0.194 | +1.06, -0.176 |
+| 29 | 58 | +1.75, -0.024 | +0.76, -0.095 | +1.23, -0.052 | +1.65, +0.066 |
+| 30 | 60 | +1.10, +0.212 | +0.30, +0.092 | +0.65, +0.160 | +0.90, +0.269 |
+| 31 | 62 | +1.70, -0.034 | +1.30, -0.196 | +1.44, -0.116 | +1.36, +0.055 |
+
+Magnitude code 4 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.61, +0.229 | +0.58, +0.060 | +0.56, +0.132 | +0.17, +0.251 |
+| 1 | 2 | +0.77, +0.070 | +1.12, -0.114 | +0.98, -0.061 | +0.31, +0.053 |
+| 2 | 4 | +0.43, +0.228 | +1.12, +0.122 | +0.88, +0.157 | -0.23, +0.178 |
+| 3 | 6 | +1.37, +0.069 | +2.16, +0.020 | +1.96, +0.038 | +1.25, -0.014 |
+| 4 | 8 | +0.33, -0.035 | +1.25, -0.075 | +0.98, -0.045 | +0.34, -0.085 |
+| 5 | 10 | -1.07, +0.113 | +0.14, +0.159 | -0.45, +0.156 | -0.94, +0.043 |
+| 6 | 12 | -0.35, +0.295 | +0.50, +0.383 | +0.22, +0.371 | +0.19, +0.253 |
+| 7 | 14 | -0.87, +0.126 | -0.41, +0.241 | -0.65, +0.217 | -0.46, +0.112 |
+| 8 | 16 | -0.92, +0.243 | -0.80, +0.371 | -0.95, +0.333 | -0.54, +0.258 |
+| 9 | 18 | -0.88, +0.026 | -1.15, +0.160 | -1.13, +0.110 | -0.56, +0.053 |
+| 10 | 20 | -1.17, +0.131 | -1.74, +0.248 | -1.58, +0.200 | -0.96, +0.168 |
+| 11 | 22 | +0.23, -0.089 | -1.01, -0.018 | -0.65, -0.046 | +0.43, -0.044 |
+| 12 | 24 | -0.84, -0.218 | -1.80, -0.242 | -1.47, -0.223 | -0.81, -0.138 |
+| 13 | 26 | -1.63, -0.110 | -2.45, -0.155 | -2.23, -0.129 | -1.79, -0.058 |
+| 14 | 28 | -0.53, +0.090 | -1.20, -0.054 | -1.06, +0.034 | -0.76, +0.141 |
+| 15 | 30 | -0.74, -0.118 | -1.03, -0.263 | -1.07, -0.204 | -1.13, -0.078 |
+| 16 | 32 | -0.51, +0.063 | -0.39, -0.137 | -0.61, -0.088 | -1.02, +0.081 |
+| 17 | 34 | -0.24, -0.165 | +0.42, -0.294 | +0.12, -0.270 | -0.77, -0.189 |
+| 18 | 36 | -0.39, -0.012 | +0.68, -0.097 | +0.32, -0.095 | -0.85, -0.071 |
+| 19 | 38 | +1.12, -0.171 | +2.00, -0.194 | +1.73, -0.212 | +0.96, -0.258 |
+| 20 | 40 | +0.35, -0.274 | +1.35, -0.285 | +1.05, -0.295 | +0.35, -0.337 |
+| 21 | 42 | -0.77, -0.141 | +0.47, -0.063 | +0.14, -0.104 | -0.63, -0.225 |
+| 22 | 44 | +0.41, +0.086 | +1.07, +0.206 | +0.86, +0.157 | +0.81, +0.032 |
+| 23 | 46 | +0.05, -0.112 | +0.44, +0.079 | +0.32, -0.023 | +0.50, -0.136 |
+| 24 | 48 | +0.21, +0.081 | +0.21, +0.237 | +0.23, +0.169 | +0.65, +0.089 |
+| 25 | 50 | +0.59, -0.142 | +0.15, +0.054 | +0.38, -0.059 | +0.97, -0.120 |
+| 26 | 52 | +0.49, +0.043 | -0.51, +0.176 | -0.13, +0.111 | +0.77, +0.075 |
+| 27 | 54 | +1.78, -0.128 | +0.63, -0.049 | +1.24, -0.086 | +2.04, -0.085 |
+| 28 | 56 | +1.03, -0.216 | -0.42, -0.237 | +0.47, -0.220 | +1.11, -0.138 |
+| 29 | 58 | +0.15, -0.066 | -1.11, -0.111 | -0.65, -0.082 | -0.20, -0.014 |
+| 30 | 60 | +1.04, +0.183 | +0.20, +0.069 | +0.56, +0.131 | +0.86, +0.235 |
+| 31 | 62 | +0.60, +0.059 | +0.15, -0.141 | +0.32, -0.065 | +0.27, +0.101 |
+
+Magnitude code 3 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.70, +0.241 | +0.65, +0.079 | +0.65, +0.151 | +0.27, +0.255 |
+| 1 | 2 | -0.90, -0.063 | -0.68, -0.216 | -0.77, -0.158 | -1.31, -0.076 |
+| 2 | 4 | +0.60, +0.127 | +1.12, +0.014 | +0.96, +0.054 | +0.32, +0.080 |
+| 3 | 6 | -0.60, +0.055 | +0.41, -0.013 | +0.22, +0.021 | -0.72, -0.029 |
+| 4 | 8 | +0.28, +0.499 | +1.22, +0.455 | +0.92, +0.490 | +0.28, +0.457 |
+| 5 | 10 | +0.82, +0.099 | +1.81, +0.153 | +1.44, +0.149 | +0.94, +0.030 |
+| 6 | 12 | -0.49, +0.186 | +0.51, +0.269 | +0.18, +0.257 | -0.24, +0.146 |
+| 7 | 14 | +0.72, +0.023 | +1.19, +0.139 | +0.96, +0.112 | +1.08, -0.033 |
+| 8 | 16 | -0.97, +0.253 | -0.85, +0.389 | -0.99, +0.350 | -0.58, +0.261 |
+| 9 | 18 | -2.54, -0.104 | -2.81, +0.069 | -2.81, +0.020 | -2.16, -0.080 |
+| 10 | 20 | -1.14, +0.020 | -1.86, +0.131 | -1.65, +0.086 | -0.81, +0.060 |
+| 11 | 22 | -1.89, -0.111 | -2.84, -0.030 | -2.50, -0.062 | -1.65, -0.069 |
+| 12 | 24 | -0.94, +0.309 | -1.88, +0.280 | -1.58, +0.305 | -0.93, +0.396 |
+| 13 | 26 | +0.22, -0.147 | -0.74, -0.197 | -0.57, -0.170 | -0.24, -0.097 |
+| 14 | 28 | -0.73, -0.077 | -1.24, -0.188 | -1.17, -0.139 | -1.09, -0.024 |
+| 15 | 30 | +0.86, -0.243 | +0.69, -0.391 | +0.61, -0.337 | +0.39, -0.209 |
+| 16 | 32 | -0.56, +0.052 | -0.44, -0.138 | -0.65, -0.092 | -1.07, +0.062 |
+| 17 | 34 | -1.90, -0.285 | -1.52, -0.418 | -1.80, -0.393 | -2.38, -0.306 |
+| 18 | 36 | -0.29, -0.145 | +0.62, -0.233 | +0.32, -0.231 | -0.63, -0.203 |
+| 19 | 38 | -0.94, -0.217 | +0.18, -0.245 | -0.38, -0.263 | -1.10, -0.304 |
+| 20 | 40 | +0.31, +0.247 | +1.32, +0.234 | +0.99, +0.228 | +0.29, +0.191 |
+| 21 | 42 | +1.21, -0.186 | +2.22, -0.095 | +1.89, -0.142 | +1.34, -0.271 |
+| 22 | 44 | +0.36, -0.093 | +1.16, +0.066 | +0.91, -0.026 | +0.64, -0.147 |
+| 23 | 46 | +1.74, -0.240 | +2.12, -0.086 | +2.03, -0.153 | +2.15, -0.263 |
+| 24 | 48 | +0.31, +0.071 | +0.29, +0.238 | +0.33, +0.166 | +0.76, +0.070 |
+| 25 | 50 | -1.09, -0.258 | -1.54, -0.097 | -1.31, -0.175 | -0.65, -0.240 |
+| 26 | 52 | +0.74, -0.105 | -0.45, +0.049 | +0.27, -0.041 | +1.14, -0.069 |
+| 27 | 54 | -0.17, -0.163 | -1.34, -0.073 | -0.72, -0.115 | +0.45, -0.124 |
+| 28 | 56 | +1.04, +0.314 | -0.41, +0.287 | +0.46, +0.310 | +1.11, +0.399 |
+| 29 | 58 | +1.95, -0.089 | +1.01, -0.141 | +1.46, -0.108 | +1.80, -0.039 |
+| 30 | 60 | +1.03, +0.066 | +0.34, -0.090 | +0.67, -0.028 | +0.75, +0.120 |
+| 31 | 62 | +2.29, -0.086 | +1.95, -0.244 | +2.10, -0.169 | +1.90, -0.049 |
+
+Magnitude code 2 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.83, -0.041 | +0.75, -0.191 | +0.79, -0.127 | +0.41, -0.038 |
+| 1 | 2 | +0.29, +0.168 | +0.51, +0.029 | +0.43, +0.081 | -0.25, +0.144 |
+| 2 | 4 | -0.44, +0.186 | +0.29, +0.083 | +0.15, +0.120 | -0.71, +0.132 |
+| 3 | 6 | +0.30, +0.087 | +1.21, -0.019 | +0.91, +0.039 | -0.24, +0.045 |
+| 4 | 8 | +0.28, +0.301 | +1.21, +0.265 | +0.91, +0.298 | +0.28, +0.251 |
+| 5 | 10 | +0.20, +0.125 | +1.01, +0.135 | +0.74, +0.157 | +0.44, +0.089 |
+| 6 | 12 | +0.44, +0.240 | +1.27, +0.340 | +0.92, +0.320 | +0.68, +0.190 |
+| 7 | 14 | -0.38, +0.213 | +0.22, +0.339 | -0.11, +0.306 | -0.04, +0.189 |
+| 8 | 16 | -1.03, -0.027 | -0.91, +0.162 | -1.04, +0.116 | -0.64, -0.032 |
+| 9 | 18 | -1.62, +0.117 | -1.94, +0.261 | -1.93, +0.207 | -1.23, +0.134 |
+| 10 | 20 | -2.07, +0.075 | -2.76, +0.201 | -2.57, +0.151 | -1.72, +0.103 |
+| 11 | 22 | -1.40, -0.093 | -2.15, -0.059 | -1.94, -0.063 | -1.31, -0.018 |
+| 12 | 24 | -1.07, +0.091 | -1.99, +0.073 | -1.71, +0.094 | -1.06, +0.170 |
+| 13 | 26 | -0.75, -0.138 | -1.66, -0.224 | -1.39, -0.177 | -0.83, -0.056 |
+| 14 | 28 | +0.16, -0.044 | -0.45, -0.142 | -0.42, -0.102 | -0.39, +0.033 |
+| 15 | 30 | -0.28, -0.073 | -0.44, -0.204 | -0.54, -0.159 | -0.76, -0.047 |
+| 16 | 32 | -0.62, -0.257 | -0.49, -0.389 | -0.70, -0.356 | -1.13, -0.261 |
+| 17 | 34 | -0.94, -0.118 | -0.55, -0.235 | -0.84, -0.220 | -1.40, -0.152 |
+| 18 | 36 | -1.18, -0.115 | -0.54, -0.190 | -0.84, -0.195 | -1.51, -0.182 |
+| 19 | 38 | -0.35, -0.218 | +0.98, -0.281 | +0.59, -0.279 | -0.65, -0.274 |
+| 20 | 40 | +0.31, +0.010 | +1.33, +0.010 | +1.00, -0.014 | +0.30, -0.066 |
+| 21 | 42 | +0.61, -0.191 | +1.45, -0.142 | +1.22, -0.168 | +0.87, -0.245 |
+| 22 | 44 | +1.22, -0.067 | +2.02, +0.114 | +1.77, +0.049 | +1.50, -0.132 |
+| 23 | 46 | +0.79, -0.074 | +1.22, +0.138 | +1.12, +0.063 | +1.18, -0.110 |
+| 24 | 48 | +0.45, -0.240 | +0.40, -0.056 | +0.48, -0.142 | +0.91, -0.254 |
+| 25 | 50 | +0.17, -0.086 | -0.53, +0.126 | -0.26, +0.041 | +0.64, -0.076 |
+| 26 | 52 | -0.28, -0.067 | -1.20, +0.107 | -0.72, +0.034 | +0.41, -0.042 |
+| 27 | 54 | +0.85, -0.148 | -0.45, -0.102 | +0.37, -0.119 | +1.02, -0.076 |
+| 28 | 56 | +1.17, +0.097 | -0.29, +0.082 | +0.60, +0.100 | +1.25, +0.174 |
+| 29 | 58 | +1.44, -0.075 | +0.29, -0.164 | +0.87, -0.111 | +1.42, +0.034 |
+| 30 | 60 | +1.95, +0.116 | +1.27, -0.029 | +1.59, +0.065 | +1.64, +0.158 |
+| 31 | 62 | +1.37, +0.142 | +1.01, -0.047 | +1.18, +0.066 | +0.97, +0.171 |
+
+Magnitude code 1 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.92, -0.112 | +0.84, -0.284 | +0.89, -0.206 | +0.51, -0.093 |
+| 1 | 2 | +1.62, +0.140 | +1.94, -0.055 | +1.81, +0.048 | +1.21, +0.129 |
+| 2 | 4 | -1.39, -0.040 | -0.81, -0.165 | -1.00, -0.112 | -1.76, -0.078 |
+| 3 | 6 | -1.10, +0.304 | -0.17, +0.239 | -0.48, +0.271 | -1.38, +0.237 |
+| 4 | 8 | +0.26, +0.508 | +1.19, +0.495 | +0.88, +0.511 | +0.26, +0.441 |
+| 5 | 10 | +1.25, +0.342 | +2.02, +0.393 | +1.75, +0.394 | +1.52, +0.280 |
+| 6 | 12 | +1.40, +0.039 | +2.08, +0.122 | +1.81, +0.114 | +1.74, -0.034 |
+| 7 | 14 | -1.68, +0.184 | -1.17, +0.285 | -1.40, +0.268 | -1.29, +0.174 |
+| 8 | 16 | -1.09, -0.098 | -0.98, +0.068 | -1.11, +0.036 | -0.70, -0.086 |
+| 9 | 18 | -0.45, +0.078 | -0.74, +0.197 | -0.76, +0.159 | -0.11, +0.113 |
+| 10 | 20 | -3.21, -0.154 | -3.74, -0.045 | -3.65, -0.082 | -2.95, -0.113 |
+| 11 | 22 | -2.63, +0.130 | -3.32, +0.206 | -3.15, +0.181 | -2.54, +0.176 |
+| 12 | 24 | -1.17, +0.287 | -2.08, +0.292 | -1.82, +0.293 | -1.16, +0.346 |
+| 13 | 26 | +0.52, +0.085 | -0.63, +0.032 | -0.39, +0.060 | +0.43, +0.139 |
+| 14 | 28 | +1.09, -0.274 | +0.53, -0.391 | +0.61, -0.342 | +0.78, -0.223 |
+| 15 | 30 | -1.65, -0.126 | -1.92, -0.275 | -1.96, -0.220 | -2.08, -0.083 |
+| 16 | 32 | -0.69, -0.354 | -0.56, -0.508 | -0.77, -0.463 | -1.20, -0.342 |
+| 17 | 34 | +0.47, -0.177 | +0.97, -0.311 | +0.64, -0.287 | -0.20, -0.199 |
+| 18 | 36 | -2.27, -0.348 | -1.52, -0.444 | -1.89, -0.438 | -2.71, -0.400 |
+| 19 | 38 | -1.53, -0.026 | -0.46, -0.055 | -0.88, -0.074 | -1.86, -0.109 |
+| 20 | 40 | +0.29, +0.193 | +1.32, +0.218 | +0.97, +0.183 | +0.28, +0.107 |
+| 21 | 42 | +1.74, +0.029 | +2.54, +0.124 | +2.31, +0.073 | +2.03, -0.080 |
+| 22 | 44 | +2.33, -0.304 | +2.96, -0.174 | +2.82, -0.234 | +2.72, -0.354 |
+| 23 | 46 | -0.46, -0.134 | -0.05, +0.056 | -0.12, -0.053 | +0.03, -0.158 |
+| 24 | 48 | +0.55, -0.336 | +0.50, -0.173 | +0.60, -0.247 | +1.02, -0.333 |
+| 25 | 50 | +1.57, -0.137 | +1.05, +0.051 | +1.32, -0.058 | +1.99, -0.108 |
+| 26 | 52 | -1.19, -0.290 | -1.97, -0.157 | -1.55, -0.220 | -0.84, -0.254 |
+| 27 | 54 | -0.53, +0.061 | -1.49, +0.153 | -0.98, +0.112 | -0.36, +0.103 |
+| 28 | 56 | +1.23, +0.293 | -0.24, +0.302 | +0.66, +0.300 | +1.31, +0.351 |
+| 29 | 58 | +2.62, +0.164 | +1.46, +0.105 | +2.03, +0.142 | +2.61, +0.218 |
+| 30 | 60 | +3.10, -0.131 | +2.31, -0.257 | +2.72, -0.190 | +2.88, -0.078 |
+| 31 | 62 | +0.22, +0.102 | -0.33, -0.105 | -0.07, -0.025 | -0.17, +0.149 |
+
+Magnitude code 0 (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.94, +0.560 | +0.86, +0.389 | +0.90, +0.469 | +0.52, +0.580 |
+| 1 | 2 | -1.18, +0.106 | -0.97, -0.093 | -1.03, -0.022 | -1.60, +0.098 |
+| 2 | 4 | +1.67, +0.121 | +2.28, -0.017 | +2.07, +0.060 | +1.37, +0.075 |
+| 3 | 6 | -0.45, +0.205 | +0.61, +0.120 | +0.35, +0.160 | -0.61, +0.151 |
+| 4 | 8 | +0.26, +0.072 | +1.19, +0.065 | +0.88, +0.083 | +0.27, -0.009 |
+| 5 | 10 | +0.60, +0.238 | +1.53, +0.265 | +1.20, +0.273 | +0.75, +0.187 |
+| 6 | 12 | -1.57, +0.165 | -0.79, +0.241 | -1.09, +0.237 | -1.28, +0.122 |
+| 7 | 14 | +1.02, +0.140 | +1.45, +0.252 | +1.22, +0.232 | +1.40, +0.131 |
+| 8 | 16 | -1.18, +0.571 | -1.04, +0.694 | -1.20, +0.665 | -0.80, +0.584 |
+| 9 | 18 | -3.32, +0.054 | -3.50, +0.180 | -3.56, +0.144 | -2.97, +0.080 |
+| 10 | 20 | -0.53, -0.048 | -1.15, +0.081 | -1.04, +0.048 | -0.28, +0.020 |
+| 11 | 22 | -2.16, +0.008 | -3.00, +0.063 | -2.80, +0.044 | -1.98, +0.068 |
+| 12 | 24 | -1.38, -0.189 | -2.26, -0.173 | -2.03, -0.175 | -1.38, -0.137 |
+| 13 | 26 | -0.52, -0.072 | -1.27, -0.141 | -1.10, -0.112 | -0.72, +0.018 |
+| 14 | 28 | -2.06, -0.172 | -2.64, -0.272 | -2.55, -0.230 | -2.37, -0.121 |
+| 15 | 30 | +1.08, -0.203 | +0.92, -0.348 | +0.82, -0.298 | +0.62, -0.172 |
+| 16 | 32 | -0.77, +0.299 | -0.62, +0.148 | -0.86, +0.192 | -1.29, +0.312 |
+| 17 | 34 | -2.61, -0.247 | -2.17, -0.379 | -2.50, -0.353 | -3.12, -0.266 |
+| 18 | 36 | +0.80, -0.260 | +1.60, -0.338 | +1.21, -0.339 | +0.41, -0.323 |
+| 19 | 38 | -0.92, -0.176 | +0.30, -0.220 | -0.37, -0.238 | -1.13, -0.248 |
+| 20 | 40 | +0.31, -0.320 | +1.34, -0.280 | +1.00, -0.324 | +0.29, -0.415 |
+| 21 | 42 | +1.15, -0.155 | +2.12, -0.077 | +1.84, -0.129 | +1.32, -0.226 |
+| 22 | 44 | -0.61, -0.222 | +0.29, -0.092 | +0.12, -0.156 | -0.27, -0.284 |
+| 23 | 46 | +2.49, -0.209 | +2.78, -0.048 | +2.77, -0.121 | +2.94, -0.234 |
+| 24 | 48 | +0.58, +0.320 | +0.53, +0.486 | +0.62, +0.412 | +1.04, +0.322 |
+| 25 | 50 | -1.28, -0.204 | -1.71, -0.040 | -1.45, -0.117 | -0.84, -0.187 |
+| 26 | 52 | +2.08, -0.183 | +1.16, -0.055 | +1.64, -0.114 | +2.43, -0.145 |
+| 27 | 54 | +0.58, -0.075 | -0.87, -0.007 | -0.28, -0.041 | +0.86, -0.018 |
+| 28 | 56 | +1.46, -0.184 | +0.26, -0.164 | +0.90, -0.169 | +1.56, -0.135 |
+| 29 | 58 | +2.16, +0.039 | +1.13, -0.062 | +1.68, -0.023 | +2.05, +0.105 |
+| 30 | 60 | +0.44, -0.028 | -0.60, -0.137 | -0.14, -0.076 | +0.22, +0.064 |
+| 31 | 62 | +3.10, +0.069 | +2.69, -0.138 | +2.92, -0.057 | +2.74, +0.106 |
+
+### 64 states (6-bit phase)
+
+With bit 0 of the phase code in use the states step by 5.625 deg; the errors are taken over the 64 states.
+
+Magnitude code 15, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.06, +0.014 | -0.25, +0.169 | -0.63, +0.207 | -0.53, +0.230 |
+| 1 | 1 | -0.19, -0.021 | -0.67, +0.141 | -1.09, +0.149 | -1.18, +0.175 |
+| 2 | 2 | -0.13, -0.039 | -0.79, +0.120 | -1.21, +0.095 | -1.48, +0.115 |
+| 3 | 3 | -0.34, -0.102 | -1.16, +0.053 | -1.53, -0.010 | -1.90, -0.004 |
+| 4 | 4 | -0.26, -0.074 | -1.19, +0.068 | -1.51, -0.018 | -1.96, -0.038 |
+| 5 | 5 | +0.03, -0.092 | -1.15, +0.031 | -1.34, -0.071 | -1.62, -0.121 |
+| 6 | 6 | +0.04, -0.082 | -1.30, +0.009 | -1.35, -0.095 | -1.46, -0.163 |
+| 7 | 7 | +0.21, -0.041 | -1.31, +0.010 | -1.20, -0.090 | -1.02, -0.164 |
+| 8 | 8 | +0.09, +0.004 | -1.45, +0.018 | -1.24, -0.071 | -0.87, -0.154 |
+| 9 | 9 | -0.09, +0.010 | -1.56, -0.044 | -1.26, -0.102 | -0.74, -0.153 |
+| 10 | 10 | -0.02, +0.016 | -1.47, -0.093 | -1.09, -0.125 | -0.32, -0.146 |
+| 11 | 11 | -0.17, +0.040 | -1.47, -0.121 | -1.07, -0.128 | -0.20, -0.110 |
+| 12 | 12 | -0.09, +0.077 | -1.18, -0.138 | -0.78, -0.120 | +0.13, -0.048 |
+| 13 | 13 | -0.17, +0.046 | -0.85, -0.212 | -0.51, -0.172 | +0.14, -0.053 |
+| 14 | 14 | -0.46, +0.085 | -0.76, -0.202 | -0.48, -0.145 | -0.11, +0.018 |
+| 15 | 15 | -0.44, +0.058 | -0.33, -0.236 | -0.13, -0.174 | -0.09, +0.005 |
+| 16 | 16 | -0.68, +0.024 | -0.21, -0.258 | -0.07, -0.204 | -0.35, -0.027 |
+| 17 | 17 | -0.52, +0.008 | +0.29, -0.244 | +0.39, -0.210 | -0.17, -0.043 |
+| 18 | 18 | -0.47, -0.030 | +0.68, -0.236 | +0.73, -0.219 | -0.10, -0.076 |
+| 19 | 19 | -0.65, -0.107 | +0.74, -0.260 | +0.79, -0.261 | -0.22, -0.161 |
+| 20 | 20 | -0.52, -0.092 | +1.11, -0.187 | +1.14, -0.198 | -0.04, -0.151 |
+| 21 | 21 | -0.17, -0.121 | +1.48, -0.153 | +1.54, -0.170 | +0.53, -0.184 |
+| 22 | 22 | -0.08, -0.119 | +1.54, -0.098 | +1.64, -0.112 | +0.77, -0.175 |
+| 23 | 23 | +0.21, -0.084 | +1.65, -0.015 | +1.78, -0.021 | +1.22, -0.123 |
+| 24 | 24 | +0.18, -0.043 | +1.52, +0.081 | +1.63, +0.081 | +1.29, -0.065 |
+| 25 | 25 | +0.13, -0.038 | +1.32, +0.103 | +1.39, +0.123 | +1.28, -0.019 |
+| 26 | 26 | +0.30, -0.030 | +1.20, +0.128 | +1.25, +0.166 | +1.49, +0.038 |
+| 27 | 27 | +0.24, -0.003 | +0.91, +0.166 | +0.89, +0.218 | +1.36, +0.109 |
+| 28 | 28 | +0.40, +0.044 | +0.82, +0.207 | +0.72, +0.274 | +1.38, +0.200 |
+| 29 | 29 | +0.39, +0.024 | +0.69, +0.182 | +0.47, +0.255 | +1.06, +0.216 |
+| 30 | 30 | +0.16, +0.074 | +0.30, +0.226 | -0.06, +0.300 | +0.47, +0.292 |
+| 31 | 31 | +0.21, +0.060 | +0.18, +0.212 | -0.26, +0.274 | +0.11, +0.285 |
+| 32 | 32 | -0.03, +0.040 | -0.28, +0.195 | -0.74, +0.233 | -0.60, +0.256 |
+| 33 | 33 | +0.15, +0.039 | -0.36, +0.197 | -0.81, +0.201 | -0.83, +0.226 |
+| 34 | 34 | +0.21, +0.021 | -0.48, +0.177 | -0.93, +0.148 | -1.13, +0.166 |
+| 35 | 35 | -0.01, -0.047 | -0.85, +0.110 | -1.26, +0.050 | -1.55, +0.047 |
+| 36 | 36 | +0.09, -0.020 | -0.88, +0.125 | -1.25, +0.042 | -1.61, +0.014 |
+| 37 | 37 | +0.37, -0.038 | -0.85, +0.087 | -1.07, -0.018 | -1.27, -0.071 |
+| 38 | 38 | +0.38, -0.027 | -1.00, +0.066 | -1.09, -0.043 | -1.11, -0.112 |
+| 39 | 39 | +0.55, +0.016 | -1.00, +0.067 | -0.94, -0.037 | -0.67, -0.114 |
+| 40 | 40 | +0.43, +0.059 | -1.14, +0.075 | -0.97, -0.019 | -0.52, -0.103 |
+| 41 | 41 | +0.28, +0.065 | -1.25, +0.019 | -1.00, -0.049 | -0.39, -0.102 |
+| 42 | 42 | +0.35, +0.070 | -1.16, -0.036 | -0.83, -0.073 | +0.05, -0.095 |
+| 43 | 43 | +0.20, +0.094 | -1.16, -0.064 | -0.80, -0.076 | +0.16, -0.059 |
+| 44 | 44 | +0.27, +0.131 | -0.88, -0.082 | -0.51, -0.067 | +0.48, +0.009 |
+| 45 | 45 | +0.19, +0.101 | -0.55, -0.156 | -0.25, -0.119 | +0.50, +0.004 |
+| 46 | 46 | -0.13, +0.139 | -0.45, -0.145 | -0.21, -0.092 | +0.26, +0.068 |
+| 47 | 47 | -0.11, +0.112 | +0.03, -0.180 | +0.19, -0.122 | +0.30, +0.055 |
+| 48 | 48 | -0.15, +0.049 | +0.37, -0.231 | +0.52, -0.181 | +0.24, -0.004 |
+| 49 | 49 | -0.40, +0.010 | +0.45, -0.242 | +0.54, -0.209 | -0.07, -0.041 |
+| 50 | 50 | -0.35, -0.025 | +0.83, -0.229 | +0.88, -0.214 | +0.05, -0.071 |
+| 51 | 51 | -0.53, -0.098 | +0.88, -0.249 | +0.93, -0.251 | -0.13, -0.154 |
+| 52 | 52 | -0.42, -0.080 | +1.23, -0.170 | +1.26, -0.184 | +0.09, -0.141 |
+| 53 | 53 | -0.09, -0.106 | +1.57, -0.133 | +1.64, -0.152 | +0.60, -0.172 |
+| 54 | 54 | -0.02, -0.101 | +1.61, -0.076 | +1.71, -0.092 | +0.82, -0.161 |
+| 55 | 55 | +0.25, -0.065 | +1.69, +0.016 | +1.83, +0.007 | +1.24, -0.108 |
+| 56 | 56 | +0.20, -0.024 | +1.53, +0.105 | +1.65, +0.104 | +1.29, -0.049 |
+| 57 | 57 | +0.12, -0.018 | +1.29, +0.127 | +1.38, +0.145 | +1.27, -0.004 |
+| 58 | 58 | +0.26, -0.012 | +1.15, +0.151 | +1.21, +0.187 | +1.46, +0.053 |
+| 59 | 59 | +0.18, +0.017 | +0.84, +0.187 | +0.83, +0.238 | +1.31, +0.122 |
+| 60 | 60 | +0.32, +0.059 | +0.72, +0.226 | +0.63, +0.292 | +1.31, +0.212 |
+| 61 | 61 | +0.30, +0.036 | +0.57, +0.198 | +0.36, +0.270 | +0.98, +0.225 |
+| 62 | 62 | +0.05, +0.083 | +0.16, +0.238 | -0.18, +0.312 | +0.39, +0.299 |
+| 63 | 63 | +0.09, +0.066 | +0.03, +0.220 | -0.40, +0.282 | -0.02, +0.290 |
+
+Magnitude code 14, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | -0.09, -0.020 | -0.39, +0.160 | -0.82, +0.176 | -0.65, +0.192 |
+| 1 | 1 | -0.43, -0.061 | -0.94, +0.118 | -1.36, +0.106 | -1.36, +0.127 |
+| 2 | 2 | -0.29, -0.056 | -1.02, +0.117 | -1.40, +0.080 | -1.55, +0.092 |
+| 3 | 3 | +0.26, -0.047 | -0.67, +0.114 | -0.98, +0.055 | -1.25, +0.046 |
+| 4 | 4 | -0.23, -0.073 | -1.31, +0.066 | -1.53, -0.014 | -1.81, -0.028 |
+| 5 | 5 | -0.02, -0.093 | -1.24, +0.025 | -1.36, -0.067 | -1.61, -0.109 |
+| 6 | 6 | +0.23, -0.042 | -1.19, +0.037 | -1.17, -0.055 | -1.24, -0.107 |
+| 7 | 7 | -0.03, -0.047 | -1.54, -0.014 | -1.39, -0.092 | -1.26, -0.153 |
+| 8 | 8 | +0.16, -0.016 | -1.38, -0.046 | -1.14, -0.103 | -0.87, -0.141 |
+| 9 | 9 | +0.28, +0.004 | -1.18, -0.064 | -0.89, -0.109 | -0.48, -0.148 |
+| 10 | 10 | -0.10, +0.051 | -1.46, -0.068 | -1.12, -0.092 | -0.54, -0.101 |
+| 11 | 11 | -0.04, +0.035 | -1.26, -0.132 | -0.89, -0.134 | -0.20, -0.113 |
+| 12 | 12 | -0.06, +0.073 | -0.98, -0.145 | -0.66, -0.124 | -0.03, -0.056 |
+| 13 | 13 | -0.74, +0.099 | -1.39, -0.146 | -1.11, -0.112 | -0.57, -0.016 |
+| 14 | 14 | -0.41, +0.067 | -0.66, -0.204 | -0.46, -0.162 | -0.14, -0.030 |
+| 15 | 15 | -0.43, +0.017 | -0.30, -0.259 | -0.15, -0.218 | -0.10, -0.068 |
+| 16 | 16 | -0.84, -0.011 | -0.37, -0.268 | -0.27, -0.237 | -0.48, -0.082 |
+| 17 | 17 | -0.74, -0.038 | +0.03, -0.269 | +0.14, -0.254 | -0.31, -0.108 |
+| 18 | 18 | -0.60, -0.048 | +0.46, -0.241 | +0.56, -0.237 | -0.13, -0.115 |
+| 19 | 19 | -0.03, -0.053 | +1.29, -0.195 | +1.40, -0.199 | +0.57, -0.119 |
+| 20 | 20 | -0.46, -0.091 | +0.99, -0.191 | +1.13, -0.196 | +0.24, -0.152 |
+| 21 | 21 | -0.19, -0.122 | +1.39, -0.161 | +1.53, -0.168 | +0.62, -0.182 |
+| 22 | 22 | +0.14, -0.079 | +1.66, -0.070 | +1.82, -0.070 | +1.08, -0.124 |
+| 23 | 23 | -0.04, -0.090 | +1.42, -0.036 | +1.60, -0.027 | +1.06, -0.119 |
+| 24 | 24 | +0.25, -0.062 | +1.59, +0.024 | +1.73, +0.050 | +1.38, -0.053 |
+| 25 | 25 | +0.47, -0.043 | +1.68, +0.087 | +1.75, +0.120 | +1.62, -0.009 |
+| 26 | 26 | +0.21, +0.007 | +1.21, +0.152 | +1.23, +0.199 | +1.35, +0.088 |
+| 27 | 27 | +0.36, -0.007 | +1.11, +0.156 | +1.05, +0.214 | +1.42, +0.115 |
+| 28 | 28 | +0.42, +0.041 | +1.00, +0.202 | +0.82, +0.271 | +1.27, +0.203 |
+| 29 | 29 | -0.23, +0.077 | +0.19, +0.245 | -0.14, +0.312 | +0.42, +0.263 |
+| 30 | 30 | +0.18, +0.056 | +0.37, +0.225 | -0.07, +0.284 | +0.44, +0.266 |
+| 31 | 31 | +0.19, +0.020 | +0.19, +0.191 | -0.32, +0.231 | +0.07, +0.235 |
+| 32 | 32 | -0.21, +0.012 | -0.46, +0.187 | -0.96, +0.203 | -0.75, +0.219 |
+| 33 | 33 | -0.09, -0.007 | -0.62, +0.175 | -1.08, +0.159 | -1.00, +0.178 |
+| 34 | 34 | +0.05, +0.003 | -0.70, +0.174 | -1.13, +0.133 | -1.20, +0.143 |
+| 35 | 35 | +0.60, +0.013 | -0.35, +0.171 | -0.71, +0.107 | -0.90, +0.097 |
+| 36 | 36 | +0.13, -0.019 | -1.00, +0.123 | -1.27, +0.046 | -1.46, +0.023 |
+| 37 | 37 | +0.34, -0.038 | -0.93, +0.082 | -1.09, -0.014 | -1.26, -0.058 |
+| 38 | 38 | +0.57, +0.016 | -0.88, +0.094 | -0.91, +0.005 | -0.89, -0.056 |
+| 39 | 39 | +0.34, +0.010 | -1.23, +0.051 | -1.13, -0.039 | -0.91, -0.103 |
+| 40 | 40 | +0.50, +0.040 | -1.07, +0.018 | -0.88, -0.050 | -0.52, -0.091 |
+| 41 | 41 | +0.62, +0.059 | -0.88, -0.008 | -0.63, -0.056 | -0.13, -0.097 |
+| 42 | 42 | +0.27, +0.106 | -1.15, -0.012 | -0.85, -0.039 | -0.19, -0.050 |
+| 43 | 43 | +0.33, +0.089 | -0.95, -0.076 | -0.63, -0.081 | +0.16, -0.063 |
+| 44 | 44 | +0.31, +0.127 | -0.67, -0.088 | -0.39, -0.071 | +0.33, -0.006 |
+| 45 | 45 | -0.41, +0.154 | -1.08, -0.089 | -0.85, -0.060 | -0.21, +0.041 |
+| 46 | 46 | -0.08, +0.121 | -0.36, -0.148 | -0.19, -0.109 | +0.23, +0.026 |
+| 47 | 47 | -0.10, +0.071 | +0.07, -0.202 | +0.16, -0.166 | +0.28, -0.017 |
+| 48 | 48 | -0.26, +0.020 | +0.24, -0.240 | +0.37, -0.213 | +0.15, -0.059 |
+| 49 | 49 | -0.61, -0.037 | +0.18, -0.266 | +0.29, -0.253 | -0.21, -0.106 |
+| 50 | 50 | -0.48, -0.043 | +0.61, -0.234 | +0.71, -0.231 | -0.03, -0.110 |
+| 51 | 51 | +0.10, -0.044 | +1.43, -0.183 | +1.53, -0.188 | +0.66, -0.111 |
+| 52 | 52 | -0.36, -0.079 | +1.12, -0.175 | +1.25, -0.182 | +0.32, -0.142 |
+| 53 | 53 | -0.11, -0.106 | +1.49, -0.142 | +1.63, -0.150 | +0.69, -0.170 |
+| 54 | 54 | +0.20, -0.062 | +1.73, -0.048 | +1.90, -0.050 | +1.12, -0.110 |
+| 55 | 55 | +0.03, -0.071 | +1.46, -0.012 | +1.64, -0.005 | +1.09, -0.104 |
+| 56 | 56 | +0.27, -0.042 | +1.60, +0.049 | +1.74, +0.072 | +1.39, -0.037 |
+| 57 | 57 | +0.46, -0.024 | +1.66, +0.111 | +1.73, +0.142 | +1.60, +0.014 |
+| 58 | 58 | +0.18, +0.026 | +1.16, +0.175 | +1.18, +0.220 | +1.32, +0.103 |
+| 59 | 59 | +0.30, +0.013 | +1.03, +0.177 | +0.98, +0.235 | +1.37, +0.128 |
+| 60 | 60 | +0.34, +0.056 | +0.90, +0.221 | +0.72, +0.289 | +1.21, +0.214 |
+| 61 | 61 | -0.32, +0.089 | +0.06, +0.261 | -0.25, +0.328 | +0.34, +0.273 |
+| 62 | 62 | +0.07, +0.065 | +0.23, +0.237 | -0.19, +0.296 | +0.35, +0.273 |
+| 63 | 63 | +0.07, +0.025 | +0.03, +0.198 | -0.46, +0.239 | -0.06, +0.239 |
+
+Magnitude code 13, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | -0.07, -0.029 | -0.38, +0.159 | -0.80, +0.167 | -0.63, +0.179 |
+| 1 | 1 | +0.24, -0.070 | -0.33, +0.118 | -0.72, +0.097 | -0.70, +0.111 |
+| 2 | 2 | +0.24, -0.084 | -0.54, +0.096 | -0.89, +0.053 | -1.00, +0.059 |
+| 3 | 3 | -0.01, -0.089 | -0.96, +0.077 | -1.24, +0.017 | -1.44, +0.008 |
+| 4 | 4 | +0.23, -0.068 | -0.94, +0.071 | -1.11, -0.009 | -1.31, -0.021 |
+| 5 | 5 | +0.39, -0.029 | -0.90, +0.085 | -0.99, +0.006 | -1.18, -0.039 |
+| 6 | 6 | +0.27, -0.028 | -1.20, +0.047 | -1.16, -0.039 | -1.17, -0.084 |
+| 7 | 7 | +0.19, -0.027 | -1.32, -0.020 | -1.19, -0.082 | -1.12, -0.110 |
+| 8 | 8 | +0.15, -0.012 | -1.38, -0.051 | -1.16, -0.100 | -0.92, -0.126 |
+| 9 | 9 | +0.08, +0.020 | -1.42, -0.070 | -1.12, -0.102 | -0.73, -0.111 |
+| 10 | 10 | -0.16, +0.060 | -1.46, -0.062 | -1.15, -0.084 | -0.71, -0.090 |
+| 11 | 11 | -0.44, +0.090 | -1.62, -0.075 | -1.30, -0.077 | -0.72, -0.059 |
+| 12 | 12 | -0.49, +0.069 | -1.37, -0.143 | -1.09, -0.128 | -0.59, -0.068 |
+| 13 | 13 | -0.48, +0.047 | -1.07, -0.193 | -0.83, -0.166 | -0.40, -0.081 |
+| 14 | 14 | -0.92, +0.034 | -1.16, -0.226 | -0.98, -0.193 | -0.73, -0.081 |
+| 15 | 15 | -1.08, +0.009 | -0.96, -0.257 | -0.83, -0.225 | -0.80, -0.095 |
+| 16 | 16 | -0.85, -0.020 | -0.39, -0.269 | -0.28, -0.246 | -0.49, -0.109 |
+| 17 | 17 | -0.07, -0.050 | +0.70, -0.267 | +0.84, -0.260 | +0.46, -0.136 |
+| 18 | 18 | -0.06, -0.078 | +0.97, -0.259 | +1.12, -0.259 | +0.54, -0.159 |
+| 19 | 19 | -0.28, -0.096 | +0.98, -0.236 | +1.13, -0.239 | +0.41, -0.173 |
+| 20 | 20 | +0.01, -0.087 | +1.39, -0.182 | +1.58, -0.185 | +0.81, -0.153 |
+| 21 | 21 | +0.24, -0.059 | +1.75, -0.097 | +1.92, -0.098 | +1.12, -0.117 |
+| 22 | 22 | +0.19, -0.066 | +1.65, -0.060 | +1.84, -0.054 | +1.23, -0.107 |
+| 23 | 23 | +0.19, -0.070 | +1.65, -0.038 | +1.80, -0.014 | +1.28, -0.078 |
+| 24 | 24 | +0.25, -0.058 | +1.59, +0.019 | +1.71, +0.052 | +1.41, -0.039 |
+| 25 | 25 | +0.26, -0.027 | +1.45, +0.078 | +1.53, +0.124 | +1.45, +0.036 |
+| 26 | 26 | +0.15, +0.016 | +1.21, +0.159 | +1.19, +0.206 | +1.26, +0.104 |
+| 27 | 27 | -0.09, +0.051 | +0.76, +0.210 | +0.66, +0.268 | +0.97, +0.175 |
+| 28 | 28 | -0.05, +0.038 | +0.64, +0.201 | +0.41, +0.265 | +0.79, +0.200 |
+| 29 | 29 | +0.05, +0.026 | +0.48, +0.201 | +0.16, +0.261 | +0.61, +0.213 |
+| 30 | 30 | -0.36, +0.023 | -0.14, +0.202 | -0.55, +0.253 | -0.11, +0.228 |
+| 31 | 31 | -0.48, +0.011 | -0.47, +0.192 | -0.94, +0.226 | -0.60, +0.222 |
+| 32 | 32 | -0.23, +0.003 | -0.48, +0.186 | -0.98, +0.194 | -0.78, +0.206 |
+| 33 | 33 | +0.58, -0.016 | +0.01, +0.175 | -0.45, +0.150 | -0.35, +0.162 |
+| 34 | 34 | +0.58, -0.029 | -0.23, +0.153 | -0.61, +0.106 | -0.65, +0.110 |
+| 35 | 35 | +0.34, -0.035 | -0.65, +0.134 | -0.97, +0.070 | -1.09, +0.059 |
+| 36 | 36 | +0.57, -0.013 | -0.63, +0.128 | -0.85, +0.052 | -0.96, +0.031 |
+| 37 | 37 | +0.73, +0.029 | -0.59, +0.141 | -0.72, +0.058 | -0.83, +0.014 |
+| 38 | 38 | +0.61, +0.030 | -0.89, +0.104 | -0.89, +0.021 | -0.81, -0.033 |
+| 39 | 39 | +0.52, +0.030 | -1.01, +0.045 | -0.92, -0.029 | -0.77, -0.059 |
+| 40 | 40 | +0.49, +0.044 | -1.07, +0.013 | -0.89, -0.048 | -0.57, -0.076 |
+| 41 | 41 | +0.42, +0.075 | -1.11, -0.013 | -0.86, -0.050 | -0.38, -0.060 |
+| 42 | 42 | +0.21, +0.114 | -1.15, -0.006 | -0.89, -0.031 | -0.36, -0.039 |
+| 43 | 43 | -0.11, +0.145 | -1.32, -0.018 | -1.04, -0.024 | -0.37, -0.008 |
+| 44 | 44 | -0.16, +0.124 | -1.06, -0.086 | -0.82, -0.075 | -0.23, -0.017 |
+| 45 | 45 | -0.15, +0.102 | -0.76, -0.137 | -0.56, -0.114 | -0.04, -0.030 |
+| 46 | 46 | -0.59, +0.088 | -0.85, -0.169 | -0.71, -0.140 | -0.37, -0.030 |
+| 47 | 47 | -0.75, +0.063 | -0.65, -0.200 | -0.56, -0.172 | -0.44, -0.044 |
+| 48 | 48 | -0.23, +0.010 | +0.27, -0.241 | +0.40, -0.223 | +0.18, -0.086 |
+| 49 | 49 | +0.06, -0.047 | +0.86, -0.264 | +0.99, -0.258 | +0.56, -0.134 |
+| 50 | 50 | +0.07, -0.072 | +1.12, -0.251 | +1.26, -0.252 | +0.64, -0.154 |
+| 51 | 51 | -0.17, -0.086 | +1.11, -0.223 | +1.27, -0.229 | +0.50, -0.165 |
+| 52 | 52 | +0.11, -0.074 | +1.51, -0.166 | +1.69, -0.170 | +0.89, -0.142 |
+| 53 | 53 | +0.32, -0.043 | +1.85, -0.077 | +2.01, -0.079 | +1.18, -0.105 |
+| 54 | 54 | +0.25, -0.048 | +1.72, -0.038 | +1.91, -0.034 | +1.27, -0.093 |
+| 55 | 55 | +0.23, -0.051 | +1.69, -0.014 | +1.84, +0.014 | +1.31, -0.063 |
+| 56 | 56 | +0.26, -0.039 | +1.60, +0.044 | +1.73, +0.075 | +1.42, -0.023 |
+| 57 | 57 | +0.25, -0.007 | +1.43, +0.102 | +1.51, +0.146 | +1.44, +0.051 |
+| 58 | 58 | +0.12, +0.034 | +1.16, +0.181 | +1.15, +0.228 | +1.22, +0.118 |
+| 59 | 59 | -0.14, +0.068 | +0.69, +0.231 | +0.60, +0.288 | +0.92, +0.188 |
+| 60 | 60 | -0.13, +0.053 | +0.53, +0.220 | +0.32, +0.283 | +0.72, +0.211 |
+| 61 | 61 | -0.07, +0.038 | +0.36, +0.216 | +0.05, +0.276 | +0.53, +0.223 |
+| 62 | 62 | -0.47, +0.033 | -0.28, +0.213 | -0.67, +0.265 | -0.20, +0.235 |
+| 63 | 63 | -0.60, +0.017 | -0.62, +0.200 | -1.08, +0.234 | -0.70, +0.227 |
+
+Magnitude code 12, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | -0.04, -0.021 | -0.35, +0.182 | -0.75, +0.182 | -0.58, +0.181 |
+| 1 | 1 | -0.05, -0.079 | -0.63, +0.123 | -1.00, +0.098 | -0.94, +0.097 |
+| 2 | 2 | -0.37, -0.060 | -1.16, +0.129 | -1.48, +0.084 | -1.53, +0.086 |
+| 3 | 3 | +0.26, -0.083 | -0.75, +0.090 | -0.98, +0.028 | -1.14, +0.012 |
+| 4 | 4 | +0.33, -0.037 | -0.91, +0.107 | -1.06, +0.035 | -1.16, +0.012 |
+| 5 | 5 | +0.50, -0.059 | -0.85, +0.028 | -0.91, -0.045 | -1.03, -0.047 |
+| 6 | 6 | +0.06, -0.103 | -1.35, -0.051 | -1.33, -0.116 | -1.43, -0.140 |
+| 7 | 7 | +0.50, +0.008 | -1.00, +0.016 | -0.87, -0.048 | -0.82, -0.071 |
+| 8 | 8 | +0.13, +0.075 | -1.40, +0.033 | -1.19, -0.019 | -0.99, -0.028 |
+| 9 | 9 | -0.29, +0.048 | -1.76, -0.041 | -1.50, -0.072 | -1.14, -0.078 |
+| 10 | 10 | +0.09, -0.021 | -1.30, -0.158 | -0.98, -0.171 | -0.51, -0.162 |
+| 11 | 11 | -0.55, +0.051 | -1.67, -0.137 | -1.38, -0.132 | -0.94, -0.086 |
+| 12 | 12 | -0.59, +0.091 | -1.40, -0.113 | -1.16, -0.104 | -0.80, -0.058 |
+| 13 | 13 | -0.72, +0.045 | -1.28, -0.185 | -1.07, -0.167 | -0.73, -0.099 |
+| 14 | 14 | -0.33, +0.047 | -0.50, -0.205 | -0.34, -0.181 | -0.19, -0.083 |
+| 15 | 15 | -0.77, -0.013 | -0.61, -0.258 | -0.48, -0.236 | -0.52, -0.133 |
+| 16 | 16 | -0.86, -0.012 | -0.40, -0.246 | -0.29, -0.232 | -0.50, -0.123 |
+| 17 | 17 | -0.35, -0.058 | +0.37, -0.262 | +0.54, -0.261 | +0.21, -0.165 |
+| 18 | 18 | -0.66, -0.052 | +0.31, -0.230 | +0.49, -0.234 | -0.05, -0.149 |
+| 19 | 19 | -0.02, -0.090 | +1.21, -0.220 | +1.40, -0.226 | +0.76, -0.179 |
+| 20 | 20 | +0.11, -0.056 | +1.42, -0.145 | +1.64, -0.148 | +1.02, -0.131 |
+| 21 | 21 | +0.35, -0.089 | +1.80, -0.152 | +2.00, -0.139 | +1.34, -0.133 |
+| 22 | 22 | -0.05, -0.140 | +1.50, -0.152 | +1.67, -0.134 | +1.03, -0.174 |
+| 23 | 23 | +0.51, -0.037 | +1.97, -0.005 | +2.12, +0.030 | +1.65, -0.039 |
+| 24 | 24 | +0.22, +0.029 | +1.57, +0.096 | +1.68, +0.134 | +1.41, +0.065 |
+| 25 | 25 | -0.12, +0.001 | +1.12, +0.103 | +1.17, +0.150 | +1.12, +0.068 |
+| 26 | 26 | +0.37, -0.065 | +1.36, +0.065 | +1.35, +0.122 | +1.52, +0.040 |
+| 27 | 27 | -0.20, +0.012 | +0.72, +0.148 | +0.59, +0.213 | +0.83, +0.155 |
+| 28 | 28 | -0.16, +0.059 | +0.61, +0.231 | +0.35, +0.288 | +0.63, +0.220 |
+| 29 | 29 | -0.22, +0.023 | +0.28, +0.208 | -0.12, +0.260 | +0.34, +0.207 |
+| 30 | 30 | +0.25, +0.037 | +0.52, +0.226 | +0.07, +0.267 | +0.44, +0.241 |
+| 31 | 31 | -0.17, -0.010 | -0.15, +0.192 | -0.63, +0.216 | -0.33, +0.199 |
+| 32 | 32 | -0.25, +0.011 | -0.49, +0.209 | -0.99, +0.209 | -0.78, +0.207 |
+| 33 | 33 | +0.29, -0.024 | -0.32, +0.180 | -0.73, +0.151 | -0.59, +0.148 |
+| 34 | 34 | -0.03, -0.006 | -0.84, +0.186 | -1.20, +0.137 | -1.17, +0.137 |
+| 35 | 35 | +0.60, -0.028 | -0.43, +0.147 | -0.71, +0.081 | -0.79, +0.063 |
+| 36 | 36 | +0.67, +0.022 | -0.60, +0.164 | -0.79, +0.088 | -0.80, +0.062 |
+| 37 | 37 | +0.84, -0.005 | -0.55, +0.085 | -0.64, +0.016 | -0.68, +0.006 |
+| 38 | 38 | +0.40, -0.048 | -1.04, +0.015 | -1.06, -0.063 | -1.08, -0.089 |
+| 39 | 39 | +0.84, +0.063 | -0.69, +0.073 | -0.60, +0.011 | -0.47, -0.020 |
+| 40 | 40 | +0.47, +0.130 | -1.09, +0.090 | -0.93, +0.039 | -0.64, +0.028 |
+| 41 | 41 | +0.08, +0.103 | -1.46, +0.021 | -1.23, -0.019 | -0.79, -0.027 |
+| 42 | 42 | +0.43, +0.035 | -0.99, -0.101 | -0.71, -0.118 | -0.16, -0.111 |
+| 43 | 43 | -0.22, +0.106 | -1.36, -0.080 | -1.11, -0.079 | -0.59, -0.035 |
+| 44 | 44 | -0.26, +0.145 | -1.09, -0.056 | -0.89, -0.052 | -0.44, -0.007 |
+| 45 | 45 | -0.39, +0.099 | -0.98, -0.128 | -0.80, -0.114 | -0.37, -0.048 |
+| 46 | 46 | +0.03, +0.101 | -0.19, -0.148 | -0.07, -0.128 | +0.19, -0.033 |
+| 47 | 47 | -0.43, +0.047 | -0.30, -0.201 | -0.21, -0.183 | -0.16, -0.082 |
+| 48 | 48 | -0.20, +0.018 | +0.30, -0.218 | +0.45, -0.208 | +0.22, -0.099 |
+| 49 | 49 | -0.23, -0.056 | +0.53, -0.260 | +0.69, -0.260 | +0.31, -0.163 |
+| 50 | 50 | -0.54, -0.047 | +0.46, -0.223 | +0.63, -0.228 | +0.10, -0.144 |
+| 51 | 51 | +0.11, -0.080 | +1.35, -0.208 | +1.54, -0.215 | +0.85, -0.171 |
+| 52 | 52 | +0.21, -0.044 | +1.54, -0.129 | +1.76, -0.133 | +1.10, -0.120 |
+| 53 | 53 | +0.43, -0.074 | +1.89, -0.132 | +2.10, -0.121 | +1.40, -0.120 |
+| 54 | 54 | +0.04, -0.123 | +1.57, -0.129 | +1.74, -0.113 | +1.08, -0.160 |
+| 55 | 55 | +0.55, -0.018 | +2.01, +0.026 | +2.16, +0.052 | +1.68, -0.024 |
+| 56 | 56 | +0.24, +0.048 | +1.58, +0.120 | +1.69, +0.156 | +1.42, +0.081 |
+| 57 | 57 | -0.13, +0.021 | +1.10, +0.127 | +1.16, +0.172 | +1.11, +0.083 |
+| 58 | 58 | +0.33, -0.047 | +1.31, +0.088 | +1.31, +0.143 | +1.48, +0.054 |
+| 59 | 59 | -0.25, +0.029 | +0.64, +0.169 | +0.52, +0.233 | +0.78, +0.169 |
+| 60 | 60 | -0.23, +0.074 | +0.50, +0.249 | +0.26, +0.306 | +0.57, +0.231 |
+| 61 | 61 | -0.32, +0.035 | +0.16, +0.223 | -0.22, +0.275 | +0.26, +0.216 |
+| 62 | 62 | +0.14, +0.046 | +0.37, +0.238 | -0.10, +0.278 | +0.35, +0.248 |
+| 63 | 63 | -0.29, -0.004 | -0.30, +0.199 | -0.77, +0.223 | -0.43, +0.203 |
+
+Magnitude code 11, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.02, -0.050 | -0.31, +0.151 | -0.69, +0.149 | -0.52, +0.156 |
+| 1 | 1 | -0.57, -0.031 | -1.12, +0.165 | -1.48, +0.143 | -1.42, +0.155 |
+| 2 | 2 | -0.19, -0.013 | -0.98, +0.170 | -1.29, +0.129 | -1.34, +0.139 |
+| 3 | 3 | +0.14, -0.105 | -0.92, +0.058 | -1.13, -0.006 | -1.21, +0.002 |
+| 4 | 4 | +0.05, -0.020 | -1.16, +0.117 | -1.32, +0.053 | -1.44, +0.043 |
+| 5 | 5 | +0.18, -0.073 | -1.20, +0.030 | -1.24, -0.045 | -1.33, -0.061 |
+| 6 | 6 | +0.06, -0.073 | -1.47, -0.021 | -1.41, -0.084 | -1.36, -0.106 |
+| 7 | 7 | +0.04, -0.014 | -1.46, +0.007 | -1.35, -0.060 | -1.33, -0.088 |
+| 8 | 8 | +0.13, -0.020 | -1.40, -0.059 | -1.20, -0.107 | -1.02, -0.126 |
+| 9 | 9 | +0.18, +0.028 | -1.31, -0.057 | -1.05, -0.091 | -0.73, -0.104 |
+| 10 | 10 | +0.07, +0.003 | -1.20, -0.133 | -0.94, -0.148 | -0.67, -0.140 |
+| 11 | 11 | -0.24, +0.030 | -1.32, -0.145 | -1.06, -0.146 | -0.69, -0.120 |
+| 12 | 12 | -0.32, +0.099 | -1.14, -0.112 | -0.90, -0.102 | -0.56, -0.050 |
+| 13 | 13 | -0.59, +0.013 | -1.09, -0.225 | -0.88, -0.207 | -0.67, -0.134 |
+| 14 | 14 | -0.50, +0.087 | -0.67, -0.167 | -0.51, -0.144 | -0.39, -0.050 |
+| 15 | 15 | -0.24, +0.031 | -0.06, -0.224 | +0.11, -0.204 | +0.04, -0.100 |
+| 16 | 16 | -0.87, -0.041 | -0.41, -0.278 | -0.28, -0.265 | -0.51, -0.161 |
+| 17 | 17 | -0.87, -0.009 | -0.20, -0.223 | +0.02, -0.219 | -0.35, -0.122 |
+| 18 | 18 | -0.48, -0.006 | +0.50, -0.187 | +0.69, -0.187 | +0.22, -0.107 |
+| 19 | 19 | -0.14, -0.112 | +1.03, -0.253 | +1.24, -0.252 | +0.72, -0.202 |
+| 20 | 20 | -0.19, -0.039 | +1.16, -0.137 | +1.36, -0.133 | +0.77, -0.113 |
+| 21 | 21 | +0.02, -0.102 | +1.43, -0.155 | +1.66, -0.144 | +1.08, -0.159 |
+| 22 | 22 | -0.05, -0.111 | +1.38, -0.122 | +1.58, -0.103 | +1.16, -0.144 |
+| 23 | 23 | +0.04, -0.057 | +1.50, -0.021 | +1.64, +0.011 | +1.22, -0.066 |
+| 24 | 24 | +0.23, -0.066 | +1.57, +0.011 | +1.67, +0.045 | +1.45, -0.040 |
+| 25 | 25 | +0.37, -0.020 | +1.56, +0.093 | +1.60, +0.137 | +1.59, +0.048 |
+| 26 | 26 | +0.35, -0.042 | +1.46, +0.092 | +1.39, +0.146 | +1.42, +0.065 |
+| 27 | 27 | +0.15, -0.011 | +1.05, +0.144 | +0.89, +0.202 | +1.11, +0.131 |
+| 28 | 28 | +0.14, +0.067 | +0.85, +0.235 | +0.59, +0.293 | +0.90, +0.238 |
+| 29 | 29 | -0.08, -0.013 | +0.46, +0.169 | +0.11, +0.221 | +0.43, +0.184 |
+| 30 | 30 | +0.08, +0.077 | +0.35, +0.263 | -0.13, +0.304 | +0.27, +0.287 |
+| 31 | 31 | +0.37, +0.035 | +0.40, +0.227 | -0.13, +0.248 | +0.20, +0.246 |
+| 32 | 32 | -0.25, -0.023 | -0.50, +0.177 | -0.98, +0.176 | -0.78, +0.182 |
+| 33 | 33 | -0.24, +0.029 | -0.81, +0.222 | -1.20, +0.196 | -1.07, +0.206 |
+| 34 | 34 | +0.16, +0.047 | -0.66, +0.227 | -1.01, +0.182 | -0.99, +0.190 |
+| 35 | 35 | +0.48, -0.050 | -0.60, +0.115 | -0.86, +0.056 | -0.86, +0.053 |
+| 36 | 36 | +0.39, +0.039 | -0.85, +0.174 | -1.05, +0.106 | -1.09, +0.093 |
+| 37 | 37 | +0.52, -0.018 | -0.89, +0.087 | -0.97, +0.015 | -0.98, -0.010 |
+| 38 | 38 | +0.40, -0.019 | -1.16, +0.045 | -1.14, -0.031 | -1.01, -0.055 |
+| 39 | 39 | +0.37, +0.043 | -1.16, +0.064 | -1.08, -0.007 | -0.97, -0.038 |
+| 40 | 40 | +0.47, +0.036 | -1.09, +0.005 | -0.93, -0.055 | -0.67, -0.075 |
+| 41 | 41 | +0.52, +0.082 | -1.00, +0.005 | -0.78, -0.038 | -0.38, -0.053 |
+| 42 | 42 | +0.41, +0.058 | -0.89, -0.076 | -0.67, -0.095 | -0.32, -0.089 |
+| 43 | 43 | +0.13, +0.085 | -1.01, -0.088 | -0.79, -0.093 | -0.34, -0.069 |
+| 44 | 44 | +0.04, +0.153 | -0.84, -0.055 | -0.63, -0.049 | -0.21, +0.007 |
+| 45 | 45 | -0.26, +0.067 | -0.78, -0.169 | -0.61, -0.154 | -0.31, -0.083 |
+| 46 | 46 | -0.16, +0.142 | -0.37, -0.111 | -0.24, -0.092 | -0.03, +0.007 |
+| 47 | 47 | +0.11, +0.085 | +0.31, -0.168 | +0.39, -0.151 | +0.40, -0.049 |
+| 48 | 48 | -0.14, -0.016 | +0.35, -0.250 | +0.52, -0.240 | +0.28, -0.138 |
+| 49 | 49 | -0.74, -0.007 | -0.04, -0.221 | +0.17, -0.218 | -0.25, -0.120 |
+| 50 | 50 | -0.35, +0.006 | +0.66, -0.180 | +0.84, -0.181 | +0.32, -0.102 |
+| 51 | 51 | -0.02, -0.102 | +1.17, -0.241 | +1.38, -0.241 | +0.81, -0.195 |
+| 52 | 52 | -0.09, -0.026 | +1.28, -0.121 | +1.48, -0.118 | +0.84, -0.102 |
+| 53 | 53 | +0.11, -0.087 | +1.53, -0.136 | +1.75, -0.126 | +1.14, -0.147 |
+| 54 | 54 | +0.04, -0.094 | +1.45, -0.100 | +1.66, -0.082 | +1.20, -0.130 |
+| 55 | 55 | +0.08, -0.039 | +1.54, +0.010 | +1.68, +0.033 | +1.25, -0.051 |
+| 56 | 56 | +0.24, -0.047 | +1.58, +0.035 | +1.69, +0.068 | +1.46, -0.025 |
+| 57 | 57 | +0.36, +0.000 | +1.53, +0.117 | +1.58, +0.159 | +1.58, +0.064 |
+| 58 | 58 | +0.31, -0.024 | +1.41, +0.114 | +1.35, +0.167 | +1.39, +0.080 |
+| 59 | 59 | +0.10, +0.009 | +0.98, +0.165 | +0.83, +0.222 | +1.06, +0.144 |
+| 60 | 60 | +0.06, +0.082 | +0.74, +0.253 | +0.50, +0.311 | +0.83, +0.250 |
+| 61 | 61 | -0.18, +0.003 | +0.34, +0.184 | -0.05, +0.236 | +0.35, +0.193 |
+| 62 | 62 | -0.04, +0.087 | +0.21, +0.275 | -0.26, +0.315 | +0.18, +0.294 |
+| 63 | 63 | +0.25, +0.040 | +0.24, +0.234 | -0.27, +0.255 | +0.10, +0.250 |
+
+Magnitude code 10, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.07, -0.074 | -0.27, +0.133 | -0.63, +0.128 | -0.46, +0.130 |
+| 1 | 1 | +0.08, -0.046 | -0.52, +0.155 | -0.85, +0.129 | -0.78, +0.137 |
+| 2 | 2 | -0.08, -0.051 | -0.89, +0.137 | -1.17, +0.095 | -1.20, +0.099 |
+| 3 | 3 | -0.34, -0.107 | -1.39, +0.061 | -1.59, +0.008 | -1.64, +0.005 |
+| 4 | 4 | +0.40, -0.021 | -0.84, +0.116 | -0.97, +0.054 | -1.06, +0.041 |
+| 5 | 5 | +0.03, -0.076 | -1.36, +0.020 | -1.40, -0.052 | -1.46, -0.054 |
+| 6 | 6 | +0.37, +0.027 | -1.15, +0.077 | -1.10, +0.016 | -1.07, +0.005 |
+| 7 | 7 | +0.16, -0.027 | -1.44, -0.030 | -1.29, -0.083 | -1.16, -0.088 |
+| 8 | 8 | +0.11, +0.003 | -1.41, -0.034 | -1.23, -0.081 | -1.08, -0.102 |
+| 9 | 9 | +0.04, +0.010 | -1.35, -0.088 | -1.14, -0.117 | -1.00, -0.110 |
+| 10 | 10 | -0.32, +0.094 | -1.56, -0.045 | -1.33, -0.060 | -1.09, -0.043 |
+| 11 | 11 | -0.11, +0.020 | -1.16, -0.162 | -0.91, -0.164 | -0.64, -0.130 |
+| 12 | 12 | -0.67, +0.088 | -1.48, -0.116 | -1.26, -0.111 | -0.99, -0.069 |
+| 13 | 13 | -0.12, -0.003 | -0.58, -0.233 | -0.39, -0.219 | -0.24, -0.155 |
+| 14 | 14 | -0.56, +0.041 | -0.74, -0.205 | -0.58, -0.187 | -0.50, -0.110 |
+| 15 | 15 | -0.84, +0.016 | -0.69, -0.233 | -0.55, -0.216 | -0.63, -0.129 |
+| 16 | 16 | -0.88, -0.065 | -0.42, -0.296 | -0.28, -0.286 | -0.52, -0.200 |
+| 17 | 17 | -0.22, -0.025 | +0.49, -0.230 | +0.70, -0.228 | +0.38, -0.150 |
+| 18 | 18 | -0.37, -0.045 | +0.60, -0.220 | +0.81, -0.219 | +0.37, -0.158 |
+| 19 | 19 | -0.61, -0.113 | +0.52, -0.254 | +0.76, -0.252 | +0.29, -0.213 |
+| 20 | 20 | +0.19, -0.041 | +1.50, -0.135 | +1.73, -0.128 | +1.19, -0.120 |
+| 21 | 21 | -0.15, -0.106 | +1.26, -0.167 | +1.49, -0.152 | +0.99, -0.160 |
+| 22 | 22 | +0.29, -0.014 | +1.70, -0.029 | +1.90, -0.005 | +1.50, -0.039 |
+| 23 | 23 | +0.16, -0.071 | +1.52, -0.049 | +1.69, -0.016 | +1.44, -0.067 |
+| 24 | 24 | +0.21, -0.045 | +1.55, +0.036 | +1.64, +0.071 | +1.46, -0.017 |
+| 25 | 25 | +0.22, -0.037 | +1.52, +0.062 | +1.51, +0.110 | +1.39, +0.042 |
+| 26 | 26 | -0.05, +0.050 | +1.12, +0.176 | +1.02, +0.230 | +1.07, +0.163 |
+| 27 | 27 | +0.28, -0.022 | +1.21, +0.129 | +1.03, +0.186 | +1.22, +0.128 |
+| 28 | 28 | -0.23, +0.056 | +0.53, +0.227 | +0.26, +0.283 | +0.55, +0.226 |
+| 29 | 29 | +0.41, -0.024 | +0.93, +0.165 | +0.56, +0.212 | +0.86, +0.174 |
+| 30 | 30 | +0.01, +0.031 | +0.30, +0.225 | -0.19, +0.261 | +0.19, +0.238 |
+| 31 | 31 | -0.24, +0.019 | -0.22, +0.218 | -0.69, +0.236 | -0.41, +0.228 |
+| 32 | 32 | -0.26, -0.048 | -0.50, +0.159 | -0.98, +0.155 | -0.77, +0.156 |
+| 33 | 33 | +0.42, +0.014 | -0.20, +0.212 | -0.58, +0.182 | -0.43, +0.187 |
+| 34 | 34 | +0.27, +0.008 | -0.58, +0.194 | -0.90, +0.148 | -0.85, +0.150 |
+| 35 | 35 | -0.01, -0.052 | -1.07, +0.118 | -1.32, +0.060 | -1.28, +0.056 |
+| 36 | 36 | +0.74, +0.038 | -0.53, +0.173 | -0.70, +0.106 | -0.71, +0.091 |
+| 37 | 37 | +0.37, -0.022 | -1.06, +0.077 | -1.13, +0.009 | -1.10, -0.003 |
+| 38 | 38 | +0.71, +0.082 | -0.85, +0.134 | -0.83, +0.069 | -0.72, +0.055 |
+| 39 | 39 | +0.50, +0.030 | -1.14, +0.035 | -1.03, -0.030 | -0.80, -0.038 |
+| 40 | 40 | +0.45, +0.058 | -1.11, +0.029 | -0.96, -0.028 | -0.73, -0.051 |
+| 41 | 41 | +0.37, +0.065 | -1.04, -0.031 | -0.87, -0.064 | -0.65, -0.059 |
+| 42 | 42 | +0.05, +0.149 | -1.25, +0.016 | -1.06, -0.008 | -0.74, +0.015 |
+| 43 | 43 | +0.26, +0.074 | -0.85, -0.105 | -0.64, -0.111 | -0.28, -0.079 |
+| 44 | 44 | -0.34, +0.142 | -1.18, -0.059 | -0.99, -0.058 | -0.63, -0.018 |
+| 45 | 45 | +0.24, +0.056 | -0.27, -0.176 | -0.12, -0.166 | +0.12, -0.104 |
+| 46 | 46 | -0.23, +0.096 | -0.43, -0.148 | -0.31, -0.134 | -0.14, -0.059 |
+| 47 | 47 | -0.51, +0.071 | -0.38, -0.176 | -0.28, -0.163 | -0.27, -0.078 |
+| 48 | 48 | -0.09, -0.041 | +0.39, -0.267 | +0.58, -0.261 | +0.34, -0.176 |
+| 49 | 49 | -0.09, -0.023 | +0.65, -0.228 | +0.85, -0.227 | +0.49, -0.148 |
+| 50 | 50 | -0.25, -0.039 | +0.75, -0.212 | +0.96, -0.213 | +0.47, -0.153 |
+| 51 | 51 | -0.49, -0.104 | +0.66, -0.243 | +0.89, -0.242 | +0.38, -0.205 |
+| 52 | 52 | +0.29, -0.028 | +1.62, -0.118 | +1.84, -0.113 | +1.27, -0.109 |
+| 53 | 53 | -0.07, -0.090 | +1.36, -0.147 | +1.59, -0.134 | +1.06, -0.148 |
+| 54 | 54 | +0.35, +0.007 | +1.77, -0.007 | +1.97, +0.023 | +1.55, -0.025 |
+| 55 | 55 | +0.20, -0.052 | +1.56, -0.026 | +1.74, +0.012 | +1.47, -0.051 |
+| 56 | 56 | +0.22, -0.025 | +1.56, +0.060 | +1.66, +0.094 | +1.46, +0.005 |
+| 57 | 57 | +0.21, -0.018 | +1.50, +0.085 | +1.49, +0.132 | +1.38, +0.058 |
+| 58 | 58 | -0.09, +0.069 | +1.06, +0.199 | +0.98, +0.251 | +1.04, +0.178 |
+| 59 | 59 | +0.22, -0.005 | +1.13, +0.150 | +0.96, +0.206 | +1.17, +0.141 |
+| 60 | 60 | -0.31, +0.071 | +0.43, +0.246 | +0.17, +0.301 | +0.48, +0.237 |
+| 61 | 61 | +0.31, -0.012 | +0.80, +0.180 | +0.44, +0.227 | +0.78, +0.184 |
+| 62 | 62 | -0.11, +0.040 | +0.16, +0.237 | -0.32, +0.273 | +0.10, +0.245 |
+| 63 | 63 | -0.36, +0.025 | -0.37, +0.225 | -0.83, +0.244 | -0.51, +0.232 |
+
+Magnitude code 9, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.11, +0.023 | -0.24, +0.226 | -0.59, +0.220 | -0.42, +0.223 |
+| 1 | 1 | -0.70, -0.106 | -1.30, +0.100 | -1.61, +0.076 | -1.48, +0.080 |
+| 2 | 2 | -0.10, -0.128 | -0.98, +0.062 | -1.23, +0.021 | -1.16, +0.023 |
+| 3 | 3 | +0.24, -0.058 | -0.87, +0.105 | -1.05, +0.052 | -1.05, +0.055 |
+| 4 | 4 | +0.47, -0.048 | -0.85, +0.083 | -0.95, +0.024 | -0.92, +0.022 |
+| 5 | 5 | +0.59, +0.038 | -0.83, +0.128 | -0.86, +0.065 | -0.89, +0.061 |
+| 6 | 6 | -0.25, -0.058 | -1.77, -0.008 | -1.71, -0.065 | -1.65, -0.075 |
+| 7 | 7 | -0.09, +0.005 | -1.67, +0.015 | -1.53, -0.044 | -1.39, -0.055 |
+| 8 | 8 | +0.08, +0.076 | -1.43, +0.017 | -1.26, -0.025 | -1.15, -0.005 |
+| 9 | 9 | +0.21, +0.038 | -1.14, -0.056 | -0.96, -0.084 | -0.87, -0.083 |
+| 10 | 10 | +0.29, +0.008 | -0.93, -0.131 | -0.71, -0.147 | -0.57, -0.135 |
+| 11 | 11 | -0.70, +0.122 | -1.74, -0.053 | -1.52, -0.060 | -1.31, -0.029 |
+| 12 | 12 | -0.73, +0.052 | -1.46, -0.156 | -1.26, -0.153 | -1.16, -0.108 |
+| 13 | 13 | -0.68, +0.041 | -1.13, -0.191 | -0.95, -0.180 | -0.87, -0.121 |
+| 14 | 14 | -0.50, -0.048 | -0.61, -0.287 | -0.45, -0.273 | -0.50, -0.207 |
+| 15 | 15 | -0.02, -0.059 | +0.25, -0.297 | +0.39, -0.285 | +0.22, -0.212 |
+| 16 | 16 | -0.91, +0.031 | -0.45, -0.203 | -0.31, -0.194 | -0.55, -0.117 |
+| 17 | 17 | -1.00, -0.083 | -0.40, -0.288 | -0.16, -0.287 | -0.42, -0.222 |
+| 18 | 18 | -0.39, -0.121 | +0.50, -0.295 | +0.74, -0.294 | +0.43, -0.245 |
+| 19 | 19 | -0.04, -0.066 | +1.08, -0.206 | +1.32, -0.202 | +0.93, -0.168 |
+| 20 | 20 | +0.26, -0.068 | +1.48, -0.167 | +1.74, -0.157 | +1.37, -0.147 |
+| 21 | 21 | +0.44, +0.009 | +1.82, -0.052 | +2.04, -0.035 | +1.61, -0.048 |
+| 22 | 22 | -0.34, -0.096 | +1.06, -0.113 | +1.27, -0.088 | +0.96, -0.127 |
+| 23 | 23 | -0.10, -0.041 | +1.28, -0.016 | +1.45, +0.025 | +1.26, -0.038 |
+| 24 | 24 | +0.18, +0.029 | +1.54, +0.080 | +1.61, +0.128 | +1.44, +0.085 |
+| 25 | 25 | +0.40, -0.009 | +1.72, +0.097 | +1.68, +0.145 | +1.57, +0.072 |
+| 26 | 26 | +0.57, -0.038 | +1.72, +0.097 | +1.60, +0.150 | +1.63, +0.081 |
+| 27 | 27 | -0.35, +0.082 | +0.66, +0.231 | +0.46, +0.285 | +0.63, +0.229 |
+| 28 | 28 | -0.30, +0.019 | +0.55, +0.188 | +0.26, +0.241 | +0.43, +0.194 |
+| 29 | 29 | -0.17, +0.019 | +0.42, +0.204 | +0.05, +0.248 | +0.31, +0.215 |
+| 30 | 30 | +0.08, -0.059 | +0.42, +0.145 | -0.06, +0.176 | +0.22, +0.153 |
+| 31 | 31 | +0.60, -0.055 | +0.64, +0.155 | +0.16, +0.167 | +0.39, +0.158 |
+| 32 | 32 | -0.28, +0.048 | -0.53, +0.253 | -1.00, +0.247 | -0.80, +0.249 |
+| 33 | 33 | -0.37, -0.051 | -0.98, +0.157 | -1.34, +0.129 | -1.13, +0.131 |
+| 34 | 34 | +0.25, -0.074 | -0.66, +0.119 | -0.96, +0.074 | -0.81, +0.074 |
+| 35 | 35 | +0.58, -0.004 | -0.55, +0.162 | -0.78, +0.104 | -0.70, +0.106 |
+| 36 | 36 | +0.81, +0.011 | -0.54, +0.140 | -0.69, +0.077 | -0.57, +0.072 |
+| 37 | 37 | +0.93, +0.093 | -0.52, +0.185 | -0.59, +0.118 | -0.54, +0.111 |
+| 38 | 38 | +0.12, -0.004 | -1.46, +0.058 | -1.44, -0.013 | -1.30, -0.024 |
+| 39 | 39 | +0.28, +0.060 | -1.37, +0.072 | -1.26, +0.015 | -1.04, -0.004 |
+| 40 | 40 | +0.42, +0.131 | -1.13, +0.074 | -0.99, +0.033 | -0.79, +0.051 |
+| 41 | 41 | +0.55, +0.093 | -0.84, +0.007 | -0.69, -0.032 | -0.52, -0.032 |
+| 42 | 42 | +0.63, +0.063 | -0.62, -0.074 | -0.44, -0.094 | -0.21, -0.084 |
+| 43 | 43 | -0.37, +0.176 | -1.43, +0.006 | -1.25, -0.007 | -0.96, +0.029 |
+| 44 | 44 | -0.40, +0.106 | -1.16, -0.099 | -0.99, -0.100 | -0.80, -0.057 |
+| 45 | 45 | -0.35, +0.096 | -0.83, -0.134 | -0.68, -0.128 | -0.52, -0.070 |
+| 46 | 46 | -0.17, +0.011 | -0.31, -0.230 | -0.18, -0.220 | -0.14, -0.156 |
+| 47 | 47 | +0.33, -0.005 | +0.57, -0.240 | +0.66, -0.232 | +0.57, -0.161 |
+| 48 | 48 | -0.06, +0.056 | +0.42, -0.174 | +0.62, -0.169 | +0.38, -0.093 |
+| 49 | 49 | -0.87, -0.082 | -0.24, -0.286 | +0.01, -0.286 | -0.32, -0.221 |
+| 50 | 50 | -0.26, -0.115 | +0.65, -0.288 | +0.89, -0.288 | +0.53, -0.240 |
+| 51 | 51 | +0.09, -0.056 | +1.22, -0.193 | +1.46, -0.191 | +1.02, -0.160 |
+| 52 | 52 | +0.36, -0.055 | +1.60, -0.151 | +1.85, -0.142 | +1.44, -0.136 |
+| 53 | 53 | +0.52, +0.024 | +1.91, -0.032 | +2.13, -0.017 | +1.68, -0.035 |
+| 54 | 54 | -0.28, -0.079 | +1.14, -0.091 | +1.35, -0.068 | +1.01, -0.113 |
+| 55 | 55 | -0.06, -0.022 | +1.33, +0.016 | +1.50, +0.047 | +1.29, -0.023 |
+| 56 | 56 | +0.19, +0.048 | +1.55, +0.105 | +1.62, +0.151 | +1.45, +0.101 |
+| 57 | 57 | +0.39, +0.011 | +1.69, +0.121 | +1.66, +0.168 | +1.55, +0.088 |
+| 58 | 58 | +0.53, -0.019 | +1.66, +0.120 | +1.56, +0.171 | +1.60, +0.095 |
+| 59 | 59 | -0.40, +0.099 | +0.58, +0.252 | +0.40, +0.305 | +0.58, +0.243 |
+| 60 | 60 | -0.38, +0.034 | +0.45, +0.207 | +0.17, +0.259 | +0.36, +0.206 |
+| 61 | 61 | -0.27, +0.032 | +0.30, +0.219 | -0.11, +0.263 | +0.23, +0.225 |
+| 62 | 62 | -0.05, -0.050 | +0.27, +0.156 | -0.19, +0.188 | +0.13, +0.159 |
+| 63 | 63 | +0.47, -0.049 | +0.48, +0.161 | +0.02, +0.174 | +0.29, +0.162 |
+
+Magnitude code 8, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (extracted core, run A) | slow_cold (extracted core, run A) | slow_hot (extracted core, run A) | fast_hot (extracted core, run A) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.19, -0.102 | -0.17, +0.114 | -0.50, +0.103 | -0.33, +0.099 |
+| 1 | 1 | -0.09, -0.073 | -0.73, +0.136 | -1.03, +0.107 | -0.89, +0.110 |
+| 2 | 2 | -0.39, -0.137 | -1.27, +0.058 | -1.51, +0.016 | -1.42, +0.016 |
+| 3 | 3 | +0.75, -0.060 | -0.39, +0.106 | -0.54, +0.052 | -0.53, +0.049 |
+| 4 | 4 | -0.08, +0.026 | -1.38, +0.161 | -1.48, +0.102 | -1.44, +0.097 |
+| 5 | 5 | -0.43, +0.010 | -1.81, +0.115 | -1.84, +0.054 | -1.88, +0.039 |
+| 6 | 6 | +1.01, -0.051 | -0.46, -0.030 | -0.41, -0.078 | -0.48, -0.060 |
+| 7 | 7 | +0.15, +0.038 | -1.39, +0.026 | -1.29, -0.026 | -1.25, -0.006 |
+| 8 | 8 | +0.07, +0.033 | -1.44, -0.029 | -1.28, -0.064 | -1.19, -0.048 |
+| 9 | 9 | -0.07, +0.068 | -1.46, -0.044 | -1.25, -0.068 | -1.12, -0.039 |
+| 10 | 10 | -0.98, +0.004 | -2.29, -0.142 | -2.06, -0.157 | -1.83, -0.123 |
+| 11 | 11 | +0.30, +0.089 | -0.73, -0.081 | -0.53, -0.090 | -0.35, -0.074 |
+| 12 | 12 | -0.23, +0.114 | -0.92, -0.089 | -0.74, -0.089 | -0.69, -0.053 |
+| 13 | 13 | -1.16, +0.032 | -1.64, -0.191 | -1.46, -0.185 | -1.42, -0.141 |
+| 14 | 14 | -0.18, -0.066 | -0.28, -0.298 | -0.12, -0.289 | -0.20, -0.236 |
+| 15 | 15 | -0.60, -0.027 | -0.40, -0.260 | -0.25, -0.252 | -0.43, -0.190 |
+| 16 | 16 | -0.91, -0.094 | -0.46, -0.315 | -0.31, -0.311 | -0.55, -0.253 |
+| 17 | 17 | -0.39, -0.052 | +0.26, -0.250 | +0.50, -0.251 | +0.27, -0.199 |
+| 18 | 18 | -0.68, -0.130 | +0.18, -0.301 | +0.44, -0.301 | +0.15, -0.265 |
+| 19 | 19 | +0.50, -0.069 | +1.59, -0.200 | +1.86, -0.195 | +1.50, -0.178 |
+| 20 | 20 | -0.30, +0.008 | +0.92, -0.096 | +1.18, -0.085 | +0.85, -0.083 |
+| 21 | 21 | -0.60, -0.023 | +0.79, -0.077 | +1.03, -0.060 | +0.63, -0.088 |
+| 22 | 22 | +0.94, -0.090 | +2.41, -0.116 | +2.59, -0.081 | +2.20, -0.103 |
+| 23 | 23 | +0.15, -0.008 | +1.57, +0.007 | +1.69, +0.048 | +1.45, +0.015 |
+| 24 | 24 | +0.17, -0.015 | +1.53, +0.041 | +1.59, +0.089 | +1.46, +0.042 |
+| 25 | 25 | +0.15, +0.020 | +1.41, +0.105 | +1.40, +0.159 | +1.38, +0.116 |
+| 26 | 26 | -0.72, -0.042 | +0.42, +0.069 | +0.33, +0.126 | +0.47, +0.083 |
+| 27 | 27 | +0.67, +0.050 | +1.61, +0.214 | +1.38, +0.265 | +1.57, +0.199 |
+| 28 | 28 | +0.24, +0.083 | +1.05, +0.260 | +0.74, +0.309 | +0.90, +0.260 |
+| 29 | 29 | -0.66, +0.009 | -0.10, +0.200 | -0.46, +0.241 | -0.19, +0.201 |
+| 30 | 30 | +0.40, -0.075 | +0.72, +0.135 | +0.28, +0.161 | +0.52, +0.135 |
+| 31 | 31 | +0.02, -0.023 | +0.10, +0.191 | -0.41, +0.201 | -0.19, +0.189 |
+| 32 | 32 | -0.29, -0.077 | -0.54, +0.140 | -0.99, +0.130 | -0.78, +0.125 |
+| 33 | 33 | +0.25, -0.019 | -0.42, +0.193 | -0.75, +0.160 | -0.53, +0.161 |
+| 34 | 34 | -0.06, -0.083 | -0.95, +0.115 | -1.23, +0.069 | -1.07, +0.067 |
+| 35 | 35 | +1.09, -0.006 | -0.07, +0.163 | -0.27, +0.105 | -0.18, +0.100 |
+| 36 | 36 | +0.28, +0.081 | -1.07, +0.218 | -1.21, +0.155 | -1.09, +0.148 |
+| 37 | 37 | -0.10, +0.065 | -1.50, +0.172 | -1.57, +0.106 | -1.53, +0.089 |
+| 38 | 38 | +1.35, +0.007 | -0.15, +0.036 | -0.14, -0.025 | -0.13, -0.009 |
+| 39 | 39 | +0.48, +0.093 | -1.08, +0.083 | -1.02, +0.033 | -0.89, +0.049 |
+| 40 | 40 | +0.41, +0.088 | -1.13, +0.035 | -1.01, -0.011 | -0.83, +0.009 |
+| 41 | 41 | +0.30, +0.123 | -1.15, +0.019 | -0.98, -0.015 | -0.77, +0.018 |
+| 42 | 42 | -0.65, +0.059 | -1.98, -0.085 | -1.79, -0.104 | -1.48, -0.073 |
+| 43 | 43 | +0.64, +0.143 | -0.42, -0.024 | -0.26, -0.037 | +0.01, -0.023 |
+| 44 | 44 | +0.13, +0.169 | -0.61, -0.032 | -0.47, -0.036 | -0.33, +0.005 |
+| 45 | 45 | -0.83, +0.086 | -1.33, -0.134 | -1.19, -0.133 | -1.06, -0.090 |
+| 46 | 46 | +0.18, -0.011 | +0.10, -0.241 | +0.20, -0.236 | +0.17, -0.185 |
+| 47 | 47 | -0.26, +0.033 | -0.09, -0.203 | +0.06, -0.199 | -0.07, -0.139 |
+| 48 | 48 | +0.03, -0.069 | +0.48, -0.286 | +0.72, -0.286 | +0.47, -0.228 |
+| 49 | 49 | -0.26, -0.050 | +0.41, -0.248 | +0.65, -0.250 | +0.37, -0.197 |
+| 50 | 50 | -0.56, -0.124 | +0.33, -0.294 | +0.59, -0.295 | +0.25, -0.260 |
+| 51 | 51 | +0.61, -0.059 | +1.73, -0.187 | +1.99, -0.184 | +1.59, -0.169 |
+| 52 | 52 | -0.20, +0.020 | +1.04, -0.080 | +1.30, -0.071 | +0.93, -0.073 |
+| 53 | 53 | -0.51, -0.008 | +0.89, -0.058 | +1.13, -0.043 | +0.69, -0.076 |
+| 54 | 54 | +1.00, -0.073 | +2.48, -0.094 | +2.65, -0.060 | +2.24, -0.089 |
+| 55 | 55 | +0.19, +0.013 | +1.61, +0.031 | +1.74, +0.069 | +1.48, +0.030 |
+| 56 | 56 | +0.18, +0.005 | +1.54, +0.065 | +1.60, +0.112 | +1.46, +0.057 |
+| 57 | 57 | +0.14, +0.040 | +1.39, +0.129 | +1.38, +0.181 | +1.36, +0.131 |
+| 58 | 58 | -0.75, -0.024 | +0.37, +0.092 | +0.30, +0.148 | +0.44, +0.098 |
+| 59 | 59 | +0.61, +0.067 | +1.53, +0.235 | +1.31, +0.284 | +1.52, +0.212 |
+| 60 | 60 | +0.16, +0.098 | +0.95, +0.279 | +0.64, +0.327 | +0.84, +0.271 |
+| 61 | 61 | -0.76, +0.021 | -0.22, +0.216 | -0.57, +0.257 | -0.27, +0.211 |
+| 62 | 62 | +0.29, -0.067 | +0.58, +0.146 | +0.15, +0.172 | +0.43, +0.141 |
+| 63 | 63 | -0.11, -0.018 | -0.11, +0.198 | -0.55, +0.208 | -0.29, +0.193 |
+
+Magnitude code 7, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.43, +0.087 | +0.42, -0.093 | +0.35, -0.049 | -0.09, +0.085 |
+| 1 | 1 | +0.79, +0.127 | +0.95, -0.043 | +0.82, +0.031 | +0.33, +0.107 |
+| 2 | 2 | +1.17, +0.052 | +1.49, -0.096 | +1.36, -0.077 | +0.74, -0.027 |
+| 3 | 3 | -0.55, -0.048 | +0.11, -0.139 | -0.24, -0.130 | -0.98, -0.110 |
+| 4 | 4 | -0.61, +0.080 | +0.34, -0.093 | -0.17, -0.038 | -1.08, +0.063 |
+| 5 | 5 | -0.20, +0.025 | +0.86, -0.110 | +0.61, -0.065 | -0.55, -0.031 |
+| 6 | 6 | +0.39, +0.042 | +1.38, -0.039 | +1.05, -0.012 | -0.24, -0.029 |
+| 7 | 7 | +0.49, +0.131 | +1.46, +0.089 | +1.17, +0.111 | +0.35, +0.063 |
+| 8 | 8 | +0.36, +0.280 | +1.29, +0.252 | +1.02, +0.275 | +0.37, +0.221 |
+| 9 | 9 | +0.22, +0.168 | +1.07, +0.175 | +0.85, +0.191 | +0.39, +0.105 |
+| 10 | 10 | +0.25, +0.104 | +0.98, +0.130 | +0.80, +0.145 | +0.58, +0.053 |
+| 11 | 11 | +0.41, +0.106 | +1.19, +0.138 | +0.93, +0.160 | +0.74, +0.080 |
+| 12 | 12 | +0.63, +0.171 | +1.28, +0.218 | +1.04, +0.236 | +1.05, +0.166 |
+| 13 | 13 | +0.43, +0.070 | +1.04, +0.211 | +0.73, +0.167 | +0.81, -0.025 |
+| 14 | 14 | -1.33, +0.128 | -0.78, +0.272 | -1.07, +0.225 | -0.95, +0.091 |
+| 15 | 15 | -1.09, +0.177 | -0.73, +0.331 | -0.96, +0.276 | -0.70, +0.158 |
+| 16 | 16 | -0.81, +0.100 | -0.70, +0.265 | -0.84, +0.198 | -0.43, +0.090 |
+| 17 | 17 | -0.51, +0.115 | -0.65, +0.284 | -0.70, +0.207 | -0.13, +0.115 |
+| 18 | 18 | -0.17, -0.023 | -0.55, +0.185 | -0.46, +0.101 | +0.36, +0.018 |
+| 19 | 19 | -1.71, -0.103 | -2.19, +0.101 | -2.03, -0.018 | -1.39, -0.101 |
+| 20 | 20 | -1.71, -0.022 | -2.26, +0.085 | -2.11, +0.058 | -1.52, +0.073 |
+| 21 | 21 | -1.21, -0.093 | -1.97, -0.029 | -1.69, -0.048 | -1.04, -0.025 |
+| 22 | 22 | -0.80, -0.086 | -1.56, -0.033 | -1.29, -0.050 | -0.77, -0.027 |
+| 23 | 23 | -0.57, -0.003 | -1.49, +0.024 | -1.14, +0.022 | -0.52, +0.057 |
+| 24 | 24 | -0.56, +0.135 | -1.56, +0.118 | -1.17, +0.137 | -0.52, +0.207 |
+| 25 | 25 | -0.56, +0.013 | -1.60, -0.042 | -1.19, -0.009 | -0.52, +0.080 |
+| 26 | 26 | -0.36, -0.082 | -1.42, -0.158 | -1.00, -0.107 | -0.32, +0.013 |
+| 27 | 27 | +0.19, -0.090 | -0.83, -0.216 | -0.56, -0.138 | -0.14, +0.027 |
+| 28 | 28 | +0.57, -0.029 | -0.27, -0.189 | -0.08, -0.097 | +0.38, +0.096 |
+| 29 | 29 | +0.50, -0.129 | +0.09, -0.232 | +0.08, -0.191 | +0.16, -0.108 |
+| 30 | 30 | -1.14, -0.068 | -1.39, -0.187 | -1.47, -0.144 | -1.56, -0.046 |
+| 31 | 31 | -0.78, +0.034 | -0.82, -0.140 | -0.98, -0.099 | -1.25, +0.047 |
+| 32 | 32 | -0.40, -0.075 | -0.29, -0.202 | -0.51, -0.174 | -0.91, -0.080 |
+| 33 | 33 | +0.11, -0.044 | +0.37, -0.161 | +0.12, -0.147 | -0.52, -0.067 |
+| 34 | 34 | +0.58, -0.125 | +1.00, -0.224 | +0.75, -0.225 | +0.10, -0.173 |
+| 35 | 35 | -1.08, -0.196 | -0.53, -0.273 | -0.78, -0.285 | -1.55, -0.263 |
+| 36 | 36 | -1.04, -0.099 | -0.24, -0.231 | -0.60, -0.199 | -1.55, -0.122 |
+| 37 | 37 | -0.52, -0.154 | +0.63, -0.253 | +0.30, -0.233 | -0.90, -0.198 |
+| 38 | 38 | +0.18, -0.132 | +1.25, -0.185 | +0.87, -0.183 | -0.47, -0.200 |
+| 39 | 39 | +0.40, -0.034 | +1.43, -0.057 | +1.10, -0.061 | +0.23, -0.110 |
+| 40 | 40 | +0.37, +0.118 | +1.35, +0.111 | +1.06, +0.107 | +0.37, +0.051 |
+| 41 | 41 | +0.33, -0.013 | +1.22, +0.033 | +0.99, +0.023 | +0.51, -0.085 |
+| 42 | 42 | +0.47, -0.083 | +1.22, -0.034 | +1.05, -0.046 | +0.81, -0.143 |
+| 43 | 43 | +0.74, -0.084 | +1.52, -0.029 | +1.29, -0.033 | +1.08, -0.118 |
+| 44 | 44 | +1.06, +0.021 | +1.69, +0.090 | +1.51, +0.083 | +1.50, -0.031 |
+| 45 | 45 | +0.96, -0.117 | +1.53, +0.090 | +1.29, -0.022 | +1.36, -0.178 |
+| 46 | 46 | -0.73, -0.054 | -0.23, +0.157 | -0.44, +0.085 | -0.32, -0.098 |
+| 47 | 47 | -0.40, +0.050 | -0.11, +0.226 | -0.24, +0.147 | +0.02, +0.024 |
+| 48 | 48 | -0.05, -0.062 | +0.04, +0.169 | -0.05, +0.079 | +0.44, -0.077 |
+| 49 | 49 | +0.45, -0.032 | +0.20, +0.198 | +0.29, +0.102 | +0.87, -0.036 |
+| 50 | 50 | +0.92, -0.114 | +0.42, +0.110 | +0.66, -0.029 | +1.33, -0.114 |
+| 51 | 51 | -0.74, -0.185 | -1.35, +0.035 | -1.03, -0.102 | -0.38, -0.186 |
+| 52 | 52 | -0.70, -0.088 | -1.38, +0.031 | -1.07, -0.036 | -0.48, -0.022 |
+| 53 | 53 | -0.16, -0.142 | -1.05, -0.068 | -0.61, -0.099 | +0.34, -0.076 |
+| 54 | 54 | +0.58, -0.118 | -0.62, -0.058 | -0.18, -0.082 | +0.65, -0.061 |
+| 55 | 55 | +0.82, -0.019 | -0.54, +0.013 | +0.30, +0.006 | +0.91, +0.041 |
+| 56 | 56 | +0.81, +0.137 | -0.62, +0.122 | +0.24, +0.139 | +0.89, +0.208 |
+| 57 | 57 | +0.81, +0.031 | -0.65, -0.025 | +0.22, +0.026 | +0.88, +0.098 |
+| 58 | 58 | +0.96, -0.048 | -0.47, -0.126 | +0.37, -0.072 | +1.03, +0.049 |
+| 59 | 59 | +1.25, -0.039 | +0.31, -0.168 | +0.74, -0.085 | +1.14, +0.079 |
+| 60 | 60 | +1.57, +0.076 | +0.77, -0.126 | +1.12, -0.028 | +1.42, +0.164 |
+| 61 | 61 | +1.47, -0.048 | +0.93, -0.156 | +1.09, -0.105 | +1.17, -0.026 |
+| 62 | 62 | -0.23, +0.067 | -0.59, -0.103 | -0.52, -0.048 | -0.60, +0.090 |
+| 63 | 63 | +0.07, +0.140 | -0.10, -0.043 | -0.11, +0.056 | -0.36, +0.154 |
+
+Magnitude code 6, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.48, +0.135 | +0.47, -0.084 | +0.41, +0.036 | -0.04, +0.163 |
+| 1 | 1 | -0.80, +0.157 | -0.65, -0.054 | -0.78, +0.055 | -1.29, +0.172 |
+| 2 | 2 | +0.41, +0.048 | +0.78, -0.142 | +0.60, -0.089 | -0.26, +0.038 |
+| 3 | 3 | -0.86, -0.077 | -0.39, -0.212 | -0.59, -0.169 | -1.32, -0.105 |
+| 4 | 4 | +0.22, +0.027 | +0.91, -0.109 | +0.67, -0.078 | -0.46, -0.046 |
+| 5 | 5 | +0.65, +0.188 | +1.43, +0.105 | +1.18, +0.128 | +0.34, +0.127 |
+| 6 | 6 | -0.24, +0.054 | +0.81, -0.014 | +0.60, +0.013 | -0.40, -0.029 |
+| 7 | 7 | +0.98, +0.144 | +1.96, +0.131 | +1.66, +0.131 | +0.83, +0.055 |
+| 8 | 8 | +0.36, +0.138 | +1.28, +0.152 | +1.02, +0.148 | +0.37, +0.046 |
+| 9 | 9 | -0.57, +0.176 | +0.55, +0.208 | +0.32, +0.201 | -0.40, +0.091 |
+| 10 | 10 | +0.55, +0.112 | +1.49, +0.159 | +1.19, +0.158 | +0.73, +0.047 |
+| 11 | 11 | -0.42, +0.262 | +0.61, +0.325 | +0.32, +0.322 | -0.12, +0.211 |
+| 12 | 12 | -0.09, +0.108 | +0.74, +0.190 | +0.50, +0.181 | +0.48, +0.071 |
+| 13 | 13 | +0.75, +0.034 | +1.33, +0.134 | +1.10, +0.120 | +1.16, -0.027 |
+| 14 | 14 | -0.55, +0.116 | -0.11, +0.223 | -0.33, +0.204 | -0.12, +0.110 |
+| 15 | 15 | +0.41, +0.198 | +0.67, +0.316 | +0.49, +0.288 | +0.83, +0.211 |
+| 16 | 16 | -0.84, +0.150 | -0.72, +0.275 | -0.87, +0.239 | -0.45, +0.170 |
+| 17 | 17 | -2.07, +0.152 | -2.10, +0.281 | -2.20, +0.238 | -1.72, +0.180 |
+| 18 | 18 | -1.02, -0.026 | -1.28, +0.142 | -1.27, +0.092 | -0.72, +0.045 |
+| 19 | 19 | -2.11, -0.133 | -2.55, +0.028 | -2.46, -0.057 | -1.81, -0.098 |
+| 20 | 20 | -1.20, -0.083 | -1.78, +0.056 | -1.60, -0.020 | -0.99, -0.043 |
+| 21 | 21 | -0.68, +0.082 | -1.47, +0.175 | -1.19, +0.134 | -0.49, +0.127 |
+| 22 | 22 | -1.22, -0.081 | -2.18, -0.007 | -1.81, -0.039 | -1.01, -0.035 |
+| 23 | 23 | +0.15, +0.001 | -1.04, +0.052 | -0.71, +0.029 | +0.19, +0.040 |
+| 24 | 24 | -0.64, -0.025 | -1.63, +0.009 | -1.25, -0.008 | -0.59, +0.022 |
+| 25 | 25 | -1.14, +0.012 | -2.19, -0.011 | -1.78, +0.011 | -1.09, +0.056 |
+| 26 | 26 | +0.15, -0.085 | -0.91, -0.145 | -0.64, -0.109 | -0.24, -0.028 |
+| 27 | 27 | -0.68, +0.089 | -1.47, -0.032 | -1.23, +0.049 | -0.83, +0.148 |
+| 28 | 28 | -0.19, -0.104 | -0.88, -0.223 | -0.70, -0.163 | -0.39, -0.046 |
+| 29 | 29 | +0.81, -0.179 | +0.39, -0.323 | +0.44, -0.255 | +0.48, -0.127 |
+| 30 | 30 | -0.37, -0.094 | -0.67, -0.252 | -0.69, -0.181 | -0.74, -0.045 |
+| 31 | 31 | +0.75, +0.044 | +0.70, -0.168 | +0.56, -0.102 | +0.29, +0.081 |
+| 32 | 32 | -0.43, -0.040 | -0.32, -0.204 | -0.53, -0.147 | -0.94, +0.029 |
+| 33 | 33 | -1.58, -0.025 | -1.31, -0.184 | -1.59, -0.136 | -2.12, +0.028 |
+| 34 | 34 | -0.43, -0.145 | +0.22, -0.284 | -0.26, -0.253 | -0.98, -0.160 |
+| 35 | 35 | -1.46, -0.241 | -0.88, -0.362 | -1.20, -0.342 | -1.96, -0.275 |
+| 36 | 36 | -0.49, -0.171 | +0.55, -0.265 | +0.21, -0.259 | -0.97, -0.225 |
+| 37 | 37 | +0.32, +0.012 | +1.19, -0.069 | +0.86, -0.073 | -0.30, -0.074 |
+| 38 | 38 | -0.48, -0.138 | +0.66, -0.175 | +0.39, -0.187 | -0.67, -0.219 |
+| 39 | 39 | +0.89, -0.040 | +1.94, -0.031 | +1.59, -0.061 | +0.72, -0.138 |
+| 40 | 40 | +0.37, -0.054 | +1.35, -0.017 | +1.06, -0.051 | +0.38, -0.156 |
+| 41 | 41 | -0.45, -0.022 | +0.71, +0.051 | +0.48, +0.015 | -0.28, -0.118 |
+| 42 | 42 | +0.81, -0.093 | +1.77, -0.021 | +1.48, -0.052 | +0.99, -0.168 |
+| 43 | 43 | +0.14, +0.090 | +0.96, +0.177 | +0.71, +0.146 | +0.45, +0.030 |
+| 44 | 44 | +0.55, -0.098 | +1.20, +0.047 | +1.01, -0.028 | +0.97, -0.144 |
+| 45 | 45 | +1.35, -0.169 | +1.89, -0.043 | +1.73, -0.086 | +1.78, -0.198 |
+| 46 | 46 | +0.19, -0.081 | +0.58, +0.096 | +0.45, +0.050 | +0.65, -0.093 |
+| 47 | 47 | +1.21, +0.060 | +1.39, +0.201 | +1.32, +0.149 | +1.65, +0.067 |
+| 48 | 48 | +0.07, -0.024 | +0.09, +0.168 | +0.08, +0.108 | +0.50, +0.036 |
+| 49 | 49 | -1.16, +0.034 | -1.30, +0.183 | -1.26, +0.118 | -0.77, +0.056 |
+| 50 | 50 | +0.16, -0.129 | -0.39, +0.058 | -0.23, -0.051 | +0.51, -0.100 |
+| 51 | 51 | -1.03, -0.225 | -1.61, -0.080 | -1.35, -0.151 | -0.70, -0.194 |
+| 52 | 52 | +0.19, -0.155 | -0.79, -0.028 | -0.44, -0.093 | +0.44, -0.117 |
+| 53 | 53 | +0.76, +0.030 | -0.46, +0.133 | +0.29, +0.081 | +0.99, +0.071 |
+| 54 | 54 | +0.28, -0.117 | -1.14, -0.036 | -0.58, -0.076 | +0.53, -0.073 |
+| 55 | 55 | +1.37, -0.015 | +0.32, +0.042 | +0.85, +0.014 | +1.45, +0.024 |
+| 56 | 56 | +0.88, -0.024 | -0.56, +0.014 | +0.31, -0.007 | +0.97, +0.023 |
+| 57 | 57 | +0.35, +0.031 | -1.13, +0.023 | -0.53, +0.030 | +0.44, +0.075 |
+| 58 | 58 | +1.35, -0.046 | +0.39, -0.107 | +0.85, -0.068 | +1.24, +0.036 |
+| 59 | 59 | +0.68, +0.144 | -0.46, +0.050 | +0.18, +0.107 | +0.57, +0.204 |
+| 60 | 60 | +1.10, -0.031 | +0.28, -0.155 | +0.63, -0.086 | +0.94, +0.065 |
+| 61 | 61 | +1.88, -0.087 | +1.33, -0.237 | +1.56, -0.157 | +1.60, -0.034 |
+| 62 | 62 | +0.69, +0.055 | +0.27, -0.155 | +0.42, -0.072 | +0.37, +0.105 |
+| 63 | 63 | +1.66, +0.164 | +1.49, -0.057 | +1.51, +0.070 | +1.25, +0.204 |
+
+Magnitude code 5, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.55, +0.161 | +0.53, -0.052 | +0.49, +0.066 | +0.10, +0.183 |
+| 1 | 1 | -0.17, +0.192 | +0.09, +0.029 | -0.13, +0.094 | -0.64, +0.200 |
+| 2 | 2 | -0.61, -0.032 | -0.28, -0.180 | -0.43, -0.126 | -1.10, -0.045 |
+| 3 | 3 | +0.85, +0.265 | +1.34, +0.133 | +1.14, +0.177 | +0.43, +0.235 |
+| 4 | 4 | +0.26, +0.238 | +0.93, +0.132 | +0.69, +0.166 | -0.39, +0.188 |
+| 5 | 5 | +0.46, -0.025 | +1.20, -0.114 | +0.98, -0.086 | +0.18, -0.084 |
+| 6 | 6 | -0.58, +0.084 | +0.50, +0.018 | +0.28, +0.040 | -0.77, +0.017 |
+| 7 | 7 | -0.29, -0.023 | +0.78, -0.065 | +0.60, -0.049 | -0.31, -0.094 |
+| 8 | 8 | +0.35, -0.047 | +1.27, -0.030 | +1.01, -0.036 | +0.37, -0.143 |
+| 9 | 9 | +0.66, +0.010 | +1.69, +0.026 | +1.34, +0.031 | +0.70, -0.074 |
+| 10 | 10 | +0.85, +0.137 | +1.77, +0.180 | +1.45, +0.181 | +1.04, +0.077 |
+| 11 | 11 | -0.21, +0.059 | +0.83, +0.119 | +0.54, +0.116 | +0.28, -0.023 |
+| 12 | 12 | -0.18, +0.312 | +0.69, +0.401 | +0.42, +0.390 | +0.35, +0.272 |
+| 13 | 13 | -0.89, +0.339 | -0.24, +0.434 | -0.51, +0.421 | -0.52, +0.316 |
+| 14 | 14 | +0.39, +0.065 | +0.81, +0.182 | +0.59, +0.158 | +0.82, +0.055 |
+| 15 | 15 | -0.19, +0.232 | +0.11, +0.355 | -0.09, +0.325 | +0.22, +0.238 |
+| 16 | 16 | -0.87, +0.175 | -0.76, +0.305 | -0.90, +0.268 | -0.49, +0.190 |
+| 17 | 17 | -1.54, +0.182 | -1.61, +0.316 | -1.69, +0.272 | -1.18, +0.206 |
+| 18 | 18 | -2.00, -0.067 | -2.23, +0.108 | -2.22, +0.058 | -1.68, -0.040 |
+| 19 | 19 | -0.67, +0.198 | -1.17, +0.322 | -1.06, +0.272 | -0.37, +0.237 |
+| 20 | 20 | -1.24, +0.149 | -1.84, +0.267 | -1.67, +0.218 | -1.01, +0.186 |
+| 21 | 21 | -0.99, -0.140 | -1.79, -0.050 | -1.51, -0.089 | -0.78, -0.094 |
+| 22 | 22 | -1.66, -0.060 | -2.57, +0.020 | -2.23, -0.020 | -1.46, -0.010 |
+| 23 | 23 | -1.24, -0.177 | -2.31, -0.141 | -1.88, -0.155 | -1.05, -0.122 |
+| 24 | 24 | -0.73, -0.218 | -1.71, -0.185 | -1.35, -0.200 | -0.69, -0.183 |
+| 25 | 25 | -0.24, -0.187 | -1.07, -0.222 | -0.81, -0.201 | -0.36, -0.127 |
+| 26 | 26 | +0.40, -0.075 | -0.67, -0.140 | -0.42, -0.104 | +0.25, -0.015 |
+| 27 | 27 | -0.52, -0.164 | -1.29, -0.256 | -1.06, -0.208 | -0.71, -0.104 |
+| 28 | 28 | -0.31, +0.124 | -0.96, -0.024 | -0.81, +0.070 | -0.55, +0.177 |
+| 29 | 29 | -0.88, +0.153 | -1.32, -0.025 | -1.28, +0.080 | -1.23, +0.208 |
+| 30 | 30 | +0.57, -0.161 | +0.30, -0.311 | +0.25, -0.248 | +0.17, -0.121 |
+| 31 | 31 | +0.13, +0.060 | +0.08, -0.143 | -0.07, -0.082 | -0.35, +0.093 |
+| 32 | 32 | -0.46, -0.031 | -0.35, -0.188 | -0.56, -0.136 | -0.97, +0.030 |
+| 33 | 33 | -1.03, +0.032 | -0.76, -0.160 | -1.03, -0.117 | -1.56, +0.035 |
+| 34 | 34 | -1.40, -0.206 | -0.94, -0.340 | -1.24, -0.311 | -1.93, -0.225 |
+| 35 | 35 | +0.24, +0.082 | +0.85, -0.065 | +0.52, -0.048 | -0.45, +0.045 |
+| 36 | 36 | -0.50, +0.046 | +0.53, -0.065 | +0.18, -0.061 | -0.95, -0.036 |
+| 37 | 37 | -0.20, -0.228 | +0.92, -0.295 | +0.60, -0.299 | -0.53, -0.296 |
+| 38 | 38 | -0.85, -0.132 | +0.32, -0.175 | -0.26, -0.185 | -1.07, -0.209 |
+| 39 | 39 | -0.42, -0.234 | +0.73, -0.251 | +0.50, -0.268 | -0.45, -0.316 |
+| 40 | 40 | +0.37, -0.261 | +1.35, -0.217 | +1.06, -0.258 | +0.37, -0.369 |
+| 41 | 41 | +0.83, -0.217 | +1.90, -0.174 | +1.55, -0.204 | +0.86, -0.297 |
+| 42 | 42 | +1.15, -0.092 | +2.09, -0.020 | +1.80, -0.054 | +1.34, -0.164 |
+| 43 | 43 | +0.42, -0.173 | +1.25, -0.083 | +1.00, -0.121 | +0.71, -0.235 |
+| 44 | 44 | +0.52, +0.126 | +1.20, +0.243 | +0.99, +0.200 | +0.90, +0.075 |
+| 45 | 45 | -0.25, +0.161 | +0.47, +0.284 | +0.28, +0.240 | +0.25, +0.129 |
+| 46 | 46 | +1.18, -0.151 | +1.53, +0.039 | +1.42, -0.060 | +1.64, -0.169 |
+| 47 | 47 | +0.70, +0.075 | +0.90, +0.224 | +0.84, +0.167 | +1.15, +0.074 |
+| 48 | 48 | +0.15, +0.029 | +0.16, +0.185 | +0.16, +0.121 | +0.58, +0.038 |
+| 49 | 49 | -0.51, +0.050 | -0.69, +0.207 | -0.61, +0.138 | -0.10, +0.068 |
+| 50 | 50 | -0.86, -0.187 | -1.22, -0.029 | -1.05, -0.103 | -0.49, -0.165 |
+| 51 | 51 | +0.75, +0.103 | -0.12, +0.243 | +0.39, +0.175 | +1.10, +0.137 |
+| 52 | 52 | +0.27, +0.069 | -0.75, +0.202 | -0.38, +0.138 | +0.55, +0.102 |
+| 53 | 53 | +0.63, -0.200 | -0.62, -0.099 | +0.16, -0.150 | +0.90, -0.156 |
+| 54 | 54 | -0.31, -0.102 | -1.39, -0.024 | -0.83, -0.063 | +0.24, -0.054 |
+| 55 | 55 | +0.46, -0.197 | -1.09, -0.156 | -0.44, -0.175 | +0.70, -0.144 |
+| 56 | 56 | +0.97, -0.216 | -0.48, -0.181 | +0.41, -0.197 | +1.06, -0.184 |
+| 57 | 57 | +1.43, -0.163 | +0.43, -0.197 | +0.92, -0.175 | +1.36, -0.104 |
+| 58 | 58 | +1.75, -0.030 | +0.76, -0.097 | +1.23, -0.056 | +1.65, +0.057 |
+| 59 | 59 | +1.02, -0.101 | -0.12, -0.196 | +0.53, -0.142 | +0.88, -0.041 |
+| 60 | 60 | +1.10, +0.207 | +0.30, +0.090 | +0.65, +0.157 | +0.90, +0.261 |
+| 61 | 61 | +0.42, +0.252 | -0.28, +0.107 | +0.08, +0.184 | +0.13, +0.307 |
+| 62 | 62 | +1.70, -0.040 | +1.30, -0.198 | +1.44, -0.119 | +1.36, +0.047 |
+| 63 | 63 | +1.16, +0.195 | +0.97, +0.026 | +1.01, +0.105 | +0.75, +0.230 |
+
+Magnitude code 4, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.62, +0.156 | +0.59, -0.059 | +0.56, +0.058 | +0.18, +0.178 |
+| 1 | 1 | +0.56, +0.197 | +0.72, +0.032 | +0.62, +0.097 | +0.10, +0.204 |
+| 2 | 2 | +0.78, -0.041 | +1.13, -0.188 | +0.99, -0.134 | +0.31, -0.058 |
+| 3 | 3 | +0.34, +0.195 | +0.82, +0.061 | +0.63, +0.108 | -0.29, +0.166 |
+| 4 | 4 | +0.43, +0.154 | +1.12, +0.048 | +0.89, +0.084 | -0.22, +0.105 |
+| 5 | 5 | +0.33, +0.183 | +1.06, +0.101 | +0.84, +0.129 | -0.22, +0.121 |
+| 6 | 6 | +1.38, -0.013 | +2.16, -0.063 | +1.97, -0.044 | +1.26, -0.087 |
+| 7 | 7 | +0.99, +0.171 | +1.76, +0.141 | +1.57, +0.156 | +1.02, +0.097 |
+| 8 | 8 | +0.34, -0.108 | +1.26, -0.149 | +0.99, -0.119 | +0.35, -0.158 |
+| 9 | 9 | -0.66, +0.197 | +0.68, +0.216 | +0.30, +0.220 | -0.68, +0.125 |
+| 10 | 10 | -1.06, +0.039 | +0.15, +0.085 | -0.44, +0.083 | -0.94, -0.053 |
+| 11 | 11 | -0.14, +0.244 | +0.92, +0.314 | +0.60, +0.307 | +0.33, +0.189 |
+| 12 | 12 | -0.34, +0.222 | +0.51, +0.309 | +0.23, +0.297 | +0.20, +0.180 |
+| 13 | 13 | -0.37, +0.262 | +0.38, +0.360 | +0.10, +0.344 | +0.12, +0.238 |
+| 14 | 14 | -0.86, +0.053 | -0.41, +0.167 | -0.64, +0.143 | -0.45, +0.039 |
+| 15 | 15 | -0.78, +0.236 | -0.47, +0.355 | -0.67, +0.326 | -0.38, +0.241 |
+| 16 | 16 | -0.91, +0.169 | -0.80, +0.297 | -0.94, +0.259 | -0.53, +0.185 |
+| 17 | 17 | -1.03, +0.183 | -1.11, +0.313 | -1.18, +0.269 | -0.66, +0.208 |
+| 18 | 18 | -0.87, -0.085 | -1.14, +0.086 | -1.12, +0.036 | -0.55, -0.058 |
+| 19 | 19 | -1.29, +0.126 | -1.76, +0.250 | -1.66, +0.201 | -0.99, +0.163 |
+| 20 | 20 | -1.17, +0.058 | -1.74, +0.174 | -1.57, +0.126 | -0.95, +0.095 |
+| 21 | 21 | -1.20, +0.062 | -1.98, +0.161 | -1.72, +0.121 | -0.98, +0.103 |
+| 22 | 22 | +0.24, -0.162 | -1.00, -0.092 | -0.64, -0.120 | +0.44, -0.117 |
+| 23 | 23 | -0.29, +0.006 | -1.38, +0.045 | -0.96, +0.031 | +0.19, +0.058 |
+| 24 | 24 | -0.84, -0.291 | -1.80, -0.316 | -1.46, -0.296 | -0.80, -0.211 |
+| 25 | 25 | -1.37, +0.008 | -2.16, -0.027 | -1.94, -0.012 | -1.51, +0.064 |
+| 26 | 26 | -1.63, -0.184 | -2.44, -0.229 | -2.22, -0.202 | -1.78, -0.131 |
+| 27 | 27 | -0.48, +0.041 | -1.22, -0.072 | -1.04, -0.029 | -0.70, +0.095 |
+| 28 | 28 | -0.52, -0.019 | -1.19, -0.128 | -1.05, -0.076 | -0.75, +0.068 |
+| 29 | 29 | -0.37, +0.059 | -0.81, -0.118 | -0.78, -0.057 | -0.73, +0.110 |
+| 30 | 30 | -0.73, -0.191 | -1.02, -0.337 | -1.06, -0.278 | -1.12, -0.151 |
+| 31 | 31 | -0.49, +0.047 | -0.56, -0.157 | -0.70, -0.098 | -0.96, +0.080 |
+| 32 | 32 | -0.50, -0.053 | -0.39, -0.212 | -0.60, -0.161 | -1.01, -0.035 |
+| 33 | 33 | -0.50, -0.024 | -0.20, -0.175 | -0.48, -0.135 | -1.02, -0.023 |
+| 34 | 34 | -0.23, -0.239 | +0.43, -0.368 | +0.13, -0.343 | -0.76, -0.262 |
+| 35 | 35 | -0.58, -0.041 | +0.24, -0.157 | -0.29, -0.140 | -1.05, -0.078 |
+| 36 | 36 | -0.38, -0.086 | +0.68, -0.171 | +0.33, -0.168 | -0.84, -0.145 |
+| 37 | 37 | -0.37, -0.056 | +0.75, -0.114 | +0.43, -0.121 | -0.69, -0.129 |
+| 38 | 38 | +1.12, -0.244 | +2.01, -0.268 | +1.74, -0.285 | +0.97, -0.331 |
+| 39 | 39 | +0.88, -0.060 | +1.73, -0.063 | +1.50, -0.085 | +0.89, -0.147 |
+| 40 | 40 | +0.36, -0.348 | +1.35, -0.360 | +1.05, -0.368 | +0.36, -0.410 |
+| 41 | 41 | -0.50, -0.048 | +0.89, +0.019 | +0.50, -0.033 | -0.52, -0.133 |
+| 42 | 42 | -0.76, -0.214 | +0.47, -0.137 | +0.15, -0.177 | -0.63, -0.298 |
+| 43 | 43 | +0.53, +0.028 | +1.37, +0.130 | +1.11, +0.086 | +0.81, -0.074 |
+| 44 | 44 | +0.42, -0.026 | +1.08, +0.132 | +0.87, +0.084 | +0.82, -0.080 |
+| 45 | 45 | +0.47, +0.063 | +1.05, +0.192 | +0.87, +0.142 | +0.87, +0.029 |
+| 46 | 46 | +0.06, -0.185 | +0.44, -0.039 | +0.33, -0.097 | +0.51, -0.209 |
+| 47 | 47 | +0.20, +0.061 | +0.41, +0.209 | +0.35, +0.148 | +0.64, +0.057 |
+| 48 | 48 | +0.22, -0.037 | +0.22, +0.163 | +0.24, +0.096 | +0.66, -0.029 |
+| 49 | 49 | +0.26, +0.038 | -0.08, +0.193 | +0.14, +0.122 | +0.68, +0.056 |
+| 50 | 50 | +0.59, -0.215 | +0.16, -0.058 | +0.38, -0.132 | +0.98, -0.193 |
+| 51 | 51 | +0.26, +0.017 | -0.59, +0.161 | -0.29, +0.091 | +0.63, +0.049 |
+| 52 | 52 | +0.50, -0.056 | -0.51, +0.102 | +0.14, +0.037 | +0.78, -0.022 |
+| 53 | 53 | +0.54, -0.022 | -0.71, +0.107 | -0.22, +0.053 | +0.82, +0.033 |
+| 54 | 54 | +1.79, -0.201 | +0.63, -0.123 | +1.25, -0.160 | +2.05, -0.159 |
+| 55 | 55 | +1.53, -0.013 | +0.25, +0.032 | +0.92, +0.013 | +1.79, +0.040 |
+| 56 | 56 | +1.04, -0.289 | -0.41, -0.311 | +0.48, -0.293 | +1.12, -0.211 |
+| 57 | 57 | +0.43, +0.033 | -0.83, +0.013 | -0.37, +0.029 | +0.34, +0.088 |
+| 58 | 58 | +0.16, -0.139 | -1.11, -0.186 | -0.64, -0.155 | -0.19, -0.088 |
+| 59 | 59 | +1.17, +0.113 | +0.26, +0.026 | +0.68, +0.077 | +1.02, +0.167 |
+| 60 | 60 | +1.04, +0.110 | +0.21, -0.043 | +0.57, +0.058 | +0.87, +0.162 |
+| 61 | 61 | +1.06, +0.172 | +0.47, +0.028 | +0.72, +0.103 | +0.76, +0.225 |
+| 62 | 62 | +0.61, -0.059 | +0.16, -0.215 | +0.33, -0.138 | +0.28, +0.027 |
+| 63 | 63 | +0.67, +0.196 | +0.45, +0.025 | +0.51, +0.104 | +0.27, +0.232 |
+
+Magnitude code 3, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.70, +0.194 | +0.65, +0.035 | +0.65, +0.105 | +0.27, +0.207 |
+| 1 | 1 | +1.36, +0.249 | +1.51, +0.096 | +1.42, +0.158 | +0.92, +0.245 |
+| 2 | 2 | -0.89, -0.110 | -0.68, -0.260 | -0.76, -0.203 | -1.31, -0.125 |
+| 3 | 3 | -0.51, +0.144 | +0.12, -0.025 | -0.23, +0.057 | -0.90, +0.114 |
+| 4 | 4 | +0.60, +0.080 | +1.12, -0.056 | +0.96, -0.018 | +0.32, +0.032 |
+| 5 | 5 | +1.47, +0.123 | +2.19, +0.047 | +1.99, +0.074 | +1.25, +0.056 |
+| 6 | 6 | -0.60, +0.009 | +0.41, -0.057 | +0.22, -0.035 | -0.72, -0.077 |
+| 7 | 7 | +0.22, +0.190 | +1.19, +0.121 | +0.89, +0.161 | -0.24, +0.144 |
+| 8 | 8 | +0.28, +0.453 | +1.22, +0.411 | +0.92, +0.444 | +0.28, +0.408 |
+| 9 | 9 | +0.36, +0.217 | +1.21, +0.202 | +0.94, +0.229 | +0.51, +0.174 |
+| 10 | 10 | +0.82, +0.052 | +1.81, +0.110 | +1.45, +0.104 | +0.94, -0.044 |
+| 11 | 11 | -1.27, +0.175 | -0.37, +0.244 | -0.71, +0.235 | -1.05, +0.114 |
+| 12 | 12 | -0.49, +0.140 | +0.51, +0.225 | +0.18, +0.212 | -0.24, +0.097 |
+| 13 | 13 | +0.40, +0.202 | +1.03, +0.305 | +0.74, +0.285 | +0.75, +0.176 |
+| 14 | 14 | +0.72, -0.067 | +1.19, +0.095 | +0.96, +0.066 | +1.09, -0.082 |
+| 15 | 15 | -1.54, +0.287 | -1.19, +0.416 | -1.40, +0.384 | -1.15, +0.281 |
+| 16 | 16 | -0.97, +0.207 | -0.85, +0.345 | -0.99, +0.305 | -0.58, +0.212 |
+| 17 | 17 | -0.37, +0.228 | -0.49, +0.369 | -0.55, +0.322 | +0.11, +0.245 |
+| 18 | 18 | -2.54, -0.150 | -2.81, +0.025 | -2.80, -0.063 | -2.16, -0.128 |
+| 19 | 19 | -2.08, +0.071 | -2.53, +0.198 | -2.44, +0.148 | -1.75, +0.103 |
+| 20 | 20 | -1.14, -0.053 | -1.85, +0.087 | -1.65, +0.041 | -0.81, -0.014 |
+| 21 | 21 | -0.17, -0.031 | -0.99, +0.082 | -0.72, +0.043 | +0.34, +0.025 |
+| 22 | 22 | -1.89, -0.158 | -2.84, -0.074 | -2.50, -0.107 | -1.65, -0.118 |
+| 23 | 23 | -1.20, +0.014 | -2.04, +0.020 | -1.77, +0.028 | -1.16, +0.094 |
+| 24 | 24 | -0.94, +0.263 | -1.88, +0.236 | -1.58, +0.259 | -0.92, +0.347 |
+| 25 | 25 | -0.69, +0.009 | -1.69, -0.065 | -1.37, -0.028 | -0.70, +0.093 |
+| 26 | 26 | +0.23, -0.194 | -0.74, -0.241 | -0.57, -0.216 | -0.23, -0.145 |
+| 27 | 27 | -1.72, -0.078 | -2.44, -0.149 | -2.28, -0.114 | -1.95, -0.027 |
+| 28 | 28 | -0.73, -0.123 | -1.24, -0.232 | -1.17, -0.184 | -1.09, -0.072 |
+| 29 | 29 | +0.36, -0.062 | -0.12, -0.196 | -0.12, -0.142 | -0.13, +0.023 |
+| 30 | 30 | +0.86, -0.290 | +0.69, -0.434 | +0.61, -0.382 | +0.40, -0.258 |
+| 31 | 31 | -1.28, +0.076 | -1.35, -0.114 | -1.49, -0.061 | -1.76, +0.101 |
+| 32 | 32 | -0.56, -0.037 | -0.43, -0.182 | -0.65, -0.137 | -1.07, -0.030 |
+| 33 | 33 | +0.31, +0.043 | +0.62, -0.133 | +0.34, -0.100 | -0.32, +0.032 |
+| 34 | 34 | -1.90, -0.332 | -1.52, -0.462 | -1.80, -0.438 | -2.38, -0.355 |
+| 35 | 35 | -1.33, -0.121 | -0.76, -0.235 | -1.07, -0.221 | -1.79, -0.160 |
+| 36 | 36 | -0.29, -0.192 | +0.62, -0.277 | +0.32, -0.276 | -0.63, -0.251 |
+| 37 | 37 | +1.02, -0.148 | +1.86, -0.196 | +1.56, -0.209 | +0.75, -0.228 |
+| 38 | 38 | -0.94, -0.264 | +0.18, -0.289 | -0.38, -0.308 | -1.09, -0.353 |
+| 39 | 39 | -0.23, -0.072 | +1.14, -0.111 | +0.78, -0.113 | -0.41, -0.131 |
+| 40 | 40 | +0.31, +0.200 | +1.32, +0.190 | +0.99, +0.183 | +0.29, +0.142 |
+| 41 | 41 | +0.56, -0.059 | +1.46, -0.041 | +1.19, -0.056 | +0.71, -0.117 |
+| 42 | 42 | +1.21, -0.233 | +2.22, -0.139 | +1.89, -0.188 | +1.34, -0.319 |
+| 43 | 43 | -0.76, -0.107 | +0.34, +0.031 | -0.16, -0.052 | -0.53, -0.183 |
+| 44 | 44 | +0.36, -0.139 | +1.16, +0.022 | +0.92, -0.071 | +0.64, -0.196 |
+| 45 | 45 | +1.25, -0.067 | +1.81, +0.115 | +1.64, +0.056 | +1.63, -0.105 |
+| 46 | 46 | +1.74, -0.286 | +2.12, -0.130 | +2.04, -0.198 | +2.16, -0.312 |
+| 47 | 47 | -0.46, +0.087 | -0.21, +0.250 | -0.27, +0.182 | -0.02, +0.071 |
+| 48 | 48 | +0.31, +0.024 | +0.29, +0.194 | +0.34, +0.121 | +0.76, -0.024 |
+| 49 | 49 | +1.09, +0.067 | +0.81, +0.236 | +0.95, +0.160 | +1.53, +0.077 |
+| 50 | 50 | -1.09, -0.304 | -1.54, -0.141 | -1.31, -0.220 | -0.65, -0.289 |
+| 51 | 51 | -0.56, -0.089 | -1.21, +0.094 | -0.88, +0.020 | -0.17, -0.061 |
+| 52 | 52 | +0.74, -0.152 | -0.45, -0.021 | +0.28, -0.087 | +1.14, -0.117 |
+| 53 | 53 | +1.80, -0.101 | +0.75, +0.025 | +1.30, -0.045 | +2.10, -0.064 |
+| 54 | 54 | -0.16, -0.210 | -1.34, -0.116 | -0.72, -0.161 | +0.46, -0.172 |
+| 55 | 55 | +0.83, -0.011 | -0.53, +0.003 | +0.32, +0.004 | +0.93, +0.068 |
+| 56 | 56 | +1.04, +0.267 | -0.40, +0.243 | +0.46, +0.264 | +1.11, +0.351 |
+| 57 | 57 | +1.30, +0.041 | -0.18, -0.035 | +0.69, +0.021 | +1.36, +0.124 |
+| 58 | 58 | +1.96, -0.135 | +1.01, -0.185 | +1.47, -0.153 | +1.80, -0.088 |
+| 59 | 59 | +0.16, +0.030 | -0.98, -0.078 | -0.55, -0.035 | -0.21, +0.080 |
+| 60 | 60 | +1.04, -0.019 | +0.34, -0.134 | +0.67, -0.074 | +0.75, +0.071 |
+| 61 | 61 | +1.86, +0.110 | +1.30, -0.075 | +1.55, +0.039 | +1.54, +0.158 |
+| 62 | 62 | +2.29, -0.133 | +1.95, -0.288 | +2.11, -0.215 | +1.91, -0.098 |
+| 63 | 63 | +0.04, +0.242 | -0.21, +0.084 | -0.12, +0.159 | -0.37, +0.271 |
+
+Magnitude code 2, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.83, -0.089 | +0.75, -0.235 | +0.79, -0.174 | +0.41, -0.090 |
+| 1 | 1 | -1.23, -0.067 | -1.21, -0.210 | -1.22, -0.153 | -1.65, -0.077 |
+| 2 | 2 | +0.30, +0.119 | +0.51, -0.054 | +0.43, +0.034 | -0.25, +0.092 |
+| 3 | 3 | +1.28, +0.378 | +1.71, +0.259 | +1.56, +0.301 | +0.93, +0.336 |
+| 4 | 4 | -0.43, +0.137 | +0.29, +0.038 | +0.15, +0.073 | -0.70, +0.080 |
+| 5 | 5 | +1.56, +0.168 | +2.46, +0.054 | +2.16, +0.106 | +1.20, +0.132 |
+| 6 | 6 | +0.30, +0.038 | +1.21, -0.064 | +0.91, -0.018 | -0.24, -0.017 |
+| 7 | 7 | +1.56, +0.258 | +2.48, +0.197 | +2.18, +0.234 | +1.48, +0.211 |
+| 8 | 8 | +0.28, +0.252 | +1.21, +0.220 | +0.91, +0.252 | +0.28, +0.199 |
+| 9 | 9 | -1.30, +0.278 | -0.37, +0.259 | -0.66, +0.286 | -1.21, +0.233 |
+| 10 | 10 | +0.20, +0.077 | +1.01, +0.090 | +0.74, +0.110 | +0.44, +0.037 |
+| 11 | 11 | -1.38, +0.216 | -0.66, +0.244 | -0.91, +0.260 | -1.03, +0.186 |
+| 12 | 12 | +0.44, +0.191 | +1.27, +0.295 | +0.92, +0.273 | +0.68, +0.138 |
+| 13 | 13 | -1.30, +0.433 | -0.59, +0.544 | -0.91, +0.519 | -0.99, +0.395 |
+| 14 | 14 | -0.38, +0.164 | +0.22, +0.294 | -0.10, +0.260 | -0.04, +0.137 |
+| 15 | 15 | +1.00, -0.042 | +1.27, +0.148 | +1.09, +0.103 | +1.38, -0.057 |
+| 16 | 16 | -1.03, -0.076 | -0.91, +0.118 | -1.04, +0.069 | -0.64, -0.084 |
+| 17 | 17 | -3.04, -0.075 | -3.07, +0.120 | -3.16, +0.067 | -2.64, -0.076 |
+| 18 | 18 | -1.62, +0.069 | -1.94, +0.217 | -1.93, +0.161 | -1.23, +0.082 |
+| 19 | 19 | -0.59, +0.292 | -1.12, +0.427 | -1.01, +0.373 | -0.25, +0.317 |
+| 20 | 20 | -2.07, +0.026 | -2.76, +0.157 | -2.57, +0.104 | -1.72, +0.051 |
+| 21 | 21 | -0.21, +0.021 | -0.83, +0.075 | -0.67, +0.062 | +0.15, +0.091 |
+| 22 | 22 | -1.39, -0.142 | -2.15, -0.103 | -1.94, -0.109 | -1.30, -0.070 |
+| 23 | 23 | +0.37, +0.063 | -0.82, +0.065 | -0.56, +0.074 | +0.42, +0.142 |
+| 24 | 24 | -1.07, +0.043 | -1.99, +0.029 | -1.71, +0.047 | -1.06, +0.118 |
+| 25 | 25 | -2.21, +0.057 | -3.13, +0.010 | -2.85, +0.040 | -2.24, +0.138 |
+| 26 | 26 | -0.75, -0.187 | -1.66, -0.269 | -1.39, -0.224 | -0.83, -0.108 |
+| 27 | 27 | -1.90, -0.056 | -2.80, -0.163 | -2.56, -0.109 | -2.01, +0.053 |
+| 28 | 28 | +0.16, -0.093 | -0.45, -0.186 | -0.42, -0.148 | -0.38, -0.055 |
+| 29 | 29 | -1.41, +0.192 | -1.79, +0.078 | -1.81, +0.122 | -1.82, +0.229 |
+| 30 | 30 | -0.28, -0.121 | -0.44, -0.249 | -0.54, -0.206 | -0.76, -0.099 |
+| 31 | 31 | +1.32, -0.278 | +1.36, -0.408 | +1.18, -0.372 | +0.81, -0.275 |
+| 32 | 32 | -0.62, -0.305 | -0.49, -0.434 | -0.70, -0.403 | -1.13, -0.313 |
+| 33 | 33 | -2.52, -0.295 | -2.31, -0.420 | -2.55, -0.395 | -3.02, -0.313 |
+| 34 | 34 | -0.94, -0.167 | -0.55, -0.280 | -0.83, -0.266 | -1.40, -0.204 |
+| 35 | 35 | +0.43, +0.119 | +1.02, +0.025 | +0.71, +0.028 | -0.20, +0.066 |
+| 36 | 36 | -1.18, -0.163 | -0.54, -0.235 | -0.84, -0.241 | -1.51, -0.234 |
+| 37 | 37 | +1.06, -0.133 | +2.11, -0.217 | +1.69, -0.209 | +0.64, -0.183 |
+| 38 | 38 | -0.35, -0.266 | +0.98, -0.325 | +0.59, -0.325 | -0.64, -0.326 |
+| 39 | 39 | +1.45, -0.035 | +2.47, -0.063 | +2.11, -0.072 | +1.33, -0.099 |
+| 40 | 40 | +0.31, -0.049 | +1.33, -0.045 | +1.00, -0.061 | +0.30, -0.118 |
+| 41 | 41 | -1.11, -0.027 | +0.15, -0.010 | -0.43, -0.030 | -1.03, -0.089 |
+| 42 | 42 | +0.61, -0.240 | +1.46, -0.186 | +1.22, -0.215 | +0.87, -0.297 |
+| 43 | 43 | -0.81, -0.096 | +0.11, -0.027 | -0.29, -0.058 | -0.44, -0.142 |
+| 44 | 44 | +1.22, -0.115 | +2.02, +0.070 | +1.77, -0.038 | +1.50, -0.184 |
+| 45 | 45 | -0.40, +0.182 | +0.36, +0.333 | +0.15, +0.265 | +0.06, +0.130 |
+| 46 | 46 | +0.79, -0.123 | +1.22, +0.093 | +1.12, -0.029 | +1.18, -0.162 |
+| 47 | 47 | +2.34, -0.267 | +2.47, -0.082 | +2.48, -0.167 | +2.78, -0.292 |
+| 48 | 48 | +0.45, -0.289 | +0.40, -0.100 | +0.48, -0.188 | +0.91, -0.306 |
+| 49 | 49 | -1.55, -0.273 | -1.76, -0.085 | -1.62, -0.175 | -1.08, -0.283 |
+| 50 | 50 | +0.17, -0.135 | -0.53, +0.081 | -0.26, -0.044 | +0.64, -0.128 |
+| 51 | 51 | +1.32, +0.160 | +0.57, +0.319 | +0.95, +0.240 | +1.74, +0.180 |
+| 52 | 52 | -0.28, -0.116 | -1.20, +0.062 | -0.72, -0.039 | +0.42, -0.094 |
+| 53 | 53 | +1.96, -0.073 | +1.10, +0.012 | +1.56, -0.033 | +2.13, +0.007 |
+| 54 | 54 | +0.85, -0.197 | -0.45, -0.147 | +0.37, -0.165 | +1.02, -0.128 |
+| 55 | 55 | +2.31, +0.046 | +1.17, +0.054 | +1.75, +0.056 | +2.44, +0.123 |
+| 56 | 56 | +1.17, +0.049 | -0.29, +0.037 | +0.60, +0.053 | +1.25, +0.122 |
+| 57 | 57 | -0.28, +0.086 | -1.44, +0.039 | -0.85, +0.070 | -0.25, +0.167 |
+| 58 | 58 | +1.44, -0.124 | +0.29, -0.209 | +0.87, -0.157 | +1.43, -0.046 |
+| 59 | 59 | +0.18, +0.060 | -1.16, -0.085 | -0.62, -0.020 | +0.15, +0.141 |
+| 60 | 60 | +1.95, +0.067 | +1.27, -0.074 | +1.59, -0.020 | +1.64, +0.106 |
+| 61 | 61 | +0.38, +0.330 | -0.33, +0.206 | -0.08, +0.268 | -0.07, +0.370 |
+| 62 | 62 | +1.37, +0.093 | +1.01, -0.092 | +1.18, -0.026 | +0.97, +0.119 |
+| 63 | 63 | +2.79, -0.076 | +2.62, -0.222 | +2.70, -0.158 | +2.37, -0.068 |
+
+Magnitude code 1, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.92, -0.086 | +0.84, -0.258 | +0.89, -0.180 | +0.51, -0.067 |
+| 1 | 1 | -0.71, -0.057 | -0.66, -0.227 | -0.67, -0.152 | -1.14, -0.048 |
+| 2 | 2 | +1.62, +0.166 | +1.93, -0.029 | +1.81, +0.074 | +1.21, +0.154 |
+| 3 | 3 | -0.45, +0.312 | +0.25, +0.168 | -0.12, +0.227 | -0.90, +0.290 |
+| 4 | 4 | -1.39, +0.015 | -0.81, -0.139 | -1.01, -0.086 | -1.76, -0.052 |
+| 5 | 5 | +1.59, +0.032 | +2.30, -0.078 | +2.06, -0.037 | +1.36, -0.039 |
+| 6 | 6 | -1.10, +0.329 | -0.17, +0.265 | -0.48, +0.296 | -1.39, +0.262 |
+| 7 | 7 | -1.86, +0.221 | -0.94, +0.182 | -1.25, +0.206 | -2.02, +0.147 |
+| 8 | 8 | +0.26, +0.534 | +1.19, +0.521 | +0.88, +0.536 | +0.25, +0.466 |
+| 9 | 9 | +2.07, +0.249 | +2.95, +0.280 | +2.66, +0.286 | +2.22, +0.178 |
+| 10 | 10 | +1.25, +0.368 | +2.02, +0.418 | +1.75, +0.419 | +1.52, +0.305 |
+| 11 | 11 | -1.39, +0.075 | -0.52, +0.127 | -0.82, +0.128 | -1.17, +0.025 |
+| 12 | 12 | +1.40, +0.064 | +2.08, +0.148 | +1.81, +0.139 | +1.74, +0.029 |
+| 13 | 13 | +0.34, +0.362 | +0.88, +0.455 | +0.63, +0.442 | +0.74, +0.342 |
+| 14 | 14 | -1.68, +0.210 | -1.17, +0.311 | -1.40, +0.294 | -1.30, +0.199 |
+| 15 | 15 | +0.50, -0.032 | +0.77, +0.129 | +0.59, +0.103 | +0.89, -0.028 |
+| 16 | 16 | -1.10, -0.072 | -0.98, +0.093 | -1.11, +0.062 | -0.71, -0.061 |
+| 17 | 17 | -2.67, -0.069 | -2.70, +0.097 | -2.80, +0.062 | -2.29, -0.049 |
+| 18 | 18 | -0.45, +0.104 | -0.74, +0.223 | -0.76, +0.184 | -0.11, +0.138 |
+| 19 | 19 | -2.29, +0.228 | -2.63, +0.343 | -2.61, +0.304 | -2.02, +0.267 |
+| 20 | 20 | -3.21, -0.129 | -3.74, -0.019 | -3.65, -0.056 | -2.95, -0.087 |
+| 21 | 21 | -0.35, -0.147 | -1.12, -0.068 | -0.93, -0.095 | +0.14, -0.095 |
+| 22 | 22 | -2.63, +0.155 | -3.32, +0.232 | -3.15, +0.206 | -2.55, +0.202 |
+| 23 | 23 | -3.27, +0.023 | -4.10, +0.080 | -3.88, +0.062 | -3.19, +0.071 |
+| 24 | 24 | -1.17, +0.312 | -2.08, +0.318 | -1.82, +0.319 | -1.17, +0.372 |
+| 25 | 25 | +1.15, -0.019 | +0.25, -0.043 | +0.50, -0.027 | +1.08, +0.052 |
+| 26 | 26 | +0.52, +0.111 | -0.63, +0.058 | -0.39, +0.085 | +0.43, +0.164 |
+| 27 | 27 | -2.02, -0.222 | -2.73, -0.305 | -2.56, -0.268 | -2.25, -0.163 |
+| 28 | 28 | +1.08, -0.248 | +0.53, -0.365 | +0.61, -0.317 | +0.78, -0.197 |
+| 29 | 29 | +0.22, +0.094 | -0.34, -0.084 | -0.32, -0.029 | -0.22, +0.143 |
+| 30 | 30 | -1.66, -0.101 | -1.92, -0.250 | -1.96, -0.195 | -2.08, -0.057 |
+| 31 | 31 | +0.79, -0.295 | +0.79, -0.451 | +0.64, -0.401 | +0.30, -0.271 |
+| 32 | 32 | -0.69, -0.328 | -0.56, -0.483 | -0.78, -0.438 | -1.20, -0.316 |
+| 33 | 33 | -2.14, -0.315 | -1.89, -0.465 | -2.15, -0.426 | -2.66, -0.315 |
+| 34 | 34 | +0.47, -0.152 | +0.97, -0.286 | +0.63, -0.261 | -0.21, -0.174 |
+| 35 | 35 | -1.46, +0.024 | -0.78, -0.127 | -1.15, -0.110 | -1.99, -0.042 |
+| 36 | 36 | -2.27, -0.323 | -1.52, -0.419 | -1.89, -0.412 | -2.72, -0.374 |
+| 37 | 37 | +1.02, -0.309 | +1.89, -0.369 | +1.52, -0.378 | +0.73, -0.379 |
+| 38 | 38 | -1.53, +0.009 | -0.46, -0.030 | -0.88, -0.048 | -1.86, -0.083 |
+| 39 | 39 | -2.11, -0.109 | -1.07, -0.110 | -1.46, -0.138 | -2.30, -0.200 |
+| 40 | 40 | +0.29, +0.218 | +1.32, +0.244 | +0.97, +0.209 | +0.27, +0.133 |
+| 41 | 41 | +2.39, -0.096 | +3.33, -0.021 | +3.05, -0.068 | +2.55, -0.186 |
+| 42 | 42 | +1.74, +0.055 | +2.54, +0.149 | +2.31, +0.099 | +2.03, -0.054 |
+| 43 | 43 | -0.75, -0.276 | +0.34, -0.179 | +0.11, -0.231 | -0.50, -0.344 |
+| 44 | 44 | +2.33, -0.278 | +2.96, -0.148 | +2.82, -0.208 | +2.72, -0.329 |
+| 45 | 45 | +1.39, +0.082 | +1.86, +0.219 | +1.75, +0.159 | +1.85, +0.048 |
+| 46 | 46 | -0.46, -0.108 | -0.05, +0.082 | -0.12, -0.028 | +0.03, -0.132 |
+| 47 | 47 | +1.98, -0.285 | +2.10, -0.125 | +2.14, -0.197 | +2.45, -0.292 |
+| 48 | 48 | +0.55, -0.310 | +0.50, -0.147 | +0.60, -0.221 | +1.02, -0.308 |
+| 49 | 49 | -1.00, -0.288 | -1.21, -0.126 | -1.06, -0.201 | -0.54, -0.277 |
+| 50 | 50 | +1.57, -0.111 | +1.05, +0.076 | +1.32, -0.033 | +1.99, -0.083 |
+| 51 | 51 | -0.42, +0.072 | -0.99, +0.215 | -0.67, +0.147 | +0.15, +0.104 |
+| 52 | 52 | -1.19, -0.264 | -1.97, -0.131 | -1.56, -0.194 | -0.84, -0.228 |
+| 53 | 53 | +2.09, -0.234 | +1.03, -0.139 | +1.57, -0.185 | +2.39, -0.186 |
+| 54 | 54 | -0.53, +0.087 | -1.49, +0.178 | -0.98, +0.138 | -0.37, +0.129 |
+| 55 | 55 | -1.11, -0.019 | -2.22, +0.049 | -1.65, +0.022 | -0.95, +0.026 |
+| 56 | 56 | +1.23, +0.319 | -0.24, +0.327 | +0.66, +0.326 | +1.31, +0.377 |
+| 57 | 57 | +3.32, +0.051 | +2.15, +0.024 | +2.75, +0.045 | +3.33, +0.103 |
+| 58 | 58 | +2.62, +0.189 | +1.46, +0.131 | +2.03, +0.167 | +2.61, +0.243 |
+| 59 | 59 | +0.33, -0.126 | -0.85, -0.214 | -0.34, -0.166 | +0.18, -0.066 |
+| 60 | 60 | +3.10, -0.105 | +2.31, -0.232 | +2.71, -0.165 | +2.87, -0.052 |
+| 61 | 61 | +2.08, +0.259 | +1.41, +0.110 | +1.72, +0.186 | +1.82, +0.311 |
+| 62 | 62 | +0.22, +0.127 | -0.33, -0.079 | -0.08, +0.045 | -0.18, +0.174 |
+| 63 | 63 | +2.45, -0.071 | +2.23, -0.243 | +2.36, -0.162 | +2.05, -0.042 |
+
+Magnitude code 0, 64 phase codes (phase error in deg, gain error in dB):
+
+| state | phase code | typ (model, run M) | slow_cold (model, run M) | slow_hot (model, run M) | fast_hot (model, run M) |
+|---|---|---|---|---|---|
+| 0 | 0 | +0.94, +0.533 | +0.86, +0.360 | +0.91, +0.441 | +0.52, +0.555 |
+| 1 | 1 | +0.06, -0.055 | +0.10, -0.223 | +0.11, -0.146 | -0.46, -0.051 |
+| 2 | 2 | -1.18, +0.080 | -0.97, -0.122 | -1.03, -0.050 | -1.60, +0.073 |
+| 3 | 3 | +1.88, +0.407 | +2.41, +0.269 | +2.23, +0.329 | +1.47, +0.379 |
+| 4 | 4 | +1.67, +0.094 | +2.28, -0.045 | +2.07, +0.032 | +1.37, +0.050 |
+| 5 | 5 | -0.41, +0.375 | +0.55, +0.274 | +0.31, +0.321 | -0.68, +0.325 |
+| 6 | 6 | -0.45, +0.178 | +0.61, +0.092 | +0.35, +0.132 | -0.61, +0.126 |
+| 7 | 7 | -0.22, +0.077 | +1.03, +0.042 | +0.72, +0.068 | -0.37, +0.004 |
+| 8 | 8 | +0.26, +0.046 | +1.19, +0.036 | +0.88, +0.055 | +0.27, -0.034 |
+| 9 | 9 | +0.43, +0.097 | +1.28, +0.118 | +0.99, +0.129 | +0.57, +0.027 |
+| 10 | 10 | +0.60, +0.211 | +1.53, +0.236 | +1.20, +0.245 | +0.75, +0.162 |
+| 11 | 11 | +0.48, +0.417 | +1.32, +0.476 | +1.01, +0.477 | +0.71, +0.370 |
+| 12 | 12 | -1.57, +0.138 | -0.79, +0.213 | -1.09, +0.209 | -1.28, +0.097 |
+| 13 | 13 | -1.88, +0.452 | -1.26, +0.540 | -1.54, +0.531 | -1.51, +0.426 |
+| 14 | 14 | +1.02, +0.114 | +1.45, +0.223 | +1.22, +0.204 | +1.40, +0.106 |
+| 15 | 15 | -0.16, -0.031 | +0.15, +0.130 | -0.05, +0.105 | +0.23, -0.031 |
+| 16 | 16 | -1.18, +0.545 | -1.04, +0.666 | -1.20, +0.637 | -0.80, +0.560 |
+| 17 | 17 | -2.21, -0.075 | -2.26, +0.093 | -2.36, +0.059 | -1.83, -0.056 |
+| 18 | 18 | -3.32, +0.028 | -3.50, +0.152 | -3.56, +0.116 | -2.96, +0.055 |
+| 19 | 19 | -0.33, +0.301 | -0.74, +0.412 | -0.70, +0.377 | +0.14, +0.342 |
+| 20 | 20 | -0.53, -0.074 | -1.15, +0.053 | -1.04, +0.020 | -0.28, -0.030 |
+| 21 | 21 | -2.24, +0.212 | -2.95, +0.299 | -2.80, +0.271 | -2.01, +0.262 |
+| 22 | 22 | -2.16, -0.030 | -3.00, +0.034 | -2.80, +0.015 | -1.98, +0.043 |
+| 23 | 23 | -1.77, -0.154 | -2.56, -0.108 | -2.36, -0.121 | -1.74, -0.104 |
+| 24 | 24 | -1.38, -0.215 | -2.26, -0.202 | -2.03, -0.203 | -1.38, -0.162 |
+| 25 | 25 | -0.96, -0.192 | -1.90, -0.207 | -1.66, -0.196 | -1.00, -0.139 |
+| 26 | 26 | -0.52, -0.099 | -1.27, -0.170 | -1.10, -0.140 | -0.72, -0.031 |
+| 27 | 27 | -0.36, +0.126 | -1.02, +0.038 | -0.90, +0.078 | -0.62, +0.184 |
+| 28 | 28 | -2.06, -0.199 | -2.64, -0.301 | -2.55, -0.258 | -2.37, -0.146 |
+| 29 | 29 | -2.12, +0.157 | -2.61, +0.030 | -2.59, +0.081 | -2.46, +0.207 |
+| 30 | 30 | +1.08, -0.229 | +0.92, -0.376 | +0.82, -0.326 | +0.63, -0.196 |
+| 31 | 31 | +0.10, -0.329 | +0.10, -0.479 | -0.08, -0.432 | -0.42, -0.307 |
+| 32 | 32 | -0.77, +0.273 | -0.62, +0.120 | -0.86, +0.164 | -1.29, +0.287 |
+| 33 | 33 | -1.65, -0.352 | -1.37, -0.496 | -1.65, -0.462 | -2.16, -0.357 |
+| 34 | 34 | -2.61, -0.273 | -2.17, -0.408 | -2.50, -0.382 | -3.12, -0.291 |
+| 35 | 35 | +0.82, +0.075 | +1.56, -0.062 | +1.17, -0.051 | +0.33, +0.033 |
+| 36 | 36 | +0.80, -0.286 | +1.60, -0.366 | +1.22, -0.367 | +0.41, -0.347 |
+| 37 | 37 | -1.11, +0.020 | -0.24, -0.061 | -0.64, -0.068 | -1.43, -0.064 |
+| 38 | 38 | -0.92, -0.202 | +0.30, -0.248 | -0.37, -0.266 | -1.13, -0.273 |
+| 39 | 39 | -0.43, -0.305 | +0.96, -0.296 | +0.57, -0.330 | -0.62, -0.399 |
+| 40 | 40 | +0.31, -0.346 | +1.34, -0.308 | +1.00, -0.352 | +0.29, -0.440 |
+| 41 | 41 | +0.73, -0.298 | +1.66, -0.227 | +1.37, -0.279 | +0.88, -0.391 |
+| 42 | 42 | +1.15, -0.181 | +2.12, -0.105 | +1.84, -0.157 | +1.32, -0.250 |
+| 43 | 43 | +1.24, +0.071 | +2.08, +0.181 | +1.85, +0.124 | +1.51, -0.030 |
+| 44 | 44 | -0.61, -0.248 | +0.29, -0.121 | +0.12, -0.184 | -0.27, -0.309 |
+| 45 | 45 | -0.74, +0.132 | -0.20, +0.269 | -0.33, +0.206 | -0.31, +0.089 |
+| 46 | 46 | +2.49, -0.236 | +2.78, -0.076 | +2.77, -0.149 | +2.94, -0.259 |
+| 47 | 47 | +1.52, -0.322 | +1.65, -0.156 | +1.70, -0.232 | +1.98, -0.335 |
+| 48 | 48 | +0.58, +0.294 | +0.53, +0.457 | +0.62, +0.384 | +1.04, +0.297 |
+| 49 | 49 | -0.28, -0.321 | -0.55, -0.153 | -0.36, -0.231 | +0.32, -0.312 |
+| 50 | 50 | -1.28, -0.230 | -1.71, -0.068 | -1.45, -0.145 | -0.84, -0.212 |
+| 51 | 51 | +2.06, +0.137 | +1.38, +0.278 | +1.76, +0.212 | +2.42, +0.171 |
+| 52 | 52 | +2.08, -0.209 | +1.16, -0.084 | +1.64, -0.142 | +2.43, -0.170 |
+| 53 | 53 | +0.37, +0.103 | -0.92, +0.210 | -0.41, +0.161 | +0.69, +0.148 |
+| 54 | 54 | +0.59, -0.102 | -0.87, -0.036 | -0.28, -0.069 | +0.86, -0.043 |
+| 55 | 55 | +1.06, -0.187 | -0.36, -0.131 | +0.55, -0.153 | +1.18, -0.141 |
+| 56 | 56 | +1.46, -0.211 | +0.26, -0.192 | +0.90, -0.197 | +1.56, -0.160 |
+| 57 | 57 | +1.82, -0.147 | +0.59, -0.163 | +1.22, -0.148 | +1.88, -0.096 |
+| 58 | 58 | +2.16, -0.016 | +1.13, -0.090 | +1.68, -0.052 | +2.05, +0.080 |
+| 59 | 59 | +2.15, +0.246 | +1.22, +0.151 | +1.71, +0.205 | +1.98, +0.306 |
+| 60 | 60 | +0.44, -0.054 | -0.59, -0.166 | -0.14, -0.104 | +0.23, +0.039 |
+| 61 | 61 | +0.14, +0.332 | -0.73, +0.192 | -0.36, +0.265 | -0.22, +0.384 |
+| 62 | 62 | +3.10, +0.043 | +2.69, -0.166 | +2.92, -0.085 | +2.74, +0.081 |
+| 63 | 63 | +2.00, -0.076 | +1.76, -0.245 | +1.91, -0.163 | +1.61, -0.048 |
 
 ## Area
 
@@ -207,9 +1920,17 @@ Only the core is drawn. The macro figure is an estimate and no layout backs it.
 
 ## Plots
 
-The I/Q plane and the state errors are left out at every corner: run A predates the per-state CSV (first written at 5f36afb).
+The 32 full-scale states in the I/Q plane at 24.125 GHz, as voltage gain, turned by the mean phase offset (extracted core, run A):
 
-The compression curve is left out at every corner: run A predates the compression CSV (first written at 5f36afb).
+![states in the I/Q plane](datasheet_iq.png)
+
+Phase and gain error of each full-scale state, the largest over the three frequencies (extracted core, run A):
+
+![state errors](datasheet_errors.png)
+
+Output power against available input power at full scale, at the frequency with the lowest 1 dB point of each corner, with the 1 dB point marked and the small-signal gain dotted (transient, extracted core, run A):
+
+![compression](datasheet_compression.png)
 
 The drawn core, from `make layout`:
 
