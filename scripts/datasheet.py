@@ -108,25 +108,37 @@ def parse_where(text):
     return words[0], " ".join(changes), sample
 
 
-def read_values(path):
+def csv_lines(path, columns, missing="missing"):
+    """(line number, fields) of a CSV file with exactly this header and field count."""
     path = Path(path)
     if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
+        raise DatasheetError(f"{path}: {missing}")
     with open(path, newline="") as stream:
         lines = list(csv.reader(stream))
-    if not lines or lines[0] != VALUE_COLUMNS:
-        raise DatasheetError(f"{path}: the header is not {','.join(VALUE_COLUMNS)}")
-    values = []
+    if not lines or lines[0] != columns:
+        raise DatasheetError(f"{path}: the header is not {','.join(columns)}")
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(VALUE_COLUMNS):
+        if len(fields) != len(columns):
             raise DatasheetError(f"{path}, line {number}: {len(fields)} fields")
-        row, where, text, unit, _ = fields
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{path}, line {number}: '{text}' is not a number") from None
-        if not math.isfinite(value) or not row:
-            raise DatasheetError(f"{path}, line {number}: no finite value for a named row")
+        yield number, fields
+
+
+def finite(path, number, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{path}, line {number}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}, line {number}: '{text}' is not finite")
+    return value
+
+
+def read_values(path):
+    values = []
+    for number, (row, where, text, unit, _) in csv_lines(path, VALUE_COLUMNS):
+        value = finite(path, number, text)
+        if not row:
+            raise DatasheetError(f"{path}, line {number}: a value without its row")
         try:
             corner, conditions, sample = parse_where(where)
         except DatasheetError as error:
@@ -137,24 +149,12 @@ def read_values(path):
 
 def read_model_figures(path, rows):
     """Values of the corner rows whose figures the model's records give (figure, corner, value)."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing, so the model's records are incomplete")
-    with open(path, newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0] != MODEL_FIGURE_COLUMNS:
-        raise DatasheetError(f"{path}: the header is not {','.join(MODEL_FIGURE_COLUMNS)}")
     values = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(MODEL_FIGURE_COLUMNS):
-            raise DatasheetError(f"{path}, line {number}: {len(fields)} fields")
-        figure, corner, text = fields
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{path}, line {number}: '{text}' is not a number") from None
-        if not math.isfinite(value) or not corner:
-            raise DatasheetError(f"{path}, line {number}: no finite value at a named corner")
+    for number, (figure, corner, text) in csv_lines(path, MODEL_FIGURE_COLUMNS,
+                                                    "missing, so the model's records are incomplete"):
+        value = finite(path, number, text)
+        if not corner:
+            raise DatasheetError(f"{path}, line {number}: a value without its corner")
         # mismatch rows share the figure, but the model has no samples
         values += [Value(row.name, corner, "", None, value, row.unit) for row in rows
                    if f"{row.bench}.{row.quantity}" == figure and not row.samples]

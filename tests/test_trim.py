@@ -24,6 +24,15 @@ def nominal_table(path):
     return path
 
 
+def linear_table(path, phase_step, phase_gain, turn, gain_step):
+    """Trim table with even steps about the reset codes: the phase trim's phase and gain, the gain trim's turn and gain."""
+    lines = ["trim,code,dphase_deg,dgain_db"]
+    lines += [f"ptrim,{code},{phase_step * (code - 8):.6f},{phase_gain * (code - 8):.6f}" for code in range(16)]
+    lines += [f"gtrim,{code},{turn * (code - 4):.6f},{gain_step * (code - 4):.6f}" for code in range(8)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def measurement(path, quadrature, gain_db, null=0.002):
     i_vector = 0.9 * np.exp(1j * 1.1)
     q_vector = i_vector * 10 ** (gain_db / 20) * np.exp(1j * np.radians(90 + quadrature))
@@ -54,11 +63,7 @@ def test_known_imbalance_both_signs(tmp_path, quadrature, gain_db):
 
 
 def test_gain_of_the_phase_trim_is_applied_before_the_gain_trim(tmp_path):
-    table = tmp_path / "t.csv"
-    lines = ["trim,code,dphase_deg,dgain_db"]
-    lines += [f"ptrim,{code},{(code - 8) * 4 / 3:.6f},{0.1 * (code - 8):.6f}" for code in range(16)]
-    lines += [f"gtrim,{code},0,{0.4 * (code - 4):.6f}" for code in range(8)]
-    table.write_text("\n".join(lines) + "\n")
+    table = linear_table(tmp_path / "t.csv", 4 / 3, 0.1, 0, 0.4)
     result = solve(read_measurement(measurement(tmp_path / "m.csv", -8.0, 0.1)), *read_table(table))
     assert result["ptrim"] == 14
     assert result["gtrim"] == 2
@@ -68,11 +73,7 @@ def test_gain_of_the_phase_trim_is_applied_before_the_gain_trim(tmp_path):
 @pytest.mark.parametrize("turn, ptrim", [(0.6, 7), (-0.6, 9)])
 def test_the_gain_trims_turn_of_q_is_cancelled_by_the_phase_trim(tmp_path, turn, ptrim):
     # gain trim code 6 cancels the -0.8 dB but turns Q by 1.2 deg, which code 8 of the phase trim leaves
-    table = tmp_path / "t.csv"
-    lines = ["trim,code,dphase_deg,dgain_db"]
-    lines += [f"ptrim,{code},{(code - 8) * 4 / 3:.6f},{0.1 * (code - 8):.6f}" for code in range(16)]
-    lines += [f"gtrim,{code},{turn * (code - 4):.6f},{0.4 * (code - 4):.6f}" for code in range(8)]
-    table.write_text("\n".join(lines) + "\n")
+    table = linear_table(tmp_path / "t.csv", 4 / 3, 0.1, turn, 0.4)
     result = solve(read_measurement(measurement(tmp_path / "m.csv", 0.0, -0.8)), *read_table(table))
     assert (result["ptrim"], result["gtrim"]) == (ptrim, 6)
     assert result["quadrature_left_deg"] == pytest.approx(math.copysign(4 / 3 - 1.2, -turn), abs=1e-6)
@@ -82,11 +83,7 @@ def test_the_gain_trims_turn_of_q_is_cancelled_by_the_phase_trim(tmp_path, turn,
 
 def test_a_turn_beyond_the_phase_reach_is_out_of_range(tmp_path):
     # the gain trim's turn adds to a quadrature error near the end of the phase trim's reach
-    table = tmp_path / "t.csv"
-    lines = ["trim,code,dphase_deg,dgain_db"]
-    lines += [f"ptrim,{code},{(code - 8) * 4 / 3:.6f},0" for code in range(16)]
-    lines += [f"gtrim,{code},{1.0 * (code - 4):.6f},{0.4 * (code - 4):.6f}" for code in range(8)]
-    table.write_text("\n".join(lines) + "\n")
+    table = linear_table(tmp_path / "t.csv", 4 / 3, 0, 1.0, 0.4)
     result = solve(read_measurement(measurement(tmp_path / "m.csv", 10.0, -1.2)), *read_table(table))
     assert (result["ptrim"], result["gtrim"]) == (0, 5)
     assert result["quadrature_left_deg"] == pytest.approx(10.0 + 1.0 - 32 / 3, abs=1e-6)
@@ -95,11 +92,7 @@ def test_a_turn_beyond_the_phase_reach_is_out_of_range(tmp_path):
 
 def test_the_quadrature_weighs_more_than_the_gain(tmp_path):
     # 0.35 dB of I/Q gain left spends less than the 0.6 deg of quadrature the gain trim code would add
-    table = tmp_path / "t.csv"
-    lines = ["trim,code,dphase_deg,dgain_db"]
-    lines += [f"ptrim,{code},{(code - 8) * 1.2:.6f},0" for code in range(16)]
-    lines += [f"gtrim,{code},{0.6 * (code - 4):.6f},{0.6 * (code - 4):.6f}" for code in range(8)]
-    table.write_text("\n".join(lines) + "\n")
+    table = linear_table(tmp_path / "t.csv", 1.2, 0, 0.6, 0.6)
     result = solve(read_measurement(measurement(tmp_path / "m.csv", 0.0, -0.35)), *read_table(table))
     assert (result["ptrim"], result["gtrim"]) == (8, 4)
     result = solve(read_measurement(measurement(tmp_path / "m.csv", 0.0, 0.35)), *read_table(table))
