@@ -149,11 +149,9 @@ against the schematic. The raw extraction is in `build/magic/`.
 
 
 `make typ` fails only when a bench could not run or printed no figure. On
-the clean clone of the previous CI run (2026-12-21, before the nodesets and
-the function transient's new step), with an empty HOME, it took 24.5 minutes
-and 63.5 CPU minutes (8 cores, with up to three other simulations beside it),
-and it exited 0 with settle and transient_ac marked as misses. It was not
-run again since.
+the clean clone of the CI run below, with an empty HOME, it took 15.5
+minutes and 46.3 CPU minutes (8 cores, with `make model` running beside
+it), and it exited 0 with settle and transient_ac marked as misses.
 
 The datasheet in `doc/` was made from the CI run above (runs A and B), from
 `make schematic-runs` at commit "Own row gain_agreement: the model's gains
