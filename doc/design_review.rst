@@ -308,6 +308,12 @@ configurations and benches, the sign-off manual and the kit's flow.
        ``make schematic-runs`` runs ``signoff sim --schematic`` into its
        own folder, and the generator refuses a PARTIAL report.
      - ``make datasheet`` on a clean clone
+   * - Found in runs outside CI after landing: the datasheet did not say
+       the RF input needs AC coupling, nor bound the drive (past -1 dBm
+       input sinks exceed 1.5 V Vce).
+     - serious
+     - Pin table and operating conditions state both.
+     - none
 
 Production trim and CI time
 ---------------------------

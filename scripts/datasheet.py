@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from vilvec import macro  # noqa: E402
+from vilvec.compression import LEVELS_DBM  # noqa: E402
 from vilvec.states import STATE_COLUMNS, TOP_MAGS  # noqa: E402
 
 GENERATOR = "scripts/datasheet.py"
@@ -35,7 +36,8 @@ EXTRACTED_ONLY = {"core_load": "wiring exists only after extraction"}
 INDUCTOR_UM2 = 150.0 * 150.0
 
 PINS = {
-    "rf_in": ("RF input, differential", "100 ohm differential termination, 24.00 to 24.25 GHz"),
+    "rf_in": ("RF input, differential", "100 ohm differential termination, 24.00 to 24.25 GHz; biased on chip "
+              "near vcc; AC-couple the source (the testbenches use 20 pF a side)"),
     "rf_out": ("RF output, differential", "into 100 ohm differential"),
     "i_sign": ("I sign (from the decoder)", "CMOS on vdd_dig, read at vdd_dig / 2"),
     "i_mag": ("I magnitude word (from the decoder)", "CMOS on vdd_dig, read at vdd_dig / 2"),
@@ -679,6 +681,16 @@ def macro_area(core_area, root):
 
 # The document
 
+def drive_limit(config):
+    """The largest input power: the top of the compression sweep, where the Vce row is judged."""
+    row = next((row for row in rows_of(config) if row.name == "vce_max"), None)
+    if row is None or row.high is None:
+        raise DatasheetError("the configuration has no vce_max row with a largest value")
+    return (f"The available input power is at most {LEVELS_DBM[-1]:g} dBm, the top of the compression sweep where "
+            f"vce_max is judged. Driven harder, the output does not grow, and the input buffer's current sinks go "
+            f"past the {fmt(row.high)} {row.unit} Vce limit.")
+
+
 def describe_pins(root, corners):
     text = (root / "spice/vilvec.sp").read_text()
     match = re.search(r"^\.subckt\s+vilvec\s+((?:.*\n\+.*)*.*)$", text, flags=re.M | re.I)
@@ -837,6 +849,7 @@ def render(arguments, root):
     out += ["## Operating conditions", "",
             "Every RF figure is the worst over 24.00, 24.125 and 24.25 GHz, from a 100 ohm differential source "
             "into a 100 ohm differential load. The corners are:", ""] + conditions_table(macro_config["corner"]) + [""]
+    out += [drive_limit(macro_config), ""]
 
     out += ["## Runs", "", "| run | command | folder | commit | verdict | figures shown |", "|---|---|---|---|---|---|"]
     for run in [sources.macro, sources.core, sources.schematic, sources.model]:

@@ -8,7 +8,7 @@ vilvec is a 24 GHz Cartesian vector modulator hard macro on IHP SG13G2 for one e
 
 | pin | function | level |
 |---|---|---|
-| `rf_inp/rf_inn` | RF input, differential | 100 ohm differential termination, 24.00 to 24.25 GHz |
+| `rf_inp/rf_inn` | RF input, differential | 100 ohm differential termination, 24.00 to 24.25 GHz; biased on chip near vcc; AC-couple the source (the testbenches use 20 pF a side) |
 | `rf_outp/rf_outn` | RF output, differential | into 100 ohm differential |
 | `i_sign` | I sign (from the decoder) | CMOS on vdd_dig, read at vdd_dig / 2 |
 | `i_mag[6:0]` | I magnitude word (from the decoder) | CMOS on vdd_dig, read at vdd_dig / 2 |
@@ -30,6 +30,8 @@ Every RF figure is the worst over 24.00, 24.125 and 24.25 GHz, from a 100 ohm di
 | slow_cold | ss | 2.375 | 1.08 | -40 | res wcs, cap wcs, hbt wcs |
 | slow_hot | ss | 2.375 | 1.08 | 85 | res wcs, cap wcs, hbt wcs |
 | fast_hot | ff | 2.625 | 1.32 | 85 | res bcs, cap bcs, hbt bcs |
+
+The available input power is at most -1 dBm, the top of the compression sweep where vce_max is judged. Driven harder, the output does not grow, and the input buffer's current sinks go past the 1.5 V Vce limit.
 
 ## Runs
 
